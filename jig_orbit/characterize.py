@@ -165,3 +165,243 @@ def delay_table(runner, task):
         delays.append(row_delay)
         slews.append(row_slew)
     return {"delay": delays, "slew": slews}
+
+
+# setup and hold
+
+PUSHOUT = 1.10
+GLITCH = 0.10
+BRACKET_DOUBLINGS = 4
+BISECTION_STEPS = 16
+RESOLUTION = 0.5  # ps
+
+
+class BracketError(CharacterizeError):
+    pass
+
+
+def bisect(passes, low, high, resolution=RESOLUTION, steps=BISECTION_STEPS, doublings=BRACKET_DOUBLINGS):
+    """The least passing value, to `resolution`, of a criterion that passes above some bound.
+
+    `low` must fail and `high` must pass; a bracket that does not hold is widened by doubling its width,
+    at most `doublings` times at each end. Returns (least passing value found, greatest failing value, trials)."""
+    trials = 0
+    if low >= high:
+        raise BracketError(f"the bracket {low:g} to {high:g} is empty")
+    for attempt in range(doublings + 1):
+        trials += 1
+        if passes(high):
+            break
+        high, low = high + (high - low), high
+    else:
+        raise BracketError(f"no passing value up to {high:g} after {doublings} doublings")
+    for attempt in range(doublings + 1):
+        trials += 1
+        if not passes(low):
+            break
+        low, high = low - (high - low), low
+    else:
+        raise BracketError(f"no failing value down to {low:g} after {doublings} doublings")
+    for step in range(steps):
+        if high - low <= resolution:
+            break
+        middle = (low + high) / 2
+        trials += 1
+        if passes(middle):
+            high = middle
+        else:
+            low = middle
+    return high, low, trials
+
+
+@dataclass(frozen=True)
+class ConstraintTask:
+    cell: str
+    corner: object
+    header: tuple
+    kind: str  # setup or hold
+    data_edge: str  # rise or fall
+    data_slews: tuple
+    clock_slews: tuple
+    load: float
+
+
+def flop_race(cell, corner, header, kind, data_edge, data_slew, clock_slew, gap, lead):
+    """The clocked write of the opposite value, then a data edge `gap` ps before (setup) or after (hold) the measured clock edge.
+
+    Setup: data moves to the value the clock must capture. Hold: data is relaxed at the captured value and
+    then moves away; the output switches at the clock edge in both, so that push-out shows."""
+    stimulus = Stimulus(corner.vdd, header)
+    idle = 0 if cell["active"] == "rise" else 1
+    if kind == "setup":
+        captured = int(data_edge == "rise")
+    else:
+        captured = int(data_edge == "fall")
+    stimulus.start(cell["clock"], idle)
+    stimulus.start(cell["data"], 1 - captured)
+    stimulus.edge(cell["clock"], 100.0, 1 - idle, QUICK)
+    stimulus.edge(cell["clock"], 200.0, idle, QUICK)
+    data_ramp, clock_ramp = stimulus.ramp(data_slew), stimulus.ramp(clock_slew)
+    relaxed = 100.0 + 2 * max(data_slew, clock_slew)
+    ready = max(260.0, 100.0 + lead) + data_ramp
+    if kind == "setup":
+        clock = ready + max(gap, 0.0) + clock_ramp
+        stimulus.edge(cell["data"], clock - gap, captured, data_slew)
+        start = stimulus.edge(cell["clock"], clock, 1 - idle, clock_slew)
+    else:
+        clock = ready + relaxed + clock_ramp + max(-gap, 0.0)
+        stimulus.edge(cell["data"], clock - relaxed - max(-gap, 0.0), captured, data_slew)
+        start = stimulus.edge(cell["clock"], clock, 1 - idle, clock_slew)
+        stimulus.edge(cell["data"], clock + gap, 1 - captured, data_slew)
+    stored = captured != cell["inverted"]
+    return stimulus, cell["clock"], cell["active"], start, "rise" if stored else "fall"
+
+
+def race_values(runner, point, stimulus, trigger, trigger_edge, start, output, output_edge, corner, header, load, window, watch, clock_slew):
+    low, high = threshold_values(corner, header, output_edge)
+    ramp = stimulus.ramp(clock_slew)
+    stop = start + ramp + window
+    alters = stimulus.alters() + [f"alter cload_{decks.node(output)} = {load * FF:.6e}"]
+    return runner.point(point, alters, tran(stop, min(ramp, 40.0) / 20),
+                        {"trigger": decks.node(trigger), "trigger_edge": trigger_edge, "t_trigger": f"{(start - 1) * PS:.6e}",
+                         "output": decks.node(output), "output_edge": output_edge, "slew_from": f"{low:.6g}", "slew_to": f"{high:.6g}",
+                         "t_stop": f"{(stop - 0.5) * PS:.6e}", "t_start": f"{(start - 0.5) * PS:.6e}",
+                         "t_watch": f"{(start + ramp / 2 + watch) * PS:.6e}"},
+                        optional=("delay", "slew"))
+
+
+def judge(values, reference, output_edge, vdd):
+    """Whether a race trial stored the value in time: delay within the push-out bound, then no move past the glitch bound."""
+    if values["delay"] is None or values["delay"] / PS > PUSHOUT * reference:
+        return False
+    level = vdd if output_edge == "rise" else 0.0
+    if abs(values["final"] - level) > GLITCH * vdd:
+        return False
+    away = (level - values["lowest"]) if output_edge == "rise" else (values["highest"] - level)
+    return away < GLITCH * vdd
+
+
+def constraint_table(runner, task):
+    """Setup or hold over the data and clock slew index for one data edge; values in ps."""
+    from . import config
+
+    cell = config.cell(task.cell)
+    header = dict(task.header)
+    inputs, outputs = arc_pins(task.cell, cell)
+    deck = decks.render("edge", task.cell, task.corner, header, inputs, outputs)
+    runner.load(deck, f"edge/{task.cell}/{task.corner.name}/{task.kind}/{task.data_edge}")
+    output = outputs[0]
+    table, trials, neighbour = [], 0, None
+    scale = (0.7 / task.corner.vdd) ** 3
+    for data_slew in task.data_slews:
+        row = []
+        for clock_slew in task.clock_slews:
+            point = f"{task.kind} {task.data_edge}, data slew {data_slew:g} ps, clock slew {clock_slew:g} ps"
+
+            # relaxed reference
+            stored_edge = flop_race(cell, task.corner, header, task.kind, task.data_edge, data_slew, clock_slew, 200.0, 0.0)[4]
+            build = lambda lead: flop_sequence(cell, task.corner, header, clock_slew, stored_edge, lead, data_slew)
+            reference, reference_slew, window = measure_edge(runner, point + ", reference", build, task.corner, header,
+                                                             clock_slew, task.load, output, stored_edge, scale * 60.0 + 10.0)
+            window = max(window, 2 * (reference + 2 * reference_slew)) + max(data_slew, clock_slew)
+            watch = PUSHOUT * reference + 2 * reference_slew
+
+            def passes(gap):
+                stimulus, trigger, trigger_edge, start, edge = flop_race(cell, task.corner, header, task.kind, task.data_edge,
+                                                                         data_slew, clock_slew, gap, window)
+                values = race_values(runner, f"{point}, gap {gap:.4g} ps", stimulus, trigger, trigger_edge, start, output,
+                                     edge, task.corner, header, task.load, window + max(-gap, 0.0) * (task.kind == "hold"), watch, clock_slew)
+                return judge(values, reference, edge, task.corner.vdd)
+
+            if neighbour is None:
+                spread = 2 * max(data_slew, clock_slew)
+                low, high = -spread, spread
+            else:
+                low, high = neighbour - 10.0, neighbour + 10.0
+            try:
+                value, _, count = bisect(passes, low, high)
+            except BracketError as error:
+                raise CharacterizeError(f"{task.cell} at {task.corner.name}, {point}: {error}") from None
+            trials += count + 1
+            neighbour = value
+            row.append(value)
+        table.append(row)
+        neighbour = row[0]
+    return {"values": table, "trials": trials}
+
+
+# pin capacitance
+
+@dataclass(frozen=True)
+class CapacitanceTask:
+    cell: str
+    corner: object
+    header: tuple
+    pin: str
+    slew: float
+    load: float
+
+
+def capacitance_states(cell, pin):
+    """Held states (other pins' levels) under which moving `pin` leaves the output still."""
+    if cell["kind"] == "inverter":
+        return [{}]
+    idle = 0 if cell["active"] == "rise" else 1
+    if pin == cell["data"]:
+        return [{cell["clock"]: idle}, {cell["clock"]: 1 - idle}]
+    return [{cell["data"]: 0}, {cell["data"]: 1}]
+
+
+def capacitance_sequence(cell, corner, header, pin, edge, held, slew, lead):
+    """The state is written with a clock pulse, then `pin` makes the measured edge."""
+    stimulus = Stimulus(corner.vdd, header)
+    level = int(edge == "rise")
+    if cell["kind"] == "inverter":
+        stimulus.start(pin, 1 - level)
+        middle = 40.0 + lead + stimulus.ramp(slew) / 2
+        return stimulus, stimulus.edge(pin, middle, level, slew)
+    idle = 0 if cell["active"] == "rise" else 1
+    clock, data = cell["clock"], cell["data"]
+    if pin == data:
+        stimulus.start(clock, idle)
+        stimulus.start(data, 1 - level)
+        stimulus.edge(clock, 100.0, 1 - idle, QUICK)
+        if held[clock] == idle:
+            stimulus.edge(clock, 200.0, idle, QUICK)
+        middle = 300.0 + lead + stimulus.ramp(slew) / 2
+        return stimulus, stimulus.edge(data, middle, level, slew)
+    stimulus.start(clock, idle)
+    stimulus.start(data, held[data])
+    stimulus.edge(clock, 100.0, 1 - idle, QUICK)
+    stimulus.edge(clock, 200.0, idle, QUICK)
+    middle = 300.0 + lead + stimulus.ramp(slew) / 2
+    if level == idle:
+        stimulus.edge(clock, middle - 100.0, 1 - idle, QUICK)
+    return stimulus, stimulus.edge(clock, middle, level, slew)
+
+
+def capacitance(runner, task):
+    """Rise and fall input capacitance in fF: charge drawn from the driving source over the swing."""
+    from . import config
+
+    cell = config.cell(task.cell)
+    header = dict(task.header)
+    inputs, outputs = arc_pins(task.cell, cell)
+    deck = decks.render("edge", task.cell, task.corner, header, inputs, outputs)
+    runner.load(deck, f"edge/{task.cell}/{task.corner.name}/capacitance/{task.pin}")
+    lead = (0.7 / task.corner.vdd) ** 3 * 100.0
+    found = {}
+    for edge in ("rise", "fall"):
+        values = []
+        for held in capacitance_states(cell, task.pin):
+            stimulus, start = capacitance_sequence(cell, task.corner, header, task.pin, edge, held, task.slew, lead)
+            ramp = stimulus.ramp(task.slew)
+            stop = start + ramp + lead
+            alters = stimulus.alters() + [f"alter cload_{decks.node(outputs[0])} = {task.load * FF:.6e}"]
+            point = f"{task.pin} {edge}, held {held or 'none'}"
+            measured = runner.point(point, alters, tran(stop, min(ramp, 40.0) / 20),
+                                    {"driven": decks.node(task.pin), "t_from": f"{(start - 1) * PS:.6e}",
+                                     "t_to": f"{(stop - 0.5) * PS:.6e}"})
+            values.append(abs(measured["charge"]) / task.corner.vdd / FF)
+        found[edge] = sum(values) / len(values)
+    return {"rise_capacitance": found["rise"], "fall_capacitance": found["fall"]}

@@ -266,7 +266,7 @@ def _indexed(task):
 
 
 def _progress(label, done, total, started):
-    if not sys.stderr.isatty() and done not in (total,) and done % max(1, total // 10):
+    if not sys.stderr.isatty() and done != total and done % max(1, total // 4):
         return
     elapsed = time.monotonic() - started
     left = elapsed / done * (total - done)

@@ -1,0 +1,52 @@
+PYTHON ?= python3
+JOBS ?= $(shell nproc)
+CORNER ?= tt_0p70v_25c
+SAMPLE_CELLS := DFFHQNx2_ASAP7_75t_R INVx1_ASAP7_75t_R
+CELLS := DFFHQNx2_ASAP7_75t_R DFFLQx4_ASAP7_75t_R INVx1_ASAP7_75t_R
+RUN ?= make
+
+export PYTHONPATH := $(CURDIR)
+
+.PHONY: deps lib sample check test signoff-sample signoff clean
+.DELETE_ON_ERROR:
+
+deps: build/.deps
+build/.deps: pyproject.toml
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
+	mkdir -p build && touch $@
+
+# release library at one corner
+lib: build/lib/jig_orbit_$(CORNER).lib
+
+build/tables/$(CORNER)/%.json: build/.deps
+	$(PYTHON) -m jig_orbit.run --profile release --corner $(CORNER) --cell $* --out build/tables/$(CORNER) -j $(JOBS) --run "$(RUN)"
+
+build/lib/$(CORNER)/%.lib: build/tables/$(CORNER)/%.json
+	$(PYTHON) -m jig_orbit.write fragment $< $@
+
+build/lib/jig_orbit_$(CORNER).lib: $(foreach cell,$(CELLS),build/lib/$(CORNER)/$(cell).lib)
+	$(PYTHON) -m jig_orbit.write merge $(CORNER) $@ $^
+
+# CI sample: DFFHQNx2 and INVx1 on the short constraint index
+sample: build/sample/lib/jig_orbit_tt_0p70v_25c.lib
+
+build/sample/tables/tt_0p70v_25c/%.json: build/.deps
+	$(PYTHON) -m jig_orbit.run --profile sample --corner tt_0p70v_25c --cell $* --out build/sample/tables/tt_0p70v_25c -j $(JOBS) --run "$(RUN)"
+
+build/sample/lib/tt_0p70v_25c/%.lib: build/sample/tables/tt_0p70v_25c/%.json
+	$(PYTHON) -m jig_orbit.write fragment $< $@
+
+build/sample/lib/jig_orbit_tt_0p70v_25c.lib: $(foreach cell,$(SAMPLE_CELLS),build/sample/lib/tt_0p70v_25c/$(cell).lib)
+	$(PYTHON) -m jig_orbit.write merge tt_0p70v_25c $@ $^
+
+check: build/.deps
+	$(PYTHON) -m pytest -q tests
+
+signoff-sample: sample
+	signoff run signoff/sample.toml
+
+signoff: lib
+	signoff run signoff/jig-orbit.toml
+
+clean:
+	rm -rf build/lib build/sample build/tables

@@ -1,0 +1,107 @@
+Design review
+=============
+
+Each finding of the design review of the architecture has a row here, with the failing case, its severity, the fix taken into the architecture and what covers it in this repository. Rows R1 to R11 come from the review of the plan. Rows S1 to S4 are the cases of a second review of the plan, each checked by the shortest run that would show it.
+
+A row whose part is not built yet names the part that will bring its test. Such parts stand in ``signoff/pending``.
+
+Findings of the plan review
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - Two captures per transient over a 9 ns window at 5 s a run, with bisection from plus and minus four slews to 0.1 ps, put CI at 140 to 270 core-minutes.
+     - high
+     - One capture per transient in a window sized per point, brackets from the neighbouring point, a stop at 0.5 ps or 16 steps, a 5 and 80 ps constraint index in CI.
+     - ``reports/budget.md`` (slowest point timed, CI timed under ``taskset -c 0,1``); ``tests/test_bisect.py`` for the stop rules.
+   * - R2
+     - A release with 49-point constraint tables needs 20 or more core-hours.
+     - high
+     - Constraint index 5, 40 and 320 ps; the release must finish in four hours on two cores.
+     - Not built yet: the corner grid brings ``make release``, timed into ``reports/budget.md``.
+   * - R3
+     - A line fitted to the whole concave delay-load curve missed unseen loads by 7 to 12 %, and a check that reused ln 2 could not catch a wrong coefficient.
+     - high
+     - Fit over 11.52 fF and up, check against an ideal resistor driver and against two unseen loads per edge, plant the wrong-edge fault on the arc with the widest rise and fall gap.
+     - Not built yet: the Rs fit brings its tests and the wrong-edge fault.
+   * - R4
+     - DHLx1 gives no Q edge after its closing edge when data is on time, so a clock-referenced push-out rule rejects every point.
+     - high
+     - Latch constraints by D to Q push-out from the data edge, hold by a kept value.
+     - Not built yet: the latch characterisation brings a DHLx1 point checked against its waveform.
+   * - R5
+     - A positive-edge register maps onto DFFHQNx2 with ``$_NOT_`` cells, which stay unmapped without an inverter in the library.
+     - high
+     - INVx1 is characterised and written into every library.
+     - INVx1 is in the CI sample library and passes signoff's liberty, logic and arcs checks; the mapping run comes with the flop-and-wire design.
+   * - R6
+     - A CI build of the sample cell alone cannot map, annotate or time a design that uses all six cells.
+     - high
+     - The CI design is a DFFHQNx2 chain over an M2 line with INVx1.
+     - Not built yet: the flop-and-wire design brings the CI design run.
+   * - R7
+     - Model error (3.3 %) and interpolation error (about 3 %) each took the whole 5 %.
+     - high
+     - Interpolation held to 2 % by adding index points, the model to 3 %.
+     - Grid refinement in ``jig_orbit/run.py``: direct runs at the centre of every table cell, points added where linear interpolation misses by more than 2 %; the result per table is kept in the cell's results under ``grid``. The model share comes with the scaling model.
+   * - R8
+     - The kit LEF has no R or C, so the wire stage stops and would take SPEF, SDF and timed paths down with it.
+     - high
+     - The CI design uses a test LEF under ``tests/cases/``, labelled as test values; kit wire targets are off that chain; kit wire figures stay pending.
+     - Not built yet: the wire stage brings the kit-LEF stop test.
+   * - R9
+     - On 200 um of M2 the effective capacitance is about half the total, so a lookup at total load is about 20 % slow against OpenSTA.
+     - medium
+     - SDF lookups at OpenSTA's slew and effective capacitance.
+     - Not built yet: the SDF writer brings its agreement test. The lookup itself is ``jig_orbit/table.py``, tested in ``tests/test_table.py``.
+   * - R10
+     - 12 steps over 10 to 5000 um leave 1.22 um, so the check at 1 um either side fails for a fifth of bounds.
+     - medium
+     - Stop at 0.5 um or 14 steps.
+     - Not built yet: the usable-length search brings its test.
+   * - R11
+     - Near the inversion supply the slope is about 0.1 ps per mV, so a 1 mV stop is decided by solver tolerance.
+     - medium
+     - Stop at 5 mV or 8 steps and state the resolution.
+     - Not built yet: the inversion search brings its test.
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - With Cc equal to Cg and quiet neighbours, the held lines follow the victim through their own resistance, so the decoupled model with k = 1 is slow against the coupled run.
+     - high
+     - See the result below.
+     - ``reports/coupled_lines.md`` and ``decks/coupled_lines.sp``; the wire stage stands in ``signoff/pending``.
+   * - S2
+     - Setup and hold are never checked between constraint index points, where the index steps are eightfold.
+     - high
+     - See the result below.
+     - ``signoff/pending`` row ``own:model:grid_constraints``.
+   * - S3
+     - A negative hold written as ``$hold`` or SDF ``HOLD`` cannot carry its sign.
+     - medium
+     - Setup and hold pairs are to be written as ``$setuphold`` and ``SETUPHOLD`` with signed limits.
+     - Not built yet: the specify and SDF writers bring a test with a negative setup and one with a negative hold; ``signoff/pending`` row ``own:views:setuphold``.
+   * - S4
+     - The cache key left out the transient command, so a changed maximum step returned old results.
+     - high
+     - The key holds the deck text, every included file's contents, the OSDI model, the alter list, the ``tran`` command, the measure lines and the ngspice version.
+     - ``tests/test_spice.py``: a change of the maximum step alone misses the cache.
