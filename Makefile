@@ -9,6 +9,7 @@ export PYTHONPATH := $(CURDIR)
 
 .PHONY: deps lib sample check test signoff-sample signoff clean
 .DELETE_ON_ERROR:
+.SECONDARY:
 
 deps: build/.deps
 build/.deps: pyproject.toml

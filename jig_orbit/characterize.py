@@ -330,6 +330,17 @@ def constraint_table(runner, task):
     return {"values": table, "trials": trials}
 
 
+def worst_of(tables):
+    """The larger value at every point of several tables of one shape."""
+    if not tables:
+        raise CharacterizeError("no tables to combine")
+    shape = [len(row) for row in tables[0]]
+    for table in tables[1:]:
+        if [len(row) for row in table] != shape:
+            raise CharacterizeError(f"tables of shape {shape} and {[len(row) for row in table]} cannot be combined")
+    return [[max(values) for values in zip(*rows)] for rows in zip(*tables)]
+
+
 # pin capacitance
 
 @dataclass(frozen=True)

@@ -47,7 +47,7 @@ def delay_tasks(name, cell, corner, header, slews, loads):
     return [ch.TableTask(name, corner, header, edge, tuple(slews), tuple(loads)) for edge in ("rise", "fall")]
 
 
-def refine(name, cell, corner, header, slews, loads, tables, jobs):
+def refine(name, cell, corner, header, slews, loads, tables, jobs, grow=True):
     """Direct runs at the middle of every table cell; an axis whose interval misses linear interpolation by
     more than the bound gets its midpoint added. Returns the new indices and the worst miss seen."""
     centres = [ch.TableTask(name, corner, header, edge, tuple(midpoints(slews)), tuple(midpoints(loads))) for edge in ("rise", "fall")]
@@ -63,8 +63,8 @@ def refine(name, cell, corner, header, slews, loads, tables, jobs):
                     worst = max(worst, abs(estimate / direct - 1))
                     if misses(direct, estimate):
                         suspects.add((i, j))
-    if not suspects:
-        return slews, loads, worst, 0
+    if not suspects or not grow:
+        return slews, loads, worst, len(suspects)
     # each suspect cell: which axis is bent
     probes = []
     for i, j in sorted(suspects):
@@ -98,11 +98,13 @@ def characterize_cell(name, corner, grid, jobs, refine_grid=True):
     for round_number in range(REFINE_ROUNDS + 1):
         results = spice.fan_out(ch.delay_table, delay_tasks(name, cell, corner, header, slews, loads), jobs, f"{name} delay")
         tables = dict(zip(("rise", "fall"), results))
-        if not refine_grid or round_number == REFINE_ROUNDS:
+        if not refine_grid:
             break
-        new_slews, new_loads, worst, suspects = refine(name, cell, corner, header, slews, loads, tables, jobs)
+        new_slews, new_loads, worst, suspects = refine(name, cell, corner, header, slews, loads, tables, jobs,
+                                                        round_number < REFINE_ROUNDS)
         history.append({"slews": slews, "loads": loads, "worst_centre_miss_pct": round(100 * worst, 3), "cells_missing": suspects})
-        if (new_slews, new_loads) == (slews, loads):
+        # the last round's table is checked but not grown again
+        if (new_slews, new_loads) == (slews, loads) or round_number == REFINE_ROUNDS:
             break
         slews, loads = new_slews, new_loads
 
