@@ -105,3 +105,60 @@ Cases of the second review
      - high
      - The key holds the deck text, every included file's contents, the OSDI model, the alter list, the ``tran`` command, the measure lines and the ngspice version.
      - ``tests/test_spice.py``: a change of the maximum step alone misses the cache.
+
+S2 held: on DFFHQNx2 at tt_0p70v_25c with the release index, direct bisection at (data slew, clock slew) = (160, 40) gave setup fall 16.88 ps against 13.21 ps interpolated, and hold fall at (160, 160) 30.94 ps against 25.89 ps. The constraint grid check below was added for it. S1 held on ideal RC lines (``reports/coupled_lines.md``): with held neighbours and Cc equal to Cg the decoupled model is 15.8 % slow when the line dominates and 23.1 % slow at a driver of 10 R, and 4 to 10 % fast with neighbours switching against the victim once the driver matters. Section count does not change it. The wire model is not built yet, so the case stands in ``signoff/pending`` under ``own:figures:wire_coupled``, with the rule that the test LEF must give Cc at least equal to Cg.
+
+Review of the constraint grid check
+-----------------------------------
+
+The check answers S2. Each setup and hold table is tested at the geometric midpoint of every interval along every index line and at the centre of every index cell. At each such point one transient at the interpolated value plus 2 ps must store the value, and one at the interpolated value minus 2 ps must not. Where a point misses, the midpoint of the bent interval is added to the index of that setup or hold group, the new rows and columns are bisected, and the check runs again, at most three rounds. A table that still misses fails the build. The proposal was reviewed before it was built, and the findings below were taken in.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - G1
+     - Checking cell centres alone misses bends of opposite sign on the two axes, which cancel there (kit setup fall reads -0.05 ps at the centre of the 40 to 320 ps cell and +3.85 ps at (180, 40)).
+     - high
+     - Interval midpoints on every index line are checked as well as centres. A centre miss adds both midpoints only where no edge of its cell missed.
+     - ``tests/test_constraint_grid.py``: bends along either axis add only that axis; a twist seen only at centres adds both.
+   * - G2
+     - An index refined at one corner only leaves the per-entry scaling fit without data at the other corners.
+     - high
+     - Open: the index must be shared by every corner of a cell. The corner grid brings a union of the refined indices over the direct corners.
+     - ``signoff/pending`` row ``own:model:shared_index``.
+   * - G3
+     - Bisection at every check point costs about 10 transients a point and puts the release far over four hours on two cores.
+     - high
+     - One transient on each side of the interpolated value replaces bisection at check points, so a point costs two transients.
+     - ``reports/budget.md`` counts the check's transients.
+   * - G4
+     - At predicted corners a model error and a grid error are judged together against 2 ps.
+     - high
+     - Open until the scaling model exists. The held-out check must split its bound between the two parts.
+     - Stands with the scaling model in ``signoff/pending``.
+   * - G5
+     - A 0.5 ps bisection stop makes a check by bisection undecided between 1.5 and 2.5 ps.
+     - medium
+     - The two-transient test decides at exactly 2 ps from the interpolated value.
+     - ``tests/test_constraint_grid.py``: a miss of 1.9 ps passes and one of 2.1 ps grows the index.
+   * - G6
+     - Arithmetic midpoints of an eightfold interval leave more than half of a logarithmic miss.
+     - medium
+     - Geometric midpoints: 14.1 and 113.1 ps on the release index, 20 ps on the CI index.
+     - ``tests/test_constraint_grid.py::test_geometric_midpoints``.
+   * - G7
+     - Sharing one index between rise and fall doubles the added points.
+     - low
+     - Not taken: the rise and fall tables of one group keep one index, which keeps the writer and the specify lookup simple. The cost is counted in ``reports/budget.md``.
+     - None needed.
+   * - G8
+     - CI never takes the refinement or the failure path.
+     - medium
+     - The paths are tested on synthetic surfaces. The CI sample took one refinement on its own (hold, 20 ps added).
+     - ``tests/test_constraint_grid.py``: a miss that never closes fails the build; misses of either sign count.

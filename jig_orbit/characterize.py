@@ -224,6 +224,7 @@ class ConstraintTask:
     data_slews: tuple
     clock_slews: tuple
     load: float
+    known: tuple = ()  # ((data slew, clock slew), value) already bisected
 
 
 def flop_race(cell, corner, header, kind, data_edge, data_slew, clock_slew, gap, lead):
@@ -281,6 +282,36 @@ def judge(values, reference, output_edge, vdd):
     return away < GLITCH * vdd
 
 
+class Race:
+    """One constraint point: the relaxed reference delay, then trials with the data edge `gap` ps from the clock edge."""
+
+    def __init__(self, runner, cell, task, data_slew, clock_slew, output, point):
+        self.runner, self.cell, self.task, self.output, self.point = runner, cell, task, output, point
+        self.data_slew, self.clock_slew = data_slew, clock_slew
+        self.header = dict(task.header)
+        scale = (0.7 / task.corner.vdd) ** 3
+        stored_edge = flop_race(cell, task.corner, self.header, task.kind, task.data_edge, data_slew, clock_slew, 200.0, 0.0)[4]
+        build = lambda lead: flop_sequence(cell, task.corner, self.header, clock_slew, stored_edge, lead, data_slew)
+        self.reference, reference_slew, window = measure_edge(runner, point + ", reference", build, task.corner, self.header,
+                                                              clock_slew, task.load, output, stored_edge, scale * 60.0 + 10.0)
+        self.window = max(window, 2 * (self.reference + 2 * reference_slew)) + max(data_slew, clock_slew)
+        self.watch = PUSHOUT * self.reference + 2 * reference_slew
+
+    def values(self, gap):
+        """Measured values of one trial and the output edge it should make."""
+        task = self.task
+        stimulus, trigger, trigger_edge, start, edge = flop_race(self.cell, task.corner, self.header, task.kind, task.data_edge,
+                                                                 self.data_slew, self.clock_slew, gap, self.window)
+        window = self.window + max(-gap, 0.0) * (task.kind == "hold")
+        values = race_values(self.runner, f"{self.point}, gap {gap:.4g} ps", stimulus, trigger, trigger_edge, start, self.output,
+                             edge, task.corner, self.header, task.load, window, self.watch, self.clock_slew)
+        return values, edge
+
+    def passes(self, gap):
+        values, edge = self.values(gap)
+        return judge(values, self.reference, edge, self.task.corner.vdd)
+
+
 def constraint_table(runner, task):
     """Setup or hold over the data and clock slew index for one data edge; values in ps."""
     from . import config
@@ -292,26 +323,16 @@ def constraint_table(runner, task):
     runner.load(deck, f"edge/{task.cell}/{task.corner.name}/{task.kind}/{task.data_edge}")
     output = outputs[0]
     table, trials, neighbour = [], 0, None
-    scale = (0.7 / task.corner.vdd) ** 3
+    known = dict(task.known)
     for data_slew in task.data_slews:
         row = []
         for clock_slew in task.clock_slews:
+            if (data_slew, clock_slew) in known:
+                neighbour = known[data_slew, clock_slew]
+                row.append(neighbour)
+                continue
             point = f"{task.kind} {task.data_edge}, data slew {data_slew:g} ps, clock slew {clock_slew:g} ps"
-
-            # relaxed reference
-            stored_edge = flop_race(cell, task.corner, header, task.kind, task.data_edge, data_slew, clock_slew, 200.0, 0.0)[4]
-            build = lambda lead: flop_sequence(cell, task.corner, header, clock_slew, stored_edge, lead, data_slew)
-            reference, reference_slew, window = measure_edge(runner, point + ", reference", build, task.corner, header,
-                                                             clock_slew, task.load, output, stored_edge, scale * 60.0 + 10.0)
-            window = max(window, 2 * (reference + 2 * reference_slew)) + max(data_slew, clock_slew)
-            watch = PUSHOUT * reference + 2 * reference_slew
-
-            def passes(gap):
-                stimulus, trigger, trigger_edge, start, edge = flop_race(cell, task.corner, header, task.kind, task.data_edge,
-                                                                         data_slew, clock_slew, gap, window)
-                values = race_values(runner, f"{point}, gap {gap:.4g} ps", stimulus, trigger, trigger_edge, start, output,
-                                     edge, task.corner, header, task.load, window + max(-gap, 0.0) * (task.kind == "hold"), watch, clock_slew)
-                return judge(values, reference, edge, task.corner.vdd)
+            race = Race(runner, cell, task, data_slew, clock_slew, output, point)
 
             if neighbour is None:
                 spread = 2 * max(data_slew, clock_slew)
@@ -319,7 +340,7 @@ def constraint_table(runner, task):
             else:
                 low, high = neighbour - 10.0, neighbour + 10.0
             try:
-                value, _, count = bisect(passes, low, high)
+                value, _, count = bisect(race.passes, low, high)
             except BracketError as error:
                 raise CharacterizeError(f"{task.cell} at {task.corner.name}, {point}: {error}") from None
             trials += count + 1
@@ -328,6 +349,33 @@ def constraint_table(runner, task):
         table.append(row)
         neighbour = row[0]
     return {"values": table, "trials": trials}
+
+
+@dataclass(frozen=True)
+class ConstraintCheck:
+    table: ConstraintTask
+    points: tuple  # ((data slew, clock slew, interpolated value), ...)
+    bound: float
+
+
+def constraint_check(runner, task):
+    """At each point, the cell must store at the interpolated value plus the bound and fail at it minus the bound.
+
+    Returns, per point, whether it passed above and failed below."""
+    from . import config
+
+    table = task.table
+    cell = config.cell(table.cell)
+    inputs, outputs = arc_pins(table.cell, cell)
+    deck = decks.render("edge", table.cell, table.corner, dict(table.header), inputs, outputs)
+    runner.load(deck, f"edge/{table.cell}/{table.corner.name}/{table.kind}/{table.data_edge}/check")
+    found = []
+    for data_slew, clock_slew, estimate in task.points:
+        point = f"{table.kind} {table.data_edge} check, data slew {data_slew:g} ps, clock slew {clock_slew:g} ps"
+        race = Race(runner, cell, table, data_slew, clock_slew, outputs[0], point)
+        found.append({"data_slew": data_slew, "clock_slew": clock_slew, "table": estimate,
+                      "passes_above": race.passes(estimate + task.bound), "fails_below": not race.passes(estimate - task.bound)})
+    return found
 
 
 def worst_of(tables):

@@ -130,13 +130,13 @@ def read_header(path=None):
         text = path.read_text()
     except OSError as error:
         raise KitError(f"{path}: cannot read the library header ({error.strerror})") from None
-    # only the library attributes are needed, so the cells are cut off before parsing
-    head = re.split(r"^\s*cell\s*\(", text, maxsplit=1, flags=re.M)[0]
-    head = re.split(r"^\s*(lu_table_template|power_lut_template|operating_conditions|type|wire_load)\s*\(", head, maxsplit=1, flags=re.M)[0]
+    # only the library attributes are needed, so the groups below them are cut off before parsing
+    parts = re.split(r"^\s*(?:cell|lu_table_template|power_lut_template|operating_conditions|type|wire_load)\s*\(", text, maxsplit=1, flags=re.M)
+    head = parts[0].rstrip() + "\n}\n" if len(parts) > 1 else text
     if not re.search(r"^\s*library\s*\(", head, re.M):
         raise KitError(f"{path}: no library group")
     try:
-        library = parse_liberty(head.rstrip() + "\n}\n")
+        library = parse_liberty(head)
     except Exception as error:
         raise KitError(f"{path}: the library header does not parse ({str(error).splitlines()[0]})") from None
     values = {}

@@ -1,5 +1,6 @@
 import argparse
 import json
+import math
 import sys
 import time
 from pathlib import Path
@@ -9,6 +10,8 @@ from . import config, kit, spice
 
 GRID_BOUND = 0.02
 REFINE_ROUNDS = 2
+CONSTRAINT_BOUND = 2.0  # ps
+CONSTRAINT_ROUNDS = 3
 
 ARCS = {
     "flop": lambda cell: [{"pin": cell["output"], "related_pin": cell["clock"],
@@ -89,6 +92,88 @@ def refine(name, cell, corner, header, slews, loads, tables, jobs, grow=True):
     return new_slews, new_loads, worst, len(suspects)
 
 
+def geometric_midpoints(index):
+    return [round(math.sqrt(low * high), 1) for low, high in zip(index, index[1:])]
+
+
+def check_points(data_index, clock_index):
+    """Midpoints of every interval along each index line, and the centre of every cell: (axis, interval, data slew, clock slew)."""
+    data_middles, clock_middles = geometric_midpoints(data_index), geometric_midpoints(clock_index)
+    points = [("clock", j, x, y) for x in data_index for j, y in enumerate(clock_middles)]
+    points += [("data", i, x, y) for i, x in enumerate(data_middles) for y in clock_index]
+    points += [("both", (i, j), x, y) for i, x in enumerate(data_middles) for j, y in enumerate(clock_middles)]
+    return points
+
+
+def constraint_groups(name, cell, corner, header, grid, load, jobs):
+    """Setup and hold tables, checked between index points and grown where interpolation misses by more than the bound."""
+    edge = "rising" if cell["active"] == "rise" else "falling"
+    groups = {kind: {"data": list(grid["constraint_slew"]), "clock": list(grid["constraint_slew"]),
+                     "known": {"rise": {}, "fall": {}}, "history": [], "open": True} for kind in ("setup", "hold")}
+    for round_number in range(CONSTRAINT_ROUNDS + 1):
+        keys = [(kind, data_edge) for kind, group in groups.items() if group["open"] for data_edge in ("rise", "fall")]
+        tasks = [ch.ConstraintTask(name, corner, header, kind, data_edge, tuple(groups[kind]["data"]), tuple(groups[kind]["clock"]),
+                                   load, tuple(groups[kind]["known"][data_edge].items())) for kind, data_edge in keys]
+        tables = dict(zip(keys, spice.fan_out(ch.constraint_table, tasks, jobs, f"{name} constraints")))
+        for (kind, data_edge), task in zip(keys, tasks):
+            group = groups[kind]
+            group[data_edge] = tables[kind, data_edge]
+            for i, x in enumerate(group["data"]):
+                for j, y in enumerate(group["clock"]):
+                    group["known"][data_edge][x, y] = tables[kind, data_edge]["values"][i][j]
+
+        checks, places = [], []
+        for (kind, data_edge), task in zip(keys, tasks):
+            group = groups[kind]
+            points = check_points(group["data"], group["clock"])
+            values = tables[kind, data_edge]["values"]
+            checks.append(ch.ConstraintCheck(task, tuple((x, y, interpolate(group["data"], group["clock"], values, x, y))
+                                                         for _, _, x, y in points), CONSTRAINT_BOUND))
+            places.append(points)
+        found = spice.fan_out(ch.constraint_check, checks, jobs, f"{name} constraint check")
+
+        for kind in [kind for kind, group in groups.items() if group["open"]]:
+            group, missed = groups[kind], []
+            for (key_kind, data_edge), points, results in zip(keys, places, found):
+                if key_kind != kind:
+                    continue
+                missed += [(place, data_edge, result) for place, result in zip(points, results)
+                           if not (result["passes_above"] and result["fails_below"])]
+            group["history"].append({"data_index": list(group["data"]), "clock_index": list(group["clock"]),
+                                     "points_checked": 2 * len(check_points(group["data"], group["clock"])),
+                                     "missed": [f"{data_edge} at data {result['data_slew']:g} ps, clock {result['clock_slew']:g} ps: table "
+                                                f"{result['table']:.2f} ps " + ("optimistic" if not result["passes_above"] else "pessimistic")
+                                                + f" by more than {CONSTRAINT_BOUND:g} ps" for (_, _, _, _), data_edge, result in missed]})
+            if not missed:
+                group["open"] = False
+                continue
+            if round_number == CONSTRAINT_ROUNDS:
+                raise ch.CharacterizeError(f"{name} {kind} at {corner.name}: interpolation still misses after {CONSTRAINT_ROUNDS} rounds: "
+                                           + "; ".join(group["history"][-1]["missed"]))
+            # a centre miss adds both midpoints only where no edge of its cell shows the bent axis
+            data_middles, clock_middles = geometric_midpoints(group["data"]), geometric_midpoints(group["clock"])
+            bent_data = {at for (axis, at, _, _), _, _ in missed if axis == "data"}
+            bent_clock = {at for (axis, at, _, _), _, _ in missed if axis == "clock"}
+            for (axis, at, _, _), _, _ in missed:
+                if axis == "both" and (at[0] in bent_data or at[1] in bent_clock):
+                    continue
+                if axis in ("data", "both"):
+                    group["data"].append(data_middles[at[0] if axis == "both" else at])
+                if axis in ("clock", "both"):
+                    group["clock"].append(clock_middles[at[1] if axis == "both" else at])
+            group["data"], group["clock"] = sorted(set(group["data"])), sorted(set(group["clock"]))
+        if not any(group["open"] for group in groups.values()):
+            break
+
+    constraints = []
+    for kind, group in groups.items():
+        constraints.append({"pin": cell["data"], "related_pin": cell["clock"], "timing_type": f"{kind}_{edge}",
+                            "index_1": group["data"], "index_2": group["clock"],
+                            "rise_constraint": group["rise"]["values"], "fall_constraint": group["fall"]["values"],
+                            "check": group["history"]})
+    return constraints
+
+
 def characterize_cell(name, corner, grid, jobs, refine_grid=True):
     cell = config.cell(name)
     header = tuple(kit.read_header().items())
@@ -114,19 +199,7 @@ def characterize_cell(name, corner, grid, jobs, refine_grid=True):
                            "cell_rise": tables["rise"]["delay"], "rise_transition": tables["rise"]["slew"],
                            "cell_fall": tables["fall"]["delay"], "fall_transition": tables["fall"]["slew"]})
 
-    constraints = []
-    if cell["kind"] == "flop":
-        edge = "rising" if cell["active"] == "rise" else "falling"
-        tasks = [ch.ConstraintTask(name, corner, header, kind, data_edge, tuple(grid["constraint_slew"]),
-                                   tuple(grid["constraint_slew"]), loads[0])
-                 for kind in ("setup", "hold") for data_edge in ("rise", "fall")]
-        found = spice.fan_out(ch.constraint_table, tasks, jobs, f"{name} constraints")
-        for kind in ("setup", "hold"):
-            pair = {task.data_edge: result for task, result in zip(tasks, found) if task.kind == kind}
-            constraints.append({"pin": cell["data"], "related_pin": cell["clock"], "timing_type": f"{kind}_{edge}",
-                                "index_1": list(grid["constraint_slew"]), "index_2": list(grid["constraint_slew"]),
-                                "rise_constraint": pair["rise"]["values"], "fall_constraint": pair["fall"]["values"],
-                                "trials": pair["rise"]["trials"] + pair["fall"]["trials"]})
+    constraints = constraint_groups(name, cell, corner, header, grid, loads[0], jobs) if cell["kind"] == "flop" else []
 
     pins = {}
     inputs, outputs = ch.arc_pins(name, cell)

@@ -1,0 +1,118 @@
+import math
+
+import pytest
+
+from jig_orbit import characterize as ch
+from jig_orbit import config, run, spice
+
+
+def serial(function, arguments, jobs=None, label=""):
+    return [function(None, argument) for argument in arguments]
+
+
+def install(monkeypatch, surface):
+    """Stand-ins for the ngspice work: the table and the check read the true constraint off `surface`."""
+
+    def table(runner, task):
+        values = [[surface(task.kind, task.data_edge, x, y) for y in task.clock_slews] for x in task.data_slews]
+        return {"values": values, "trials": 0}
+
+    def check(runner, task):
+        found = []
+        for x, y, estimate in task.points:
+            true = surface(task.table.kind, task.table.data_edge, x, y)
+            found.append({"data_slew": x, "clock_slew": y, "table": estimate,
+                          "passes_above": estimate + task.bound >= true, "fails_below": estimate - task.bound < true})
+        return found
+
+    monkeypatch.setattr(spice, "fan_out", serial)
+    monkeypatch.setattr(ch, "constraint_table", table)
+    monkeypatch.setattr(ch, "constraint_check", check)
+
+
+def groups(monkeypatch, surface, slews=(5, 40, 320)):
+    install(monkeypatch, surface)
+    cell = config.cell("DFFHQNx2_ASAP7_75t_R")
+    corner = config.corner("tt_0p70v_25c")
+    return {group["timing_type"]: group for group in
+            run.constraint_groups("DFFHQNx2_ASAP7_75t_R", cell, corner, (), {"constraint_slew": list(slews)}, 0.72, 1)}
+
+
+def test_planar_surface_adds_nothing(monkeypatch):
+    found = groups(monkeypatch, lambda kind, edge, x, y: 0.05 * x - 0.03 * y + (2 if edge == "rise" else -1))
+    for group in found.values():
+        assert group["index_1"] == [5, 40, 320] and group["index_2"] == [5, 40, 320]
+        assert len(group["check"]) == 1 and not group["check"][0]["missed"]
+
+
+def test_bend_along_data_slew_adds_its_midpoint(monkeypatch):
+    # flat from 40 ps up, rising before: the 5 to 40 ps interval is concave in linear slew
+    surface = lambda kind, edge, x, y: (12.0 * min(x, 40) / 40) ** 0.5 * 12 if kind == "setup" else 0.0
+    found = groups(monkeypatch, surface)
+    setup = found["setup_rising"]
+    assert 14.1 in setup["index_1"]
+    assert setup["index_2"] == [5, 40, 320]
+    assert found["hold_rising"]["index_1"] == [5, 40, 320]
+
+
+def test_bend_along_clock_slew_adds_its_midpoint(monkeypatch):
+    surface = lambda kind, edge, x, y: -(12.0 * min(y, 40) / 40) ** 0.5 * 12 if kind == "hold" and edge == "fall" else 0.0
+    found = groups(monkeypatch, surface)
+    hold = found["hold_rising"]
+    assert 14.1 in hold["index_2"] and hold["index_1"] == [5, 40, 320]
+
+
+def miss_at_middle(size):
+    """A kink at the geometric middle of 40 to 320 ps along data slew, missing linear interpolation there by `size` ps."""
+    middle = math.sqrt(40 * 320)
+    share = (middle - 40) / 280
+    def surface(kind, edge, x, y):
+        if kind != "setup" or edge != "rise":
+            return 0.0
+        line = 0.0
+        if 40 <= x <= 320:
+            line = size / (1 - share) * (x - 40) / (middle - 40) if x <= middle else size / (1 - share) * (320 - x) / (320 - middle)
+            line *= (1 - share)
+        return line
+    return surface
+
+
+def test_miss_just_inside_the_bound_passes(monkeypatch):
+    found = groups(monkeypatch, miss_at_middle(1.9))
+    assert found["setup_rising"]["index_1"] == [5, 40, 320]
+
+
+def test_miss_just_past_the_bound_grows_the_index(monkeypatch):
+    found = groups(monkeypatch, miss_at_middle(2.1))
+    assert 113.1 in found["setup_rising"]["index_1"]
+    assert found["setup_rising"]["check"][0]["missed"]
+    assert not found["setup_rising"]["check"][-1]["missed"]
+
+
+def test_optimistic_and_pessimistic_misses_both_count(monkeypatch):
+    for sign in (1, -1):
+        found = groups(monkeypatch, lambda kind, edge, x, y, sign=sign: sign * miss_at_middle(3.0)(kind, edge, x, y))
+        words = found["setup_rising"]["check"][0]["missed"][0]
+        assert ("optimistic" if sign > 0 else "pessimistic") in words
+
+
+def test_miss_that_never_closes_fails_the_build(monkeypatch):
+    # every point off the first index sits 10 ps away, so no added point closes the gap
+    surface = lambda kind, edge, x, y: 0.0 if kind != "setup" or x in (5, 40, 320) else 10.0
+    with pytest.raises(ch.CharacterizeError, match="still misses after"):
+        groups(monkeypatch, surface)
+
+
+def test_geometric_midpoints():
+    assert run.geometric_midpoints([5, 40, 320]) == [14.1, 113.1]
+    assert run.geometric_midpoints([5, 80]) == [20.0]
+
+
+def test_centre_miss_with_straight_edges_adds_both_midpoints(monkeypatch):
+    # zero on every index line, so only the centres of cells see it
+    surface = lambda kind, edge, x, y: (5.0 * math.sin(math.pi * (x - 5) / 35) * math.sin(math.pi * (y - 5) / 35)
+                                        if kind == "hold" and x <= 40 and y <= 40 else 0.0)
+    found = groups(monkeypatch, surface)
+    hold = found["hold_rising"]
+    assert 14.1 in hold["index_1"] and 14.1 in hold["index_2"]
+    assert found["setup_rising"]["index_1"] == [5, 40, 320]

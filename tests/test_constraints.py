@@ -1,0 +1,71 @@
+import math
+
+import pytest
+
+from jig_orbit import config, decks, kit, spice
+from jig_orbit.characterize import (GLITCH, PS, PUSHOUT, CharacterizeError, ConstraintTask, Race, arc_pins, constraint_table,
+                                    judge, worst_of)
+
+CELL = "DFFHQNx2_ASAP7_75t_R"
+SLEW, LOAD = 5.0, 0.72
+
+
+# point-by-point worst
+
+def test_worst_of():
+    first = [[1.0, 5.0], [3.0, -2.0]]
+    second = [[2.0, 4.0], [3.0, -1.0]]
+    assert worst_of([first, second]) == [[2.0, 5.0], [3.0, -1.0]]
+    assert worst_of([second, first]) == worst_of([first, second])
+
+
+def test_worst_of_bad_shapes():
+    with pytest.raises(CharacterizeError):
+        worst_of([])
+    with pytest.raises(CharacterizeError):
+        worst_of([[[1.0, 2.0]], [[1.0], [2.0]]])
+    with pytest.raises(CharacterizeError):
+        worst_of([[[1.0, 2.0]], [[1.0, 2.0, 3.0]]])
+
+
+# second simulation of reported constraints
+
+@pytest.fixture(scope="module")
+def header():
+    return tuple(kit.read_header().items())
+
+
+def race(runner, task):
+    """A trial function over the gap on the product's own constraint point."""
+    cell = config.cell(task.cell)
+    inputs, outputs = arc_pins(task.cell, cell)
+    runner.load(decks.render("edge", task.cell, task.corner, dict(task.header), inputs, outputs), f"recheck/{task.kind}/{task.data_edge}")
+    point = Race(runner, cell, task, SLEW, SLEW, outputs[0], "recheck")
+    vdd = task.corner.vdd
+
+    def trial(gap):
+        values, edge = point.values(gap)
+        ratio = math.inf if values["delay"] is None else values["delay"] / PS / point.reference
+        level = vdd if edge == "rise" else 0.0
+        away = level - values["lowest"] if edge == "rise" else values["highest"] - level
+        kept = abs(values["final"] - level) <= GLITCH * vdd and away < GLITCH * vdd
+        return ratio, kept, judge(values, point.reference, edge, vdd)
+
+    return trial
+
+
+@pytest.mark.parametrize("kind, data_edge", [("setup", "rise"), ("setup", "fall"), ("hold", "rise"), ("hold", "fall")])
+def test_reported_value_holds(kind, data_edge, header, tmp_path):
+    corner = config.corner("tt_0p70v_25c")
+    task = ConstraintTask(CELL, corner, header, kind, data_edge, (SLEW,), (SLEW,), LOAD)
+    table = constraint_table(spice.Runner(tmp_path / "run", tmp_path / "table"), task)
+    reported = table["values"][0][0]
+
+    # a separate cache, so that every check below is simulated again
+    check = spice.Runner(tmp_path / "run", tmp_path / "check")
+    trial = race(check, task)
+    ratio, kept, passed = trial(reported)
+    assert passed and kept and ratio <= PUSHOUT, f"{kind} {data_edge} at {reported:.2f} ps: push-out {ratio:.3f}, kept {kept}"
+    ratio, kept, passed = trial(reported - 1.0)
+    assert not passed and (ratio > PUSHOUT or not kept), f"{kind} {data_edge} at {reported - 1:.2f} ps: push-out {ratio:.3f}, kept {kept}"
+    assert check.hits == 0 and check.runs >= 3
