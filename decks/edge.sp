@@ -1,7 +1,7 @@
 * jig-orbit edge run: $cell at $corner
 .include $model
 .include $netlist
-.options klu method=gear reltol=1e-3 chgtol=1e-16
+.options klu method=gear reltol=1e-3 abstol=1e-10 chgtol=1e-16
 .temp $temp
 
 vvdd vdd 0 pwl(0 0 $ramp_supply $vdd)

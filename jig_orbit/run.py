@@ -5,6 +5,7 @@ import sys
 import time
 from pathlib import Path
 
+from . import cells
 from . import characterize as ch
 from . import config, kit, spice
 
@@ -12,14 +13,7 @@ GRID_BOUND = 0.02
 REFINE_ROUNDS = 2
 CONSTRAINT_BOUND = 2.0  # ps
 CONSTRAINT_ROUNDS = 3
-
-ARCS = {
-    "flop": lambda cell: [{"pin": cell["output"], "related_pin": cell["clock"],
-                           "timing_type": "rising_edge" if cell["active"] == "rise" else "falling_edge",
-                           "timing_sense": "non_unate"}],
-    "inverter": lambda cell: [{"pin": cell["output"], "related_pin": cell["input"],
-                               "timing_type": "combinational", "timing_sense": "negative_unate"}],
-}
+EDGES = ("rise", "fall")
 
 
 def profile(name):
@@ -37,6 +31,10 @@ def midpoints(index):
     return [(low + high) / 2 for low, high in zip(index, index[1:])]
 
 
+def geometric_midpoints(index):
+    return [round(math.sqrt(low * high), 1) for low, high in zip(index, index[1:])]
+
+
 def interpolate(index_1, index_2, table, x, y):
     from .table import lookup
     return lookup(index_1, index_2, table, x, y)
@@ -46,43 +44,46 @@ def misses(direct, estimate):
     return abs(estimate - direct) > GRID_BOUND * abs(direct)
 
 
-def delay_tasks(name, cell, corner, header, slews, loads):
-    return [ch.TableTask(name, corner, header, edge, tuple(slews), tuple(loads)) for edge in ("rise", "fall")]
+# delay and slew tables
+
+def arc_measure(name, arc_number, arc, corner, header, jobs):
+    """A function of (slews, loads) giving both edges' delay and slew tables, the slowest side state kept point by point."""
+    def measure(slews, loads, label):
+        keys = [(variant, edge) for variant in range(len(arc.variants)) for edge in EDGES]
+        tasks = [ch.TableTask(name, corner, header, edge, tuple(slews), tuple(loads), arc_number, variant) for variant, edge in keys]
+        found = dict(zip(keys, spice.fan_out(ch.delay_table, tasks, jobs, f"{name} {arc.related_pin}-{arc.pin} {label}")))
+        return {edge: {kind: ch.worst_of([found[variant, edge][kind] for variant in range(len(arc.variants))])
+                       for kind in ("delay", "slew")} for edge in EDGES}
+    return measure
 
 
-def refine(name, cell, corner, header, slews, loads, tables, jobs, grow=True):
+def refine(measure, slews, loads, tables, grow=True):
     """Direct runs at the middle of every table cell; an axis whose interval misses linear interpolation by
-    more than the bound gets its midpoint added. Returns the new indices and the worst miss seen."""
-    centres = [ch.TableTask(name, corner, header, edge, tuple(midpoints(slews)), tuple(midpoints(loads))) for edge in ("rise", "fall")]
-    found = spice.fan_out(ch.delay_table, centres, jobs, f"{name} grid check")
+    more than the bound gets its midpoint added. Returns the new indices, the worst miss seen and the cells missing."""
+    centres = measure(midpoints(slews), midpoints(loads), "grid check")
     suspects, worst = set(), 0.0
-    for edge, result in zip(("rise", "fall"), found):
+    for edge in EDGES:
         for kind in ("delay", "slew"):
-            table = tables[edge][kind]
             for i, x in enumerate(midpoints(slews)):
                 for j, y in enumerate(midpoints(loads)):
-                    direct = result[kind][i][j]
-                    estimate = interpolate(slews, loads, table, x, y)
+                    direct = centres[edge][kind][i][j]
+                    estimate = interpolate(slews, loads, tables[edge][kind], x, y)
                     worst = max(worst, abs(estimate / direct - 1))
                     if misses(direct, estimate):
                         suspects.add((i, j))
     if not suspects or not grow:
         return slews, loads, worst, len(suspects)
+
     # each suspect cell: which axis is bent
-    probes = []
-    for i, j in sorted(suspects):
-        probes.append(("slew", i, ch.TableTask(name, corner, header, "rise", ((slews[i] + slews[i + 1]) / 2,), (loads[j],))))
-        probes.append(("slew", i, ch.TableTask(name, corner, header, "fall", ((slews[i] + slews[i + 1]) / 2,), (loads[j],))))
-        probes.append(("load", j, ch.TableTask(name, corner, header, "rise", (slews[i],), ((loads[j] + loads[j + 1]) / 2,))))
-        probes.append(("load", j, ch.TableTask(name, corner, header, "fall", (slews[i],), ((loads[j] + loads[j + 1]) / 2,))))
-    measured = spice.fan_out(ch.delay_table, [task for _, _, task in probes], jobs, f"{name} grid probes")
     add_slews, add_loads = set(), set()
-    for (axis, at, task), result in zip(probes, measured):
-        for kind in ("delay", "slew"):
-            direct = result[kind][0][0]
-            estimate = interpolate(slews, loads, tables[task.output_edge][kind], task.slews[0], task.loads[0])
-            if misses(direct, estimate):
-                (add_slews if axis == "slew" else add_loads).add(at)
+    for i, j in sorted(suspects):
+        probes = {"slew": ((slews[i] + slews[i + 1]) / 2, loads[j]), "load": (slews[i], (loads[j] + loads[j + 1]) / 2)}
+        for axis, (x, y) in probes.items():
+            direct = measure([x], [y], "grid probe")
+            for edge in EDGES:
+                for kind in ("delay", "slew"):
+                    if misses(direct[edge][kind][0][0], interpolate(slews, loads, tables[edge][kind], x, y)):
+                        (add_slews if axis == "slew" else add_loads).add(i if axis == "slew" else j)
     if not add_slews and not add_loads:
         # the bend is in both axes together, so both midpoints go in
         add_slews = {i for i, _ in suspects}
@@ -92,9 +93,31 @@ def refine(name, cell, corner, header, slews, loads, tables, jobs, grow=True):
     return new_slews, new_loads, worst, len(suspects)
 
 
-def geometric_midpoints(index):
-    return [round(math.sqrt(low * high), 1) for low, high in zip(index, index[1:])]
+def arc_tables(name, cell, corner, header, grid, jobs, refine_grid):
+    found = []
+    for number, arc in enumerate(cells.arcs(cell)):
+        measure = arc_measure(name, number, arc, corner, header, jobs)
+        slews, loads = list(grid["delay_slew"]), list(loads_for(cell, grid))
+        history = []
+        for round_number in range(REFINE_ROUNDS + 1):
+            tables = measure(slews, loads, "delay")
+            if not refine_grid:
+                break
+            new_slews, new_loads, worst, suspects = refine(measure, slews, loads, tables, round_number < REFINE_ROUNDS)
+            history.append({"slews": slews, "loads": loads, "worst_centre_miss_pct": round(100 * worst, 3), "cells_missing": suspects})
+            # the last round's table is checked but not grown again
+            if (new_slews, new_loads) == (slews, loads) or round_number == REFINE_ROUNDS:
+                break
+            slews, loads = new_slews, new_loads
+        found.append({"pin": arc.pin, "related_pin": arc.related_pin, "timing_type": arc.timing_type, "timing_sense": arc.timing_sense,
+                      "index_1": slews, "index_2": loads,
+                      "cell_rise": tables["rise"]["delay"], "rise_transition": tables["rise"]["slew"],
+                      "cell_fall": tables["fall"]["delay"], "fall_transition": tables["fall"]["slew"],
+                      "side_states": len(arc.variants), "grid": history})
+    return found
 
+
+# setup and hold tables
 
 def check_points(data_index, clock_index):
     """Midpoints of every interval along each index line, and the centre of every cell: (axis, interval, data slew, clock slew)."""
@@ -106,50 +129,64 @@ def check_points(data_index, clock_index):
 
 
 def constraint_groups(name, cell, corner, header, grid, load, jobs):
-    """Setup and hold tables, checked between index points and grown where interpolation misses by more than the bound."""
-    edge = "rising" if cell["active"] == "rise" else "falling"
-    groups = {kind: {"data": list(grid["constraint_slew"]), "clock": list(grid["constraint_slew"]),
-                     "known": {"rise": {}, "fall": {}}, "history": [], "open": True} for kind in ("setup", "hold")}
+    """Setup and hold tables, the larger side state kept point by point, checked between index points and grown
+    where interpolation misses by more than the bound."""
+    groups = {}
+    for check in cells.checks(cell):
+        groups[check.pin, check.kind] = {"check": check, "data": list(grid["constraint_slew"]), "clock": list(grid["constraint_slew"]),
+                                         "known": {}, "history": [], "open": True, "tables": {}}
     for round_number in range(CONSTRAINT_ROUNDS + 1):
-        keys = [(kind, data_edge) for kind, group in groups.items() if group["open"] for data_edge in ("rise", "fall")]
-        tasks = [ch.ConstraintTask(name, corner, header, kind, data_edge, tuple(groups[kind]["data"]), tuple(groups[kind]["clock"]),
-                                   load, tuple(groups[kind]["known"][data_edge].items())) for kind, data_edge in keys]
-        tables = dict(zip(keys, spice.fan_out(ch.constraint_table, tasks, jobs, f"{name} constraints")))
-        for (kind, data_edge), task in zip(keys, tasks):
-            group = groups[kind]
-            group[data_edge] = tables[kind, data_edge]
+        keys = [(key, variant, edge) for key, group in groups.items() if group["open"]
+                for variant in range(len(group["check"].variants)) for edge in EDGES]
+        tasks = [ch.ConstraintTask(name, corner, header, key[1], edge, tuple(groups[key]["data"]), tuple(groups[key]["clock"]), load,
+                                   tuple(groups[key]["known"].get((variant, edge), {}).items()), key[0], variant)
+                 for key, variant, edge in keys]
+        found = dict(zip(keys, spice.fan_out(ch.constraint_table, tasks, jobs, f"{name} constraints")))
+        for (key, variant, edge), result in found.items():
+            group = groups[key]
+            known = group["known"].setdefault((variant, edge), {})
             for i, x in enumerate(group["data"]):
                 for j, y in enumerate(group["clock"]):
-                    group["known"][data_edge][x, y] = tables[kind, data_edge]["values"][i][j]
+                    known[x, y] = result["values"][i][j]
+        for key, group in groups.items():
+            if group["open"]:
+                group["tables"] = {edge: ch.worst_of([found[key, variant, edge]["values"] for variant in range(len(group["check"].variants))])
+                                   for edge in EDGES}
 
+        # one two-sided test per check point and side state; the kept table must bound the slowest state
         checks, places = [], []
-        for (kind, data_edge), task in zip(keys, tasks):
-            group = groups[kind]
+        for (key, variant, edge), task in zip(keys, tasks):
+            group = groups[key]
             points = check_points(group["data"], group["clock"])
-            values = tables[kind, data_edge]["values"]
-            checks.append(ch.ConstraintCheck(task, tuple((x, y, interpolate(group["data"], group["clock"], values, x, y))
+            table = group["tables"][edge]
+            checks.append(ch.ConstraintCheck(task, tuple((x, y, interpolate(group["data"], group["clock"], table, x, y))
                                                          for _, _, x, y in points), CONSTRAINT_BOUND))
             places.append(points)
-        found = spice.fan_out(ch.constraint_check, checks, jobs, f"{name} constraint check")
+        results = spice.fan_out(ch.constraint_check, checks, jobs, f"{name} constraint check")
+        verdicts = {}
+        for (key, variant, edge), points, result in zip(keys, places, results):
+            for place, outcome in zip(points, result):
+                entry = verdicts.setdefault((key, edge, place), {"above": True, "below": False, "outcome": outcome})
+                entry["above"] = entry["above"] and outcome["passes_above"]
+                entry["below"] = entry["below"] or outcome["fails_below"]
 
-        for kind in [kind for kind, group in groups.items() if group["open"]]:
-            group, missed = groups[kind], []
-            for (key_kind, data_edge), points, results in zip(keys, places, found):
-                if key_kind != kind:
-                    continue
-                missed += [(place, data_edge, result) for place, result in zip(points, results)
-                           if not (result["passes_above"] and result["fails_below"])]
+        for key, group in groups.items():
+            if not group["open"]:
+                continue
+            missed = [(place, edge, entry) for (other, edge, place), entry in verdicts.items()
+                      if other == key and not (entry["above"] and entry["below"])]
             group["history"].append({"data_index": list(group["data"]), "clock_index": list(group["clock"]),
-                                     "points_checked": 2 * len(check_points(group["data"], group["clock"])),
-                                     "missed": [f"{data_edge} at data {result['data_slew']:g} ps, clock {result['clock_slew']:g} ps: table "
-                                                f"{result['table']:.2f} ps " + ("optimistic" if not result["passes_above"] else "pessimistic")
-                                                + f" by more than {CONSTRAINT_BOUND:g} ps" for (_, _, _, _), data_edge, result in missed]})
+                                     "points_checked": len(check_points(group["data"], group["clock"])),
+                                     "missed": [f"{edge} at data {entry['outcome']['data_slew']:g} ps, clock {entry['outcome']['clock_slew']:g} ps: "
+                                                f"table {entry['outcome']['table']:.2f} ps " + ("pessimistic" if entry["above"] else "optimistic")
+                                                + f" by more than {CONSTRAINT_BOUND:g} ps" for _, edge, entry in missed]})
             if not missed:
                 group["open"] = False
                 continue
             if round_number == CONSTRAINT_ROUNDS:
-                raise ch.CharacterizeError(f"{name} {kind} at {corner.name}: interpolation still misses after {CONSTRAINT_ROUNDS} rounds: "
-                                           + "; ".join(group["history"][-1]["missed"]))
+                raise ch.CharacterizeError(f"{name} {key[1]} of {key[0]} at {corner.name}: interpolation still misses after "
+                                           f"{CONSTRAINT_ROUNDS} rounds: " + "; ".join(group["history"][-1]["missed"]))
+
             # a centre miss adds both midpoints only where no edge of its cell shows the bent axis
             data_middles, clock_middles = geometric_midpoints(group["data"]), geometric_midpoints(group["clock"])
             bent_data = {at for (axis, at, _, _), _, _ in missed if axis == "data"}
@@ -166,53 +203,37 @@ def constraint_groups(name, cell, corner, header, grid, load, jobs):
             break
 
     constraints = []
-    for kind, group in groups.items():
-        constraints.append({"pin": cell["data"], "related_pin": cell["clock"], "timing_type": f"{kind}_{edge}",
+    for (pin, kind), group in groups.items():
+        check = group["check"]
+        constraints.append({"pin": pin, "related_pin": check.related_pin, "timing_type": check.timing_type,
                             "index_1": group["data"], "index_2": group["clock"],
-                            "rise_constraint": group["rise"]["values"], "fall_constraint": group["fall"]["values"],
-                            "check": group["history"]})
+                            "rise_constraint": group["tables"]["rise"], "fall_constraint": group["tables"]["fall"],
+                            "side_states": len(check.variants), "check": group["history"]})
     return constraints
 
+
+# whole cell
 
 def characterize_cell(name, corner, grid, jobs, refine_grid=True):
     cell = config.cell(name)
     header = tuple(kit.read_header().items())
     started = time.monotonic()
-    slews, loads = list(grid["delay_slew"]), list(loads_for(cell, grid))
-    history = []
-    for round_number in range(REFINE_ROUNDS + 1):
-        results = spice.fan_out(ch.delay_table, delay_tasks(name, cell, corner, header, slews, loads), jobs, f"{name} delay")
-        tables = dict(zip(("rise", "fall"), results))
-        if not refine_grid:
-            break
-        new_slews, new_loads, worst, suspects = refine(name, cell, corner, header, slews, loads, tables, jobs,
-                                                        round_number < REFINE_ROUNDS)
-        history.append({"slews": slews, "loads": loads, "worst_centre_miss_pct": round(100 * worst, 3), "cells_missing": suspects})
-        # the last round's table is checked but not grown again
-        if (new_slews, new_loads) == (slews, loads) or round_number == REFINE_ROUNDS:
-            break
-        slews, loads = new_slews, new_loads
-
-    arcs = []
-    for arc in ARCS[cell["kind"]](cell):
-        arcs.append(arc | {"index_1": slews, "index_2": loads,
-                           "cell_rise": tables["rise"]["delay"], "rise_transition": tables["rise"]["slew"],
-                           "cell_fall": tables["fall"]["delay"], "fall_transition": tables["fall"]["slew"]})
-
-    constraints = constraint_groups(name, cell, corner, header, grid, loads[0], jobs) if cell["kind"] == "flop" else []
+    arcs = arc_tables(name, cell, corner, header, grid, jobs, refine_grid)
+    light = min(arc["index_2"][0] for arc in arcs)
+    constraints = constraint_groups(name, cell, corner, header, grid, light, jobs) if cells.checks(cell) else []
 
     pins = {}
-    inputs, outputs = ch.arc_pins(name, cell)
     middle = grid["delay_slew"][len(grid["delay_slew"]) // 2]
-    tasks = [ch.CapacitanceTask(name, corner, header, pin, middle, loads[0]) for pin in inputs]
+    inputs = cells.inputs(cell)
+    tasks = [ch.CapacitanceTask(name, corner, header, pin, middle, light) for pin in inputs]
     for pin, found in zip(inputs, spice.fan_out(ch.capacitance, tasks, jobs, f"{name} capacitance")):
         pins[pin] = {"direction": "input"} | found
-    for pin in outputs:
-        pins[pin] = {"direction": "output", "max_capacitance": loads[-1]}
+    for pin in cells.outputs(cell):
+        pins[pin] = {"direction": "output", "max_capacitance": max(arc["index_2"][-1] for arc in arcs)}
 
     return cell | {"cell": name, "corner": {"name": corner.name, "vdd": corner.vdd, "temp": corner.temp},
-            "area": kit.area(name), "pins": pins, "arcs": arcs, "constraints": constraints,
-            "grid": history, "seconds": round(time.monotonic() - started, 1)}
+                   "area": kit.area(name), "pins": pins, "arcs": arcs, "constraints": constraints,
+                   "seconds": round(time.monotonic() - started, 1)}
 
 
 def main(argv=None):

@@ -44,12 +44,13 @@ def race(runner, task):
     vdd = task.corner.vdd
 
     def trial(gap):
-        values, edge = point.values(gap)
+        plan, values = point.trial(gap)
+        edge = plan.output_edge
         ratio = math.inf if values["delay"] is None else values["delay"] / PS / point.reference
         level = vdd if edge == "rise" else 0.0
         away = level - values["lowest"] if edge == "rise" else values["highest"] - level
         kept = abs(values["final"] - level) <= GLITCH * vdd and away < GLITCH * vdd
-        return ratio, kept, judge(values, point.reference, edge, vdd)
+        return ratio, kept, judge(values, point.reference, plan, vdd)
 
     return trial
 

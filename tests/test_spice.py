@@ -12,7 +12,8 @@ def inverter():
     corner = config.corner("tt_0p70v_25c")
     header = kit.read_header()
     deck = decks.render("edge", CELL, corner, header, ["A"], ["Y"])
-    stimulus, _, _, start = characterize.inverter_sequence(config.cell(CELL), corner, header, SLEW, "rise", 30.0)
+    plan = characterize.inverter_sequence(config.cell(CELL), corner, header, SLEW, "rise", 30.0)
+    stimulus, start = plan.stimulus, plan.start
     alters = stimulus.alters() + [f"alter cload_y = {LOAD * characterize.FF:.6e}"]
     return deck, alters, start, characterize.threshold_values(corner, header, "rise")
 
