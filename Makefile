@@ -9,15 +9,19 @@ export PYTHONPATH := $(CURDIR)
 
 .PHONY: deps lib views sample check test signoff-sample signoff clean
 .DELETE_ON_ERROR:
-.SECONDARY:
 
 deps: build/.deps
 build/.deps: pyproject.toml
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
 	mkdir -p build && touch $@
 
+TABLES := $(foreach cell,$(CELLS),build/tables/$(CORNER)/$(cell).json)
+SAMPLE_TABLES := $(foreach cell,$(SAMPLE_CELLS),build/sample/tables/tt_0p70v_25c/$(cell).json)
+VIEWS := $(foreach cell,$(CELLS),build/verilog/$(cell).v)
+SAMPLE_VIEWS := $(foreach cell,$(SAMPLE_CELLS),build/sample/verilog/$(cell).v)
+
 # release library at one corner, with the Verilog views checked against it
-lib: build/lib/jig_orbit_$(CORNER).lib views
+lib: $(TABLES) build/lib/jig_orbit_$(CORNER).lib views
 
 build/tables/$(CORNER)/%.json: build/.deps
 	$(PYTHON) -m jig_orbit.run --profile release --corner $(CORNER) --cell $* --out build/tables/$(CORNER) -j $(JOBS) --run "$(RUN)"
@@ -29,7 +33,7 @@ build/lib/jig_orbit_$(CORNER).lib: $(foreach cell,$(CELLS),build/lib/$(CORNER)/$
 	$(PYTHON) -m jig_orbit.write merge $(CORNER) $@ $^
 
 # Verilog views: specify values from the typical corner, parsed back by Yosys and compared with the Liberty
-views: $(foreach cell,$(CELLS),build/verilog/$(cell).ok)
+views: $(VIEWS) $(foreach cell,$(CELLS),build/verilog/$(cell).ok)
 
 build/verilog/%.v: build/tables/tt_0p70v_25c/%.json
 	$(PYTHON) -m jig_orbit.verilog write $< $@
@@ -38,7 +42,7 @@ build/verilog/%.ok: build/verilog/%.v build/lib/jig_orbit_tt_0p70v_25c.lib
 	$(PYTHON) -m jig_orbit.verilog check $< build/lib/jig_orbit_tt_0p70v_25c.lib $* && touch $@
 
 # CI sample: DFFHQNx2 and INVx1 on the short constraint index
-sample: build/sample/lib/jig_orbit_tt_0p70v_25c.lib $(foreach cell,$(SAMPLE_CELLS),build/sample/verilog/$(cell).ok)
+sample: $(SAMPLE_TABLES) build/sample/lib/jig_orbit_tt_0p70v_25c.lib $(SAMPLE_VIEWS) $(foreach cell,$(SAMPLE_CELLS),build/sample/verilog/$(cell).ok)
 
 build/sample/verilog/%.v: build/sample/tables/tt_0p70v_25c/%.json
 	$(PYTHON) -m jig_orbit.verilog write $< $@

@@ -36,12 +36,12 @@ Findings of the plan review
      - DHLx1 gives no Q edge after its closing edge when data is on time, so a clock-referenced push-out rule rejects every point.
      - high
      - Latch constraints by D to Q push-out from the data edge, hold by a kept value.
-     - Not built yet: the latch characterisation brings a DHLx1 point checked against its waveform.
+     - ``tests/test_constraints.py``: a DHLx1 setup and a DHLx1 hold point simulated again at the reported value, where the criterion holds, and 1 ps shorter, where the push-out passes 10 % or the value is lost; the criterion's limits in ``test_pushout_limit`` and ``test_kept_level_limit_both_senses``. Signoff's arcs check simulates DHLx1 and DLLx3 at one setup and one hold point of each table.
    * - R5
      - A positive-edge register maps onto DFFHQNx2 with ``$_NOT_`` cells, which stay unmapped without an inverter in the library.
      - high
      - INVx1 is characterised and written into every library.
-     - INVx1 is in the CI sample library and passes signoff's liberty, logic and arcs checks; the mapping run comes with the flop-and-wire design.
+     - INVx1 is in the CI sample library and in every written library, and passes signoff's liberty, logic and arcs checks. The mapping run itself comes with the flop-and-wire design.
    * - R6
      - A CI build of the sample cell alone cannot map, annotate or time a design that uses all six cells.
      - high

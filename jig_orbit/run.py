@@ -49,10 +49,13 @@ def misses(direct, estimate):
 def arc_measure(name, arc_number, arc, corner, header, jobs):
     """A function of (slews, loads) giving both edges' delay and slew tables, the slowest side state kept point by point."""
     def measure(slews, loads, label):
-        keys = [(variant, edge) for variant in range(len(arc.variants)) for edge in EDGES]
-        tasks = [ch.TableTask(name, corner, header, edge, tuple(slews), tuple(loads), arc_number, variant) for variant, edge in keys]
+        # one task a slew row, so that the rows of a table share the workers
+        keys = [(variant, edge, slew) for variant in range(len(arc.variants)) for edge in EDGES for slew in slews]
+        tasks = [ch.TableTask(name, corner, header, edge, (slew,), tuple(loads), arc_number, variant) for variant, edge, slew in keys]
         found = dict(zip(keys, spice.fan_out(ch.delay_table, tasks, jobs, f"{name} {arc.related_pin}-{arc.pin} {label}")))
-        return {edge: {kind: ch.worst_of([found[variant, edge][kind] for variant in range(len(arc.variants))])
+        rows = {(variant, edge): {kind: [found[variant, edge, slew][kind][0] for slew in slews] for kind in ("delay", "slew")}
+                for variant in range(len(arc.variants)) for edge in EDGES}
+        return {edge: {kind: ch.worst_of([rows[variant, edge][kind] for variant in range(len(arc.variants))])
                        for kind in ("delay", "slew")} for edge in EDGES}
     return measure
 
@@ -143,6 +146,8 @@ def constraint_groups(name, cell, corner, header, grid, load, jobs):
                  for key, variant, edge in keys]
         found = dict(zip(keys, spice.fan_out(ch.constraint_table, tasks, jobs, f"{name} constraints")))
         for (key, variant, edge), result in found.items():
+            groups[key]["trials"] = groups[key].get("trials", 0) + result["trials"]
+        for (key, variant, edge), result in found.items():
             group = groups[key]
             known = group["known"].setdefault((variant, edge), {})
             for i, x in enumerate(group["data"]):
@@ -208,7 +213,7 @@ def constraint_groups(name, cell, corner, header, grid, load, jobs):
         constraints.append({"pin": pin, "related_pin": check.related_pin, "timing_type": check.timing_type,
                             "index_1": group["data"], "index_2": group["clock"],
                             "rise_constraint": group["tables"]["rise"], "fall_constraint": group["tables"]["fall"],
-                            "side_states": len(check.variants), "check": group["history"]})
+                            "side_states": len(check.variants), "bisection_trials": group.get("trials", 0), "check": group["history"]})
     return constraints
 
 

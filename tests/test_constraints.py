@@ -4,9 +4,10 @@ import pytest
 
 from jig_orbit import config, decks, kit, spice
 from jig_orbit.characterize import (GLITCH, PS, PUSHOUT, CharacterizeError, ConstraintTask, Race, arc_pins, constraint_table,
-                                    judge, worst_of)
+                                    Plan, judge, worst_of)
 
 CELL = "DFFHQNx2_ASAP7_75t_R"
+LATCH = "DHLx1_ASAP7_75t_R"
 SLEW, LOAD = 5.0, 0.72
 
 
@@ -45,20 +46,20 @@ def race(runner, task):
 
     def trial(gap):
         plan, values = point.trial(gap)
-        edge = plan.output_edge
-        ratio = math.inf if values["delay"] is None else values["delay"] / PS / point.reference
-        level = vdd if edge == "rise" else 0.0
-        away = level - values["lowest"] if edge == "rise" else values["highest"] - level
+        ratio = 0.0 if not plan.output_edge else math.inf if values["delay"] is None else values["delay"] / PS / point.reference
+        level = vdd if plan.level else 0.0
+        away = level - values["lowest"] if plan.level else values["highest"] - level
         kept = abs(values["final"] - level) <= GLITCH * vdd and away < GLITCH * vdd
         return ratio, kept, judge(values, point.reference, plan, vdd)
 
     return trial
 
 
-@pytest.mark.parametrize("kind, data_edge", [("setup", "rise"), ("setup", "fall"), ("hold", "rise"), ("hold", "fall")])
-def test_reported_value_holds(kind, data_edge, header, tmp_path):
+@pytest.mark.parametrize("cell, kind, data_edge", [(CELL, "setup", "rise"), (CELL, "setup", "fall"), (CELL, "hold", "rise"),
+                                                   (CELL, "hold", "fall"), (LATCH, "setup", "rise"), (LATCH, "hold", "fall")])
+def test_reported_value_holds(cell, kind, data_edge, header, tmp_path):
     corner = config.corner("tt_0p70v_25c")
-    task = ConstraintTask(CELL, corner, header, kind, data_edge, (SLEW,), (SLEW,), LOAD)
+    task = ConstraintTask(cell, corner, header, kind, data_edge, (SLEW,), (SLEW,), LOAD)
     table = constraint_table(spice.Runner(tmp_path / "run", tmp_path / "table"), task)
     reported = table["values"][0][0]
 
@@ -70,3 +71,37 @@ def test_reported_value_holds(kind, data_edge, header, tmp_path):
     ratio, kept, passed = trial(reported - 1.0)
     assert not passed and (ratio > PUSHOUT or not kept), f"{kind} {data_edge} at {reported - 1:.2f} ps: push-out {ratio:.3f}, kept {kept}"
     assert check.hits == 0 and check.runs >= 3
+
+
+# pass criteria just either side of their limits
+
+def plan_for(output_edge, level):
+    return Plan(None, "CLK", "rise", 0.0, output_edge, level)
+
+
+def values(delay, final, lowest, highest):
+    return {"delay": None if delay is None else delay * PS, "final": final, "lowest": lowest, "highest": highest}
+
+
+def test_pushout_limit():
+    plan, vdd, reference = plan_for("rise", 1), 0.7, 50.0
+    assert judge(values(reference * PUSHOUT - 0.01, vdd, vdd, vdd), reference, plan, vdd)
+    assert not judge(values(reference * PUSHOUT + 0.01, vdd, vdd, vdd), reference, plan, vdd)
+    assert not judge(values(None, vdd, vdd, vdd), reference, plan, vdd)
+
+
+def test_kept_level_limit_both_senses():
+    vdd = 0.7
+    high, low = plan_for(None, 1), plan_for(None, 0)
+    assert judge(values(None, vdd, vdd * (1 - GLITCH) + 0.001, vdd), 50.0, high, vdd)
+    assert not judge(values(None, vdd, vdd * (1 - GLITCH) - 0.001, vdd), 50.0, high, vdd)
+    assert judge(values(None, 0.0, 0.0, vdd * GLITCH - 0.001), 50.0, low, vdd)
+    assert not judge(values(None, 0.0, 0.0, vdd * GLITCH + 0.001), 50.0, low, vdd)
+    # a dip judged against the wrong level must not pass
+    assert not judge(values(None, 0.0, 0.0, 0.0), 50.0, high, vdd)
+
+
+def test_final_level_limit():
+    plan, vdd = plan_for("fall", 0), 0.7
+    assert judge(values(40.0, vdd * GLITCH - 0.001, 0.0, vdd * GLITCH - 0.001), 50.0, plan, vdd)
+    assert not judge(values(40.0, vdd * GLITCH + 0.001, 0.0, vdd * GLITCH + 0.001), 50.0, plan, vdd)

@@ -1,0 +1,136 @@
+jig-orbit reference manual
+==========================
+
+jig-orbit characterises ASAP7 sequential cells of the R flavour with ngspice on the kit's own transistor netlists (``asap7sc7p5t_28_R.sp``, with their extracted parasitics) and the kit's BSIM-CMG models. It writes one Liberty library per corner and one Verilog view per cell. The built cells are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - storage
+     - output arcs
+     - constraints
+   * - DFFHQNx2
+     - ``ff``, clocked on CLK
+     - CLK to QN, ``rising_edge``
+     - D to CLK, ``setup_rising``, ``hold_rising``
+   * - DFFLQx4
+     - ``ff``, clocked on !CLK
+     - CLK to Q, ``falling_edge``
+     - D to CLK, ``setup_falling``, ``hold_falling``
+   * - DHLx1
+     - ``latch``, enable CLK
+     - CLK to Q ``rising_edge``, D to Q ``combinational``
+     - D to CLK, ``setup_falling``, ``hold_falling``
+   * - DLLx3
+     - ``latch``, enable !CLK
+     - CLK to Q ``falling_edge``, D to Q ``combinational``
+     - D to CLK, ``setup_rising``, ``hold_rising``
+   * - ICGx2
+     - ``latch_posedge_precontrol``
+     - CLK to GCLK ``combinational``
+     - ENA and SE to CLK, ``setup_rising``, ``hold_rising``
+   * - SDFHx1
+     - ``ff``, next state ``(SE & SI) | (!SE & D)``
+     - CLK to QN, ``rising_edge``
+     - D, SI and SE to CLK, ``setup_rising``, ``hold_rising``
+   * - INVx1
+     - none
+     - A to Y, ``combinational``
+     - none
+
+Pin roles are kept in ``config/cells.toml``, and the arcs, constraints and side states of each kind of cell in ``jig_orbit/cells.py``.
+
+Simulation
+----------
+
+Each worker process holds one libngspice instance, loads the OSDI model once and runs with ``num_threads=1``. A deck template from ``decks/`` is loaded once per table. Every point changes the piecewise-linear sources and the load capacitor with ``alter`` and sends its own ``tran`` command with ``uic``, whose stop time is sized to that point. Every run sets ``.options klu method=gear reltol=1e-3 abstol=1e-10``. The absolute current tolerance of 1e-10 A is needed because SDFHx1 through SI at 5 ps and 46.08 fF stopped with a time step too small at the default of 1e-12 A.
+
+The ``.measure`` lines of a template are sent as ``meas`` commands after each point's transient. A measure that fails raises an error naming the deck, the point and the measure, and no earlier value is reused. Results are cached under ``build/cache/`` by the SHA-256 of the deck text, the contents of every included file, the OSDI model, the alter commands, the ``tran`` command, the measure lines and the ngspice version. Only successful runs are cached.
+
+Stimulus
+--------
+
+Every input is a straight rail-to-rail ramp whose 10 % to 90 % time is the table slew, so the full ramp lasts the slew divided by 0.8. The thresholds and the slew derate are read from the kit's library header at run time. The supply ramps from 0 V over 20 ps and every input follows it. Edges that only set a state use a 10 ps slew.
+
+Each run starts from the supply ramp, then puts the cell into the opposite state: a clock pulse for flip-flops, an open phase for latches. The measured edge comes only after the output has settled within 2 % of its rail. A run whose output has not settled, before or after the measured edge, is repeated with the window doubled, at most four times, and then raises.
+
+Delay and slew
+--------------
+
+Delay runs from the related pin's 50 % crossing to the output's 50 % crossing, and slew is the output's 10 % to 90 % time. The load is a capacitor on the output. A clock-to-output run moves the data 100 ps plus twice the clock slew before the clock edge, so the delay is relaxed. Where an arc has side states, each is a separate run and the larger value is kept point by point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - arc
+     - side states
+   * - SDFHx1 CLK to QN
+     - SE low with data through D, SE high with data through SI
+   * - ICGx2 CLK to GCLK
+     - enabled through ENA with SE low, enabled through SE with ENA low
+
+Setup and hold
+--------------
+
+Setup and hold are found by bisection on the time between the constrained pin's edge and the clock edge, both at their 50 % crossings. The first bracket of a table is plus and minus twice the larger slew, and each later point starts from its neighbour's result plus and minus 10 ps. A bracket that does not hold is widened by doubling, at most four times at each end, and bisection stops at 0.5 ps or after 16 steps. The passing end of the last bracket is written. The reference delay is that of the same run with the pin relaxed, and the load is the smallest of the delay index.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell kind
+     - a trial passes when
+   * - flip-flop and scan flop
+     - the clock-to-output delay is at most 1.10 times the reference and the output then stays within 10 % of the supply of its new level
+   * - latch, setup
+     - Q takes the new value with a D to Q delay, measured from the data edge, at most 1.10 times the transparent D to Q delay, and keeps it after the latch closes
+   * - latch, hold
+     - Q keeps the stored value and moves by less than 10 % of the supply
+   * - clock gate, enable in time or late disable
+     - GCLK rises with a delay at most 1.10 times the relaxed CLK to GCLK delay and stays high
+   * - clock gate, disable in time or late enable
+     - GCLK stays below 10 % of the supply
+
+In a hold trial the pin is first relaxed at the level that the clock stores, and moves away after the clock edge, so the output switches at the edge and push-out shows. For SE of SDFHx1, both stored levels are bisected (D low and SI high, D high and SI low) and the larger limit is kept.
+
+Pin capacitance
+---------------
+
+Each input is driven by a 40 ps ramp while the other pins hold a state in which the output does not move. Capacitance is the charge drawn from the driving source over the swing, for rise and fall separately, as the mean over the held states (for example both clock levels for a data pin). Where the output must switch (INVx1), it drives the smallest load of the index.
+
+Table grids
+-----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - table
+     - index_1
+     - index_2
+   * - delay and slew
+     - input slew 5, 10, 20, 40, 80, 160, 320 ps
+     - load 0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08 fF, plus 92.16 fF for x3 and x4 cells
+   * - setup and hold, release
+     - data slew 5, 40, 320 ps
+     - clock slew 5, 40, 320 ps
+   * - setup and hold, CI sample
+     - data slew 5, 80 ps
+     - clock slew 5, 80 ps
+
+Both kinds of table are refined where bilinear interpolation misses direct runs.
+
+Delay and slew tables are run directly at the centre of every table cell. Where interpolation misses by more than 2 %, the two midpoints of the cell are tried on their own and the interval whose midpoint misses is split, or both intervals where neither does. The last of at most three rounds is checked and not grown again, and the worst miss of each round is kept in the cell's results under ``grid``.
+
+Setup and hold tables are tested at the geometric midpoint of every interval along every index line and at the centre of every index cell. At each such point one trial at the interpolated value plus 2 ps must pass and one at the interpolated value minus 2 ps must fail, for every side state. Where a point misses, the geometric midpoint of the bent interval is added to the index of that setup or hold group, and a centre miss adds both midpoints only where no edge of its cell missed. A table that still misses after three rounds stops the build with the missed points.
+
+Outputs
+-------
+
+``make lib`` writes a fragment per cell under ``build/lib/<corner>/`` and merges them with the header into ``build/lib/jig_orbit_<corner>.lib``. The header carries the kit's units and thresholds, ``nom_voltage``, ``nom_temperature``, ``voltage_map`` and one operating condition for the corner. Every cell has ``pg_pin`` VDD and VSS, and every signal pin ``related_power_pin`` and ``related_ground_pin``.
+
+``build/verilog/<cell>.v`` is a behavioural model with a ``specify`` block. Path delays are the Liberty values at 40 ps input slew and the middle load of the index, and each setup and hold pair is one ``$setuphold`` with signed limits at 40 ps data and clock slew. Where 40 ps is not an index point, the bilinear value is written and its comment says so. Icarus compiles every view with ``-gspecify``, and Yosys ``read_verilog -specify`` parses it back for a value-for-value comparison with the Liberty (``python3 -m jig_orbit.verilog check``). Icarus does not evaluate timing checks, so setup and hold are checked only by this comparison.
+
+Accuracy
+--------
+
+``python3 -m jig_orbit.accuracy REPORT REFERENCE CORNER`` reads signoff's ``report.json`` and ``models/reference.<corner>.csv`` and prints, per arc class, the median and worst error against the kit's tables and the worst error against signoff's own ngspice runs. ``reports/accuracy.md`` holds its output for the typical corner, with the run that made it.
