@@ -8,17 +8,17 @@ Two commands do all the set-up. Each installs the Python packages it needs first
 
 | command | what it does |
 |---|---|
-| `make lib` | characterises the cells built so far at the default corner (tt_0p70v_25c) and writes `build/lib/jig_orbit_tt_0p70v_25c.lib` |
+| `make lib` | characterises the seven cells at the default corner (tt_0p70v_25c), writes `build/lib/jig_orbit_tt_0p70v_25c.lib` and the Verilog views `build/verilog/<cell>.v`, and checks every view against the library |
 | `make check` | runs the test suite |
 
-`make sample` builds the CI sample library (DFFHQNx2 and INVx1 on a short constraint index) into `build/sample/lib/`. `-j` is taken from `JOBS` (default: the number of cores); each worker holds one libngspice instance.
+`make sample` builds the CI sample library (DFFHQNx2 and INVx1 on a short constraint index) and its views into `build/sample/`. `-j` is taken from `JOBS` (default: the number of cores); each worker holds one libngspice instance.
 
 ## Required tools
 
 | tool | used for |
 |---|---|
 | ngspice 45 with libngspice and KLU | every simulation, with the kit's BSIM-CMG OSDI model |
-| OpenSTA (`sta`) and Yosys | reading the written Liberty in the tests |
+| OpenSTA (`sta`), Yosys and Icarus Verilog | reading the written Liberty and Verilog views |
 | `signoff` | the project's sign-off of the written libraries |
 | Python 3.11 | the package `jig_orbit` (numpy, liberty-parser, pytest) |
 
@@ -40,5 +40,5 @@ The files under `signoff/*.limits.toml` are locked copies and are never edited h
 | `signoff/` | signoff configurations, locked limits, `pending` |
 | `lib/` | the committed Liberty sample, compared with the rebuilt one by signoff |
 | `reports/` | short committed reports, each naming its run |
-| `doc/` | reference manual and the design review table |
+| `doc/` | reference manual (`manual.rst`) and the design review table (`design_review.rst`) |
 | `tests/` | pytest; `cases/` written here, `fixtures/` from elsewhere, `faults/` planted bugs |
