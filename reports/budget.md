@@ -9,7 +9,7 @@ The figures below were measured on the development machine (8 cores, 24 GiB) on 
 | one transient at the slowest point (DFFHQNx2 CLK to QN, 320 ps, 46.08 fF, tt_0p56v_m40c), output rise | 0.94 s, window 1.9 ns | `taskset -c 0 python3 -m jig_orbit.budget`, empty cache, engine started before timing |
 | the same, output fall | 0.92 s | the same run |
 | mean transients per bisected constraint point | 9.7 (620 transients over 64 points, each with its reference run) | DLLx3 at tt_0p70v_25c, release index, in `make lib` ("make lib, all cells at tt_0p70v_25c") |
-| typical-corner build of DFFHQNx2, DFFLQx4 and INVx1 | 36 min 29 s wall, 130 MB peak resident memory | `/usr/bin/time -v taskset -c 0,1 make lib JOBS=2 CELLS="DFFHQNx2_ASAP7_75t_R DFFLQx4_ASAP7_75t_R INVx1_ASAP7_75t_R"` in a clean clone with an empty cache |
+| typical-corner build of DFFHQNx2, DFFLQx4 and INVx1 | 36 min 29 s wall, 130 MB peak resident memory | GNU `time -v taskset -c 0,1 make lib JOBS=2 CELLS="DFFHQNx2_ASAP7_75t_R DFFLQx4_ASAP7_75t_R INVx1_ASAP7_75t_R"` in a clean clone with an empty cache |
 | of which DFFHQNx2, DFFLQx4, INVx1 | 988 s, 1171 s, 20 s | the same run |
 | typical-corner build of all seven cells | 77 min 31 s wall, 311 CPU minutes for five of the cells (INVx1 and DHLx1 ran beside it on two other cores, 24 s and 213 s; ICGx2 also ran there for about 5 minutes before that copy was stopped, so the CPU time is a little high) | `taskset -c 2-7 make lib JOBS=6`, with no cache entry valid for the current deck options |
 | of which DFFHQNx2, DFFLQx4, DLLx3, ICGx2, SDFHx1 | 678 s, 836 s, 326 s, 561 s, 2230 s | the same run |
