@@ -7,7 +7,8 @@ RUN ?= make
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: deps lib views sample check test signoff-sample signoff clean
+.PHONY: deps lib views sample sample-predicted check test signoff-sample signoff clean
+.SECONDEXPANSION:
 .DELETE_ON_ERROR:
 
 deps: build/.deps
@@ -16,7 +17,6 @@ build/.deps: pyproject.toml
 	mkdir -p build && touch $@
 
 TABLES := $(foreach cell,$(CELLS),build/tables/$(CORNER)/$(cell).json)
-SAMPLE_TABLES := $(foreach cell,$(SAMPLE_CELLS),build/sample/tables/tt_0p70v_25c/$(cell).json)
 VIEWS := $(foreach cell,$(CELLS),build/verilog/$(cell).v)
 SAMPLE_VIEWS := $(foreach cell,$(SAMPLE_CELLS),build/sample/verilog/$(cell).v)
 
@@ -41,23 +41,55 @@ build/verilog/%.v: build/tables/tt_0p70v_25c/%.json
 build/verilog/%.ok: build/verilog/%.v build/lib/jig_orbit_tt_0p70v_25c.lib
 	$(PYTHON) -m jig_orbit.verilog check $< build/lib/jig_orbit_tt_0p70v_25c.lib $* && touch $@
 
-# CI sample: DFFHQNx2 and INVx1 on the short constraint index
-sample: $(SAMPLE_TABLES) build/sample/lib/jig_orbit_tt_0p70v_25c.lib $(SAMPLE_VIEWS) $(foreach cell,$(SAMPLE_CELLS),build/sample/verilog/$(cell).ok)
+# CI sample: DFFHQNx2 and INVx1 on the short constraint index, fitted on six corners, tt_0p63v_125c predicted
+SAMPLE_FIT := tt_0p56v_25c tt_0p56v_125c tt_0p70v_25c tt_0p70v_125c tt_0p77v_25c tt_0p77v_125c
+SAMPLE_PREDICTED := tt_0p63v_125c
+SAMPLE_LIBS := build/sample/lib/jig_orbit_tt_0p70v_25c.lib build/sample/lib/jig_orbit_$(SAMPLE_PREDICTED).lib
+SAMPLE_HELDOUT := $(foreach cell,$(SAMPLE_CELLS),build/sample/heldout/$(SAMPLE_PREDICTED)/$(cell).json)
+SAMPLE_TABLES := $(foreach corner,$(SAMPLE_FIT) $(SAMPLE_PREDICTED),$(foreach cell,$(SAMPLE_CELLS),build/sample/tables/$(corner)/$(cell).json))
+SAMPLE_FRAGMENTS := $(foreach corner,tt_0p70v_25c $(SAMPLE_PREDICTED),$(foreach cell,$(SAMPLE_CELLS),build/sample/lib/$(corner)/$(cell).lib))
+SAMPLE_STEPS := $(foreach corner,$(SAMPLE_FIT),$(foreach cell,$(SAMPLE_CELLS),build/sample/refined/$(corner)/$(cell).json)) \
+	$(foreach cell,$(SAMPLE_CELLS),build/sample/index/$(cell).json)
+
+# every step is named, so that make keeps each and rebuilds none that is up to date
+sample: $(SAMPLE_STEPS) $(SAMPLE_TABLES) $(SAMPLE_FRAGMENTS) $(SAMPLE_LIBS) $(SAMPLE_VIEWS) $(foreach cell,$(SAMPLE_CELLS),build/sample/verilog/$(cell).ok) $(SAMPLE_HELDOUT)
+
+# the predicted library alone, without its held-out runs
+sample-predicted: $(filter build/sample/tables/$(SAMPLE_PREDICTED)/%,$(SAMPLE_TABLES)) $(filter build/sample/lib/$(SAMPLE_PREDICTED)/%,$(SAMPLE_FRAGMENTS)) build/sample/lib/jig_orbit_$(SAMPLE_PREDICTED).lib
+
+# refined per corner, then rebuilt on indices shared by every fit corner
+define sample_corner
+build/sample/refined/$(1)/%.json: build/.deps
+	$$(PYTHON) -m jig_orbit.run --profile sample --corner $(1) --cell $$* --out build/sample/refined/$(1) -j $$(JOBS) --run "$$(RUN)"
+
+build/sample/tables/$(1)/%.json: build/sample/index/%.json
+	$$(PYTHON) -m jig_orbit.run --profile sample --corner $(1) --cell $$* --index $$< --out build/sample/tables/$(1) -j $$(JOBS) --run "$$(RUN)"
+endef
+$(foreach corner,$(SAMPLE_FIT),$(eval $(call sample_corner,$(corner))))
+
+SAMPLE_REFINED = $(foreach corner,$(SAMPLE_FIT),build/sample/refined/$(corner)/$(1).json)
+SAMPLE_FITTED = $(foreach corner,$(SAMPLE_FIT),build/sample/tables/$(corner)/$(1).json)
+
+build/sample/index/%.json: $$(call SAMPLE_REFINED,%)
+	$(PYTHON) -m jig_orbit.index $@ $^
+
+build/sample/tables/$(SAMPLE_PREDICTED)/%.json: $$(call SAMPLE_FITTED,%)
+	$(PYTHON) -m jig_orbit.predict $(SAMPLE_PREDICTED) $@ $^ --run "$(RUN)"
+
+build/sample/heldout/$(SAMPLE_PREDICTED)/%.json: build/sample/tables/$(SAMPLE_PREDICTED)/%.json
+	$(PYTHON) -m jig_orbit.heldout $< $@ -j $(JOBS)
+
+build/sample/lib/%.lib: build/sample/tables/%.json
+	$(PYTHON) -m jig_orbit.write fragment $< $@
+
+build/sample/lib/jig_orbit_%.lib: $$(foreach cell,$$(SAMPLE_CELLS),build/sample/lib/%/$$(cell).lib)
+	$(PYTHON) -m jig_orbit.write merge $* $@ $^
 
 build/sample/verilog/%.v: build/sample/tables/tt_0p70v_25c/%.json
 	$(PYTHON) -m jig_orbit.verilog write $< $@
 
 build/sample/verilog/%.ok: build/sample/verilog/%.v build/sample/lib/jig_orbit_tt_0p70v_25c.lib
 	$(PYTHON) -m jig_orbit.verilog check $< build/sample/lib/jig_orbit_tt_0p70v_25c.lib $* && touch $@
-
-build/sample/tables/tt_0p70v_25c/%.json: build/.deps
-	$(PYTHON) -m jig_orbit.run --profile sample --corner tt_0p70v_25c --cell $* --out build/sample/tables/tt_0p70v_25c -j $(JOBS) --run "$(RUN)"
-
-build/sample/lib/tt_0p70v_25c/%.lib: build/sample/tables/tt_0p70v_25c/%.json
-	$(PYTHON) -m jig_orbit.write fragment $< $@
-
-build/sample/lib/jig_orbit_tt_0p70v_25c.lib: $(foreach cell,$(SAMPLE_CELLS),build/sample/lib/tt_0p70v_25c/$(cell).lib)
-	$(PYTHON) -m jig_orbit.write merge tt_0p70v_25c $@ $^
 
 check: build/.deps
 	$(PYTHON) -m pytest -q tests

@@ -10,7 +10,7 @@ from . import characterize as ch
 from . import config, kit, spice
 
 GRID_BOUND = 0.02
-REFINE_ROUNDS = 2
+REFINE_ROUNDS = 3
 CONSTRAINT_BOUND = 2.0  # ps
 CONSTRAINT_ROUNDS = 3
 EDGES = ("rise", "fall")
@@ -96,22 +96,30 @@ def refine(measure, slews, loads, tables, grow=True):
     return new_slews, new_loads, worst, len(suspects)
 
 
-def arc_tables(name, cell, corner, header, grid, jobs, refine_grid):
+def arc_tables(name, cell, corner, header, grid, jobs, refine_grid, fixed=None):
+    """Delay and slew tables of every arc. With `fixed` indices (shared by every corner) the grid is checked once and not grown."""
     found = []
     for number, arc in enumerate(cells.arcs(cell)):
         measure = arc_measure(name, number, arc, corner, header, jobs)
-        slews, loads = list(grid["delay_slew"]), list(loads_for(cell, grid))
+        if fixed:
+            slews, loads, rounds = list(fixed[number]["index_1"]), list(fixed[number]["index_2"]), 0
+        else:
+            slews, loads, rounds = list(grid["delay_slew"]), list(loads_for(cell, grid)), REFINE_ROUNDS
         history = []
-        for round_number in range(REFINE_ROUNDS + 1):
+        for round_number in range(rounds + 1):
             tables = measure(slews, loads, "delay")
             if not refine_grid:
                 break
-            new_slews, new_loads, worst, suspects = refine(measure, slews, loads, tables, round_number < REFINE_ROUNDS)
+            new_slews, new_loads, worst, suspects = refine(measure, slews, loads, tables, round_number < rounds)
             history.append({"slews": slews, "loads": loads, "worst_centre_miss_pct": round(100 * worst, 3), "cells_missing": suspects})
             # the last round's table is checked but not grown again
-            if (new_slews, new_loads) == (slews, loads) or round_number == REFINE_ROUNDS:
+            if (new_slews, new_loads) == (slews, loads) or round_number == rounds:
                 break
             slews, loads = new_slews, new_loads
+        if history and history[-1]["cells_missing"]:
+            raise ch.CharacterizeError(f"{name} {arc.related_pin} to {arc.pin} at {corner.name}: linear interpolation still misses the "
+                                       f"centre runs by up to {history[-1]['worst_centre_miss_pct']:.2f} % in {history[-1]['cells_missing']} "
+                                       f"table cells after {rounds} rounds")
         found.append({"pin": arc.pin, "related_pin": arc.related_pin, "timing_type": arc.timing_type, "timing_sense": arc.timing_sense,
                       "index_1": slews, "index_2": loads,
                       "cell_rise": tables["rise"]["delay"], "rise_transition": tables["rise"]["slew"],
@@ -131,14 +139,19 @@ def check_points(data_index, clock_index):
     return points
 
 
-def constraint_groups(name, cell, corner, header, grid, load, jobs):
+def constraint_groups(name, cell, corner, header, grid, load, jobs, fixed=None):
     """Setup and hold tables, the larger side state kept point by point, checked between index points and grown
-    where interpolation misses by more than the bound."""
+    where interpolation misses by more than the bound. With `fixed` indices the check runs once and nothing grows."""
     groups = {}
     for check in cells.checks(cell):
-        groups[check.pin, check.kind] = {"check": check, "data": list(grid["constraint_slew"]), "clock": list(grid["constraint_slew"]),
+        if fixed:
+            data, clock = fixed[f"{check.pin}/{check.kind}"]["index_1"], fixed[f"{check.pin}/{check.kind}"]["index_2"]
+        else:
+            data, clock = grid["constraint_slew"], grid["constraint_slew"]
+        groups[check.pin, check.kind] = {"check": check, "data": list(data), "clock": list(clock),
                                          "known": {}, "history": [], "open": True, "tables": {}}
-    for round_number in range(CONSTRAINT_ROUNDS + 1):
+    rounds = 0 if fixed else CONSTRAINT_ROUNDS
+    for round_number in range(rounds + 1):
         keys = [(key, variant, edge) for key, group in groups.items() if group["open"]
                 for variant in range(len(group["check"].variants)) for edge in EDGES]
         tasks = [ch.ConstraintTask(name, corner, header, key[1], edge, tuple(groups[key]["data"]), tuple(groups[key]["clock"]), load,
@@ -188,9 +201,9 @@ def constraint_groups(name, cell, corner, header, grid, load, jobs):
             if not missed:
                 group["open"] = False
                 continue
-            if round_number == CONSTRAINT_ROUNDS:
+            if round_number == rounds:
                 raise ch.CharacterizeError(f"{name} {key[1]} of {key[0]} at {corner.name}: interpolation still misses after "
-                                           f"{CONSTRAINT_ROUNDS} rounds: " + "; ".join(group["history"][-1]["missed"]))
+                                           f"{rounds} rounds: " + "; ".join(group["history"][-1]["missed"]))
 
             # a centre miss adds both midpoints only where no edge of its cell shows the bent axis
             data_middles, clock_middles = geometric_midpoints(group["data"]), geometric_midpoints(group["clock"])
@@ -219,13 +232,13 @@ def constraint_groups(name, cell, corner, header, grid, load, jobs):
 
 # whole cell
 
-def characterize_cell(name, corner, grid, jobs, refine_grid=True):
+def characterize_cell(name, corner, grid, jobs, refine_grid=True, fixed=None):
     cell = config.cell(name)
     header = tuple(kit.read_header().items())
     started = time.monotonic()
-    arcs = arc_tables(name, cell, corner, header, grid, jobs, refine_grid)
+    arcs = arc_tables(name, cell, corner, header, grid, jobs, refine_grid, fixed and fixed["arcs"])
     light = min(arc["index_2"][0] for arc in arcs)
-    constraints = constraint_groups(name, cell, corner, header, grid, light, jobs) if cells.checks(cell) else []
+    constraints = constraint_groups(name, cell, corner, header, grid, light, jobs, fixed and fixed["constraints"]) if cells.checks(cell) else []
 
     pins = {}
     middle = grid["delay_slew"][len(grid["delay_slew"]) // 2]
@@ -250,14 +263,18 @@ def main(argv=None):
     parser.add_argument("-j", "--jobs", type=int)
     parser.add_argument("--no-refine", action="store_true")
     parser.add_argument("--run", default="", help="name of the run, written into the results")
+    parser.add_argument("--index", help="indices shared by every corner, from jig_orbit.index")
     args = parser.parse_args(argv)
     try:
         corner = config.corner(args.corner)
         grid = profile(args.profile)
         out = Path(args.out).resolve()
         out.mkdir(parents=True, exist_ok=True)
+        shared = json.loads(Path(args.index).read_text()) if args.index else {}
         for name in args.cell:
-            result = characterize_cell(name, corner, grid, args.jobs, not args.no_refine)
+            if args.index and name not in shared:
+                raise config.ConfigError(f"{args.index} holds no indices for {name}")
+            result = characterize_cell(name, corner, grid, args.jobs, not args.no_refine, shared.get(name))
             result["run"] = args.run or f"jig_orbit.run --profile {args.profile} --corner {corner.name}"
             (out / f"{name}.json").write_text(json.dumps(result, indent=1))
             print(f"{name} at {corner.name}: {result['seconds']} s", file=sys.stderr)

@@ -33,6 +33,12 @@ library (jig_orbit_tt_0p70v_25c) {
     index_1 ("5, 80");
     index_2 ("5, 80");
   }
+  lu_table_template (constraint_template_3x2) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("5, 20, 80");
+    index_2 ("5, 80");
+  }
   lu_table_template (delay_template_11x12) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -98,19 +104,21 @@ library (jig_orbit_tt_0p70v_25c) {
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (constraint_template_2x2) {
-          index_1 ("5, 80");
+        rise_constraint (constraint_template_3x2) {
+          index_1 ("5, 20, 80");
           index_2 ("5, 80");
           values ( \
             "-3.75, 5", \
+            "-6.875, 1.875", \
             "-14.0625, -4.6875" \
           );
         }
-        fall_constraint (constraint_template_2x2) {
-          index_1 ("5, 80");
+        fall_constraint (constraint_template_3x2) {
+          index_1 ("5, 20, 80");
           index_2 ("5, 80");
           values ( \
             "11.875, 30", \
+            "8.125, 26.5625", \
             "2.8125, 21.875" \
           );
         }
