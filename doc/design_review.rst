@@ -51,7 +51,7 @@ Findings of the plan review
      - Model error (3.3 %) and interpolation error (about 3 %) each took the whole 5 %.
      - high
      - Interpolation held to 2 % by adding index points, the model to 3 %.
-     - Grid refinement in ``jig_orbit/run.py``: direct runs at the centre of every table cell, points added where linear interpolation misses by more than 2 %; the result per table is kept in the cell's results under ``grid``. The model share comes with the scaling model.
+     - Grid refinement in ``jig_orbit/run.py``: direct runs at the centre of every table cell, points added where linear interpolation misses by more than 2 %, and a build that still misses after three rounds stops. The model share is the held-out check of ``jig_orbit/heldout.py`` at grid points of the predicted corner (3 % or 2 ps), with ``reports/scaling.md`` for the CI sample.
    * - R8
      - The kit LEF has no R or C, so the wire stage stops and would take SPEF, SDF and timed paths down with it.
      - high
@@ -130,8 +130,8 @@ The check answers S2. Each setup and hold table is tested at the geometric midpo
    * - G2
      - An index refined at one corner only leaves the per-entry scaling fit without data at the other corners.
      - high
-     - Open: the index must be shared by every corner of a cell. The corner grid brings a union of the refined indices over the direct corners.
-     - ``signoff/pending`` row ``own:model:shared_index``.
+     - Each fit corner is refined on its own, the indices are joined over the fit corners (``jig_orbit/index.py``), and every fit corner is built again on the joined indices with the checks run once and nothing grown.
+     - ``tests/test_predict.py``: fit corners on other indices stop the prediction; the union of indices. The CI sample is built this way.
    * - G3
      - Bisection at every check point costs about 10 transients a point and puts the release far over four hours on two cores.
      - high
@@ -140,8 +140,8 @@ The check answers S2. Each setup and hold table is tested at the geometric midpo
    * - G4
      - At predicted corners a model error and a grid error are judged together against 2 ps.
      - high
-     - Open until the scaling model exists. The held-out check must split its bound between the two parts.
-     - Stands with the scaling model in ``signoff/pending``.
+     - The held-out check compares predicted and direct values at grid points only, so the model is judged without interpolation error. A direct check between constraint index points at predicted corners is not built yet.
+     - ``jig_orbit/heldout.py``; the check between points at predicted corners stands in ``signoff/pending`` under ``own:model:predicted_between``.
    * - G5
      - A 0.5 ps bisection stop makes a check by bisection undecided between 1.5 and 2.5 ps.
      - medium

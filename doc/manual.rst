@@ -134,3 +134,18 @@ Accuracy
 --------
 
 ``python3 -m jig_orbit.accuracy REPORT REFERENCE CORNER`` reads signoff's ``report.json`` and ``models/reference.<corner>.csv`` and prints, per arc class, the median and worst error against the kit's tables and the worst error against signoff's own ngspice runs. ``reports/accuracy.md`` holds its output for the typical corner, with the run that made it.
+
+Corners and the scaling model
+-----------------------------
+
+Corner names follow ``tt_0p56v_m55c`` and are listed in ``config/corners.toml`` with the fit sets. Every corner of a fit set is first characterised and refined on its own. The indices of a cell are then joined over the fit corners (``python3 -m jig_orbit.index``), and every fit corner is characterised again on the joined indices, with the grid checks run once and nothing grown, so that every table entry exists at every fit corner.
+
+The scaling model is fitted per table entry by least squares (``jig_orbit/fit.py``):
+
+    ln y = a0 + a1 u + a2 u^2 + (b0 + b1 u) (T - 25),   u = ln(V / 0.7)
+
+Delays, slews and pin capacitances are fitted as ln y, and setup and hold, which may be negative, as y itself. ``python3 -m jig_orbit.predict`` writes the predicted corner's results in the same form as a simulated corner, with the residual at every fit corner. A prediction whose model misses one of its own fit corners by more than 3 % or 2 ps (delays and slews) or 2 ps (setup and hold) stops.
+
+``python3 -m jig_orbit.heldout`` simulates a fixed sample of grid points of a predicted corner directly: the first, middle and last points of every delay table (every side state, both edges) and the first and last points of every constraint table, by bisection. Delays and slews must agree within 3 % or 2 ps and setup and hold within 2 ps. A miss stops the build.
+
+The CI sample fits the six corners of ``sample_fit`` (0.56, 0.70 and 0.77 V at 25 and 125 C) and predicts tt_0p63v_125c (``make sample``). ``make sample-predicted`` writes the predicted library alone, which the planted fault ``tests/faults/b0_sign.patch`` uses.

@@ -58,7 +58,8 @@ def check_cell(predicted, jobs=None):
     for number, check in enumerate(cells.checks(cell)):
         table = predicted["constraints"][number]
         load = min(arc["index_2"][0] for arc in predicted["arcs"])
-        for i, j in sample_points(table["index_1"], table["index_2"])[::2]:
+        points = sample_points(table["index_1"], table["index_2"])
+        for i, j in dict.fromkeys([points[0], points[-1]]):
             for variant in range(len(check.variants)):
                 for edge in EDGES:
                     tasks.append(ch.ConstraintTask(name, corner, header, check.kind, edge, (table["index_1"][i],), (table["index_2"][j],),

@@ -114,3 +114,22 @@ def test_heldout_bounds_and_worst_in_either_order():
 def test_sample_points_are_fixed():
     assert heldout.sample_points([5, 10, 20], [1, 2, 3, 4]) == [(0, 0), (1, 2), (2, 3)]
     assert heldout.sample_points([5, 80], [1, 2]) == [(0, 0), (1, 1)]
+
+
+def test_scaling_report_lines(tmp_path):
+    from jig_orbit import report
+    predicted = predict.predict_cell([scaled(name) for name in FIT], config.corner("tt_0p63v_125c"))
+    predicted_path = tmp_path / "predicted.json"
+    predicted_path.write_text(json.dumps(predicted))
+    rows = [{"arc": "CLK to QN", "table": "cell_rise", "slew": 5, "load": 0.72, "error_pct": value, "miss": False} for value in (1.0, -2.0)]
+    found = {"cell": predicted["cell"], "corner": "tt_0p63v_125c", "delays": rows, "constraints": [],
+             "worst_delay": heldout.worst(rows, lambda row: abs(row["error_pct"])), "worst_constraint": None}
+    heldout_path = tmp_path / "heldout.json"
+    heldout_path.write_text(json.dumps(found))
+    text = report.scaling([predicted_path], [heldout_path])
+    assert text.count("| DFFHQNx2_ASAP7_75t_R | tt_0p63v_125c | tt_0p") == len(FIT)
+    assert "-2.00 %" in text and "| 0 | none |" in text
+    with pytest.raises(KeyError):
+        bad = tmp_path / "bad.json"
+        bad.write_text("{}")
+        report.scaling([bad], [heldout_path])
