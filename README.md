@@ -11,7 +11,7 @@ Two commands do all the set-up. Each installs the Python packages it needs first
 | `make lib` | characterises the seven cells at the default corner (tt_0p70v_25c), writes `build/lib/jig_orbit_tt_0p70v_25c.lib` and the Verilog views `build/verilog/<cell>.v`, and checks every view against the library |
 | `make check` | runs the test suite |
 
-`make sample` builds the CI sample library (DFFHQNx2 and INVx1 on a short constraint index) and its views into `build/sample/`. `-j` is taken from `JOBS` (default: the number of cores); each worker holds one libngspice instance.
+`make sample` builds the CI sample into `build/sample/`: DFFHQNx2 and INVx1 on a short constraint index, simulated at six corners, the scaling model fitted on them, tt_0p63v_125c predicted and checked by direct runs at sample points, and the libraries of tt_0p70v_25c and tt_0p63v_125c with their Verilog views. `-j` is taken from `JOBS` (default: the number of cores); each worker holds one libngspice instance.
 
 ## Required tools
 
