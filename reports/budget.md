@@ -13,7 +13,7 @@ The figures below were measured on the development machine (8 cores, 24 GiB) on 
 | of which DFFHQNx2, DFFLQx4, INVx1 | 988 s, 1171 s, 20 s | the same run |
 | typical-corner build of all seven cells | 77 min 31 s wall, 311 CPU minutes for five of the cells (INVx1 and DHLx1 ran beside it on two other cores, 24 s and 213 s; ICGx2 also ran there for about 5 minutes before that copy was stopped, so the CPU time is a little high) | `taskset -c 2-7 make lib JOBS=6`, with no cache entry valid for the current deck options |
 | of which DFFHQNx2, DFFLQx4, DLLx3, ICGx2, SDFHx1 | 678 s, 836 s, 326 s, 561 s, 2230 s | the same run |
-| `.ci/run` whole (install, 101 tests in 64 s, sample build in 184 s, signoff) | 4 min 21 s wall, 240 MB peak resident memory | `env -i PATH=... HOME=<empty folder> taskset -c 0,1 bash .ci/run` in a clean clone of commit "CI checks for Icarus", beside a read-only copy of the shared folder |
+| `.ci/run` whole (install, 115 tests in 59 s, six-corner sample with its prediction and held-out runs, signoff with one planted fault) | 22 min 54 s wall, 240 MB peak resident memory | `env -i PATH=... HOME=<empty folder> taskset -c 0,1 bash .ci/run` in a clean clone of commit "README on the CI sample", beside a read-only copy of the shared folder; the single-corner sample of an earlier commit took 4 min 21 s |
 
 ## Against the plan
 
@@ -25,4 +25,4 @@ The plan put one direct corner at about 4,000 transients or 40 core-minutes, and
 | SDFHx1 | six constrained groups, two of them (SE) with two side states, took 2230 s on six workers, about 40 % of the corner |
 | the transient itself | about 1 s at most points, against the 0.6 s mean of the plan, because every run starts from the supply ramp and a clocked write and settles the output before the measured edge |
 
-The release therefore needs a faster method before it can be run whole; until then the direct corners other than tt_0p70v_25c stand in `signoff/pending`. The CI sample, on its two-point constraint index, fits the CI budget.
+The release therefore needs a faster method before it can be run whole; until then the direct corners other than tt_0p70v_25c stand in `signoff/pending`. The CI sample, on its two-point constraint index and six fit corners, fits the CI budget of 60 minutes on two cores.
