@@ -25,6 +25,11 @@ def node(port):
 
 def render(name, cell, corner, header, inputs, outputs):
     """A deck template filled for one cell and corner; per-point values stay as {name} in its measure lines."""
+    # the measure lines take one threshold for both edges
+    for kind in ("input", "output"):
+        if header[f"{kind}_threshold_pct_rise"] != header[f"{kind}_threshold_pct_fall"]:
+            raise kit.KitError(f"{kind} thresholds differ for rise and fall ({header[f'{kind}_threshold_pct_rise']:g} and "
+                               f"{header[f'{kind}_threshold_pct_fall']:g} %), which the deck templates cannot measure")
     ports = kit.ports(cell)
     sources = "\n".join(f"v{node(pin)} {node(pin)} 0 pwl(0 0 1n 0)" for pin in inputs)
     loads = "\n".join(f"cload_{node(pin)} {node(pin)} 0 1f" for pin in outputs)

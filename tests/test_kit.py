@@ -75,3 +75,15 @@ def test_header_without_groups():
     values = kit.read_header(CASES / "header_only.lib")
     assert values["nom_voltage"] == 0.7
     assert values["time_unit"] == "1ps"
+
+
+def test_deck_refuses_edge_dependent_thresholds():
+    from jig_orbit import config, decks
+
+    corner = config.corner("tt_0p70v_25c")
+    header = kit.read_header()
+    decks.render("edge", "INVx1_ASAP7_75t_R", corner, header, ["A"], ["Y"])
+    for key in ("input_threshold_pct_fall", "output_threshold_pct_fall"):
+        for value in (49.0, 51.0):
+            with pytest.raises(kit.KitError, match="differ for rise and fall"):
+                decks.render("edge", "INVx1_ASAP7_75t_R", corner, header | {key: value}, ["A"], ["Y"])
