@@ -73,7 +73,7 @@ Delay runs from the related pin's 50 % crossing to the output's 50 % crossing, a
 Setup and hold
 --------------
 
-Setup and hold are found by bisection on the time between the constrained pin's edge and the clock edge, both at their 50 % crossings. The first bracket of a table is plus and minus twice the larger slew, and each later point starts from its neighbour's result plus and minus 10 ps. A bracket that does not hold is widened by doubling, at most four times at each end, and bisection stops at 0.5 ps or after 16 steps. The passing end of the last bracket is written. The reference delay is that of the same run with the pin relaxed, and the load is the smallest of the delay index.
+Setup and hold are found by bisection on the time between the constrained pin's edge and the clock edge, both at their 50 % crossings. The first bracket of a table is plus and minus twice the larger slew, and each later point starts from its neighbour's result plus and minus 10 ps. A bracket that does not hold has its width doubled from its other end, at most four times at each end, so plus and minus 10 ps reaches 310 ps and -310 ps, and bisection stops at 0.5 ps or after 16 steps. The passing end of the last bracket is written. The reference delay is that of the same run with the pin relaxed, and the load is the smallest of the delay index.
 
 .. list-table::
    :header-rows: 1

@@ -265,25 +265,32 @@ def worst_of(tables):
 def bisect(passes, low, high, resolution=RESOLUTION, steps=BISECTION_STEPS, doublings=BRACKET_DOUBLINGS):
     """The least passing value, to `resolution`, of a criterion that passes above some bound.
 
-    `low` must fail and `high` must pass; a bracket that does not hold is widened by doubling its width,
-    at most `doublings` times at each end. Returns (least passing value found, greatest failing value, trials)."""
+    `low` must fail and `high` must pass; a bracket that does not hold is widened by doubling its width from its
+    other end, at most `doublings` times at each end, so [-10, 10] reaches 310 and -310. The end that was tried and
+    moved past becomes the new other end. Returns (least passing value found, greatest failing value, trials)."""
     trials = 0
     if low >= high:
         raise BracketError(f"the bracket {low:g} to {high:g} is empty")
+    anchor, width, low_failed = low, high - low, False
     for attempt in range(doublings + 1):
         trials += 1
         if passes(high):
             break
-        high, low = high + (high - low), high
-    else:
-        raise BracketError(f"no passing value up to {high:g} after {doublings} doublings")
+        if attempt == doublings:
+            raise BracketError(f"no passing value up to {high:g} after {doublings} doublings")
+        width *= 2
+        low, high, low_failed = high, anchor + width, True
+    anchor, width = high, high - low
     for attempt in range(doublings + 1):
+        if low_failed:
+            break
         trials += 1
         if not passes(low):
             break
-        low, high = low - (high - low), low
-    else:
-        raise BracketError(f"no failing value down to {low:g} after {doublings} doublings")
+        if attempt == doublings:
+            raise BracketError(f"no failing value down to {low:g} after {doublings} doublings")
+        width *= 2
+        high, low = low, anchor - width
     for step in range(steps):
         if high - low <= resolution:
             break

@@ -26,10 +26,31 @@ def test_widened_past_upper_end():
     assert 10.1 <= high <= 10.1 + RESOLUTION
 
 
-def test_bound_beyond_doublings():
-    # the upper end after four doublings of a 20 ps bracket is 310 ps
-    with pytest.raises(BracketError, match="no passing value"):
-        bisect(Criterion(311.0), -10.0, 10.0)
+def test_reach_of_the_doublings():
+    # four doublings of a 20 ps bracket from -10 ps reach 310 ps
+    passes = Criterion(309.9)
+    high, low, trials = bisect(passes, -10.0, 10.0)
+    assert 309.9 <= high <= 309.9 + RESOLUTION and low < 309.9
+    assert passes.calls == trials
+    with pytest.raises(BracketError, match="no passing value up to 310"):
+        bisect(Criterion(310.1), -10.0, 10.0)
+
+
+def test_reach_of_the_doublings_downwards():
+    passes = Criterion(-309.9)
+    high, low, _ = bisect(passes, -10.0, 10.0)
+    assert -309.9 <= high <= -309.9 + RESOLUTION
+    with pytest.raises(BracketError, match="no failing value down to -310"):
+        bisect(Criterion(-310.1), -10.0, 10.0)
+
+
+def test_widened_end_is_not_tried_again():
+    # 10 ps failed, so the bracket moves to [10, 30] with no second trial at 10 ps
+    passes = Criterion(20.0)
+    tried = []
+    bisect(lambda x: tried.append(x) or passes(x), -10.0, 10.0)
+    assert tried[:3] == [10.0, 30.0, 20.0]
+    assert tried.count(10.0) == 1
 
 
 def test_passes_everywhere():
