@@ -58,12 +58,39 @@ def split_measures(deck):
     return "\n".join(circuit), measures
 
 
+LIBRARY = "libngspice.so.0"
+
+
+def loaded_file(name):
+    """The file behind a shared library that this process has loaded, read from its own memory map."""
+    stem = Path(name).name.split(".so")[0]
+    try:
+        lines = Path("/proc/self/maps").read_text().splitlines()
+    except OSError as error:
+        raise SpiceError(f"cannot read the memory map to find {name}: {error.strerror}") from None
+    found = {Path(line.split(None, 5)[5]).resolve() for line in lines
+             if len(line.split(None, 5)) == 6 and Path(line.split(None, 5)[5]).name.startswith(stem + ".so")}
+    if len(found) != 1:
+        raise SpiceError(f"{name}: {'no' if not found else len(found)} mapped files found for it, so its version is unknown")
+    return found.pop()
+
+
+@lru_cache(maxsize=None)
+def library_digest(name=LIBRARY):
+    """SHA-256 of the libngspice file that the workers load; the cache key's stand-in for its version."""
+    try:
+        ctypes.CDLL(name)
+    except OSError as error:
+        raise SpiceError(f"cannot load {name}: {error}") from None
+    return file_digest(loaded_file(name))
+
+
 class Engine:
     """One libngspice instance; a process holds at most one."""
 
     _instance = None
 
-    def __init__(self, library="libngspice.so.0"):
+    def __init__(self, library=LIBRARY):
         if Engine._instance is not None:
             raise SpiceError("this process already holds a libngspice instance")
         self.lib = ctypes.CDLL(library)
@@ -90,8 +117,11 @@ class Engine:
     def _version(self):
         self.output.clear()
         self.command("version -s")
-        found = [line for line in self.output if "ngspice" in line.lower()]
-        return found[0].split(" ", 1)[-1].strip() if found else "unknown"
+        found = [re.search(r"ngspice-(\S+)", line) for line in self.output]
+        found = [match.group(1) for match in found if match]
+        if not found:
+            raise SpiceError("libngspice does not state its version: " + " | ".join(self.output[-3:]))
+        return found[0]
 
     def command(self, text):
         if self.lib.ngSpice_Command(text.encode()) != 0:
@@ -176,7 +206,7 @@ class Runner:
 
     def key(self, alters, tran, measures):
         record = {"deck": self.digest, "included": self.included, "osdi": file_digest(kit.osdi_file()),
-                  "alters": list(alters), "tran": tran, "measures": measures, "ngspice": ngspice_version()}
+                  "alters": list(alters), "tran": tran, "measures": measures, "libngspice": library_digest()}
         return hashlib.sha256(json.dumps(record, sort_keys=True).encode()).hexdigest()
 
     def point(self, point, alters, tran, values, optional=()):
@@ -199,17 +229,6 @@ class Runner:
         temporary.write_text(json.dumps({"values": found, "ngspice": self.engine.version, "deck": self.name, "point": str(point)}))
         temporary.replace(entry)
         return found
-
-
-@lru_cache(maxsize=None)
-def ngspice_version():
-    import subprocess
-    try:
-        text = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, timeout=60).stdout
-    except (OSError, subprocess.TimeoutExpired):
-        return "unknown"
-    found = re.search(r"ngspice-(\S+)", text)
-    return found.group(1) if found else "unknown"
 
 
 # worker pool
@@ -265,10 +284,23 @@ def _indexed(task):
     return at, function(_runner, argument)
 
 
+def estimate(elapsed, done, total):
+    """Seconds left at the mean pace so far, or None before a tenth of the work is done."""
+    if done * 10 < total:
+        return None
+    return elapsed / done * (total - done)
+
+
 def _progress(label, done, total, started):
-    if not sys.stderr.isatty() and done != total and done % max(1, total // 4):
+    """A bar on a terminal; elsewhere, such as a CI log, one line when the whole fan-out is done."""
+    terminal = sys.stderr.isatty()
+    if not terminal and done != total:
         return
     elapsed = time.monotonic() - started
-    left = elapsed / done * (total - done)
+    if not terminal:
+        print(f"{label}: {total} done in {elapsed:.0f} s", file=sys.stderr, flush=True)
+        return
+    left = estimate(elapsed, done, total)
     bar = "#" * int(30 * done / total)
-    print(f"\r{label} [{bar:<30}] {done}/{total}, about {left:.0f} s left", end="\n" if done == total or not sys.stderr.isatty() else "", file=sys.stderr, flush=True)
+    tail = f", about {left:.0f} s left" if left is not None and done != total else ""
+    print(f"\r{label} [{bar:<30}] {done}/{total}{tail}", end="\n" if done == total else "", file=sys.stderr, flush=True)

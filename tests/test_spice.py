@@ -80,3 +80,67 @@ def test_aborted_run(inverter, tmp_path):
     # the engine must still run the next point
     assert runner.point("after abort", alters, tran(start), values(inverter))["final"] > 0.9 * 0.7
     assert runner.runs == 1
+
+
+# cache key and progress
+
+def test_library_digest_is_the_loaded_file():
+    path = spice.loaded_file(spice.LIBRARY)
+    assert path.name.startswith("libngspice.so")
+    assert spice.library_digest() == spice.file_digest(path)
+
+
+def test_other_library_misses_the_cache(inverter, tmp_path, monkeypatch):
+    runner = fresh_runner(inverter, tmp_path)
+    _, alters, start, _ = inverter
+    first = runner.key(alters, tran(start), {})
+    monkeypatch.setattr(spice, "library_digest", lambda name=spice.LIBRARY: "0" * 64)
+    assert runner.key(alters, tran(start), {}) != first
+
+
+def test_unknown_library_fails(monkeypatch):
+    with pytest.raises(spice.SpiceError, match="nolibrary"):
+        spice.library_digest.__wrapped__("libnolibrary.so.0")
+    monkeypatch.setattr(spice.Path, "read_text", lambda self, *args, **kwargs: "")
+    with pytest.raises(spice.SpiceError, match="no mapped files"):
+        spice.loaded_file(spice.LIBRARY)
+
+
+def test_estimate():
+    assert spice.estimate(20.0, 9, 100) is None
+    assert spice.estimate(20.0, 10, 100) == pytest.approx(180.0)
+    assert spice.estimate(20.0, 50, 100) == pytest.approx(20.0)
+    assert spice.estimate(20.0, 100, 100) == 0.0
+
+
+class Terminal:
+    def __init__(self, terminal):
+        self.terminal, self.text = terminal, ""
+
+    def isatty(self):
+        return self.terminal
+
+    def write(self, text):
+        self.text += text
+
+    def flush(self):
+        pass
+
+
+def test_progress_on_a_terminal(monkeypatch):
+    screen = Terminal(True)
+    monkeypatch.setattr(spice.sys, "stderr", screen)
+    monkeypatch.setattr(spice.time, "monotonic", lambda: 1000.0 + 20.0)
+    spice._progress("runs", 5, 100, 1000.0)
+    assert "5/100" in screen.text and "left" not in screen.text
+    spice._progress("runs", 50, 100, 1000.0)
+    assert screen.text.endswith("50/100, about 20 s left")
+
+
+def test_progress_in_a_log(monkeypatch):
+    log = Terminal(False)
+    monkeypatch.setattr(spice.sys, "stderr", log)
+    monkeypatch.setattr(spice.time, "monotonic", lambda: 1000.0 + 20.0)
+    for done in range(1, 101):
+        spice._progress("runs", done, 100, 1000.0)
+    assert log.text == "runs: 100 done in 20 s\n"
