@@ -3,8 +3,7 @@ import sys
 import tempfile
 import time
 
-from . import cells, config, decks, kit, spice
-from . import characterize as ch
+from . import cells, characterize, config, decks, kit, spice
 
 
 def slowest(cell_name="DFFHQNx2_ASAP7_75t_R", corner_name="tt_0p56v_m40c", slew=320.0):
@@ -18,10 +17,10 @@ def slowest(cell_name="DFFHQNx2_ASAP7_75t_R", corner_name="tt_0p56v_m40c", slew=
         runner._engine()
         found = []
         for edge in ("rise", "fall"):
-            build = lambda lead: ch.clocked_sequence(cell, corner, header, slew, edge, lead)
+            build = lambda lead: characterize.clocked_sequence(cell, corner, header, slew, edge, lead)
             runs, started = runner.runs, time.monotonic()
-            delay, out_slew, window = ch.measure_edge(runner, f"slowest {edge}", build, corner, header, slew, load,
-                                                      cell["output"], 1500.0)
+            delay, out_slew, window = characterize.measure_edge(runner, f"slowest {edge}", build, corner, header, slew, load,
+                                                                cell["output"], 1500.0)
             found.append((edge, time.monotonic() - started, runner.runs - runs, delay, out_slew, window))
     return load, found
 

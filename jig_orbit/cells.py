@@ -104,7 +104,7 @@ def checks(cell):
 
 
 def capacitance_states(cell, pin):
-    """Held levels of the other pins under which moving `pin` leaves the output still; "stored" is the stored value."""
+    """Levels (0 or 1) held on the other pins while `pin` moves, one dict a state, chosen so that the output stays still."""
     kind = cell["kind"]
     if kind == "inverter":
         return [{}]

@@ -3,8 +3,7 @@ import json
 import sys
 from pathlib import Path
 
-from . import cells, config, kit, spice
-from . import characterize as ch
+from . import cells, characterize, config, kit, spice
 from .predict import CONSTRAINT_BOUND_PS, DELAY_BOUND_PCT, DELAY_BOUND_PS
 
 EDGES = ("rise", "fall")
@@ -39,9 +38,10 @@ def check_cell(predicted, jobs=None):
         for i, j in sample_points(table["index_1"], table["index_2"]):
             for variant in range(len(arc.variants)):
                 for edge in EDGES:
-                    tasks.append(ch.TableTask(name, corner, header, edge, (table["index_1"][i],), (table["index_2"][j],), number, variant))
+                    tasks.append(characterize.TableTask(name, corner, header, edge, (table["index_1"][i],), (table["index_2"][j],),
+                                                        number, variant))
                     places.append((number, i, j, edge, variant))
-    found = spice.fan_out(ch.delay_table, tasks, jobs, f"{name} held-out delays")
+    found = spice.fan_out(characterize.delay_table, tasks, jobs, f"{name} held-out delays")
     direct = {}
     for (number, i, j, edge, variant), result in zip(places, found):
         for kind in ("delay", "slew"):
@@ -62,10 +62,10 @@ def check_cell(predicted, jobs=None):
         for i, j in dict.fromkeys([points[0], points[-1]]):
             for variant in range(len(check.variants)):
                 for edge in EDGES:
-                    tasks.append(ch.ConstraintTask(name, corner, header, check.kind, edge, (table["index_1"][i],), (table["index_2"][j],),
-                                                   load, (), check.pin, variant))
+                    tasks.append(characterize.ConstraintTask(name, corner, header, check.kind, edge, (table["index_1"][i],),
+                                                             (table["index_2"][j],), load, (), check.pin, variant))
                     places.append((number, i, j, edge))
-    found = spice.fan_out(ch.constraint_table, tasks, jobs, f"{name} held-out constraints")
+    found = spice.fan_out(characterize.constraint_table, tasks, jobs, f"{name} held-out constraints")
     direct = {}
     for (number, i, j, edge), result in zip(places, found):
         direct[number, i, j, edge] = max(direct.get((number, i, j, edge), float("-inf")), result["values"][0][0])
@@ -87,7 +87,7 @@ def main(argv=None):
     try:
         predicted = json.loads(Path(args.predicted).read_text())
         delay_rows, constraint_rows = check_cell(predicted, args.jobs)
-    except (OSError, json.JSONDecodeError, KeyError, config.ConfigError, ch.CharacterizeError, spice.SpiceError) as error:
+    except (OSError, json.JSONDecodeError, KeyError, config.ConfigError, characterize.CharacterizeError, spice.SpiceError) as error:
         print(f"jig_orbit.heldout: {error}", file=sys.stderr)
         return 1
     if not delay_rows:

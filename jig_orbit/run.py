@@ -5,9 +5,8 @@ import sys
 import time
 from pathlib import Path
 
-from . import cells
-from . import characterize as ch
-from . import config, kit, spice
+from . import cells, characterize, config, kit, spice
+from .table import lookup
 
 GRID_BOUND = 0.02
 REFINE_ROUNDS = 3
@@ -35,11 +34,6 @@ def geometric_midpoints(index):
     return [round(math.sqrt(low * high), 1) for low, high in zip(index, index[1:])]
 
 
-def interpolate(index_1, index_2, table, x, y):
-    from .table import lookup
-    return lookup(index_1, index_2, table, x, y)
-
-
 def misses(direct, estimate):
     return abs(estimate - direct) > GRID_BOUND * abs(direct)
 
@@ -51,11 +45,12 @@ def arc_measure(name, arc_number, arc, corner, header, jobs):
     def measure(slews, loads, label):
         # one task a slew row, so that the rows of a table share the workers
         keys = [(variant, edge, slew) for variant in range(len(arc.variants)) for edge in EDGES for slew in slews]
-        tasks = [ch.TableTask(name, corner, header, edge, (slew,), tuple(loads), arc_number, variant) for variant, edge, slew in keys]
-        found = dict(zip(keys, spice.fan_out(ch.delay_table, tasks, jobs, f"{name} {arc.related_pin}-{arc.pin} {label}")))
+        tasks = [characterize.TableTask(name, corner, header, edge, (slew,), tuple(loads), arc_number, variant)
+                 for variant, edge, slew in keys]
+        found = dict(zip(keys, spice.fan_out(characterize.delay_table, tasks, jobs, f"{name} {arc.related_pin}-{arc.pin} {label}")))
         rows = {(variant, edge): {kind: [found[variant, edge, slew][kind][0] for slew in slews] for kind in ("delay", "slew")}
                 for variant in range(len(arc.variants)) for edge in EDGES}
-        return {edge: {kind: ch.worst_of([rows[variant, edge][kind] for variant in range(len(arc.variants))])
+        return {edge: {kind: characterize.worst_of([rows[variant, edge][kind] for variant in range(len(arc.variants))])
                        for kind in ("delay", "slew")} for edge in EDGES}
     return measure
 
@@ -70,7 +65,7 @@ def refine(measure, slews, loads, tables, grow=True):
             for i, x in enumerate(midpoints(slews)):
                 for j, y in enumerate(midpoints(loads)):
                     direct = centres[edge][kind][i][j]
-                    estimate = interpolate(slews, loads, tables[edge][kind], x, y)
+                    estimate = lookup(slews, loads, tables[edge][kind], x, y)
                     worst = max(worst, abs(estimate / direct - 1))
                     if misses(direct, estimate):
                         suspects.add((i, j))
@@ -85,7 +80,7 @@ def refine(measure, slews, loads, tables, grow=True):
             direct = measure([x], [y], "grid probe")
             for edge in EDGES:
                 for kind in ("delay", "slew"):
-                    if misses(direct[edge][kind][0][0], interpolate(slews, loads, tables[edge][kind], x, y)):
+                    if misses(direct[edge][kind][0][0], lookup(slews, loads, tables[edge][kind], x, y)):
                         (add_slews if axis == "slew" else add_loads).add(i if axis == "slew" else j)
     if not add_slews and not add_loads:
         # the bend is in both axes together, so both midpoints go in
@@ -117,9 +112,9 @@ def arc_tables(name, cell, corner, header, grid, jobs, refine_grid, fixed=None):
                 break
             slews, loads = new_slews, new_loads
         if history and history[-1]["cells_missing"]:
-            raise ch.CharacterizeError(f"{name} {arc.related_pin} to {arc.pin} at {corner.name}: linear interpolation still misses the "
-                                       f"centre runs by up to {history[-1]['worst_centre_miss_pct']:.2f} % in {history[-1]['cells_missing']} "
-                                       f"table cells after {rounds} rounds")
+            raise characterize.CharacterizeError(f"{name} {arc.related_pin} to {arc.pin} at {corner.name}: linear interpolation still "
+                                                 f"misses the centre runs by up to {history[-1]['worst_centre_miss_pct']:.2f} % in "
+                                                 f"{history[-1]['cells_missing']} table cells after {rounds} rounds")
         found.append({"pin": arc.pin, "related_pin": arc.related_pin, "timing_type": arc.timing_type, "timing_sense": arc.timing_sense,
                       "index_1": slews, "index_2": loads,
                       "cell_rise": tables["rise"]["delay"], "rise_transition": tables["rise"]["slew"],
@@ -154,10 +149,10 @@ def constraint_groups(name, cell, corner, header, grid, load, jobs, fixed=None):
     for round_number in range(rounds + 1):
         keys = [(key, variant, edge) for key, group in groups.items() if group["open"]
                 for variant in range(len(group["check"].variants)) for edge in EDGES]
-        tasks = [ch.ConstraintTask(name, corner, header, key[1], edge, tuple(groups[key]["data"]), tuple(groups[key]["clock"]), load,
-                                   tuple(groups[key]["known"].get((variant, edge), {}).items()), key[0], variant)
+        tasks = [characterize.ConstraintTask(name, corner, header, key[1], edge, tuple(groups[key]["data"]), tuple(groups[key]["clock"]),
+                                             load, tuple(groups[key]["known"].get((variant, edge), {}).items()), key[0], variant)
                  for key, variant, edge in keys]
-        found = dict(zip(keys, spice.fan_out(ch.constraint_table, tasks, jobs, f"{name} constraints")))
+        found = dict(zip(keys, spice.fan_out(characterize.constraint_table, tasks, jobs, f"{name} constraints")))
         for (key, variant, edge), result in found.items():
             groups[key]["trials"] = groups[key].get("trials", 0) + result["trials"]
         for (key, variant, edge), result in found.items():
@@ -168,8 +163,8 @@ def constraint_groups(name, cell, corner, header, grid, load, jobs, fixed=None):
                     known[x, y] = result["values"][i][j]
         for key, group in groups.items():
             if group["open"]:
-                group["tables"] = {edge: ch.worst_of([found[key, variant, edge]["values"] for variant in range(len(group["check"].variants))])
-                                   for edge in EDGES}
+                states = range(len(group["check"].variants))
+                group["tables"] = {edge: characterize.worst_of([found[key, variant, edge]["values"] for variant in states]) for edge in EDGES}
 
         # one two-sided test per check point and side state; the kept table must bound the slowest state
         checks, places = [], []
@@ -177,10 +172,10 @@ def constraint_groups(name, cell, corner, header, grid, load, jobs, fixed=None):
             group = groups[key]
             points = check_points(group["data"], group["clock"])
             table = group["tables"][edge]
-            checks.append(ch.ConstraintCheck(task, tuple((x, y, interpolate(group["data"], group["clock"], table, x, y))
-                                                         for _, _, x, y in points), CONSTRAINT_BOUND))
+            checks.append(characterize.ConstraintCheck(task, tuple((x, y, lookup(group["data"], group["clock"], table, x, y))
+                                                                   for _, _, x, y in points), CONSTRAINT_BOUND))
             places.append(points)
-        results = spice.fan_out(ch.constraint_check, checks, jobs, f"{name} constraint check")
+        results = spice.fan_out(characterize.constraint_check, checks, jobs, f"{name} constraint check")
         verdicts = {}
         for (key, variant, edge), points, result in zip(keys, places, results):
             for place, outcome in zip(points, result):
@@ -202,8 +197,8 @@ def constraint_groups(name, cell, corner, header, grid, load, jobs, fixed=None):
                 group["open"] = False
                 continue
             if round_number == rounds:
-                raise ch.CharacterizeError(f"{name} {key[1]} of {key[0]} at {corner.name}: interpolation still misses after "
-                                           f"{rounds} rounds: " + "; ".join(group["history"][-1]["missed"]))
+                raise characterize.CharacterizeError(f"{name} {key[1]} of {key[0]} at {corner.name}: interpolation still misses after "
+                                                     f"{rounds} rounds: " + "; ".join(group["history"][-1]["missed"]))
 
             # a centre miss adds both midpoints only where no edge of its cell shows the bent axis
             data_middles, clock_middles = geometric_midpoints(group["data"]), geometric_midpoints(group["clock"])
@@ -243,8 +238,8 @@ def characterize_cell(name, corner, grid, jobs, refine_grid=True, fixed=None):
     pins = {}
     middle = grid["delay_slew"][len(grid["delay_slew"]) // 2]
     inputs = cells.inputs(cell)
-    tasks = [ch.CapacitanceTask(name, corner, header, pin, middle, light) for pin in inputs]
-    for pin, found in zip(inputs, spice.fan_out(ch.capacitance, tasks, jobs, f"{name} capacitance")):
+    tasks = [characterize.CapacitanceTask(name, corner, header, pin, middle, light) for pin in inputs]
+    for pin, found in zip(inputs, spice.fan_out(characterize.capacitance, tasks, jobs, f"{name} capacitance")):
         pins[pin] = {"direction": "input"} | found
     for pin in cells.outputs(cell):
         pins[pin] = {"direction": "output", "max_capacitance": max(arc["index_2"][-1] for arc in arcs)}
@@ -278,7 +273,7 @@ def main(argv=None):
             result["run"] = args.run or f"jig_orbit.run --profile {args.profile} --corner {corner.name}"
             (out / f"{name}.json").write_text(json.dumps(result, indent=1))
             print(f"{name} at {corner.name}: {result['seconds']} s", file=sys.stderr)
-    except (config.ConfigError, kit.KitError, ch.CharacterizeError, spice.SpiceError) as error:
+    except (config.ConfigError, kit.KitError, characterize.CharacterizeError, spice.SpiceError) as error:
         print(f"jig_orbit.run: {error}", file=sys.stderr)
         return 1
     return 0

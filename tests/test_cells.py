@@ -51,6 +51,17 @@ def test_capacitance_states_hold_the_output():
     assert cells.capacitance_states(gate, "CLK") == [{"ENA": 0, "SE": 0}]
 
 
+def test_capacitance_states_hold_only_other_pins_at_rail_levels():
+    for name in ("DFFHQNx2", "DFFLQx4", "DHLx1", "DLLx3", "ICGx2", "SDFHx1", "INVx1"):
+        found = cell(name)
+        for pin in cells.inputs(found):
+            states = cells.capacitance_states(found, pin)
+            assert states
+            for state in states:
+                assert pin not in state and set(state) <= set(cells.inputs(found))
+                assert set(state.values()) <= {0, 1}
+
+
 def test_unknown_cell_and_kind_fail():
     with pytest.raises(config.ConfigError):
         config.cell("NOSUCHx1_ASAP7_75t_R")

@@ -2,8 +2,7 @@ import math
 
 import pytest
 
-from jig_orbit import characterize as ch
-from jig_orbit import config, run, spice
+from jig_orbit import characterize, config, run, spice
 
 
 def serial(function, arguments, jobs=None, label=""):
@@ -11,27 +10,27 @@ def serial(function, arguments, jobs=None, label=""):
 
 
 def install(monkeypatch, surface):
-    """Stand-ins for the ngspice work: the table and the check read the true constraint off `surface`."""
+    """Stand-ins for the ngspice work: the table and the check read the true constraint of a task off `surface`."""
 
     def table(runner, task):
-        values = [[surface(task.kind, task.data_edge, x, y) for y in task.clock_slews] for x in task.data_slews]
+        values = [[surface(task, x, y) for y in task.clock_slews] for x in task.data_slews]
         return {"values": values, "trials": 0}
 
     def check(runner, task):
         found = []
         for x, y, estimate in task.points:
-            true = surface(task.table.kind, task.table.data_edge, x, y)
+            true = surface(task.table, x, y)
             found.append({"data_slew": x, "clock_slew": y, "table": estimate,
                           "passes_above": estimate + task.bound >= true, "fails_below": estimate - task.bound < true})
         return found
 
     monkeypatch.setattr(spice, "fan_out", serial)
-    monkeypatch.setattr(ch, "constraint_table", table)
-    monkeypatch.setattr(ch, "constraint_check", check)
+    monkeypatch.setattr(characterize, "constraint_table", table)
+    monkeypatch.setattr(characterize, "constraint_check", check)
 
 
 def groups(monkeypatch, surface, slews=(5, 40, 320)):
-    install(monkeypatch, surface)
+    install(monkeypatch, lambda task, x, y: surface(task.kind, task.data_edge, x, y))
     cell = config.cell("DFFHQNx2_ASAP7_75t_R")
     corner = config.corner("tt_0p70v_25c")
     return {group["timing_type"]: group for group in
@@ -99,7 +98,7 @@ def test_optimistic_and_pessimistic_misses_both_count(monkeypatch):
 def test_miss_that_never_closes_fails_the_build(monkeypatch):
     # every point off the first index sits 10 ps away, so no added point closes the gap
     surface = lambda kind, edge, x, y: 0.0 if kind != "setup" or x in (5, 40, 320) else 10.0
-    with pytest.raises(ch.CharacterizeError, match="still misses after"):
+    with pytest.raises(characterize.CharacterizeError, match="still misses after"):
         groups(monkeypatch, surface)
 
 
@@ -116,3 +115,4 @@ def test_centre_miss_with_straight_edges_adds_both_midpoints(monkeypatch):
     hold = found["hold_rising"]
     assert 14.1 in hold["index_1"] and 14.1 in hold["index_2"]
     assert found["setup_rising"]["index_1"] == [5, 40, 320]
+
