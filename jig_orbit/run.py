@@ -76,16 +76,18 @@ def refine(measure, slews, loads, tables, grow=True):
     add_slews, add_loads = set(), set()
     for i, j in sorted(suspects):
         probes = {"slew": ((slews[i] + slews[i + 1]) / 2, loads[j]), "load": (slews[i], (loads[j] + loads[j + 1]) / 2)}
+        bent = set()
         for axis, (x, y) in probes.items():
             direct = measure([x], [y], "grid probe")
-            for edge in EDGES:
-                for kind in ("delay", "slew"):
-                    if misses(direct[edge][kind][0][0], lookup(slews, loads, tables[edge][kind], x, y)):
-                        (add_slews if axis == "slew" else add_loads).add(i if axis == "slew" else j)
-    if not add_slews and not add_loads:
-        # the bend is in both axes together, so both midpoints go in
-        add_slews = {i for i, _ in suspects}
-        add_loads = {j for _, j in suspects}
+            if any(misses(direct[edge][kind][0][0], lookup(slews, loads, tables[edge][kind], x, y))
+                   for edge in EDGES for kind in ("delay", "slew")):
+                bent.add(axis)
+
+        # a cell whose own probes both hold is bent in both axes together, so both of its midpoints go in
+        if not bent or "slew" in bent:
+            add_slews.add(i)
+        if not bent or "load" in bent:
+            add_loads.add(j)
     new_slews = sorted(set(slews) | {round((slews[i] + slews[i + 1]) / 2, 4) for i in add_slews})
     new_loads = sorted(set(loads) | {round((loads[j] + loads[j + 1]) / 2, 4) for j in add_loads})
     return new_slews, new_loads, worst, len(suspects)
