@@ -121,7 +121,7 @@ Both kinds of table are refined where bilinear interpolation misses direct runs.
 
 Delay and slew tables are run directly at the centre of every table cell. Where interpolation misses by more than 2 %, the two midpoints of the cell are tried on their own and the interval whose midpoint misses is split, or both intervals where neither does. The last of at most three rounds is checked and not grown again, and the worst miss of each round is kept in the cell's results under ``grid``.
 
-Setup and hold tables are tested at the geometric midpoint of every interval along every index line and at the centre of every index cell. At each such point one trial at the interpolated value plus 2 ps must pass and one at the interpolated value minus 2 ps must fail, for every side state. Where a point misses, the geometric midpoint of the bent interval is added to the index of that setup or hold group, and a centre miss adds both midpoints only where no edge of its cell missed. A table that still misses after three rounds stops the build with the missed points.
+Setup and hold tables are tested at the geometric midpoint of every interval along every index line and at the centre of every index cell. At each such point a trial at the interpolated value plus 2 ps must pass in every side state, and a trial at the interpolated value minus 2 ps must fail in at least one of them. Where a point misses, the geometric midpoint of the bent interval is added to the index of that setup or hold group, and a centre miss adds both midpoints only where no edge of its cell missed. A table that still misses after three rounds stops the build with the missed points.
 
 Outputs
 -------

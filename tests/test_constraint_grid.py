@@ -116,3 +116,56 @@ def test_centre_miss_with_straight_edges_adds_both_midpoints(monkeypatch):
     assert 14.1 in hold["index_1"] and 14.1 in hold["index_2"]
     assert found["setup_rising"]["index_1"] == [5, 40, 320]
 
+
+# side states of the scan select
+
+def select_groups(monkeypatch, states):
+    """Groups of SDFHx1, with the rising setup of SE read off `states[variant]` and every other table flat."""
+    install(monkeypatch, lambda task, x, y: states[task.variant](x, y) if (task.pin, task.kind, task.data_edge) == ("SE", "setup", "rise")
+            else 0.0)
+    name = "SDFHx1_ASAP7_75t_R"
+    found = run.constraint_groups(name, config.cell(name), config.corner("tt_0p70v_25c"), (), {"constraint_slew": [5, 40, 320]}, 0.72, 1)
+    return {(group["pin"], group["timing_type"]): group for group in found}
+
+
+def plane(x, y):
+    return 0.02 * x - 0.01 * y + 3.0
+
+
+def raised(x, y):
+    return plane(x, y) + 10.0
+
+
+def peaked(x, y):
+    """5 ps under the plane on the index, rising to 3 ps over it at the middle of 40 to 320 ps data slew."""
+    middle = 113.1
+    rise = 8.0 * ((x - 40) / (middle - 40) if 40 <= x <= middle else (320 - x) / (320 - middle) if middle < x <= 320 else 0.0)
+    return plane(x, y) - 5.0 + rise
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_kept_table_follows_the_worse_state_point_by_point(monkeypatch, order):
+    states = [lambda x, y: 0.01 * x, lambda x, y: 0.01 * y][::1 if order == 0 else -1]
+    select = select_groups(monkeypatch, states)[("SE", "setup_rising")]
+    assert select["side_states"] == 2
+    assert select["rise_constraint"] == [[max(0.01 * x, 0.01 * y) for y in (5, 40, 320)] for x in (5, 40, 320)]
+    assert select["index_1"] == [5, 40, 320] and not select["check"][-1]["missed"]
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_check_passes_when_the_table_fails_below_only_the_worse_state(monkeypatch, order):
+    # the lower state sits 10 ps under the kept table, which is no miss because the worse state bounds it
+    select = select_groups(monkeypatch, [raised, plane][::1 if order == 0 else -1])[("SE", "setup_rising")]
+    assert select["rise_constraint"] == [[raised(x, y) for y in (5, 40, 320)] for x in (5, 40, 320)]
+    assert len(select["check"]) == 1 and not select["check"][0]["missed"]
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_check_judges_the_table_against_every_state(monkeypatch, order):
+    # the peaked state is under the kept table at every index point but over it by 3 ps between two of them
+    select = select_groups(monkeypatch, [plane, peaked][::1 if order == 0 else -1])[("SE", "setup_rising")]
+    first = select["check"][0]["missed"]
+    assert first and all("optimistic" in words for words in first)
+    assert 113.1 in select["index_1"] and select["index_2"] == [5, 40, 320]
+    assert not select["check"][-1]["missed"]
+    assert select["rise_constraint"][select["index_1"].index(113.1)] == [pytest.approx(peaked(113.1, y)) for y in (5, 40, 320)]
