@@ -62,3 +62,41 @@ def test_missing_and_garbled_inputs_fail(tmp_path):
     zero.write_text("cell,arc,timing_type,table,index,own_ps,kit_ps\nINVx1_ASAP7_75t_R,A-Y,combinational,cell_fall,0 0,1.0,0\n")
     with pytest.raises(accuracy.AccuracyError):
         accuracy.kit_errors(zero)
+
+
+# worst picks in either order
+
+def lines(kit, simulated):
+    full_kit = {name: [] for name in accuracy.CLASSES} | kit
+    full_simulated = {name: [] for name in accuracy.CLASSES} | simulated
+    text = accuracy.table(full_kit, full_simulated, {"setup": [0, 0], "hold": [0, 0]})
+    rows = [line.strip("| ").split(" | ") for line in text.splitlines()[2:]]
+    return {row[0]: row for row in rows}
+
+
+ORDERS = [([6.0, 1.0, -2.0], "+6.00"), ([1.0, -2.0, 6.0], "+6.00"), ([3.0, -7.0, 1.0], "-7.00"), ([-7.0, 3.0], "-7.00"),
+          ([3.0, -7.0], "-7.00")]
+
+
+@pytest.mark.parametrize("values, worst", ORDERS)
+def test_kit_worst_is_the_largest_magnitude_in_any_order(values, worst):
+    assert lines({"inverter": values}, {})["inverter"][2] == f"{worst} %"
+    assert lines({"setup": values}, {})["setup"][2] == f"{worst} ps"
+
+
+@pytest.mark.parametrize("values, worst", ORDERS)
+def test_simulated_worst_is_the_largest_magnitude_in_any_order(values, worst):
+    assert lines({}, {"clock to output": values})["clock to output"][3] == f"{worst} %"
+
+
+def report_of(tmp_path, table_ps, ngspice_ps):
+    item = {"name": "INVx1_ASAP7_75t_R/tt_0p70v_25c/delay/A-Y/rise", "status": "pass", "table_ps": table_ps, "ngspice_ps": ngspice_ps}
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps({"checks": {"arcs": {"status": "pass", "items": [item]}}}))
+    return accuracy.simulated_errors(path, "tt_0p70v_25c")[0]["inverter"]
+
+
+@pytest.mark.parametrize("runs, farther", [([10.3, 9.9], 10.3), ([9.9, 10.3], 10.3), ([10.1, 9.6, 10.3], 9.6),
+                                           ([9.6, 10.1, 10.3], 9.6), ([10.3, 10.1, 9.6], 9.6)])
+def test_farther_ngspice_run_is_taken_in_any_order(tmp_path, runs, farther):
+    assert report_of(tmp_path, 10.0, runs) == pytest.approx([100 * (10.0 / farther - 1)])
