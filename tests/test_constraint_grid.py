@@ -2,8 +2,7 @@ import math
 
 import pytest
 
-from jig_orbit import characterize as ch
-from jig_orbit import config, run, spice
+from jig_orbit import characterize, config, run, spice
 
 
 def serial(function, arguments, jobs=None, label=""):
@@ -11,27 +10,27 @@ def serial(function, arguments, jobs=None, label=""):
 
 
 def install(monkeypatch, surface):
-    """Stand-ins for the ngspice work: the table and the check read the true constraint off `surface`."""
+    """Stand-ins for the ngspice work: the table and the check read the true constraint of a task off `surface`."""
 
     def table(runner, task):
-        values = [[surface(task.kind, task.data_edge, x, y) for y in task.clock_slews] for x in task.data_slews]
+        values = [[surface(task, x, y) for y in task.clock_slews] for x in task.data_slews]
         return {"values": values, "trials": 0}
 
     def check(runner, task):
         found = []
         for x, y, estimate in task.points:
-            true = surface(task.table.kind, task.table.data_edge, x, y)
+            true = surface(task.table, x, y)
             found.append({"data_slew": x, "clock_slew": y, "table": estimate,
                           "passes_above": estimate + task.bound >= true, "fails_below": estimate - task.bound < true})
         return found
 
     monkeypatch.setattr(spice, "fan_out", serial)
-    monkeypatch.setattr(ch, "constraint_table", table)
-    monkeypatch.setattr(ch, "constraint_check", check)
+    monkeypatch.setattr(characterize, "constraint_table", table)
+    monkeypatch.setattr(characterize, "constraint_check", check)
 
 
 def groups(monkeypatch, surface, slews=(5, 40, 320)):
-    install(monkeypatch, surface)
+    install(monkeypatch, lambda task, x, y: surface(task.kind, task.data_edge, x, y))
     cell = config.cell("DFFHQNx2_ASAP7_75t_R")
     corner = config.corner("tt_0p70v_25c")
     return {group["timing_type"]: group for group in
@@ -99,7 +98,7 @@ def test_optimistic_and_pessimistic_misses_both_count(monkeypatch):
 def test_miss_that_never_closes_fails_the_build(monkeypatch):
     # every point off the first index sits 10 ps away, so no added point closes the gap
     surface = lambda kind, edge, x, y: 0.0 if kind != "setup" or x in (5, 40, 320) else 10.0
-    with pytest.raises(ch.CharacterizeError, match="still misses after"):
+    with pytest.raises(characterize.CharacterizeError, match="still misses after"):
         groups(monkeypatch, surface)
 
 
@@ -116,3 +115,57 @@ def test_centre_miss_with_straight_edges_adds_both_midpoints(monkeypatch):
     hold = found["hold_rising"]
     assert 14.1 in hold["index_1"] and 14.1 in hold["index_2"]
     assert found["setup_rising"]["index_1"] == [5, 40, 320]
+
+
+# side states of the scan select
+
+def select_groups(monkeypatch, states):
+    """Groups of SDFHx1, with the rising setup of SE read off `states[variant]` and every other table flat."""
+    install(monkeypatch, lambda task, x, y: states[task.variant](x, y) if (task.pin, task.kind, task.data_edge) == ("SE", "setup", "rise")
+            else 0.0)
+    name = "SDFHx1_ASAP7_75t_R"
+    found = run.constraint_groups(name, config.cell(name), config.corner("tt_0p70v_25c"), (), {"constraint_slew": [5, 40, 320]}, 0.72, 1)
+    return {(group["pin"], group["timing_type"]): group for group in found}
+
+
+def plane(x, y):
+    return 0.02 * x - 0.01 * y + 3.0
+
+
+def raised(x, y):
+    return plane(x, y) + 10.0
+
+
+def peaked(x, y):
+    """5 ps under the plane on the index, rising to 3 ps over it at the middle of 40 to 320 ps data slew."""
+    middle = 113.1
+    rise = 8.0 * ((x - 40) / (middle - 40) if 40 <= x <= middle else (320 - x) / (320 - middle) if middle < x <= 320 else 0.0)
+    return plane(x, y) - 5.0 + rise
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_kept_table_follows_the_worse_state_point_by_point(monkeypatch, order):
+    states = [lambda x, y: 0.01 * x, lambda x, y: 0.01 * y][::1 if order == 0 else -1]
+    select = select_groups(monkeypatch, states)[("SE", "setup_rising")]
+    assert select["side_states"] == 2
+    assert select["rise_constraint"] == [[max(0.01 * x, 0.01 * y) for y in (5, 40, 320)] for x in (5, 40, 320)]
+    assert select["index_1"] == [5, 40, 320] and not select["check"][-1]["missed"]
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_check_passes_when_the_table_fails_below_only_the_worse_state(monkeypatch, order):
+    # the lower state sits 10 ps under the kept table, which is no miss because the worse state bounds it
+    select = select_groups(monkeypatch, [raised, plane][::1 if order == 0 else -1])[("SE", "setup_rising")]
+    assert select["rise_constraint"] == [[raised(x, y) for y in (5, 40, 320)] for x in (5, 40, 320)]
+    assert len(select["check"]) == 1 and not select["check"][0]["missed"]
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_check_judges_the_table_against_every_state(monkeypatch, order):
+    # the peaked state is under the kept table at every index point but over it by 3 ps between two of them
+    select = select_groups(monkeypatch, [plane, peaked][::1 if order == 0 else -1])[("SE", "setup_rising")]
+    first = select["check"][0]["missed"]
+    assert first and all("optimistic" in words for words in first)
+    assert 113.1 in select["index_1"] and select["index_2"] == [5, 40, 320]
+    assert not select["check"][-1]["missed"]
+    assert select["rise_constraint"][select["index_1"].index(113.1)] == [pytest.approx(peaked(113.1, y)) for y in (5, 40, 320)]
