@@ -110,7 +110,7 @@ def arc_tables(name, cell, corner, header, grid, jobs, refine_grid, fixed=None):
             new_slews, new_loads, worst, suspects = refine(measure, slews, loads, tables, round_number < rounds)
             history.append({"slews": slews, "loads": loads, "worst_centre_miss_pct": round(100 * worst, 3), "cells_missing": suspects})
             # the last round's table is checked but not grown again
-            if (new_slews, new_loads) == (slews, loads) or round_number == rounds:
+            if (new_slews, new_loads) == (slews, loads):
                 break
             slews, loads = new_slews, new_loads
         if history and history[-1]["cells_missing"]:
