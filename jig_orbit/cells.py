@@ -1,3 +1,4 @@
+import itertools
 from dataclasses import dataclass
 
 from .config import ConfigError
@@ -104,30 +105,23 @@ def checks(cell):
 
 
 def capacitance_states(cell, pin):
-    """Held levels of the other pins under which moving `pin` leaves the output still; "stored" is the stored value."""
+    """Held levels of the other pins under which moving `pin` leaves the output still."""
     kind = cell["kind"]
     if kind == "inverter":
         return [{}]
     clock = cell["clock"]
-    if kind == "clock_gate":
-        if pin == clock:
-            return [{cell["enable"]: 0, cell["test"]: 0}]
-        other = cell["test"] if pin == cell["enable"] else cell["enable"]
-        return [{clock: 0, other: 0}, {clock: 1, other: 0}]
     if kind == "latch":
         closed = 0 if cell["active"] == "rise" else 1
         if pin == clock:
             return [{cell["data"]: 0}, {cell["data"]: 1}]
         return [{clock: closed}]
-    idle = 0 if cell["active"] == "rise" else 1
-    data = [cell["data"]] + ([cell["scan_in"]] if kind == "scan_flop" else [])
+    if kind == "clock_gate" and pin == clock:
+        return [{cell["enable"]: 0, cell["test"]: 0}]
+
+    # every level of the other data pins, and for a data pin both clock levels
+    others = [name for name in inputs(cell) if name not in (clock, pin)]
+    levels = [dict(zip(others, chosen)) for chosen in itertools.product((0, 1), repeat=len(others))]
     if pin == clock:
-        states = [{name: level for name in data} for level in (0, 1)]
-        return [state | ({cell["scan_enable"]: 0} if kind == "scan_flop" else {}) for state in states]
-    if kind == "scan_flop":
-        rest = {cell["data"]: 0, cell["scan_in"]: 0, cell["scan_enable"]: 0}
-        rest.pop(pin)
-        if pin == cell["scan_enable"]:
-            rest = {cell["data"]: 0, cell["scan_in"]: 1}
-        return [{clock: idle} | rest, {clock: 1 - idle} | rest]
-    return [{clock: idle}, {clock: 1 - idle}]
+        return levels
+    idle = 0 if cell.get("active", "rise") == "rise" else 1
+    return [{clock: level} | rest for level in (idle, 1 - idle) for rest in levels]

@@ -583,7 +583,9 @@ def capacitance_sequence(cell, corner, header, pin, edge, held, slew, lead):
 
 
 def capacitance(runner, task):
-    """Rise and fall input capacitance in fF: charge drawn from the driving source over the swing."""
+    """Rise and fall input capacitance in fF, the charge drawn from the driving source over the swing.
+
+    Each held state is run; per edge the largest value is kept with its range (least, largest) over the states."""
     from . import config
 
     cell = config.cell(task.cell)
@@ -592,10 +594,10 @@ def capacitance(runner, task):
     deck = decks.render("edge", task.cell, task.corner, header, cells.inputs(cell), outputs)
     runner.load(deck, f"edge/{task.cell}/{task.corner.name}/capacitance/{task.pin}")
     lead = (0.7 / task.corner.vdd) ** 3 * 100.0
-    found = {}
+    states = cells.capacitance_states(cell, task.pin)
+    found = [{"held": held} for held in states]
     for edge in ("rise", "fall"):
-        values = []
-        for held in cells.capacitance_states(cell, task.pin):
+        for held, entry in zip(states, found):
             stimulus, start = capacitance_sequence(cell, task.corner, header, task.pin, edge, held, task.slew, lead)
             ramp = stimulus.ramp(task.slew)
             stop = start + ramp + lead
@@ -604,6 +606,13 @@ def capacitance(runner, task):
             measured = runner.point(point, alters, tran(stop, min(ramp, 40.0) / 20),
                                     {"driven": decks.node(task.pin), "t_from": f"{(start - 1) * PS:.6e}",
                                      "t_to": f"{(stop - 0.5) * PS:.6e}"})
-            values.append(abs(measured["charge"]) / task.corner.vdd / FF)
-        found[edge] = sum(values) / len(values)
-    return {"rise_capacitance": found["rise"], "fall_capacitance": found["fall"]}
+            if not measured["charge"]:
+                raise CharacterizeError(f"{task.cell} at {task.corner.name}, {point}: no charge was drawn from the source")
+            entry[edge] = abs(measured["charge"]) / task.corner.vdd / FF
+
+    result = {}
+    for edge in ("rise", "fall"):
+        values = [entry[edge] for entry in found]
+        result[f"{edge}_capacitance"] = max(values)
+        result[f"{edge}_capacitance_range"] = [min(values), max(values)]
+    return result | {"capacitance_states": found}

@@ -230,6 +230,14 @@ def constraint_groups(name, cell, corner, header, grid, load, jobs, fixed=None):
     return constraints
 
 
+# pin capacitance
+
+def capacitance_tasks(name, cell, corner, header, slews, load):
+    """Every input at the middle slew of the delay index, the output at `load` (the smallest of the index)."""
+    middle = slews[len(slews) // 2]
+    return [ch.CapacitanceTask(name, corner, header, pin, middle, load) for pin in cells.inputs(cell)]
+
+
 # whole cell
 
 def characterize_cell(name, corner, grid, jobs, refine_grid=True, fixed=None):
@@ -241,11 +249,9 @@ def characterize_cell(name, corner, grid, jobs, refine_grid=True, fixed=None):
     constraints = constraint_groups(name, cell, corner, header, grid, light, jobs, fixed and fixed["constraints"]) if cells.checks(cell) else []
 
     pins = {}
-    middle = grid["delay_slew"][len(grid["delay_slew"]) // 2]
-    inputs = cells.inputs(cell)
-    tasks = [ch.CapacitanceTask(name, corner, header, pin, middle, light) for pin in inputs]
-    for pin, found in zip(inputs, spice.fan_out(ch.capacitance, tasks, jobs, f"{name} capacitance")):
-        pins[pin] = {"direction": "input"} | found
+    tasks = capacitance_tasks(name, cell, corner, header, grid["delay_slew"], light)
+    for task, found in zip(tasks, spice.fan_out(ch.capacitance, tasks, jobs, f"{name} capacitance")):
+        pins[task.pin] = {"direction": "input"} | found
     for pin in cells.outputs(cell):
         pins[pin] = {"direction": "output", "max_capacitance": max(arc["index_2"][-1] for arc in arcs)}
 

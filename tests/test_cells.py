@@ -49,6 +49,21 @@ def test_capacitance_states_hold_the_output():
     assert cells.capacitance_states(latch, "D") == [{"CLK": 0}]
     gate = cell("ICGx2")
     assert cells.capacitance_states(gate, "CLK") == [{"ENA": 0, "SE": 0}]
+    assert cells.capacitance_states(gate, "ENA") == [{"CLK": 0, "SE": 0}, {"CLK": 0, "SE": 1}, {"CLK": 1, "SE": 0}, {"CLK": 1, "SE": 1}]
+    assert cells.capacitance_states(cell("DFFLQx4"), "D") == [{"CLK": 1}, {"CLK": 0}]
+    assert cells.capacitance_states(cell("DFFHQNx2"), "CLK") == [{"D": 0}, {"D": 1}]
+
+
+def test_scan_pins_are_held_in_every_state_of_the_others():
+    # SI only reaches the flop with SE high, so a state set without it misses the largest SI capacitance
+    scan = cell("SDFHx1")
+    for pin in ("D", "SI", "SE"):
+        states = cells.capacitance_states(scan, pin)
+        others = sorted({"CLK", "D", "SI", "SE"} - {pin})
+        assert len(states) == 8 and all(sorted(held) == others for held in states)
+        assert len({tuple(sorted(held.items())) for held in states}) == 8
+    assert {"CLK": 0, "D": 0, "SE": 1} in cells.capacitance_states(scan, "SI")
+    assert len(cells.capacitance_states(scan, "CLK")) == 8
 
 
 def test_unknown_cell_and_kind_fail():
