@@ -200,15 +200,33 @@ def _constraint(check, source):
     return ["timing () {", *_nested(lines), "}"]
 
 
+def _capacitance(pin, edge, where):
+    """An edge's capacitance and its range over the held states; the value written is the top of the range."""
+    value = _number(pin, f"{edge}_capacitance", where)
+    key = f"{edge}_capacitance_range"
+    ends = _need(pin, key, where)
+    if not (isinstance(ends, list) and len(ends) == 2 and all(map(_is_number, ends))):
+        raise WriteError(f"{where}: {key} is {ends!r}, not a pair of numbers (least, largest)")
+    low, high = ends
+    if low <= 0:
+        raise WriteError(f"{where}: {key} starts at {_value(low)}, not above zero")
+    if low > high:
+        raise WriteError(f"{where}: {key} runs from {_value(low)} down to {_value(high)}")
+    if _value(high) != _value(value):
+        raise WriteError(f"{where}: {key} ends at {_value(high)}, but {edge}_capacitance is {_value(value)}")
+    return value, (low, high)
+
+
 def _pin(name, pin, behaviour, timing, source):
     where = f"{source}: pin {name}"
     direction = _need(pin, "direction", where)
     lines = [f"direction : {direction};", "related_power_pin : VDD;", "related_ground_pin : VSS;"]
     lines += [f"{key} : {value};" for key, value in behaviour.flags.get(name, {}).items()]
     if direction == "input":
-        rise, fall = _number(pin, "rise_capacitance", where), _number(pin, "fall_capacitance", where)
-        lines += [f"capacitance : {_value(max(rise, fall))};", f"rise_capacitance : {_value(rise)};",
-                  f"fall_capacitance : {_value(fall)};"]
+        found = {edge: _capacitance(pin, edge, where) for edge in ("rise", "fall")}
+        lines.append(f"capacitance : {_value(max(value for value, _ in found.values()))};")
+        for edge, (value, (low, high)) in found.items():
+            lines += [f"{edge}_capacitance : {_value(value)};", f"{edge}_capacitance_range ({_value(low)}, {_value(high)});"]
     elif direction == "output":
         if name not in behaviour.functions:
             raise WriteError(f"{where}: the cell's kind gives this output no function")

@@ -67,6 +67,7 @@ def test_cell(library):
     assert cell.get_group("ff")["clocked_on"].value == "CLK"
     data = cell.get_group("pin", "D")
     assert (data["capacitance"], data["rise_capacitance"], data["fall_capacitance"]) == (0.64, 0.61, 0.64)
+    assert (data["rise_capacitance_range"], data["fall_capacitance_range"]) == ([0.525, 0.61], [0.576, 0.64])
     assert [timing["timing_type"] for timing in data.get_groups("timing")] == ["setup_rising", "hold_rising"]
     output = cell.get_group("pin", "QN")
     assert output["function"].value == "IQN"
@@ -83,6 +84,8 @@ def test_sta_reads_without_warning(library):
     assert code == 0, output
     assert "Warning" not in output and "Error" not in output, output
     assert "QN output function=IQN" in output
+    # the least over the ranges to the largest capacitance
+    assert "CLK input 0.43-0.52" in output and "D input 0.52-0.64" in output
 
 
 def test_yosys_reads(library):
@@ -105,8 +108,21 @@ def test_cold_corner(tmp_path, header):
         write.merge(CORNER, [tmp_path / "case.frag"], tmp_path / "wrong.lib", header)
 
 
+@pytest.mark.parametrize("rise, fall", [(0.7, 0.6), (0.6, 0.7)])
+def test_capacitance_is_the_larger_edge(rise, fall):
+    data = json.loads(CASE.read_text())
+    data["pins"]["D"] |= {"rise_capacitance": rise, "rise_capacitance_range": [0.5, rise],
+                          "fall_capacitance": fall, "fall_capacitance_range": [0.4, fall]}
+    text = "library (cases) {\n" + "\n".join(write.cell_group(data)) + "\n}\n"
+    pin = parse_liberty(text).get_group("cell", "DFFHQNx2_ASAP7_75t_R").get_group("pin", "D")
+    assert pin["capacitance"] == max(rise, fall)
+    assert (pin["rise_capacitance"], pin["fall_capacitance"]) == (rise, fall)
+    assert (pin["rise_capacitance_range"], pin["fall_capacitance_range"]) == ([0.5, rise], [0.4, fall])
+
+
 def garble(data, change):
     arc = data["arcs"][0]
+    clock = data["pins"]["CLK"]
     if change == "no transition":
         del arc["rise_transition"]
     elif change == "no delay":
@@ -115,6 +131,20 @@ def garble(data, change):
         arc["cell_fall"][1].pop()
     elif change == "no constraint":
         del data["constraints"][0]["rise_constraint"], data["constraints"][0]["fall_constraint"]
+    elif change == "no range":
+        del clock["fall_capacitance_range"]
+    elif change == "range upside down":
+        clock["rise_capacitance_range"] = [0.53, 0.52]
+    elif change == "range ends elsewhere":
+        clock["rise_capacitance_range"] = [0.447, 0.53]
+    elif change == "range of three":
+        clock["rise_capacitance_range"] = [0.447, 0.5, 0.52]
+    elif change == "range as text":
+        clock["fall_capacitance_range"] = "0.432, 0.48"
+    elif change == "range from zero":
+        clock["fall_capacitance_range"] = [0.0, 0.48]
+    elif change == "capacitance as text":
+        clock["rise_capacitance"] = "0.52"
 
 
 @pytest.mark.parametrize("change, message", [
@@ -122,6 +152,13 @@ def garble(data, change):
     ("no delay", "neither a cell_rise nor a cell_fall"),
     ("short row", "cell_fall is not a table of 2 rows"),
     ("no constraint", "setup_rising of D to CLK: neither"),
+    ("no range", "pin CLK: fall_capacitance_range is missing"),
+    ("range upside down", r"rise_capacitance_range runs from 0.53 down to 0.52"),
+    ("range ends elsewhere", r"rise_capacitance_range ends at 0.53, but rise_capacitance is 0.52"),
+    ("range of three", r"rise_capacitance_range is \[0.447, 0.5, 0.52\], not a pair"),
+    ("range as text", r"fall_capacitance_range is '0.432, 0.48', not a pair"),
+    ("range from zero", "fall_capacitance_range starts at 0, not above zero"),
+    ("capacitance as text", "rise_capacitance is '0.52', not a number"),
 ])
 def test_garbled_json(tmp_path, change, message):
     data = json.loads(CASE.read_text())
