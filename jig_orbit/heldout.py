@@ -3,11 +3,15 @@ import json
 import sys
 from pathlib import Path
 
-from . import cells, config, kit, spice
+from . import cells, config, kit, run, spice
 from . import characterize as ch
-from .predict import CONSTRAINT_BOUND_PS, DELAY_BOUND_PCT, DELAY_BOUND_PS
+from .predict import CAPACITANCE_BOUND_PCT, CONSTRAINT_BOUND_PS, DELAY_BOUND_PCT, DELAY_BOUND_PS
 
 EDGES = ("rise", "fall")
+
+
+class HeldoutError(Exception):
+    pass
 
 
 def sample_points(index_1, index_2):
@@ -20,13 +24,39 @@ def delay_miss(predicted, direct):
     return abs(predicted - direct) > max(DELAY_BOUND_PCT / 100 * abs(direct), DELAY_BOUND_PS)
 
 
+def capacitance_miss(predicted, direct):
+    return abs(predicted - direct) > CAPACITANCE_BOUND_PCT / 100 * abs(direct)
+
+
+def capacitance_rows(pins, direct):
+    """Each written capacitance of the predicted input pins (both edges, both ends of each range) against its direct run."""
+    rows = []
+    for pin, entry in pins.items():
+        if entry["direction"] != "input":
+            continue
+        if pin not in direct:
+            raise HeldoutError(f"pin {pin} is predicted but was not run")
+        for edge in EDGES:
+            key = f"{edge}_capacitance"
+            low, high = entry[f"{key}_range"]
+            direct_low, direct_high = direct[pin][f"{key}_range"]
+            for value, stated, found in ((key, entry[key], direct[pin][key]), (f"{key}_range least", low, direct_low),
+                                         (f"{key}_range largest", high, direct_high)):
+                rows.append({"pin": pin, "value": value, "predicted": stated, "direct": found,
+                             "error_pct": 100 * (stated / found - 1), "miss": capacitance_miss(stated, found)})
+    if missing := sorted(set(direct) - set(pins)):
+        raise HeldoutError(f"{', '.join(missing)} was run but is not among the predicted pins")
+    return rows
+
+
 def worst(rows, key):
     """The row with the largest error, whichever order the rows come in."""
     return max(rows, key=key) if rows else None
 
 
 def check_cell(predicted, jobs=None):
-    """Direct runs at the fixed sample of grid points of a predicted corner, against the predicted tables."""
+    """Direct runs at the fixed sample of grid points of a predicted corner, and of every input's capacitance,
+    against the predicted values."""
     name = predicted["cell"]
     cell = config.cell(name)
     corner = config.corner(predicted["corner"]["name"])
@@ -75,7 +105,11 @@ def check_cell(predicted, jobs=None):
         constraint_rows.append({"check": f"{table['pin']} {table['timing_type']}", "table": f"{edge}_constraint",
                                 "data_slew": table["index_1"][i], "clock_slew": table["index_2"][j], "predicted": stated,
                                 "direct": value, "error_ps": stated - value, "miss": abs(stated - value) > CONSTRAINT_BOUND_PS})
-    return delay_rows, constraint_rows
+
+    load = min(arc["index_2"][0] for arc in predicted["arcs"])
+    tasks = run.capacitance_tasks(name, cell, corner, header, config.grids()["delay"]["slew"], load)
+    found = spice.fan_out(ch.capacitance, tasks, jobs, f"{name} held-out capacitances")
+    return delay_rows, constraint_rows, capacitance_rows(predicted["pins"], {task.pin: result for task, result in zip(tasks, found)})
 
 
 def main(argv=None):
@@ -86,26 +120,30 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         predicted = json.loads(Path(args.predicted).read_text())
-        delay_rows, constraint_rows = check_cell(predicted, args.jobs)
-    except (OSError, json.JSONDecodeError, KeyError, config.ConfigError, ch.CharacterizeError, spice.SpiceError) as error:
+        delay_rows, constraint_rows, capacitance_rows = check_cell(predicted, args.jobs)
+    except (OSError, json.JSONDecodeError, KeyError, config.ConfigError, ch.CharacterizeError, spice.SpiceError, HeldoutError) as error:
         print(f"jig_orbit.heldout: {error}", file=sys.stderr)
         return 1
-    if not delay_rows:
-        print(f"jig_orbit.heldout: no sample point of {args.predicted} was run", file=sys.stderr)
+    if not delay_rows or not capacitance_rows:
+        print(f"jig_orbit.heldout: {args.predicted}: no " + ("delay sample point" if not delay_rows else "input capacitance") + " was run",
+              file=sys.stderr)
         return 1
     delay = worst(delay_rows, lambda row: abs(row["error_pct"]))
     constraint = worst(constraint_rows, lambda row: abs(row["error_ps"]))
+    capacitance = worst(capacitance_rows, lambda row: abs(row["error_pct"]))
     report = {"cell": predicted["cell"], "corner": predicted["corner"]["name"], "delays": delay_rows, "constraints": constraint_rows,
-              "worst_delay": delay, "worst_constraint": constraint}
+              "capacitances": capacitance_rows, "worst_delay": delay, "worst_constraint": constraint, "worst_capacitance": capacitance}
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     Path(args.out).write_text(json.dumps(report, indent=1))
     text = f"{predicted['cell']} at {predicted['corner']['name']}: worst delay or slew {delay['error_pct']:+.2f} % ({delay['table']} of {delay['arc']})"
     if constraint:
         text += f", worst constraint {constraint['error_ps']:+.2f} ps ({constraint['table']} of {constraint['check']})"
+    text += f", worst capacitance {capacitance['error_pct']:+.2f} % ({capacitance['value']} of {capacitance['pin']})"
     print(text, file=sys.stderr)
-    missed = [row for row in delay_rows + constraint_rows if row["miss"]]
+    missed = [row for row in delay_rows + constraint_rows + capacitance_rows if row["miss"]]
     if missed:
-        print(f"jig_orbit.heldout: {len(missed)} sample points miss the bounds (3 % or 2 ps, constraints 2 ps)", file=sys.stderr)
+        print(f"jig_orbit.heldout: {len(missed)} sample points miss the bounds (3 % or 2 ps, constraints 2 ps, capacitances 3 %)",
+              file=sys.stderr)
         return 1
     return 0
 

@@ -6,20 +6,24 @@ from pathlib import Path
 
 def scaling(predicted_paths, heldout_paths):
     """Markdown tables of the fit residuals and the held-out runs of predicted corners."""
-    lines = ["| cell | predicted corner | fit corner | worst delay or slew residual, relative (absolute) | worst constraint residual |", "|---|---|---|---|---|"]
+    lines = ["| cell | predicted corner | fit corner | worst delay or slew residual, relative (absolute) | worst constraint residual "
+             "| worst capacitance residual |", "|---|---|---|---|---|---|"]
     for path in predicted_paths:
         predicted = json.loads(Path(path).read_text())
         for corner, entry in predicted["fit_residuals"].items():
             lines.append(f"| {predicted['cell']} | {predicted['corner']['name']} | {corner} | {entry['delay_pct']:.2f} % ({entry['delay_ps']:.2f} ps) "
-                         f"| {entry['constraint_ps']:.2f} ps |")
-    lines += ["", "| cell | corner | delays and slews run | worst | constraints run | worst |", "|---|---|---|---|---|---|"]
+                         f"| {entry['constraint_ps']:.2f} ps | {entry['capacitance_pct']:.2f} % |")
+    lines += ["", "| cell | corner | delays and slews run | worst | constraints run | worst | capacitances compared | worst |",
+              "|---|---|---|---|---|---|---|---|"]
     for path in heldout_paths:
         found = json.loads(Path(path).read_text())
-        delay, constraint = found["worst_delay"], found["worst_constraint"]
+        delay, constraint, capacitance = found["worst_delay"], found["worst_constraint"], found["worst_capacitance"]
         delay_text = f"{delay['error_pct']:+.2f} % ({delay['table']} of {delay['arc']}, {delay['slew']:g} ps, {delay['load']:g} fF)"
         constraint_text = (f"{constraint['error_ps']:+.2f} ps ({constraint['table']} of {constraint['check']}, "
                            f"{constraint['data_slew']:g} and {constraint['clock_slew']:g} ps)") if constraint else "none"
-        lines.append(f"| {found['cell']} | {found['corner']} | {len(found['delays'])} | {delay_text} | {len(found['constraints'])} | {constraint_text} |")
+        capacitance_text = f"{capacitance['error_pct']:+.2f} % ({capacitance['value']} of {capacitance['pin']})"
+        lines.append(f"| {found['cell']} | {found['corner']} | {len(found['delays'])} | {delay_text} | {len(found['constraints'])} | {constraint_text} "
+                     f"| {len(found['capacitances'])} | {capacitance_text} |")
     return "\n".join(lines)
 
 

@@ -26,10 +26,19 @@ def scaled(name, b0=0.0012):
         for key in predict.CONSTRAINT_TABLES:
             check[key] = (np.array(check[key]) + 0.04 * dt + 12 * u).tolist()
     for pin in result["pins"].values():
-        for key in ("rise_capacitance", "fall_capacitance"):
-            if key in pin:
-                pin[key] *= 1 + 0.1 * u
+        for state in pin.get("capacitance_states", []):
+            for edge in predict.EDGES:
+                state[edge] *= 1 + 0.1 * u
+        restate(pin)
     return result
+
+
+def restate(pin):
+    """The written capacitances of a pin from its held states."""
+    for edge in predict.EDGES:
+        values = [state[edge] for state in pin.get("capacitance_states", [])]
+        if values:
+            pin[f"{edge}_capacitance"], pin[f"{edge}_capacitance_range"] = max(values), [min(values), max(values)]
 
 
 def test_prediction_matches_the_model_at_a_held_corner():
@@ -40,6 +49,18 @@ def test_prediction_matches_the_model_at_a_held_corner():
             assert np.array(arc[key]) == pytest.approx(np.array(expected[key]), rel=1e-9)
     for check, expected in zip(found["constraints"], truth["constraints"]):
         assert np.array(check["rise_constraint"]) == pytest.approx(np.array(expected["rise_constraint"]), abs=1e-9)
+    for pin in ("CLK", "D"):
+        for edge in predict.EDGES:
+            key = f"{edge}_capacitance"
+            assert found["pins"][pin][key] == pytest.approx(truth["pins"][pin][key], rel=1e-3)
+            assert found["pins"][pin][f"{key}_range"] == pytest.approx(truth["pins"][pin][f"{key}_range"], rel=1e-3)
+            assert found["pins"][pin][f"{key}_range"][1] == found["pins"][pin][key]
+        states = found["pins"][pin]["capacitance_states"]
+        assert [state["held"] for state in states] == [state["held"] for state in truth["pins"][pin]["capacitance_states"]]
+        for edge in predict.EDGES:
+            values = [state[edge] for state in states]
+            assert found["pins"][pin][f"{edge}_capacitance_range"] == [min(values), max(values)]
+    assert found["pins"]["QN"] == truth["pins"]["QN"]
     assert found["corner"]["name"] == "tt_0p63v_125c" and found["predicted_from"] == FIT
 
 
@@ -70,6 +91,107 @@ def test_fit_corner_miss_just_past_the_bound_fails():
     assert residual_ps(1 / high ** 1.5) > predict.DELAY_BOUND_PS
     with pytest.raises(predict.PredictError, match="misses its own fit corners"):
         predict.predict_cell(perturbed(1 / high ** 1.5), config.corner("tt_0p63v_125c"))
+
+
+def capacitance_perturbed(factor):
+    """CLK's capacitance in its first held state, rising, moved by `factor` at tt_0p70v_25c."""
+    results = [scaled(name) for name in FIT]
+    entry = results[2]["pins"]["CLK"]
+    entry["capacitance_states"][0]["rise"] *= factor
+    restate(entry)
+    return results
+
+
+def worst_residual(results, path, logarithmic=True):
+    """The largest residual of one table over the fit corners, relative (or in ps for constraints)."""
+    corners = [config.corner(name) for name in FIT]
+    tables = [path(result) for result in results]
+    found = predict.fit.residuals(predict.fit.fit(corners, tables, logarithmic), corners, tables, logarithmic)
+    return max(relative if logarithmic else absolute for relative, absolute in found.values())
+
+
+def capacitance_residual(factor):
+    return worst_residual(capacitance_perturbed(factor), lambda result: [[result["pins"]["CLK"]["capacitance_states"][0]["rise"]]])
+
+
+def test_capacitance_made_larger_at_a_fit_corner_fails():
+    with pytest.raises(predict.PredictError, match="3 % \\(capacitances\\): CLK rise_capacitance, held {'D': 0} at fit corner"):
+        predict.predict_cell(capacitance_perturbed(2.5), config.corner("tt_0p63v_125c"))
+
+
+def test_capacitance_miss_just_past_the_bound_fails():
+    # no absolute floor, so a 3 % residual is the limit however small the capacitance
+    low, high = 1.0, 2.0
+    for step in range(40):
+        middle = (low + high) / 2
+        low, high = (middle, high) if capacitance_residual(middle) < predict.CAPACITANCE_BOUND_PCT / 100 else (low, middle)
+    found = predict.predict_cell(capacitance_perturbed(low * 0.999), config.corner("tt_0p63v_125c"))
+    assert 2.9 < max(entry["capacitance_pct"] for entry in found["fit_residuals"].values()) < 3.0
+    with pytest.raises(predict.PredictError, match="3 % \\(capacitances\\)"):
+        predict.predict_cell(capacitance_perturbed(high * 1.001), config.corner("tt_0p63v_125c"))
+    assert capacitance_residual(1 / high ** 1.5) > predict.CAPACITANCE_BOUND_PCT / 100
+    with pytest.raises(predict.PredictError, match="CLK rise_capacitance"):
+        predict.predict_cell(capacitance_perturbed(1 / high ** 1.5), config.corner("tt_0p63v_125c"))
+    # the capacitance residual stays out of the delay columns
+    assert found["fit_residuals"]["tt_0p70v_25c"]["delay_ps"] < 1e-6
+
+
+def shift_first_and_last(results, column, first, last):
+    """Perturbs the first and the last table of a residual column at tt_0p70v_25c; returns both tables' paths."""
+    at = results[2]
+    if column == "delay_pct":
+        at["arcs"][0]["cell_rise"][0][0] *= first
+        at["arcs"][-1]["fall_transition"][1][1] *= last
+        return (lambda result: result["arcs"][0]["cell_rise"]), (lambda result: result["arcs"][-1]["fall_transition"])
+    if column == "constraint_ps":
+        at["constraints"][0]["rise_constraint"][0][0] += first
+        at["constraints"][-1]["fall_constraint"][1][1] += last
+        return (lambda result: result["constraints"][0]["rise_constraint"]), (lambda result: result["constraints"][-1]["fall_constraint"])
+    at["pins"]["CLK"]["capacitance_states"][0]["rise"] *= first
+    at["pins"]["D"]["capacitance_states"][-1]["fall"] *= last
+    restate(at["pins"]["CLK"])
+    restate(at["pins"]["D"])
+    return ((lambda result: [[result["pins"]["CLK"]["capacitance_states"][0]["rise"]]]),
+            (lambda result: [[result["pins"]["D"]["capacitance_states"][-1]["fall"]]]))
+
+
+@pytest.mark.parametrize("column, larger, smaller", [("delay_pct", 1.03, 1.015), ("constraint_ps", 1.0, 0.5), ("capacitance_pct", 1.03, 1.015)])
+@pytest.mark.parametrize("first_larger", [True, False])
+def test_worst_residual_over_tables_in_either_order(column, larger, smaller, first_larger):
+    results = [scaled(name) for name in FIT]
+    first, last = (larger, smaller) if first_larger else (smaller, larger)
+    paths = shift_first_and_last(results, column, first, last)
+    logarithmic = column != "constraint_ps"
+    corners = [config.corner(name) for name in FIT]
+    residual = []
+    for path in paths:
+        tables = [path(result) for result in results]
+        relative, absolute = predict.fit.residuals(predict.fit.fit(corners, tables, logarithmic), corners, tables, logarithmic)["tt_0p70v_25c"]
+        residual.append(100 * relative if logarithmic else absolute)
+    assert abs(residual[0] - residual[1]) > 0.1
+    found = predict.predict_cell(results, config.corner("tt_0p63v_125c"))["fit_residuals"]["tt_0p70v_25c"][column]
+    assert found == round(max(residual), 4)
+
+
+def test_fit_corner_capacitance_states_must_agree():
+    results = [scaled(name) for name in FIT]
+    del results[4]["pins"]["D"]["capacitance_states"]
+    with pytest.raises(predict.PredictError, match="tt_0p77v_25c: pin D has no capacitance_states"):
+        predict.predict_cell(results, config.corner("tt_0p63v_125c"))
+    results = [scaled(name) for name in FIT]
+    results[3]["pins"]["D"]["capacitance_states"][1]["held"] = {"CLK": 0}
+    with pytest.raises(predict.PredictError, match="tt_0p70v_125c: pin D is held in other states than at tt_0p56v_25c"):
+        predict.predict_cell(results, config.corner("tt_0p63v_125c"))
+    for key, change in (("rise_capacitance", 0.9), ("fall_capacitance_range", None)):
+        results = [scaled(name) for name in FIT]
+        entry = results[1]["pins"]["CLK"]
+        if change:
+            entry[key] *= change
+        else:
+            entry[key] = entry[key][::-1]
+        edge = key.split("_")[0]
+        with pytest.raises(predict.PredictError, match=f"tt_0p56v_125c: pin CLK: {edge}_capacitance and its range are not"):
+            predict.predict_cell(results, config.corner("tt_0p63v_125c"))
 
 
 def test_fit_corners_on_other_indices_fail():
@@ -111,6 +233,85 @@ def test_heldout_bounds_and_worst_in_either_order():
     assert heldout.worst([], lambda row: 0) is None
 
 
+def test_heldout_capacitance_bound_has_no_floor():
+    assert not heldout.capacitance_miss(0.5149, 0.5)
+    assert heldout.capacitance_miss(0.5151, 0.5)
+    assert not heldout.capacitance_miss(0.4851, 0.5)
+    assert heldout.capacitance_miss(0.4849, 0.5)
+
+
+def direct_pins(rise_low, rise_high):
+    entry = {"rise_capacitance": rise_high, "rise_capacitance_range": [rise_low, rise_high],
+             "fall_capacitance": 0.5, "fall_capacitance_range": [0.45, 0.5]}
+    return {"CLK": entry, "D": entry}
+
+
+@pytest.mark.parametrize("low, high, error_pct", [(0.38, 0.5, 100 * (0.45 / 0.38 - 1)), (0.45, 0.6, 100 * (0.5 / 0.6 - 1))])
+def test_heldout_capacitance_rows_and_worst(low, high, error_pct):
+    pins = {pin: {"direction": "input"} | entry for pin, entry in direct_pins(0.45, 0.5).items()} | {"QN": {"direction": "output"}}
+    # D's direct runs a little nearer the prediction than CLK's, so the worst row is CLK's alone
+    direct = {"CLK": direct_pins(low, high)["CLK"], "D": direct_pins((low + 0.45) / 2, (high + 0.5) / 2)["D"]}
+    rows = heldout.capacitance_rows(pins, direct)
+    assert len(rows) == 12 and [row["value"] for row in rows[:3]] == ["rise_capacitance", "rise_capacitance_range least",
+                                                                      "rise_capacitance_range largest"]
+    for order in (rows, rows[::-1]):
+        found = heldout.worst(order, lambda row: abs(row["error_pct"]))
+        assert (found["pin"], found["miss"]) == ("CLK", True)
+        assert found["error_pct"] == pytest.approx(error_pct)
+    assert [row["miss"] for row in rows if row["value"].startswith("fall")] == [False] * 6
+
+
+def test_heldout_capacitance_pins_must_match():
+    pins = {pin: {"direction": "input"} | entry for pin, entry in direct_pins(0.45, 0.5).items()}
+    with pytest.raises(heldout.HeldoutError, match="pin D is predicted but was not run"):
+        heldout.capacitance_rows(pins, {"CLK": direct_pins(0.45, 0.5)["CLK"]})
+    with pytest.raises(heldout.HeldoutError, match="SE was run but is not among the predicted pins"):
+        heldout.capacitance_rows(pins, direct_pins(0.45, 0.5) | {"SE": direct_pins(0.45, 0.5)["CLK"]})
+    del pins["D"]["fall_capacitance_range"]
+    with pytest.raises(KeyError):
+        heldout.capacitance_rows(pins, direct_pins(0.45, 0.5))
+
+
+def test_heldout_runs_every_input_capacitance(monkeypatch):
+    from jig_orbit import characterize
+    predicted = predict.predict_cell([scaled(name) for name in FIT], config.corner("tt_0p63v_125c"))
+    runs = {}
+
+    def fan_out(function, tasks, jobs=None, label=""):
+        runs[function] = list(tasks)
+        if function is characterize.delay_table:
+            return [{"delay": [[20.0]], "slew": [[20.0]]} for task in tasks]
+        if function is characterize.constraint_table:
+            return [{"values": [[0.0]], "trials": 1} for task in tasks]
+        return [{key: predicted["pins"][task.pin][key] for key in ("rise_capacitance", "rise_capacitance_range", "fall_capacitance",
+                                                                  "fall_capacitance_range")} for task in tasks]
+
+    monkeypatch.setattr(heldout.spice, "fan_out", fan_out)
+    delay_rows, constraint_rows, capacitance_rows = heldout.check_cell(predicted)
+    tasks = runs[characterize.capacitance]
+    assert [(task.pin, task.corner.name, task.slew, task.load) for task in tasks] == [
+        ("CLK", "tt_0p63v_125c", 40, predicted["arcs"][0]["index_2"][0]), ("D", "tt_0p63v_125c", 40, predicted["arcs"][0]["index_2"][0])]
+    assert len(capacitance_rows) == 12 and not any(row["miss"] for row in capacitance_rows)
+    assert delay_rows and constraint_rows
+
+
+@pytest.mark.parametrize("direct_high, code", [(0.5, 0), (0.52, 1)])
+def test_heldout_capacitance_miss_fails_the_check(tmp_path, monkeypatch, capsys, direct_high, code):
+    pins = {pin: {"direction": "input"} | entry for pin, entry in direct_pins(0.45, 0.5).items()}
+    delay = {"arc": "CLK to QN", "table": "cell_rise", "slew": 5, "load": 0.72, "predicted": 20.0, "direct": 20.1,
+             "error_pct": -0.5, "miss": False}
+    rows = heldout.capacitance_rows(pins, direct_pins(0.45, direct_high))
+    monkeypatch.setattr(heldout, "check_cell", lambda predicted, jobs: ([delay], [], rows))
+    (tmp_path / "predicted.json").write_text(json.dumps({"cell": "DFFHQNx2_ASAP7_75t_R", "corner": {"name": "tt_0p63v_125c"}}))
+    assert heldout.main([str(tmp_path / "predicted.json"), str(tmp_path / "out.json")]) == code
+    report = json.loads((tmp_path / "out.json").read_text())
+    assert report["worst_capacitance"]["error_pct"] == pytest.approx(100 * (0.5 / direct_high - 1))
+    assert "worst capacitance" in capsys.readouterr().err
+    monkeypatch.setattr(heldout, "check_cell", lambda predicted, jobs: ([delay], [], []))
+    assert heldout.main([str(tmp_path / "predicted.json"), str(tmp_path / "out.json")]) == 1
+    assert "no input capacitance was run" in capsys.readouterr().err
+
+
 def test_sample_points_are_fixed():
     assert heldout.sample_points([5, 10, 20], [1, 2, 3, 4]) == [(0, 0), (1, 2), (2, 3)]
     assert heldout.sample_points([5, 80], [1, 2]) == [(0, 0), (1, 1)]
@@ -122,13 +323,18 @@ def test_scaling_report_lines(tmp_path):
     predicted_path = tmp_path / "predicted.json"
     predicted_path.write_text(json.dumps(predicted))
     rows = [{"arc": "CLK to QN", "table": "cell_rise", "slew": 5, "load": 0.72, "error_pct": value, "miss": False} for value in (1.0, -2.0)]
-    found = {"cell": predicted["cell"], "corner": "tt_0p63v_125c", "delays": rows, "constraints": [],
-             "worst_delay": heldout.worst(rows, lambda row: abs(row["error_pct"])), "worst_constraint": None}
+    capacitances = heldout.capacitance_rows(predicted["pins"], direct_pins(0.44, 0.52))
+    found = {"cell": predicted["cell"], "corner": "tt_0p63v_125c", "delays": rows, "constraints": [], "capacitances": capacitances,
+             "worst_delay": heldout.worst(rows, lambda row: abs(row["error_pct"])), "worst_constraint": None,
+             "worst_capacitance": heldout.worst(capacitances, lambda row: abs(row["error_pct"]))}
     heldout_path = tmp_path / "heldout.json"
     heldout_path.write_text(json.dumps(found))
     text = report.scaling([predicted_path], [heldout_path])
     assert text.count("| DFFHQNx2_ASAP7_75t_R | tt_0p63v_125c | tt_0p") == len(FIT)
+    assert text.count(" ps | 0.00 % |") == len(FIT)
+    worst = found["worst_capacitance"]
     assert "-2.00 %" in text and "| 0 | none |" in text
+    assert f"| 12 | {worst['error_pct']:+.2f} % ({worst['value']} of {worst['pin']}) |" in text
     with pytest.raises(KeyError):
         bad = tmp_path / "bad.json"
         bad.write_text("{}")
