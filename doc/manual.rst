@@ -96,7 +96,45 @@ In a hold trial the pin is first relaxed at the level that the clock stores, and
 Pin capacitance
 ---------------
 
-Each input is driven by a 40 ps ramp while the other pins hold a state in which the output does not move. Capacitance is the charge drawn from the driving source over the swing, for rise and fall separately, as the mean over the held states (for example both clock levels for a data pin). Where the output must switch (INVx1), it drives the smallest load of the index.
+Each input is driven by a 40 ps ramp while the other pins hold a state in which the output does not move. Capacitance is the charge drawn from the driving source over the swing, divided by the supply, for rise and fall separately. Every held state below is a separate run, and the state is stored by a clock cycle or an open phase before the measured edge. The output drives the smallest load of the index.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - held states
+   * - data pins of a flip-flop (D, and SI and SE of SDFHx1)
+     - both clock levels, each with every level of the other data pins
+   * - clock of a flip-flop
+     - every level of the data pins
+   * - D of a latch
+     - the closed level of the clock
+   * - CLK of a latch
+     - D low and D high
+   * - ENA and SE of ICGx2
+     - both clock levels, each with the other enable pin low and high
+   * - CLK of ICGx2
+     - ENA and SE low
+
+Each state's values are kept in the results under ``capacitance_states``, and the library gets the values below, as in the kit's own tables. SI of SDFHx1 draws far more with SE high than with SE low, which is why every level of the other data pins is run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attribute
+     - value
+   * - ``rise_capacitance``
+     - the largest over the held states, rising input
+   * - ``rise_capacitance_range``
+     - the least and the largest over the held states, rising input
+   * - ``fall_capacitance``, ``fall_capacitance_range``
+     - the same for a falling input
+   * - ``capacitance``
+     - the larger of ``rise_capacitance`` and ``fall_capacitance``
+
+The writer stops on an input pin whose range is missing, is not a pair of numbers, starts at zero or below, runs downward, or does not end at the value written for its edge.
+
+``tests/test_capacitance.py`` runs D of DFFHQNx2 at tt_0p70v_25c again in both held states and both edges, stepped through 20 kohm from an ideal source, and the charge of that source must agree with every written value within 6 %.
 
 Table grids
 -----------
@@ -144,8 +182,28 @@ The scaling model is fitted per table entry by least squares (``jig_orbit/fit.py
 
     ln y = a0 + a1 u + a2 u^2 + (b0 + b1 u) (T - 25),   u = ln(V / 0.7)
 
-Delays, slews and pin capacitances are fitted as ln y, and setup and hold, which may be negative, as y itself. ``python3 -m jig_orbit.predict`` writes the predicted corner's results in the same form as a simulated corner, with the residual at every fit corner. A prediction whose model misses one of its own fit corners by more than 3 % or 2 ps (delays and slews) or 2 ps (setup and hold) stops.
+Delays, slews and pin capacitances are fitted as ln y, and setup and hold, which may be negative, as y itself. The capacitance of every held state is fitted on its own, and the predicted corner's capacitance and ranges are then taken over the predicted states, so a range never runs downward. ``python3 -m jig_orbit.predict`` writes the predicted corner's results in the same form as a simulated corner, with the worst residual of each kind at every fit corner (``fit_residuals``).
 
-``python3 -m jig_orbit.heldout`` simulates a fixed sample of grid points of a predicted corner directly: the first, middle and last points of every delay table (every side state, both edges) and the first and last points of every constraint table, by bisection. Delays and slews must agree within 3 % or 2 ps and setup and hold within 2 ps. A miss stops the build.
+``python3 -m jig_orbit.heldout`` simulates a fixed sample of a predicted corner directly: the first, middle and last points of every delay table (every side state, both edges), the first and last points of every constraint table, by bisection, and the capacitance of every input in every held state. Each rise and fall capacitance and both ends of each range are compared with the predicted ones.
+
+The bounds below hold at every fit corner, where a miss stops the prediction, and at the held-out sample, where a miss stops the build. Capacitance has no absolute floor.
+
+.. list-table::
+   :header-rows: 1
+
+   * - value
+     - bound
+     - residual column
+   * - delay and slew
+     - 3 % or 2 ps, whichever is larger
+     - ``delay_pct``, ``delay_ps``
+   * - setup and hold
+     - 2 ps
+     - ``constraint_ps``
+   * - pin capacitance
+     - 3 %
+     - ``capacitance_pct``
+
+``python3 -m jig_orbit.report`` prints the worst residual of each kind at every fit corner and the worst held-out error of each kind.
 
 The CI sample fits the six corners of ``sample_fit`` (0.56, 0.70 and 0.77 V at 25 and 125 C) and predicts tt_0p63v_125c (``make sample``). ``make sample-predicted`` writes the predicted library alone, which the planted fault ``tests/faults/b0_sign.patch`` uses.

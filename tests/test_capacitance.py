@@ -75,7 +75,7 @@ def test_flop_data_capacitance_over_states_agrees_with_rc_charges(tmp_path):
         for edge in ("rise", "fall"):
             runner.load(flop_rc_deck(clock, edge), f"rc/{clock}/{edge}")
             delivered[clock, edge] = abs(runner.point("rc", [], "tran 0.1p 1100p 0 0.5p", {})["charge"]) / 0.7 * 1e15
-    # the two methods agreed within 4 % when this was written; the edges of the CLK 1 state differ by 8 %
+    # these runs gave ratios of 0.960 to 0.979, and the two edges of the CLK 1 state differ by 8 %, so a swapped edge fails
     for edge in ("rise", "fall"):
         states = [delivered[clock, edge] for clock in (0, 1)]
         low, high = measured[f"{edge}_capacitance_range"]
