@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -76,3 +77,46 @@ def test_too_few_duplicate_or_degenerate_corners_fail():
     one_temperature = corners(["tt_0p56v_25c", "tt_0p63v_25c", "tt_0p70v_25c", "tt_0p77v_25c", "tt_0p63v_125c"])
     with pytest.raises(fit.FitError):
         fit.fit(one_temperature[:4] + corners(["tt_0p70v_m40c"]), [synthetic(corner) for corner in one_temperature[:4] + corners(["tt_0p70v_m40c"])])
+
+
+# reference from the library header
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_reference_is_the_header_nominal():
+    assert fit.reference() == (0.7, 25.0)
+    assert fit.regressors(0.7, 25) == [1.0, 0.0, 0.0, 0.0, 0.0]
+
+
+def test_another_nominal_supply_moves_u():
+    nominal = fit.reference(CASES / "header_0p75v.lib")
+    assert nominal == (0.75, 25.0)
+    assert fit.regressors(0.75, 25, nominal)[1] == 0.0
+    assert fit.regressors(0.7, 25, nominal)[1] == pytest.approx(math.log(0.7 / 0.75))
+
+
+def test_another_nominal_temperature_moves_the_temperature_term():
+    nominal = fit.reference(CASES / "header_30c.lib")
+    assert nominal == (0.7, 30.0)
+    assert fit.regressors(0.77, 25, nominal)[3:] == pytest.approx([-5.0, -5.0 * math.log(1.1)])
+
+
+def test_temperature_coefficient_is_taken_at_the_header_nominal():
+    # b0 is the slope at V0, so a shift of T0 leaves it and a shift of V0 moves it by b1 ln(0.75 / 0.7)
+    chosen = corners(FIT)
+    tables = [synthetic(corner) for corner in chosen]
+    at_25 = fit.fit(chosen, tables)
+    at_30 = fit.fit(chosen, tables, nominal=fit.reference(CASES / "header_30c.lib"))
+    assert at_25[3] == pytest.approx(np.full((2, 2), 0.0012), abs=1e-9)
+    assert at_30[3] == pytest.approx(np.full((2, 2), 0.0012), abs=1e-9)
+    shifted = fit.fit(chosen, tables, nominal=fit.reference(CASES / "header_0p75v.lib"))
+    assert shifted[3] == pytest.approx(np.full((2, 2), 0.0012 + 0.002 * math.log(0.75 / 0.7)), abs=1e-9)
+    for nominal in (None, fit.reference(CASES / "header_0p75v.lib")):
+        coefficients = fit.fit(chosen, tables, nominal=nominal)
+        assert fit.predict(coefficients, 0.63, 125, nominal=nominal) == pytest.approx(synthetic(config.corner("tt_0p63v_125c")), rel=1e-9)
+
+
+def test_unreadable_header_fails(tmp_path):
+    with pytest.raises(fit.FitError, match="none.lib"):
+        fit.reference(tmp_path / "none.lib")
