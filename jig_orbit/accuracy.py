@@ -5,9 +5,13 @@ import statistics
 import sys
 from pathlib import Path
 
-from . import config
+from . import cells, config
 
 CLASSES = ("clock to output", "transparent D to Q", "clock to gated clock", "inverter", "setup", "hold")
+QUANTITIES = ("delay", "slew", "setup", "hold")
+# judged by signoff's arcs check, but not part of this table
+OTHER_QUANTITIES = ("capacitance", "leakage", "energy", "recovery", "removal", "pulse")
+REPORT_ITEMS = ("configuration",)
 
 
 class AccuracyError(Exception):
@@ -28,6 +32,24 @@ def arc_class(cell, timing_type):
     return None
 
 
+def expected_classes(names):
+    """The classes that the arcs and checks of these cells fall in."""
+    found = set()
+    for name in names:
+        cell = config.cell(name)
+        found |= {arc_class(name, arc.timing_type) for arc in cells.arcs(cell)}
+        found |= {check.kind for check in cells.checks(cell)}
+    return found
+
+
+def _empty(found, names, where):
+    """Fails on a class that has no value although one of the cells has such arcs."""
+    classes = {name: expected_classes([name]) for name in sorted(names)}
+    for name in CLASSES:
+        if having := [cell for cell, expected in classes.items() if name in expected and not found[name]]:
+            raise AccuracyError(f"{where} has no {name} value, though {', '.join(having)} has such arcs")
+
+
 def percent(own, other):
     if other == 0:
         raise AccuracyError(f"a reference value of 0 ps cannot give a relative error (own {own} ps)")
@@ -43,7 +65,9 @@ def kit_errors(path):
         raise AccuracyError(f"{path}: {error.strerror}") from None
     if not rows or set(("cell", "timing_type", "own_ps", "kit_ps")) - set(rows[0]):
         raise AccuracyError(f"{path}: no rows, or not signoff's reference table")
+    names = set()
     for row in rows:
+        names.add(row["cell"])
         name = arc_class(row["cell"], row["timing_type"])
         if name is None:
             raise AccuracyError(f"{path}: cannot class {row['cell']} {row['timing_type']}")
@@ -55,6 +79,7 @@ def kit_errors(path):
             found[name].append(own - kit)
         else:
             found[name].append(percent(own, kit))
+    _empty(found, names, path)
     return found
 
 
@@ -68,11 +93,22 @@ def simulated_errors(path, corner):
     if not arcs or "items" not in arcs:
         raise AccuracyError(f"{path}: the report has no arcs check")
     errors, constraints = {name: [] for name in CLASSES}, {"setup": [0, 0], "hold": [0, 0]}
+    names, corners = set(), set()
     for item in arcs["items"]:
-        parts = item["name"].split("/")
-        if len(parts) < 4 or parts[1] != corner:
+        if not isinstance(item, dict):
+            raise AccuracyError(f"{path}: an arcs item is not a JSON object")
+        if item.get("name") in REPORT_ITEMS:
             continue
+        parts = str(item.get("name")).split("/")
+        if len(parts) < 4 or "status" not in item:
+            raise AccuracyError(f"{path}: cannot read the arcs item {item.get('name')!r}")
         cell, quantity, arc = parts[0], parts[2], parts[3]
+        corners.add(parts[1])
+        if quantity not in QUANTITIES + OTHER_QUANTITIES:
+            raise AccuracyError(f"{path}: {item['name']} is of a quantity that this table does not know")
+        if parts[1] != corner:
+            continue
+        names.add(cell)
         if quantity in ("setup", "hold"):
             constraints[quantity][item["status"] != "pass"] += 1
             continue
@@ -92,6 +128,9 @@ def simulated_errors(path, corner):
             name = "clock to output"
         worst = max(item["ngspice_ps"], key=lambda value: abs(item["table_ps"] - value))
         errors[name].append(percent(item["table_ps"], worst))
+    if not names:
+        raise AccuracyError(f"{path}: no arcs item is of corner {corner} (the report has {', '.join(sorted(corners)) or 'none'})")
+    _empty(errors | {name: sum(counts) for name, counts in constraints.items()}, names, f"{path} at {corner}")
     return errors, constraints
 
 

@@ -126,7 +126,8 @@ def measure_edge(runner, point, build, corner, header, slew, load, output, guess
             for name in ("delay", "slew"):
                 if values[name] is None:
                     raise CharacterizeError(f"{point}: {output} settled but measure {name} found no crossing")
-            return values["delay"] / PS, values["slew"] / PS, stop - plan.start
+            # the table transition times the derate is the time between the slew thresholds
+            return values["delay"] / PS, values["slew"] / PS / header["slew_derate_from_library"], stop - plan.start
         window *= 2
     raise CharacterizeError(f"{point}: {output} did not settle within {SETTLE:.0%} of the rail after {WINDOW_DOUBLINGS} window doublings")
 

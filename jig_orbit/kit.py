@@ -49,6 +49,25 @@ def tech_lef_file(kit="asap7"):
     return flow_platform(kit) / "lef" / "asap7_tech_1x_201209.lef"
 
 
+def _text(path, what):
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise KitError(f"{path}: cannot read the {what} ({error.strerror})") from None
+
+
+def check_inputs(cells):
+    """Stops before any run when a kit file is missing or a cell is absent from the netlist or the LEF."""
+    for path, what in ((netlist_file(), "cell netlist"), (model_file(), "device models"), (osdi_file(), "OSDI model"),
+                       (cell_lef_file(), "cell LEF")):
+        if not path.is_file():
+            raise KitError(f"{path}: the {what} is missing")
+    read_header()
+    for cell in cells:
+        ports(cell)
+        area(cell)
+
+
 # netlist preparation
 
 def _joined(text):
@@ -62,7 +81,7 @@ def _subckt(text, name):
 
 def prepare_netlist(cell, source=None):
     """The cell subcircuit and its PM_ parasitic subcircuits, ready for BSIM-CMG."""
-    text = _joined(Path(source or netlist_file()).read_text())
+    text = _joined(_text(source or netlist_file(), "cell netlist"))
     body = _subckt(text, cell)
     if not body:
         raise KitError(f"{source or netlist_file()}: no subcircuit {cell}")
@@ -82,7 +101,7 @@ def prepare_netlist(cell, source=None):
 
 
 def ports(cell, source=None):
-    text = _joined(Path(source or netlist_file()).read_text())
+    text = _joined(_text(source or netlist_file(), "cell netlist"))
     match = re.search(rf"^\.subckt {re.escape(cell)}\s+(.*)$", text, re.M | re.I)
     if not match:
         raise KitError(f"{source or netlist_file()}: no subcircuit {cell}")
@@ -162,13 +181,15 @@ def read_header(path=None):
     for edge in ("rise", "fall"):
         if values[f"slew_upper_threshold_pct_{edge}"] <= values[f"slew_lower_threshold_pct_{edge}"]:
             raise KitError(f"{path}: slew thresholds for {edge} are not in order")
+    if values["slew_derate_from_library"] <= 0:
+        raise KitError(f"{path}: slew_derate_from_library is {values['slew_derate_from_library']:g}, which cannot scale a slew")
     return values
 
 
 def area(cell, path=None):
     """Width times height from the cell LEF, in square microns."""
     path = Path(path or cell_lef_file())
-    text = path.read_text()
+    text = _text(path, "cell LEF")
     match = re.search(rf"^MACRO {re.escape(cell)}\s*$(.*?)^END {re.escape(cell)}\s*$", text, re.M | re.S)
     if not match:
         raise KitError(f"{path}: no MACRO {cell}")

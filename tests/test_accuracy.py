@@ -1,12 +1,15 @@
 import json
+import os
+import subprocess
+import sys
+from pathlib import Path
 
 import pytest
 
 from jig_orbit import accuracy
 
-from pathlib import Path
-
-CASES = Path(__file__).resolve().parent / "cases"
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
 
 
 def test_kit_errors_by_class():
@@ -62,3 +65,95 @@ def test_missing_and_garbled_inputs_fail(tmp_path):
     zero.write_text("cell,arc,timing_type,table,index,own_ps,kit_ps\nINVx1_ASAP7_75t_R,A-Y,combinational,cell_fall,0 0,1.0,0\n")
     with pytest.raises(accuracy.AccuracyError):
         accuracy.kit_errors(zero)
+
+
+# silent passes
+
+REPORT = CASES / "report_small.json"
+
+
+def edited(tmp_path, change):
+    report = json.loads(REPORT.read_text())
+    report["checks"]["arcs"]["items"] = change(report["checks"]["arcs"]["items"])
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps(report))
+    return path
+
+
+def without(*parts):
+    return lambda items: [item for item in items if not all(part in item["name"] for part in parts)]
+
+
+def test_mistyped_corner_fails():
+    with pytest.raises(accuracy.AccuracyError, match="no arcs item is of corner tt_0p7v_25c .*tt_0p63v_125c, tt_0p70v_25c"):
+        accuracy.simulated_errors(REPORT, "tt_0p7v_25c")
+
+
+def test_unknown_quantity_fails(tmp_path):
+    rename = lambda items: [item | {"name": item["name"].replace("/slew/", "/slope/")} for item in items]
+    with pytest.raises(accuracy.AccuracyError, match="INVx1_ASAP7_75t_R/tt_0p70v_25c/slope/A-Y/rise is of a quantity"):
+        accuracy.simulated_errors(edited(tmp_path, rename), "tt_0p70v_25c")
+
+
+def test_unknown_quantity_at_another_corner_fails(tmp_path):
+    rename = lambda items: [item | {"name": item["name"].replace("125c/delay/", "125c/delays/")} for item in items]
+    with pytest.raises(accuracy.AccuracyError, match="tt_0p63v_125c/delays/"):
+        accuracy.simulated_errors(edited(tmp_path, rename), "tt_0p70v_25c")
+
+
+def test_known_other_quantities_are_left_out(tmp_path):
+    extra = [{"name": f"INVx1_ASAP7_75t_R/tt_0p70v_25c/{quantity}/A", "status": "pass", "text": "within 1.35"}
+             for quantity in accuracy.OTHER_QUANTITIES] + [{"name": "configuration", "status": "fail", "text": "unused key"}]
+    assert accuracy.simulated_errors(edited(tmp_path, lambda items: items + extra), "tt_0p70v_25c") == \
+        accuracy.simulated_errors(REPORT, "tt_0p70v_25c")
+
+
+def test_unreadable_item_name_fails(tmp_path):
+    extra = [{"name": "INVx1_ASAP7_75t_R/tt_0p70v_25c", "status": "pass"}]
+    with pytest.raises(accuracy.AccuracyError, match="cannot read the arcs item"):
+        accuracy.simulated_errors(edited(tmp_path, lambda items: items + extra), "tt_0p70v_25c")
+
+
+@pytest.mark.parametrize("removed, empty, cells", [
+    (("DHLx1", "D-Q"), "transparent D to Q", "DHLx1_ASAP7_75t_R"),
+    (("DHLx1", "CLK-Q"), "clock to output", "DFFHQNx2_ASAP7_75t_R, DHLx1_ASAP7_75t_R"),
+    (("INVx1",), None, None),
+    (("/setup/",), "setup", "DFFHQNx2_ASAP7_75t_R, DHLx1_ASAP7_75t_R"),
+    (("/hold/",), "hold", "DFFHQNx2_ASAP7_75t_R, DHLx1_ASAP7_75t_R"),
+])
+def test_empty_class_fails_where_the_cells_have_such_arcs(tmp_path, removed, empty, cells):
+    path = edited(tmp_path, without(*removed))
+    if empty is None:
+        # without the inverter in the report, no inverter value is expected
+        assert accuracy.simulated_errors(path, "tt_0p70v_25c")[0]["inverter"] == []
+        return
+    with pytest.raises(accuracy.AccuracyError, match=f"has no {empty} value, though {cells} has such arcs"):
+        accuracy.simulated_errors(path, "tt_0p70v_25c")
+
+
+def test_sample_cells_have_no_latch_class(tmp_path):
+    path = edited(tmp_path, without("DHLx1"))
+    report = json.loads(path.read_text())
+    report["checks"]["arcs"]["items"].append(
+        {"name": "DFFHQNx2_ASAP7_75t_R/tt_0p70v_25c/delay/CLK-QN/rise", "status": "pass", "table_ps": 40.0, "ngspice_ps": [40.4, 40.4]})
+    path.write_text(json.dumps(report))
+    errors, _ = accuracy.simulated_errors(path, "tt_0p70v_25c")
+    assert errors["transparent D to Q"] == [] and errors["clock to gated clock"] == []
+    assert "| transparent D to Q | none | none | none | 0 compared |" in accuracy.table({}, errors, {"setup": [1, 0], "hold": [0, 1]})
+
+
+def test_empty_kit_class_fails(tmp_path):
+    # the latch keeps its clock arc and loses its D to Q row
+    text = (CASES / "reference_small.csv").read_text()
+    path = tmp_path / "reference.csv"
+    path.write_text(text.replace("DHLx1_ASAP7_75t_R,D-Q,combinational", "DHLx1_ASAP7_75t_R,CLK-Q,rising_edge"))
+    with pytest.raises(accuracy.AccuracyError, match="no transparent D to Q value, though DHLx1_ASAP7_75t_R has such arcs"):
+        accuracy.kit_errors(path)
+
+
+def test_command_line_fails_on_a_mistyped_corner():
+    done = subprocess.run([sys.executable, "-m", "jig_orbit.accuracy", str(REPORT), str(CASES / "reference_small.csv"), "tt_0p7v_25c"],
+                          cwd=ROOT, env=os.environ | {"PYTHONPATH": str(ROOT)}, capture_output=True, text=True, timeout=120)
+    assert done.returncode == 1 and done.stdout == ""
+    lines = done.stderr.splitlines()
+    assert len(lines) == 1 and "tt_0p7v_25c" in lines[0] and "Traceback" not in done.stderr
