@@ -85,10 +85,16 @@ def main(argv=None):
     parser.add_argument("-j", "--jobs", type=int)
     args = parser.parse_args(argv)
     try:
-        predicted = json.loads(Path(args.predicted).read_text())
+        predicted = config.read_results(args.predicted)
         delay_rows, constraint_rows = check_cell(predicted, args.jobs)
-    except (OSError, json.JSONDecodeError, KeyError, config.ConfigError, ch.CharacterizeError, spice.SpiceError) as error:
+    except (config.ConfigError, kit.KitError, ch.CharacterizeError, spice.SpiceError) as error:
         print(f"jig_orbit.heldout: {error}", file=sys.stderr)
+        return 1
+    except KeyError as error:
+        print(f"jig_orbit.heldout: {args.predicted}: a table of {predicted['cell']} has no {error.args[0]}", file=sys.stderr)
+        return 1
+    except IndexError:
+        print(f"jig_orbit.heldout: {args.predicted}: fewer tables than {predicted['cell']} has arcs and checks", file=sys.stderr)
         return 1
     if not delay_rows:
         print(f"jig_orbit.heldout: no sample point of {args.predicted} was run", file=sys.stderr)
@@ -97,8 +103,10 @@ def main(argv=None):
     constraint = worst(constraint_rows, lambda row: abs(row["error_ps"]))
     report = {"cell": predicted["cell"], "corner": predicted["corner"]["name"], "delays": delay_rows, "constraints": constraint_rows,
               "worst_delay": delay, "worst_constraint": constraint}
-    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-    Path(args.out).write_text(json.dumps(report, indent=1))
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.with_name(out.name + ".tmp").write_text(json.dumps(report, indent=1))
+    out.with_name(out.name + ".tmp").replace(out)
     text = f"{predicted['cell']} at {predicted['corner']['name']}: worst delay or slew {delay['error_pct']:+.2f} % ({delay['table']} of {delay['arc']})"
     if constraint:
         text += f", worst constraint {constraint['error_ps']:+.2f} ps ({constraint['table']} of {constraint['check']})"

@@ -3,6 +3,8 @@ import json
 import sys
 from pathlib import Path
 
+from . import config
+
 
 class UnionError(Exception):
     pass
@@ -42,13 +44,18 @@ def main(argv=None):
     parser.add_argument("results", nargs="+", help="a cell's results JSON at each corner")
     args = parser.parse_args(argv)
     try:
-        results = [json.loads(Path(path).read_text()) for path in args.results]
+        results = [config.read_results(path) for path in args.results]
         found = union(results)
-    except (OSError, json.JSONDecodeError, KeyError, UnionError) as error:
+    except (config.ConfigError, UnionError) as error:
         print(f"jig_orbit.index: {error}", file=sys.stderr)
         return 1
-    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-    Path(args.out).write_text(json.dumps({results[0]["cell"]: found}, indent=1))
+    except KeyError as error:
+        print(f"jig_orbit.index: an arc or check of {', '.join(args.results)} has no {error.args[0]}", file=sys.stderr)
+        return 1
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.with_name(out.name + ".tmp").write_text(json.dumps({results[0]["cell"]: found}, indent=1))
+    out.with_name(out.name + ".tmp").replace(out)
     return 0
 
 

@@ -98,14 +98,20 @@ def main(argv=None):
     parser.add_argument("--run", default="")
     args = parser.parse_args(argv)
     try:
-        results = [json.loads(Path(path).read_text()) for path in args.results]
-        predicted = predict_cell(results, config.corner(args.corner))
-    except (OSError, json.JSONDecodeError, KeyError, PredictError, fit.FitError, config.ConfigError) as error:
+        corner = config.corner(args.corner)
+        results = [config.read_results(path) for path in args.results]
+        predicted = predict_cell(results, corner)
+    except (PredictError, fit.FitError, config.ConfigError) as error:
         print(f"jig_orbit.predict: {error}", file=sys.stderr)
         return 1
+    except KeyError as error:
+        print(f"jig_orbit.predict: a table of {', '.join(args.results)} has no {error.args[0]}", file=sys.stderr)
+        return 1
     predicted["run"] = args.run or f"jig_orbit.predict {args.corner}"
-    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-    Path(args.out).write_text(json.dumps(predicted, indent=1))
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.with_name(out.name + ".tmp").write_text(json.dumps(predicted, indent=1))
+    out.with_name(out.name + ".tmp").replace(out)
     worst = max(predicted["fit_residuals"].items(), key=lambda item: item[1]["delay_pct"])
     print(f"{predicted['cell']} at {args.corner}: predicted from {len(results)} corners; worst delay residual "
           f"{worst[1]['delay_pct']:.2f} % at {worst[0]}", file=sys.stderr)

@@ -254,6 +254,21 @@ def characterize_cell(name, corner, grid, jobs, refine_grid=True, fixed=None):
                    "seconds": round(time.monotonic() - started, 1)}
 
 
+def shared_indices(path, names):
+    try:
+        shared = json.loads(Path(path).read_text())
+    except OSError as error:
+        raise config.ConfigError(f"{path}: {error.strerror}") from None
+    except json.JSONDecodeError as error:
+        raise config.ConfigError(f"{path}: not valid JSON ({error})") from None
+    if not isinstance(shared, dict):
+        raise config.ConfigError(f"{path}: not a map of cells to their indices")
+    for name in names:
+        if not isinstance(shared.get(name), dict) or not {"arcs", "constraints"} <= set(shared[name]):
+            raise config.ConfigError(f"{path} holds no indices for {name}")
+    return shared
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="jig_orbit.run", description="characterise cells at one corner")
     parser.add_argument("--profile", choices=("sample", "release"), default="release")
@@ -266,20 +281,29 @@ def main(argv=None):
     parser.add_argument("--index", help="indices shared by every corner, from jig_orbit.index")
     args = parser.parse_args(argv)
     try:
+        # every input is checked before the first run, and the out folder is made only for a result
         corner = config.corner(args.corner)
         grid = profile(args.profile)
-        out = Path(args.out).resolve()
-        out.mkdir(parents=True, exist_ok=True)
-        shared = json.loads(Path(args.index).read_text()) if args.index else {}
         for name in args.cell:
-            if args.index and name not in shared:
-                raise config.ConfigError(f"{args.index} holds no indices for {name}")
+            config.cell(name)
+        kit.check_inputs(args.cell)
+        shared = shared_indices(args.index, args.cell) if args.index else {}
+        out = Path(args.out).resolve()
+        if out.exists() and not out.is_dir():
+            raise config.ConfigError(f"{out} is a file, not a folder for the results")
+        for name in args.cell:
             result = characterize_cell(name, corner, grid, args.jobs, not args.no_refine, shared.get(name))
             result["run"] = args.run or f"jig_orbit.run --profile {args.profile} --corner {corner.name}"
-            (out / f"{name}.json").write_text(json.dumps(result, indent=1))
+            out.mkdir(parents=True, exist_ok=True)
+            temporary = out / f"{name}.json.tmp"
+            temporary.write_text(json.dumps(result, indent=1))
+            temporary.replace(out / f"{name}.json")
             print(f"{name} at {corner.name}: {result['seconds']} s", file=sys.stderr)
     except (config.ConfigError, kit.KitError, ch.CharacterizeError, spice.SpiceError) as error:
         print(f"jig_orbit.run: {error}", file=sys.stderr)
+        return 1
+    except OSError as error:
+        print(f"jig_orbit.run: {error.filename}: {error.strerror}", file=sys.stderr)
         return 1
     return 0
 

@@ -3,6 +3,7 @@ import json
 import os
 import re
 import shutil
+import signal
 import subprocess
 import sys
 import tempfile
@@ -24,6 +25,9 @@ CHECKS = {"setup_rising": ("setup", "posedge"), "hold_rising": ("hold", "posedge
 DATA_EDGES = (("rise_constraint", "posedge"), ("fall_constraint", "negedge"))
 CLOCK_EDGES = {"rise": "posedge", "fall": "negedge"}
 LIMITS = {"setuphold": ("T_LIMIT", "T_LIMIT2"), "setup": ("T_LIMIT",), "hold": ("T_LIMIT",)}
+TOOL_SECONDS = 300
+CRASH = re.compile(r"\b(segmentation fault|aborted|core dumped|bus error|illegal instruction|floating point exception"
+                   r"|stack overflow|internal error|assertion .* failed)\b", re.I)
 
 
 class VerilogError(Exception):
@@ -265,10 +269,30 @@ def write_view(json_path, out_path):
 
 # reading a view back
 
+def _crash(done):
+    """How a tool run ended abnormally, or None when it finished on its own."""
+    if done.returncode < 0:
+        try:
+            return f"killed by {signal.Signals(-done.returncode).name}"
+        except ValueError:
+            return f"killed by signal {-done.returncode}"
+    # a crash in a tool's child process shows only in its text, with any exit status, 0 included
+    if found := CRASH.search(done.stdout + done.stderr):
+        return f"{found[0].strip()}, exit {done.returncode}"
+    return None
+
+
 def _tool(words, failure):
     if not shutil.which(words[0]):
         raise VerilogError(f"{words[0]} is not on PATH")
-    done = subprocess.run(words, capture_output=True, text=True, timeout=300)
+    try:
+        done = subprocess.run(words, capture_output=True, text=True, timeout=TOOL_SECONDS)
+    except subprocess.TimeoutExpired:
+        raise VerilogError(f"{failure}: {words[0]} did not finish within {TOOL_SECONDS} s") from None
+    except OSError as error:
+        raise VerilogError(f"{failure}: {words[0]} cannot be started ({error.strerror})") from None
+    if crash := _crash(done):
+        raise VerilogError(f"{failure}: {words[0]} crashed ({crash})")
     if done.returncode != 0:
         said = (done.stdout + done.stderr).strip().splitlines()
         raise VerilogError("\n".join([f"{failure}:", *([line for line in said if "error" in line.lower()] or said)]))
@@ -307,7 +331,10 @@ def _yosys(view_path):
         # write_json refuses processes, so proc runs first
         script = f"read_verilog -specify {view_path}; proc; write_json {out}"
         _tool(["yosys", "-q", "-p", script], f"{view_path}: Yosys cannot read it")
-        return json.loads(out.read_text())
+        try:
+            return json.loads(out.read_text())
+        except (OSError, json.JSONDecodeError) as error:
+            raise VerilogError(f"{view_path}: Yosys ended without a readable write_json output ({error})") from None
 
 
 def view_entries(view_path, cell):

@@ -19,6 +19,7 @@ TEMPLATE_VARIABLES = {
 THRESHOLDS = [key for key in kit.HEADER_KEYS if "threshold_pct" in key] + ["slew_derate_from_library"]
 UNITS = ("time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit", "leakage_power_unit")
 FRAGMENT = re.compile(r"/\* jig-orbit (\{.*\}) \*/\n")
+FRAGMENT_END = re.compile(r"/\* jig-orbit end of (\w+) \*/\n\Z")
 TABLE = re.compile(r"\w+ \(((delay|constraint)_template_\d+x\d+)\) \{\s*index_1 \(\"([^\"]*)\"\);\s*index_2 \(\"([^\"]*)\"\);")
 
 
@@ -284,6 +285,7 @@ def _write(path, text):
 def write_fragment(json_path, out_path):
     """One cell group, headed by a comment that carries its corner and run for merge()."""
     data = _read_json(json_path)
+    _listed(data, json_path)
     lines = cell_group(data, str(json_path))
     corner = _need(data, "corner", str(json_path))
     where = f"{json_path}: corner"
@@ -293,7 +295,21 @@ def write_fragment(json_path, out_path):
     about = {"corner": {"name": name, "vdd": vdd, "temp": temp}, "run": _need(data, "run", str(json_path))}
     # every slash is escaped so that the run's text cannot close the comment
     mark = json.dumps(about).replace("/", "\\/")
-    _write(out_path, f"/* jig-orbit {mark} */\n" + "\n".join(lines) + "\n")
+    _write(out_path, f"/* jig-orbit {mark} */\n" + "\n".join(lines) + f"\n/* jig-orbit end of {data['cell']} */\n")
+
+
+def _listed(data, source):
+    """Only a cell of the cell list is written, with the roles that the list gives it."""
+    name = data.get("cell") if isinstance(data, dict) else None
+    if not isinstance(name, str):
+        raise WriteError(f"{source}: names no cell")
+    try:
+        listed = config.cell(name)
+    except config.ConfigError as error:
+        raise WriteError(f"{source}: {error}") from None
+    if differing := [key for key in ROLES if key in data and data[key] != listed.get(key)]:
+        key = differing[0]
+        raise WriteError(f"{source}: {key} is {data[key]!r}, but the cell list gives {name} {listed.get(key)!r}")
 
 
 # library
@@ -325,6 +341,41 @@ def _templates(found):
     return lines
 
 
+def _fragment(path, text):
+    """The comment's corner and run, the cell's name and its group, from a fragment that is whole."""
+    match = FRAGMENT.match(text)
+    if not match:
+        raise WriteError(f"{path}: not a fragment from jig_orbit.write (its first line is not the jig-orbit comment)")
+    try:
+        about = json.loads(match[1])
+    except json.JSONDecodeError as error:
+        raise WriteError(f"{path}: the jig-orbit comment is not valid JSON ({error})") from None
+    corner = about.get("corner") if isinstance(about, dict) else None
+    if not (isinstance(corner, dict) and set(corner) == {"name", "vdd", "temp"} and isinstance(corner["name"], str)
+            and _is_number(corner["vdd"]) and _is_number(corner["temp"]) and isinstance(about.get("run"), str)):
+        raise WriteError(f"{path}: the jig-orbit comment does not give the corner's name, vdd and temp and the run")
+    end = FRAGMENT_END.search(text, match.end())
+    if not end:
+        raise WriteError(f"{path}: cut off (it does not end with the jig-orbit end comment)")
+    body = text[match.end():end.start()].rstrip("\n")
+    head = re.match(r"cell \((\w+)\) \{\n", body)
+    if not head or head[1] != end[1]:
+        raise WriteError(f"{path}: does not hold the cell group that its end comment names")
+
+    # the group must close on its last character and not before, so that nothing is lost or left over
+    depth, quoted = 0, False
+    for position, character in enumerate(body):
+        if character == '"':
+            quoted = not quoted
+        elif not quoted and character in "{}":
+            depth += 1 if character == "{" else -1
+            if depth == 0 and position != len(body) - 1:
+                raise WriteError(f"{path}: the cell group of {head[1]} closes before the end of the fragment")
+    if depth or quoted:
+        raise WriteError(f"{path}: the braces or quotes of the cell group of {head[1]} do not balance")
+    return about, head[1], body
+
+
 def merge(corner_name, fragment_paths, out_path, header=None):
     """A corner's library: the header, a template for each table size the fragments use, then the fragments."""
     header = header or kit.read_header()
@@ -336,10 +387,7 @@ def merge(corner_name, fragment_paths, out_path, header=None):
             text = Path(path).read_text()
         except OSError as error:
             raise WriteError(f"{path}: {error.strerror}") from None
-        match = FRAGMENT.match(text)
-        if not match:
-            raise WriteError(f"{path}: not a fragment from jig_orbit.write (its first line is not the jig-orbit comment)")
-        about = json.loads(match[1])
+        about, name, body = _fragment(path, text)
         own = config.Corner(**about["corner"])
         if own.name != corner_name:
             raise WriteError(f"{path}: its tables are for {own.name}, not {corner_name}")
@@ -349,15 +397,13 @@ def merge(corner_name, fragment_paths, out_path, header=None):
         corner = own
         if about["run"] not in runs:
             runs.append(about["run"])
-        body = text[match.end():]
-        name = re.match(r"cell \((\w+)\)", body)[1]
         if name in cells:
             raise WriteError(f"{path}: {name} is merged twice")
         cells.add(name)
         # a template keeps the index of the first table of its size, since every table states its own
         for template, kind, index_1, index_2 in TABLE.findall(body):
             templates.setdefault(template, (kind, index_1, index_2))
-        bodies.append(body.rstrip("\n").split("\n"))
+        bodies.append(body.split("\n"))
 
     lines = [f'comment : "{_comment(corner, runs)}";', "delay_model : table_lookup;"]
     lines += _units(header)
@@ -389,7 +435,7 @@ def main(argv=None):
             write_fragment(arguments.json, arguments.out)
         else:
             merge(arguments.corner, arguments.fragments, arguments.out, kit.read_header())
-    except (WriteError, kit.KitError) as error:
+    except (WriteError, kit.KitError, config.ConfigError) as error:
         sys.exit(f"jig_orbit.write: {error}")
 
 

@@ -38,6 +38,15 @@ def test_unknown_cell():
         kit.area(MISSING)
 
 
+def test_inputs_are_checked_before_any_run(monkeypatch):
+    kit.check_inputs(["INVx1_ASAP7_75t_R"])
+    with pytest.raises(kit.KitError, match=f"no subcircuit {MISSING}"):
+        kit.check_inputs(["INVx1_ASAP7_75t_R", MISSING])
+    monkeypatch.setenv("PDK_ROOT", "/nonexistent")
+    with pytest.raises(kit.KitError, match="/nonexistent/asap7/netlist/asap7sc7p5t_28_R.sp: the cell netlist is missing"):
+        kit.check_inputs(["INVx1_ASAP7_75t_R"])
+
+
 def test_unknown_kit():
     with pytest.raises(kit.KitError, match="nokit"):
         kit.root("nokit")

@@ -1,0 +1,205 @@
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+FLOP = "DFFHQNx2_ASAP7_75t_R"
+CORNER = "tt_0p70v_25c"
+
+
+def run(module, *words, **environment):
+    return subprocess.run([sys.executable, "-m", f"jig_orbit.{module}", *map(str, words)], cwd=ROOT,
+                          env=os.environ | {"PYTHONPATH": str(ROOT)} | environment, capture_output=True, text=True, timeout=300)
+
+
+def refused(done, *named):
+    """A non-zero exit with one line on stderr that names each of `named`."""
+    assert done.returncode != 0, done.stdout + done.stderr
+    assert "Traceback" not in done.stderr, done.stderr
+    lines = done.stderr.splitlines()
+    assert len(lines) == 1, done.stderr
+    for text in named:
+        assert str(text) in lines[0], lines[0]
+    return lines[0]
+
+
+def edited(tmp_path, name, change, source=CASES / f"{FLOP}.json"):
+    data = json.loads(source.read_text())
+    change(data)
+    path = tmp_path / name
+    path.write_text(json.dumps(data))
+    return path
+
+
+# run
+
+@pytest.mark.parametrize("arguments, environment, named", [
+    (["--corner", CORNER, "--cell", FLOP], {"PDK_ROOT": "/nonexistent"}, ["/nonexistent/asap7/netlist/asap7sc7p5t_28_R.sp"]),
+    (["--corner", CORNER, "--cell", FLOP], {"FLOW_HOME": "/nonexistent"}, ["/nonexistent/platforms/asap7/lib/NLDM"]),
+    (["--corner", CORNER, "--cell", "NOSUCHx1_ASAP7_75t_R"], {}, ["NOSUCHx1_ASAP7_75t_R"]),
+    (["--corner", CORNER, "--cell", FLOP, "--cell", "NOSUCHx1_ASAP7_75t_R"], {}, ["NOSUCHx1_ASAP7_75t_R"]),
+    (["--corner", "tt_0p7v_25c", "--cell", FLOP], {}, ["tt_0p7v_25c"]),
+    (["--corner", CORNER, "--cell", FLOP, "--index", CASES / "report_small.json"], {}, ["report_small.json", FLOP]),
+    (["--corner", CORNER, "--cell", FLOP, "--index", CASES / "reference_small.csv"], {}, ["reference_small.csv", "not valid JSON"]),
+    (["--corner", CORNER, "--cell", FLOP, "--index", CASES / "none.json"], {}, ["none.json"]),
+])
+def test_run_refuses_before_making_its_folder(tmp_path, arguments, environment, named):
+    # one worker, so that a run which wrongly starts stays in this process
+    out = tmp_path / "tables"
+    refused(run("run", *arguments, "--out", out, "-j", 1, **environment), *named)
+    assert not out.exists()
+
+
+def test_run_refuses_a_file_as_its_folder(tmp_path):
+    out = tmp_path / "tables"
+    out.write_text("")
+    refused(run("run", "--corner", CORNER, "--cell", FLOP, "--out", out, "-j", 1), out, "is a file")
+    assert out.read_text() == ""
+
+
+# write
+
+def test_fragment_of_a_cell_not_in_the_list(tmp_path):
+    source = edited(tmp_path, "other.json", lambda data: data.update(cell="NOSUCHx1_ASAP7_75t_R"))
+    out = tmp_path / "other.frag"
+    refused(run("write", "fragment", source, out), source, "NOSUCHx1_ASAP7_75t_R")
+    assert not out.exists()
+
+
+def test_fragment_with_roles_other_than_the_list(tmp_path):
+    source = edited(tmp_path, "falling.json", lambda data: data.update(active="fall"))
+    out = tmp_path / "falling.frag"
+    refused(run("write", "fragment", source, out), source, "active is 'fall'")
+    assert not out.exists()
+
+
+def test_fragment_of_bad_json(tmp_path):
+    source = tmp_path / "cut.json"
+    source.write_text((CASES / f"{FLOP}.json").read_text()[:500])
+    out = tmp_path / "cut.frag"
+    refused(run("write", "fragment", source, out), source, "not valid JSON")
+    assert not out.exists()
+
+
+@pytest.fixture(scope="module")
+def fragment(tmp_path_factory):
+    out = tmp_path_factory.mktemp("fragment") / f"{FLOP}.frag"
+    done = run("write", "fragment", CASES / f"{FLOP}.json", out)
+    assert done.returncode == 0, done.stderr
+    return out.read_text()
+
+
+def cut_in_half(text):
+    return text[:len(text) // 2]
+
+
+def without_last_brace(text):
+    head, _, end = text.rpartition("}\n/* jig-orbit end")
+    return head + "/* jig-orbit end" + end
+
+
+def closed_early(text):
+    return text.replace("  area : ", "}\ncell (other) {\n  area : ", 1)
+
+
+def bad_mark(text):
+    return text.replace('"run": ', '"run" ', 1)
+
+
+def no_cell(text):
+    first, _, rest = text.partition("\n")
+    return first + "\n" + rest.rpartition("\n/* ")[1][1:] + text.rpartition("\n/* ")[2]
+
+
+@pytest.mark.parametrize("change, message", [
+    (cut_in_half, "cut off"),
+    (lambda text: text.rpartition("/* jig-orbit end")[0], "cut off"),
+    (without_last_brace, "do not balance"),
+    (closed_early, "closes before the end"),
+    (bad_mark, "not valid JSON"),
+    (no_cell, "does not hold the cell group"),
+    (lambda text: text.replace("end of DFFHQNx2", "end of INVx1"), "does not hold the cell group"),
+])
+def test_merge_refuses_a_broken_fragment(tmp_path, fragment, change, message):
+    broken = tmp_path / "broken.frag"
+    broken.write_text(change(fragment))
+    assert broken.read_text() != fragment
+    out = tmp_path / "broken.lib"
+    refused(run("write", "merge", CORNER, out, broken), broken, message)
+    assert not out.exists()
+
+
+def test_merge_of_a_whole_fragment(tmp_path, fragment):
+    whole = tmp_path / "whole.frag"
+    whole.write_text(fragment)
+    done = run("write", "merge", CORNER, tmp_path / "whole.lib", whole)
+    assert done.returncode == 0 and done.stderr == "", done.stderr
+    assert "jig-orbit end" not in (tmp_path / "whole.lib").read_text()
+
+
+# index, predict and held-out runs
+
+@pytest.mark.parametrize("module, arguments", [
+    ("index", []),
+    ("predict", [CORNER]),
+])
+def test_results_readers_name_the_file(tmp_path, module, arguments):
+    good = CASES / f"{FLOP}.json"
+    cut = tmp_path / "cut.json"
+    cut.write_text(good.read_text()[:300])
+    short = tmp_path / "short.json"
+    short.write_text(json.dumps({"cell": FLOP}))
+    out = tmp_path / "out.json"
+    for bad, message in ((cut, "not valid JSON"), (short, "no corner"), (tmp_path / "none.json", "none.json")):
+        refused(run(module, *arguments, out, good, bad), bad, message)
+        assert not out.exists()
+
+
+def test_heldout_names_the_file(tmp_path):
+    cut = tmp_path / "cut.json"
+    cut.write_text((CASES / f"{FLOP}.json").read_text()[:300])
+    out = tmp_path / "heldout.json"
+    refused(run("heldout", cut, out), cut, "not valid JSON")
+    assert not out.exists()
+
+
+def test_predict_refuses_a_mistyped_corner(tmp_path):
+    out = tmp_path / "out.json"
+    refused(run("predict", "tt_0p7v_25c", out, CASES / f"{FLOP}.json"), "tt_0p7v_25c")
+    assert not out.exists()
+
+
+# verilog check with a tool that crashes
+
+@pytest.fixture(scope="module")
+def view(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("view")
+    for words in (["write", "fragment", CASES / f"{FLOP}.json", folder / f"{FLOP}.frag"],
+                  ["write", "merge", CORNER, folder / "cases.lib", folder / f"{FLOP}.frag"],
+                  ["verilog", "write", CASES / f"{FLOP}.json", folder / f"{FLOP}.v"]):
+        done = run(words[0], *words[1:])
+        assert done.returncode == 0, done.stderr
+    done = run("verilog", "check", folder / f"{FLOP}.v", folder / "cases.lib", FLOP)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return folder
+
+
+@pytest.mark.parametrize("tool", ["iverilog", "yosys"])
+@pytest.mark.parametrize("body, named", [
+    ('echo "Segmentation fault"\nexit 139', "Segmentation fault, exit 139"),
+    ('echo "Segmentation fault (core dumped)" >&2\nexit 0', "Segmentation fault, exit 0"),
+    ("kill -SEGV $$", "killed by SIGSEGV"),
+])
+def test_check_fails_on_a_crash(tmp_path, view, tool, body, named):
+    (tmp_path / "bin").mkdir()
+    fake = tmp_path / "bin" / tool
+    fake.write_text(f"#!/bin/sh\n{body}\n")
+    fake.chmod(0o755)
+    done = run("verilog", "check", view / f"{FLOP}.v", view / "cases.lib", FLOP, PATH=f"{tmp_path / 'bin'}:{os.environ['PATH']}")
+    refused(done, f"{FLOP}.v", f"{tool} crashed ({named})")
+    assert "agrees" not in done.stdout
