@@ -39,7 +39,7 @@ jig-orbit characterises ASAP7 sequential cells of the R flavour with ngspice on 
      - A to Y, ``combinational``
      - none
 
-Pin roles are kept in ``config/cells.toml``, and the arcs, constraints and side states of each kind of cell in ``jig_orbit/cells.py``.
+Pin roles are kept in ``config/cells.toml``, and the arcs, constraints and side states of each kind of cell in ``jig_orbit/cells.py``. The roles are checked whenever the list is read. Every role that the cell's kind needs must be given and no other, ``active`` must be ``rise`` or ``fall`` (``rise`` for a clock gate), ``inverted`` must be a boolean, ``loads`` must be one of x1 to x4, and no two roles may name the same pin.
 
 Simulation
 ----------
@@ -51,14 +51,14 @@ The ``.measure`` lines of a template are sent as ``meas`` commands after each po
 Stimulus
 --------
 
-Every input is a straight rail-to-rail ramp whose 10 % to 90 % time is the table slew, so the full ramp lasts the slew divided by 0.8. The thresholds and the slew derate are read from the kit's library header at run time. The supply ramps from 0 V over 20 ps and every input follows it. Edges that only set a state use a 10 ps slew.
+Every input is a straight rail-to-rail ramp whose 10 % to 90 % time is the table slew times ``slew_derate_from_library``, so with the kit's derate of 1 the full ramp lasts the slew divided by 0.8. The thresholds and the slew derate are read from the kit's library header at run time. The supply ramps from 0 V over 20 ps and every input follows it. Edges that only set a state use a 10 ps slew.
 
 Each run starts from the supply ramp, then puts the cell into the opposite state: a clock pulse for flip-flops, an open phase for latches. The measured edge comes only after the output has settled within 2 % of its rail. A run whose output has not settled, before or after the measured edge, is repeated with the window doubled, at most four times, and then raises.
 
 Delay and slew
 --------------
 
-Delay runs from the related pin's 50 % crossing to the output's 50 % crossing, and slew is the output's 10 % to 90 % time. The load is a capacitor on the output. A clock-to-output run moves the data 100 ps plus twice the clock slew before the clock edge, so the delay is relaxed. Where an arc has side states, each is a separate run and the larger value is kept point by point.
+Delay runs from the related pin's 50 % crossing to the output's 50 % crossing. The written slew is the output's 10 % to 90 % time divided by ``slew_derate_from_library``, which is the Liberty meaning of the derate. A header whose derate is not above 0 stops the run. The load is a capacitor on the output. A clock-to-output run moves the data 100 ps plus twice the clock slew before the clock edge, so the delay is relaxed. Where an arc has side states, each is a separate run and the larger value is kept point by point.
 
 .. list-table::
    :header-rows: 1
@@ -126,7 +126,7 @@ Setup and hold tables are tested at the geometric midpoint of every interval alo
 Outputs
 -------
 
-``make lib`` writes a fragment per cell under ``build/lib/<corner>/`` and merges them with the header into ``build/lib/jig_orbit_<corner>.lib``. The header carries the kit's units and thresholds, ``nom_voltage``, ``nom_temperature``, ``voltage_map`` and one operating condition for the corner. Every cell has ``pg_pin`` VDD and VSS, and every signal pin ``related_power_pin`` and ``related_ground_pin``.
+``make lib`` writes a fragment per cell under ``build/lib/<corner>/`` and merges them with the header into ``build/lib/jig_orbit_<corner>.lib``. A fragment is written only for a cell of the cell list whose roles in the results agree with the list. Each fragment ends with a comment that names its cell, and the merge refuses a fragment without it or whose cell group does not close exactly at its end. The header carries the kit's units and thresholds, ``nom_voltage``, ``nom_temperature``, ``voltage_map`` and one operating condition for the corner. Every cell has ``pg_pin`` VDD and VSS, and every signal pin ``related_power_pin`` and ``related_ground_pin``.
 
 ``build/verilog/<cell>.v`` is a behavioural model with a ``specify`` block. Path delays are the Liberty values at 40 ps input slew and the middle load of the index, and each setup and hold pair is one ``$setuphold`` with signed limits at 40 ps data and clock slew. Where 40 ps is not an index point, the bilinear value is written and its comment says so. Icarus compiles every view with ``-gspecify``, and Yosys ``read_verilog -specify`` parses it back for a value-for-value comparison with the Liberty (``python3 -m jig_orbit.verilog check``). Icarus does not evaluate timing checks, so setup and hold are checked only by this comparison.
 
@@ -135,16 +135,18 @@ Accuracy
 
 ``python3 -m jig_orbit.accuracy REPORT REFERENCE CORNER`` reads signoff's ``report.json`` and ``models/reference.<corner>.csv`` and prints, per arc class, the median and worst error against the kit's tables and the worst error against signoff's own ngspice runs. ``reports/accuracy.md`` holds its output for the typical corner, with the run that made it.
 
+The command fails when no arcs item of the report is of the given corner, or when an item is of a quantity that it does not know. Delay, slew, setup and hold items are tabulated, and signoff's capacitance, leakage, energy, recovery, removal and pulse items are read and left out. A class must have at least one value in both sources whenever a cell named there has arcs of that class, so a report of DFFHQNx2 and INVx1 alone shows "none" for the latch and clock gate classes.
+
 Corners and the scaling model
 -----------------------------
 
-Corner names follow ``tt_0p56v_m55c`` and are listed in ``config/corners.toml`` with the fit sets. Every corner of a fit set is first characterised and refined on its own. The indices of a cell are then joined over the fit corners (``python3 -m jig_orbit.index``), and every fit corner is characterised again on the joined indices, with the grid checks run once and nothing grown, so that every table entry exists at every fit corner.
+Corner names follow ``tt_0p56v_m55c`` and are listed in ``config/corners.toml`` with the fit sets. Each corner gives its supply as a factor of ``nom_voltage`` in the kit's library header (0.8, 0.9, 1.0 and 1.1 of 0.7 V), and the supply is that product rounded to the millivolt. Reading the list stops with the corner, its factor and the header's nominal supply named when a name does not agree with its supply and temperature. It also stops on a corner listed twice, or on a supply and temperature pair of the grid that has no corner. Every corner of a fit set is first characterised and refined on its own. The indices of a cell are then joined over the fit corners (``python3 -m jig_orbit.index``), and every fit corner is characterised again on the joined indices, with the grid checks run once and nothing grown, so that every table entry exists at every fit corner.
 
 The scaling model is fitted per table entry by least squares (``jig_orbit/fit.py``):
 
-    ln y = a0 + a1 u + a2 u^2 + (b0 + b1 u) (T - 25),   u = ln(V / 0.7)
+    ln y = a0 + a1 u + a2 u^2 + (b0 + b1 u) (T - T0),   u = ln(V / V0)
 
-Delays, slews and pin capacitances are fitted as ln y, and setup and hold, which may be negative, as y itself. ``python3 -m jig_orbit.predict`` writes the predicted corner's results in the same form as a simulated corner, with the residual at every fit corner. A prediction whose model misses one of its own fit corners by more than 3 % or 2 ps (delays and slews) or 2 ps (setup and hold) stops.
+V0 and T0 are ``nom_voltage`` and ``nom_temperature`` of the kit's library header (0.7 V and 25 C). Delays, slews and pin capacitances are fitted as ln y, and setup and hold, which may be negative, as y itself. ``python3 -m jig_orbit.predict`` writes the predicted corner's results in the same form as a simulated corner, with the residual at every fit corner. A prediction whose model misses one of its own fit corners by more than 3 % or 2 ps (delays and slews) or 2 ps (setup and hold) stops.
 
 ``python3 -m jig_orbit.heldout`` simulates a fixed sample of grid points of a predicted corner directly: the first, middle and last points of every delay table (every side state, both edges) and the first and last points of every constraint table, by bisection. Delays and slews must agree within 3 % or 2 ps and setup and hold within 2 ps. A miss stops the build.
 
