@@ -302,7 +302,8 @@ def test_heldout_capacitance_miss_fails_the_check(tmp_path, monkeypatch, capsys,
              "error_pct": -0.5, "miss": False}
     rows = heldout.capacitance_rows(pins, direct_pins(0.45, direct_high))
     monkeypatch.setattr(heldout, "check_cell", lambda predicted, jobs: ([delay], [], rows))
-    (tmp_path / "predicted.json").write_text(json.dumps({"cell": "DFFHQNx2_ASAP7_75t_R", "corner": {"name": "tt_0p63v_125c"}}))
+    (tmp_path / "predicted.json").write_text(json.dumps({"cell": "DFFHQNx2_ASAP7_75t_R", "corner": {"name": "tt_0p63v_125c", "vdd": 0.63, "temp": 125},
+                                                         "arcs": [], "constraints": [], "pins": pins}))
     assert heldout.main([str(tmp_path / "predicted.json"), str(tmp_path / "out.json")]) == code
     report = json.loads((tmp_path / "out.json").read_text())
     assert report["worst_capacitance"]["error_pct"] == pytest.approx(100 * (0.5 / direct_high - 1))
