@@ -26,7 +26,7 @@ lib: $(TABLES) build/lib/jig_orbit_$(CORNER).lib views
 build/tables/$(CORNER)/%.json: build/.deps
 	$(PYTHON) -m jig_orbit.run --profile release --corner $(CORNER) --cell $* --out build/tables/$(CORNER) -j $(JOBS) --run "$(RUN)"
 
-build/lib/$(CORNER)/%.lib: build/tables/$(CORNER)/%.json
+build/lib/$(CORNER)/%.lib: build/tables/$(CORNER)/%.json jig_orbit/write.py
 	$(PYTHON) -m jig_orbit.write fragment $< $@
 
 build/lib/jig_orbit_$(CORNER).lib: $(foreach cell,$(CELLS),build/lib/$(CORNER)/$(cell).lib)
@@ -79,7 +79,7 @@ build/sample/tables/$(SAMPLE_PREDICTED)/%.json: $$(call SAMPLE_FITTED,%)
 build/sample/heldout/$(SAMPLE_PREDICTED)/%.json: build/sample/tables/$(SAMPLE_PREDICTED)/%.json
 	$(PYTHON) -m jig_orbit.heldout $< $@ -j $(JOBS)
 
-build/sample/lib/%.lib: build/sample/tables/%.json
+build/sample/lib/%.lib: build/sample/tables/%.json jig_orbit/write.py
 	$(PYTHON) -m jig_orbit.write fragment $< $@
 
 build/sample/lib/jig_orbit_%.lib: $$(foreach cell,$$(SAMPLE_CELLS),build/sample/lib/%/$$(cell).lib)
