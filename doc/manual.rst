@@ -93,6 +93,8 @@ Setup and hold are found by bisection on the time between the constrained pin's 
 
 In a hold trial the pin is first relaxed at the level that the clock stores, and moves away after the clock edge, so the output switches at the edge and push-out shows. For SE of SDFHx1, both stored levels are bisected (D low and SI high, D high and SI low) and the larger limit is kept.
 
+In a clock gate trial CLK stays high until the run ends. The written ICGx2 hold of ENA and SE at 5 ps slews is simulated again with a 400 ps CLK pulse and measures of its own (``tests/test_clock_gate.py``). At the written value a late disable must give a GCLK pulse that rises within the push-out bound, stays above 90 % of the supply until CLK falls and then falls, and a late enable must leave GCLK within 10 % of the supply of ground. Neither may hold 1 ps shorter.
+
 Pin capacitance
 ---------------
 
