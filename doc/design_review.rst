@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding of the design review of the architecture has a row here, with the failing case, its severity, the fix taken into the architecture and what covers it in this repository. Rows R1 to R11 come from the review of the plan. Rows S1 to S4 are the cases of a second review of the plan, each checked by the shortest run that would show it.
+Each finding of the design review of the architecture has a row here, with the failing case, its severity, the fix taken into the architecture and what covers it in this repository. Rows R1 to R11 come from the review of the plan and rows S1 to S4 from a second review of the plan. The figures in the failing cases of R1 to R11 are those of the design review of the architecture (Design review of the architecture, first table). Figures of S1 and S2 name the run that made them below.
 
 A row whose part is not built yet names the part that will bring its test. Such parts stand in ``signoff/pending``.
 
@@ -94,7 +94,7 @@ Cases of the second review
      - Setup and hold are never checked between constraint index points, where the index steps are eightfold.
      - high
      - See the result below.
-     - ``signoff/pending`` row ``own:model:grid_constraints``.
+     - The constraint grid check of ``jig_orbit/run.py``, with ``tests/test_constraint_grid.py``.
    * - S3
      - A negative hold written as ``$hold`` or SDF ``HOLD`` cannot carry its sign.
      - medium
@@ -106,12 +106,12 @@ Cases of the second review
      - The key holds the deck text, every included file's contents, the OSDI model, the alter list, the ``tran`` command, the measure lines and the ngspice version.
      - ``tests/test_spice.py``: a change of the maximum step alone misses the cache.
 
-S2 held: on DFFHQNx2 at tt_0p70v_25c with the release index, direct bisection at (data slew, clock slew) = (160, 40) gave setup fall 16.88 ps against 13.21 ps interpolated, and hold fall at (160, 160) 30.94 ps against 25.89 ps. The constraint grid check below was added for it. S1 held on ideal RC lines (``reports/coupled_lines.md``): with held neighbours and Cc equal to Cg the decoupled model is 15.8 % slow when the line dominates and 23.1 % slow at a driver of 10 R, and 4 to 10 % fast with neighbours switching against the victim once the driver matters. Section count does not change it. The wire model is not built yet, so the case stands in ``signoff/pending`` under ``own:figures:wire_coupled``, with the rule that the test LEF must give Cc at least equal to Cg.
+S2 held. The constraint grid check below was added for it, and in the typical-corner build of the committed library (``lib/jig_orbit_tt_0p70v_25c.lib``, run "make lib, all cells at tt_0p70v_25c") it grew every setup and hold index from 3 x 3 points to between 4 x 4 and 4 x 7 or 6 x 5, because interpolation on the 5, 40 and 320 ps points missed direct trials by more than 2 ps. S1 held on ideal RC lines (``reports/coupled_lines.md``): with held neighbours and Cc equal to Cg the decoupled model is 15.8 % slow when the line dominates and 23.1 % slow at a driver of 10 R, and 4 to 10 % fast with neighbours switching against the victim once the driver matters. Section count does not change it. The wire model is not built yet, so the case stands in ``signoff/pending`` under ``own:figures:wire_coupled``, with the rule that the test LEF must give Cc at least equal to Cg.
 
 Review of the constraint grid check
 -----------------------------------
 
-The check answers S2. Each setup and hold table is tested at the geometric midpoint of every interval along every index line and at the centre of every index cell. At each such point one transient at the interpolated value plus 2 ps must store the value, and one at the interpolated value minus 2 ps must not. Where a point misses, the midpoint of the bent interval is added to the index of that setup or hold group, the new rows and columns are bisected, and the check runs again, at most three rounds. A table that still misses fails the build. The proposal was reviewed before it was built, and the findings below were taken in.
+The check answers S2. Each setup and hold table is tested at the geometric midpoint of every interval along every index line and at the centre of every index cell. At each such point one transient at the interpolated value plus 2 ps must store the value, and one at the interpolated value minus 2 ps must not. Where a point misses, the midpoint of the bent interval is added to the index of that setup or hold group, the new rows and columns are bisected, and the check runs again, at most three rounds. A table that still misses fails the build. Before it was built, the proposal went through a design review of its own, whose findings G1 to G8 are below with what was done about each.
 
 .. list-table::
    :header-rows: 1
@@ -123,7 +123,7 @@ The check answers S2. Each setup and hold table is tested at the geometric midpo
      - fix
      - covered by
    * - G1
-     - Checking cell centres alone misses bends of opposite sign on the two axes, which cancel there (kit setup fall reads -0.05 ps at the centre of the 40 to 320 ps cell and +3.85 ps at (180, 40)).
+     - Checking cell centres alone misses bends of opposite sign on the two axes, which cancel there (in the kit's DFFHQNx2 ``setup_rising`` ``fall_constraint``, its own bilinear value less the value interpolated from its 5, 40 and 320 ps points is -0.05 ps at the centre (180, 180) and +3.85 ps at (180, 40), read with ``jig_orbit/table.py``).
      - high
      - Interval midpoints on every index line are checked as well as centres. A centre miss adds both midpoints only where no edge of its cell missed.
      - ``tests/test_constraint_grid.py``: bends along either axis add only that axis; a twist seen only at centres adds both.
@@ -162,3 +162,53 @@ The check answers S2. Each setup and hold table is tested at the geometric midpo
      - medium
      - The paths are tested on synthetic surfaces. The CI sample took one refinement on its own (hold, 20 ps added).
      - ``tests/test_constraint_grid.py``: a miss that never closes fails the build; misses of either sign count.
+
+Review of the landed code
+-------------------------
+
+A review of the first landings (the code, a run of ``.ci/run`` on a clean clone, bad input at every entry point and the typical-corner library read by OpenSTA beside the kit's) found the faults below. The ICGx2 row was a suspected fault that the second simulation did not confirm.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - L1
+     - The constraint bracket slid by its own width, so from -10 to 10 ps it reached 90 ps after four widenings, where the manual promised 310 ps.
+     - medium
+     - The width doubles from the other end, so the reach is 310 ps and -310 ps, and an end already tried is not tried again.
+     - ``tests/test_bisect.py``: transitions just inside and just past 310 ps and -310 ps.
+   * - L2
+     - Pin capacitance was the mean over two held states, which put SDFHx1 SI at 0.39 fF, below the whole range of the kit's states, and the scaling model judged it with the 2 ps floor of delays, so a CLK capacitance 2.5 times too large passed.
+     - high
+     - The largest over the held states is written with its range, every level of the other data pins is a held state, and capacitance has its own 3 % bound, residual column and held-out runs.
+     - ``tests/test_capacitance.py``, ``tests/test_write.py``, ``tests/test_predict.py``.
+   * - L3
+     - A delay table cell whose probes showed no bent axis got no point when another cell of the same table did show one.
+     - medium
+     - The fallback (both midpoints) is decided per table cell.
+     - ``tests/test_delay_grid.py``: a twisted cell beside a bent one, in both positions.
+   * - L4
+     - In OpenSTA the ICGx2 ENA and SE holds were about 15 ps more negative than the kit's, which could mean that the criterion passed a cut pulse or a glitch.
+     - medium
+     - None needed. A second simulation with a whole CLK pulse and measures of its own (``decks/gate_pulse.sp``) keeps the pulse whole, or GCLK low, at every written ENA and SE hold at 5 ps and 40 ps slews and fails 1 ps shorter. At 5 ps the written ENA hold is -29.06 ps (late enable) and -20.94 ps (late disable). The difference from the kit is one of definition: at the written late-enable hold GCLK moves by 1 % of the supply or less while the latch's own storage node rises to 76 % of it.
+     - ``tests/test_clock_gate.py``.
+   * - L5
+     - The cache key took the ngspice version from the command on PATH, not from the library that is loaded, and fell back to "unknown".
+     - medium
+     - The key holds the SHA-256 of the loaded libngspice file, and a library that cannot be found or does not state its version stops the run.
+     - ``tests/test_spice.py``.
+   * - L6
+     - Several entry points passed silently or left half-written files: a mistyped corner in the accuracy table, a garbled role found only by the writer, a fragment cut off mid-file, a crashed Icarus run.
+     - medium
+     - Roles are checked when the cell list is read, every entry point stops with one line naming the file or value and writes through a temporary file, and a crash of a tool fails its check.
+     - ``tests/test_accuracy.py``, ``tests/test_config.py``, ``tests/test_entry_points.py``.
+   * - L7
+     - The written output slew was not divided by ``slew_derate_from_library``, and the nominal supply of the corner grid and the scaling model was typed in.
+     - low
+     - The derate is applied to the output slew, and supplies and the model's reference come from the header's ``nom_voltage`` and ``nom_temperature``.
+     - ``tests/test_derate.py``, ``tests/test_config.py``, ``tests/test_fit.py``.

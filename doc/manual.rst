@@ -44,7 +44,7 @@ Pin roles are kept in ``config/cells.toml``, and the arcs, constraints and side 
 Simulation
 ----------
 
-Each worker process holds one libngspice instance, loads the OSDI model once and runs with ``num_threads=1``. A deck template from ``decks/`` is loaded once per table. Every point changes the piecewise-linear sources and the load capacitor with ``alter`` and sends its own ``tran`` command with ``uic``, whose stop time is sized to that point. Every run sets ``.options klu method=gear reltol=1e-3 abstol=1e-10``. The absolute current tolerance of 1e-10 A is needed because SDFHx1 through SI at 5 ps and 46.08 fF stopped with a time step too small at the default of 1e-12 A.
+Each worker process holds one libngspice instance, loads the OSDI model once and runs with ``num_threads=1``. A deck template from ``decks/`` is loaded once per table. Every point changes the piecewise-linear sources and the load capacitor with ``alter`` and sends its own ``tran`` command with ``uic``, whose stop time is sized to that point. Every run sets ``.options klu method=gear reltol=1e-3 abstol=1e-10 chgtol=1e-16``.
 
 The ``.measure`` lines of a template are sent as ``meas`` commands after each point's transient. A measure that fails raises an error naming the deck, the point and the measure, and no earlier value is reused. Results are cached under ``build/cache/`` by the SHA-256 of the deck text, the contents of every included file, the OSDI model, the alter commands, the ``tran`` command, the measure lines and the SHA-256 of the libngspice file that the workers load, found in the process's memory map. A library that cannot be found, or that does not state its version, stops the run. Only successful runs are cached.
 
