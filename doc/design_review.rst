@@ -195,7 +195,7 @@ A review of the first landings (the code, a run of ``.ci/run`` on a clean clone,
    * - L4
      - In OpenSTA the ICGx2 ENA and SE holds were about 15 ps more negative than the kit's, which could mean that the criterion passed a cut pulse or a glitch.
      - medium
-     - None needed. A second simulation with a whole CLK pulse and measures of its own (``decks/gate_pulse.sp``) keeps the pulse whole, or GCLK low, at every written ENA and SE hold at 5 ps and 40 ps slews and fails 1 ps shorter. At 5 ps the written ENA hold is -29.06 ps (late enable) and -20.94 ps (late disable). The difference from the kit is one of definition: at the written late-enable hold GCLK moves by 1 % of the supply or less while the latch's own storage node rises to 76 % of it.
+     - None needed. A second simulation with a whole CLK pulse and measures of its own (``decks/gate_pulse.sp``) keeps the pulse whole, or GCLK low, at every written ENA and SE hold at 5 ps and 40 ps slews and fails 1 ps shorter. At 5 ps slews the written ENA hold is -29.06 ps (late enable) and -20.94 ps (late disable) in that test's run. The difference from the kit is one of definition, because GCLK stays within 10 % of ground at the written late-enable hold while the latch's internal storage node has already moved, and the kit's criterion is not stated in its library.
      - ``tests/test_clock_gate.py``.
    * - L5
      - The cache key took the ngspice version from the command on PATH, not from the library that is loaded, and fell back to "unknown".
