@@ -41,6 +41,69 @@ jig-orbit characterises ASAP7 sequential cells of the R flavour with ngspice on 
 
 Pin roles are kept in ``config/cells.toml``, and the arcs, constraints and side states of each kind of cell in ``jig_orbit/cells.py``. The roles are checked whenever the list is read. Every role that the cell's kind needs must be given and no other, ``active`` must be ``rise`` or ``fall`` (``rise`` for a clock gate), ``inverted`` must be a boolean, ``loads`` must be one of x1 to x4, and no two roles may name the same pin.
 
+Limits
+------
+
+Every limit of the method is given in the table below and nowhere else in this manual. The constant that holds it is named where there is one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - limit
+     - value
+     - constant
+   * - settled output, before and after the measured edge
+     - within 2 % of the supply of its rail
+     - ``characterize.SETTLE``
+   * - window doublings when the output has not settled
+     - 4, then the run stops
+     - ``characterize.WINDOW_DOUBLINGS``
+   * - slew of the edges that only set a state
+     - 10 ps
+     - ``characterize.QUICK``
+   * - relaxed data (clock to output, and the constraint reference)
+     - 100 ps plus twice the larger slew before the clock's 50 % crossing
+     - ``characterize.relaxed_gap``
+   * - push-out of a passing setup or hold trial
+     - at most 1.10 times the reference delay
+     - ``characterize.PUSHOUT``
+   * - movement of a kept or new level in a passing trial
+     - less than 10 % of the supply
+     - ``characterize.GLITCH``
+   * - first bracket of a constraint table, later points
+     - plus and minus twice the larger slew, then the neighbour's result plus and minus 10 ps
+     - ``characterize.constraint_table``
+   * - bracket widenings
+     - 4 at each end, the width doubling from the other end
+     - ``characterize.BRACKET_DOUBLINGS``
+   * - bisection stop
+     - 0.5 ps wide or 16 steps
+     - ``characterize.RESOLUTION``, ``characterize.BISECTION_STEPS``
+   * - delay and slew interpolation at table cell centres
+     - 2 %
+     - ``run.GRID_BOUND``
+   * - delay grid rounds
+     - 3, the last checked and not grown
+     - ``run.REFINE_ROUNDS``
+   * - setup and hold interpolation between index points
+     - 2 ps
+     - ``run.CONSTRAINT_BOUND``
+   * - constraint grid rounds
+     - 3
+     - ``run.CONSTRAINT_ROUNDS``
+   * - scaling model and held-out runs, delay and slew
+     - 3 % or 2 ps, whichever is larger
+     - ``predict.DELAY_BOUND_PCT``, ``predict.DELAY_BOUND_PS``
+   * - scaling model and held-out runs, setup and hold
+     - 2 ps
+     - ``predict.CONSTRAINT_BOUND_PS``
+   * - scaling model and held-out runs, pin capacitance
+     - 3 %, with no absolute floor
+     - ``predict.CAPACITANCE_BOUND_PCT``
+   * - specify block value against its Liberty entry
+     - 0.001 ps
+     - ``verilog.TOLERANCE``
+
 Simulation
 ----------
 
@@ -53,14 +116,14 @@ On a terminal each batch of runs shows a bar with counts, and an estimate of the
 Stimulus
 --------
 
-Every input is a straight rail-to-rail ramp whose 10 % to 90 % time is the table slew times ``slew_derate_from_library``, so with the kit's derate of 1 the full ramp lasts the slew divided by 0.8. The thresholds and the slew derate are read from the kit's library header at run time. The supply ramps from 0 V over 20 ps and every input follows it. Edges that only set a state use a 10 ps slew.
+Every input is a straight rail-to-rail ramp whose 10 % to 90 % time is the table slew times ``slew_derate_from_library``, so with the kit's derate of 1 the full ramp lasts the slew divided by 0.8. The thresholds and the slew derate are read from the kit's library header at run time. The supply ramps from 0 V over 20 ps and every input follows it. Edges that only set a state use a short slew of their own.
 
-Each run starts from the supply ramp, then puts the cell into the opposite state: a clock pulse for flip-flops, an open phase for latches. The measured edge comes only after the output has settled within 2 % of its rail. A run whose output has not settled, before or after the measured edge, is repeated with the window doubled, at most four times, and then raises.
+Each run starts from the supply ramp, then puts the cell into the opposite state: a clock pulse for flip-flops, an open phase for latches. The measured edge comes only after the output has settled at its rail. A run whose output has not settled, before or after the measured edge, is repeated with the window doubled, up to the limit, and then raises.
 
 Delay and slew
 --------------
 
-Delay runs from the related pin's 50 % crossing to the output's 50 % crossing. The written slew is the output's 10 % to 90 % time divided by ``slew_derate_from_library``, which is the Liberty meaning of the derate. A header whose derate is not above 0 stops the run. The load is a capacitor on the output. A clock-to-output run moves the data 100 ps plus twice the clock slew before the clock edge, so the delay is relaxed. Where an arc has side states, each is a separate run and the larger value is kept point by point.
+Delay runs from the related pin's 50 % crossing to the output's 50 % crossing. The written slew is the output's 10 % to 90 % time divided by ``slew_derate_from_library``, which is the Liberty meaning of the derate. A header whose derate is not above 0 stops the run. The load is a capacitor on the output. A clock-to-output run moves the data early enough before the clock edge that the delay is relaxed. Where an arc has side states, each is a separate run and the larger value is kept point by point.
 
 .. list-table::
    :header-rows: 1
@@ -75,7 +138,7 @@ Delay runs from the related pin's 50 % crossing to the output's 50 % crossing. T
 Setup and hold
 --------------
 
-Setup and hold are found by bisection on the time between the constrained pin's edge and the clock edge, both at their 50 % crossings. The first bracket of a table is plus and minus twice the larger slew, and each later point starts from its neighbour's result plus and minus 10 ps. A bracket that does not hold has its width doubled from its other end, at most four times at each end, so plus and minus 10 ps reaches 310 ps and -310 ps, and bisection stops at 0.5 ps or after 16 steps. The passing end of the last bracket is written. The reference delay is that of the same run with the pin relaxed, and the load is the smallest of the delay index.
+Setup and hold are found by bisection on the time between the constrained pin's edge and the clock edge, both at their 50 % crossings. The first point of a table starts from a wide bracket and each later point from a narrow one around its neighbour's result. A bracket that does not hold has its width doubled from its other end, so four widenings of plus and minus 10 ps reach 310 ps and -310 ps, and bisection then runs to its stop. The passing end of the last bracket is written. The reference delay is that of the same run with the pin relaxed, and the load is the smallest of the delay index.
 
 .. list-table::
    :header-rows: 1
@@ -83,19 +146,19 @@ Setup and hold are found by bisection on the time between the constrained pin's 
    * - cell kind
      - a trial passes when
    * - flip-flop and scan flop
-     - the clock-to-output delay is at most 1.10 times the reference and the output then stays within 10 % of the supply of its new level
+     - the clock-to-output delay is within the push-out limit of the reference and the output then stays at its new level within the movement limit
    * - latch, setup
-     - Q takes the new value with a D to Q delay, measured from the data edge, at most 1.10 times the transparent D to Q delay, and keeps it after the latch closes
+     - Q takes the new value with a D to Q delay, measured from the data edge, within the push-out limit of the transparent D to Q delay, and keeps it after the latch closes
    * - latch, hold
-     - Q keeps the stored value and moves by less than 10 % of the supply
+     - Q keeps the stored value within the movement limit
    * - clock gate, enable in time or late disable
-     - GCLK rises with a delay at most 1.10 times the relaxed CLK to GCLK delay and stays high
+     - GCLK rises within the push-out limit of the relaxed CLK to GCLK delay and stays high
    * - clock gate, disable in time or late enable
-     - GCLK stays below 10 % of the supply
+     - GCLK stays low within the movement limit
 
 In a hold trial the pin is first relaxed at the level that the clock stores, and moves away after the clock edge, so the output switches at the edge and push-out shows. For SE of SDFHx1, both stored levels are bisected (D low and SI high, D high and SI low) and the larger limit is kept.
 
-In a clock gate trial CLK stays high until the run ends. The written ICGx2 hold of ENA and SE at 5 ps slews is simulated again with a 400 ps CLK pulse and measures of its own (``tests/test_clock_gate.py``). At the written value a late disable must give a GCLK pulse that rises within the push-out bound, stays above 90 % of the supply until CLK falls and then falls, and a late enable must leave GCLK within 10 % of the supply of ground. Neither may hold 1 ps shorter.
+In a clock gate trial CLK stays high until the run ends. The written ICGx2 hold of ENA and SE at 5 ps slews is simulated again with a 400 ps CLK pulse and measures of its own (``tests/test_clock_gate.py``). At the written value a late disable must give a GCLK pulse that rises within the push-out limit, stays high within the movement limit until CLK falls and then falls, and a late enable must leave GCLK low within the movement limit. Neither may hold 1 ps shorter.
 
 Pin capacitance
 ---------------
@@ -161,9 +224,9 @@ Table grids
 
 Both kinds of table are refined where bilinear interpolation misses direct runs.
 
-Delay and slew tables are run directly at the centre of every table cell. Where interpolation misses by more than 2 %, the two midpoints of the cell are tried on their own and the interval whose midpoint misses is split, or both intervals where neither does. The last of at most three rounds is checked and not grown again, and the worst miss of each round is kept in the cell's results under ``grid``.
+Delay and slew tables are run directly at the centre of every table cell. Where interpolation misses by more than the delay grid limit, the two midpoints of the cell are tried on their own and the interval whose midpoint misses is split, or both intervals where neither does. The last round is checked and not grown again, and the worst miss of each round is kept in the cell's results under ``grid``.
 
-Setup and hold tables are tested at the geometric midpoint of every interval along every index line and at the centre of every index cell. At each such point a trial at the interpolated value plus 2 ps must pass in every side state, and a trial at the interpolated value minus 2 ps must fail in at least one of them. Where a point misses, the geometric midpoint of the bent interval is added to the index of that setup or hold group, and a centre miss adds both midpoints only where no edge of its cell missed. A table that still misses after three rounds stops the build with the missed points.
+Setup and hold tables are tested at the geometric midpoint of every interval along every index line and at the centre of every index cell. At each such point a trial at the interpolated value plus the constraint grid limit must pass in every side state, and a trial at the interpolated value less that limit must fail in at least one of them. Where a point misses, the geometric midpoint of the bent interval is added to the index of that setup or hold group, and a centre miss adds both midpoints only where no edge of its cell missed. A table that still misses after the last round stops the build with the missed points.
 
 Outputs
 -------
@@ -192,23 +255,7 @@ V0 and T0 are ``nom_voltage`` and ``nom_temperature`` of the kit's library heade
 
 ``python3 -m jig_orbit.heldout`` simulates a fixed sample of a predicted corner directly: the first, middle and last points of every delay table (every side state, both edges), the first and last points of every constraint table, by bisection, and the capacitance of every input in every held state. Each rise and fall capacitance and both ends of each range are compared with the predicted ones.
 
-The bounds below hold at every fit corner, where a miss stops the prediction, and at the held-out sample, where a miss stops the build. Capacitance has no absolute floor.
-
-.. list-table::
-   :header-rows: 1
-
-   * - value
-     - bound
-     - residual column
-   * - delay and slew
-     - 3 % or 2 ps, whichever is larger
-     - ``delay_pct``, ``delay_ps``
-   * - setup and hold
-     - 2 ps
-     - ``constraint_ps``
-   * - pin capacitance
-     - 3 %
-     - ``capacitance_pct``
+The scaling-model limits of the limits table hold at every fit corner, where a miss stops the prediction, and at the held-out sample, where a miss stops the build. The worst residual at each fit corner is kept under ``fit_residuals`` in the columns ``delay_pct`` and ``delay_ps`` (delay and slew), ``constraint_ps`` (setup and hold) and ``capacitance_pct`` (pin capacitance).
 
 ``python3 -m jig_orbit.report`` prints the worst residual of each kind at every fit corner and the worst held-out error of each kind.
 
