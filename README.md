@@ -1,34 +1,65 @@
 # jig-orbit
 
-jig-orbit characterises six ASAP7 sequential cells (R flavour) and the inverter INVx1 over supply and temperature with ngspice, on the kit's own transistor netlists, and writes the models that a timing flow reads: Liberty per corner, Verilog specify blocks, SPEF and SDF for a small flop-and-wire design, and a datasheet with plots. Every table value comes from the project's own ngspice runs.
+jig-orbit characterises six ASAP7 sequential cells of the R flavour (DFFHQNx2, DFFLQx4, DHLx1, DLLx3, ICGx2 and SDFHx1) and the inverter INVx1 with ngspice, on the kit's own transistor netlists, and writes Liberty libraries and Verilog views with specify blocks. Every table value comes from the project's own ngspice runs, or from a scaling model fitted to them and checked against further runs.
+
+## What is built
+
+| output | state |
+|---|---|
+| Liberty of all seven cells at tt_0p70v_25c | built by `make lib`; a copy is committed as `lib/jig_orbit_tt_0p70v_25c.lib` |
+| Verilog views with specify blocks | built by `make lib`, checked value for value against the library |
+| CI sample: DFFHQNx2 and INVx1 at six direct corners, with tt_0p63v_125c predicted by the scaling model | built by `make sample`; its tt_0p70v_25c library is committed as `lib/jig_orbit_sample_tt_0p70v_25c.lib` |
+| the other fifteen release corners | not built yet |
+| SPEF, SDF, the flop-and-wire design, driver impedance, wire figures and the datasheet | not built yet |
+
+Every part that is not built or not met yet stands in `signoff/pending` with its reason. The committed libraries in `lib/` can be read as they are, for example by `read_liberty` in OpenSTA or `read_liberty -lib` in Yosys.
 
 ## Set-up
 
-Two commands do all the set-up. Each installs the Python packages it needs first.
+Two commands do all the set-up. Each installs the Python packages that it needs first.
 
 | command | what it does |
 |---|---|
 | `make lib` | characterises the seven cells at the default corner (tt_0p70v_25c), writes `build/lib/jig_orbit_tt_0p70v_25c.lib` and the Verilog views `build/verilog/<cell>.v`, and checks every view against the library |
 | `make check` | runs the test suite |
 
-`make sample` builds the CI sample into `build/sample/`: DFFHQNx2 and INVx1 on a short constraint index, simulated at six corners, the scaling model fitted on them, tt_0p63v_125c predicted and checked by direct runs at sample points, and the libraries of tt_0p70v_25c and tt_0p63v_125c with their Verilog views. `-j` is taken from `JOBS` (default: the number of cores); each worker holds one libngspice instance.
+`make sample` builds the CI sample into `build/sample/`: DFFHQNx2 and INVx1 on a short constraint index, simulated at six corners, the scaling model fitted on them, tt_0p63v_125c predicted and checked by direct runs at sample points, and the libraries of tt_0p70v_25c and tt_0p63v_125c with their Verilog views. `-j` is taken from `JOBS` (default: the number of cores), and each worker holds one libngspice instance. `.ci/run` runs the tests, builds the sample afresh and signs it off.
 
-## Required tools
+The run times below come from `reports/budget.md`, which names each run.
 
-| tool | used for |
+| command | time |
 |---|---|
-| ngspice 45 with libngspice and KLU | every simulation, with the kit's BSIM-CMG OSDI model |
-| OpenSTA (`sta`), Yosys and Icarus Verilog | reading the written Liberty and Verilog views |
-| `signoff` | the project's sign-off of the written libraries |
-| Python 3.11 | the package `jig_orbit` (numpy, liberty-parser, pytest) |
+| `make lib` | about 5.3 core-hours (77 min 31 s on six cores) |
+| `make sample` and `.ci/run` | see `reports/budget.md`, CI table |
 
-The kit is found through `$PDK_ROOT` (cell netlists, device models) and `$FLOW_HOME` (library header, cell LEF).
+## Required tools and kit
+
+| tool | version used | used for |
+|---|---|---|
+| ngspice with libngspice and KLU | 45 | every simulation, with the kit's BSIM-CMG OSDI model |
+| OpenSTA (`sta`) | 3.1.0 | reading the written Liberty |
+| Yosys | 0.69 | reading the written Liberty and the Verilog views |
+| Icarus Verilog (`iverilog`) | 13.0 | compiling the Verilog views with `-gspecify` |
+| `signoff` | the machine's | the project's sign-off of the written libraries |
+| Python | 3.11 | the package `jig_orbit` (numpy, liberty-parser, pytest) |
+| GNU make and patch | | the build and the planted faults |
+
+The kit is found through two variables:
+
+| file | path |
+|---|---|
+| cell netlists | `$PDK_ROOT/asap7/netlist/asap7sc7p5t_28_R.sp` |
+| device models | `$PDK_ROOT/asap7/models/ngspice/7nm_TT.pm` and `$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi` |
+| library header (nominal supply, thresholds, units) | `$FLOW_HOME/platforms/asap7/lib/NLDM/asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib` |
+| cell abstracts (area) | `$FLOW_HOME/platforms/asap7/lef/asap7sc7p5t_28_R_1x_220121a.lef` |
+
+The shared folder of the team must sit read-only beside the checkout as `../shared`, because `signoff` compares the locked files under `signoff/` with `../shared/lock`.
 
 ## Sign-off
 
-`signoff run signoff/sample.toml` judges the CI sample and `signoff run signoff/jig-orbit.toml` the release libraries. Only the last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists every part of the specification not built or not met yet, with its reason.
+`signoff` is a tool that the project needs. `signoff run signoff/sample.toml` judges the CI sample, and `signoff run signoff/jig-orbit.toml` the release libraries. Only the last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
-The files under `signoff/*.limits.toml` are locked copies and are never edited here.
+The files `signoff/*.limits.toml` are locked copies and are never edited here.
 
 ## Layout
 
@@ -38,7 +69,7 @@ The files under `signoff/*.limits.toml` are locked copies and are never edited h
 | `decks/` | SPICE deck templates |
 | `config/` | corners, cells and table grids |
 | `signoff/` | signoff configurations, locked limits, `pending` |
-| `lib/` | the committed Liberty sample, compared with the rebuilt one by signoff |
+| `lib/` | the committed Liberty samples, compared with the rebuilt ones by signoff |
 | `reports/` | short committed reports, each naming its run |
 | `doc/` | reference manual (`manual.rst`) and the design review table (`design_review.rst`) |
-| `tests/` | pytest; `cases/` written here, `fixtures/` from elsewhere, `faults/` planted bugs |
+| `tests/` | pytest; `cases/` holds inputs written here and `faults/` the planted bugs |
