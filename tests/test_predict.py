@@ -340,3 +340,36 @@ def test_scaling_report_lines(tmp_path):
         bad = tmp_path / "bad.json"
         bad.write_text("{}")
         report.scaling([bad], [heldout_path])
+
+
+@pytest.mark.parametrize("slower", [0, 1])
+def test_heldout_keeps_the_slower_side_state(monkeypatch, slower):
+    from jig_orbit import cells, characterize
+    name = "SDFHx1_ASAP7_75t_R"
+    square = {"index_1": [5, 80], "index_2": [0.72, 1.44]}
+    arc = {"pin": "QN", "related_pin": "CLK", "timing_type": "rising_edge", "timing_sense": "non_unate", **square,
+           **{key: [[25.0, 26.0], [27.0, 28.0]] for key in predict.DELAY_TABLES}}
+    checks = [{"pin": check.pin, "related_pin": "CLK", "timing_type": check.timing_type, "index_1": [5, 80], "index_2": [5, 80],
+               "rise_constraint": [[2.0, 2.0], [2.0, 2.0]], "fall_constraint": [[2.0, 2.0], [2.0, 2.0]]}
+              for check in cells.checks(config.cell(name))]
+    pin = {"direction": "input", "rise_capacitance": 0.5, "fall_capacitance": 0.5,
+           "rise_capacitance_range": [0.4, 0.5], "fall_capacitance_range": [0.4, 0.5]}
+    predicted = {"cell": name, "corner": {"name": "tt_0p63v_125c", "vdd": 0.63, "temp": 125}, "arcs": [arc],
+                 "constraints": checks, "pins": {pin_name: dict(pin) for pin_name in ("CLK", "D", "SI", "SE")}}
+
+    def fan_out(function, tasks, jobs=None, label=""):
+        if function is characterize.delay_table:
+            return [{"delay": [[30.0 if task.variant == slower else 20.0]], "slew": [[12.0 if task.variant == slower else 9.0]]}
+                    for task in tasks]
+        if function is characterize.constraint_table:
+            return [{"values": [[3.0 if task.variant == slower else 1.0]], "trials": 1} for task in tasks]
+        return [{key: pin[key] for key in ("rise_capacitance", "rise_capacitance_range", "fall_capacitance", "fall_capacitance_range")}
+                for task in tasks]
+
+    monkeypatch.setattr(heldout.spice, "fan_out", fan_out)
+    delay_rows, constraint_rows, _ = heldout.check_cell(predicted)
+    assert {row["direct"] for row in delay_rows if row["table"].startswith("cell_")} == {30.0}
+    assert {row["direct"] for row in delay_rows if row["table"].endswith("_transition")} == {12.0}
+    select = {row["direct"] for row in constraint_rows if row["check"].startswith("SE ")}
+    single = {row["direct"] for row in constraint_rows if not row["check"].startswith("SE ")}
+    assert select == {3.0} and single == {3.0 if slower == 0 else 1.0}
