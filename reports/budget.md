@@ -14,6 +14,7 @@ The figures below were measured on the development machine (8 cores, 24 GiB) on 
 | typical-corner build of all seven cells | 77 min 31 s wall, 311 CPU minutes for five of the cells (INVx1 and DHLx1 ran beside it on two other cores, 24 s and 213 s; ICGx2 also ran there for about 5 minutes before that copy was stopped, so the CPU time is a little high) | `taskset -c 2-7 make lib JOBS=6`, with no cache entry valid for the current deck options |
 | of which DFFHQNx2, DFFLQx4, DLLx3, ICGx2, SDFHx1 | 678 s, 836 s, 326 s, 561 s, 2230 s | the same run |
 | `.ci/run` whole (install, 115 tests in 59 s, six-corner sample with its prediction and held-out runs, signoff with one planted fault) | 22 min 54 s wall, 240 MB peak resident memory | `env -i PATH=... HOME=<empty folder> taskset -c 0,1 bash .ci/run` in a clean clone of commit "README on the CI sample", beside a read-only copy of the shared folder; the single-corner sample of an earlier commit took 4 min 21 s |
+| `.ci/run` whole, at the review of the landed code | 47 min 34 s wall, of which the sample build 2671 s | `.ci/run` in a clean clone on two cores of a busy eight-core machine, commit "Decks refuse rise and fall thresholds that differ" |
 
 ## Against the plan
 
