@@ -27,7 +27,7 @@ Delay is taken from 50 % of the victim source to 50 % at the far end of the vict
 ngspice -b decks/coupled_lines.sp
 ```
 
-The deck holds both section counts and both models in one netlist. Its control block steps through every case with `alterparam` and `reset`, runs one transient per case and prints one row of the table below, so no deck is generated. The 16- and 64-section ladders are built from nested four-section subcircuits. The whole run takes about 12 s.
+The deck holds both section counts and both models in one netlist. Its control block steps through every case with `alterparam` and `reset`, runs one transient per case and prints one row of the table below, so no deck is generated. The 16- and 64-section ladders are built from nested four-section subcircuits.
 
 ## Results
 
