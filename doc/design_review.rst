@@ -160,7 +160,7 @@ The check answers S2. Each setup and hold table is tested at the geometric midpo
    * - G8
      - CI never takes the refinement or the failure path.
      - medium
-     - The paths are tested on synthetic surfaces. The CI sample took one refinement on its own (hold, 20 ps added).
+     - The paths are tested on synthetic surfaces. In the CI sample built by ``make sample`` on the commit "Fragments are rewritten when the writer changes", DFFHQNx2 hold took one refinement on its own at tt_0p56v_25c and tt_0p56v_125c (data slew 20 ps added).
      - ``tests/test_constraint_grid.py``: a miss that never closes fails the build; misses of either sign count.
 
 Review of the landed code

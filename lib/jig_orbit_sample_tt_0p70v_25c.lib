@@ -70,17 +70,21 @@ library (jig_orbit_tt_0p70v_25c) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       clock : true;
-      capacitance : 0.470024;
-      rise_capacitance : 0.470024;
-      fall_capacitance : 0.469388;
+      capacitance : 0.470028;
+      rise_capacitance : 0.470028;
+      rise_capacitance_range (0.470021, 0.470028);
+      fall_capacitance : 0.469403;
+      fall_capacitance_range (0.469374, 0.469403);
     }
     pin (D) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.520658;
-      rise_capacitance : 0.520658;
-      fall_capacitance : 0.502693;
+      capacitance : 0.545158;
+      rise_capacitance : 0.545158;
+      rise_capacitance_range (0.496158, 0.545158);
+      fall_capacitance : 0.54452;
+      fall_capacitance_range (0.460866, 0.54452);
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -205,7 +209,9 @@ library (jig_orbit_tt_0p70v_25c) {
       related_ground_pin : VSS;
       capacitance : 0.620278;
       rise_capacitance : 0.620278;
+      rise_capacitance_range (0.620278, 0.620278);
       fall_capacitance : 0.619736;
+      fall_capacitance_range (0.619736, 0.619736);
     }
     pin (Y) {
       direction : output;
