@@ -24,6 +24,6 @@ The tables below were printed by `python3 -m jig_orbit.report --predicted build/
 | DFFHQNx2_ASAP7_75t_R | tt_0p63v_125c | 12 | -0.53 % (rise_transition of CLK to QN, 320 ps, 46.08 fF) | 8 | -0.31 ps (rise_constraint of D hold_rising, 80 and 80 ps) | 12 | -0.92 % (rise_capacitance_range least of D) |
 | INVx1_ASAP7_75t_R | tt_0p63v_125c | 12 | -0.56 % (rise_transition of A to Y, 5 ps, 0.72 fF) | 0 | none | 6 | +0.69 % (rise_capacitance of A) |
 
-`signoff run signoff/sample.toml` passed tt_0p63v_125c in its liberty, logic and arcs checks, and its planted fault `b0_sign` (tests/faults/b0_sign.patch, the temperature coefficient written with its sign flipped) was caught by the arcs check: CLK to QN fall of DFFHQNx2 at 5 ps and 1.44 fF came out 70.24 ps against 76.2 ps in ngspice (-7.8 %, 3.81 ps allowed).
+`signoff run signoff/sample.toml` (signoff 1.6c) on that build passed tt_0p63v_125c in its liberty, logic and arcs checks, and its planted fault `b0_sign` (tests/faults/b0_sign.patch, the temperature coefficient written with its sign flipped) was caught by the arcs check: CLK to QN fall of DFFHQNx2 at 5 ps and 1.44 fF came out 70.24 ps against 76.2 ps in ngspice (-7.8 %, 3.81 ps allowed).
 
 The release corners are not built yet; they stand in `signoff/pending`.
