@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass, field
 
 from . import cells, decks
@@ -9,6 +10,7 @@ WINDOW_DOUBLINGS = 4
 PUSHOUT = 1.10
 GLITCH = 0.10
 BRACKET_DOUBLINGS = 4
+PREDICTED_HALF = 1.0  # ps
 BISECTION_STEPS = 16
 RESOLUTION = 0.5  # ps
 
@@ -304,6 +306,143 @@ def bisect(passes, low, high, resolution=RESOLUTION, steps=BISECTION_STEPS, doub
     return high, low, trials
 
 
+def reach(data_slew, clock_slew):
+    """How far a bracket may be widened from the end that holds: the first-point bracket after its doublings."""
+    return 2 ** BRACKET_DOUBLINGS * 4 * max(data_slew, clock_slew)
+
+
+def first_bracket(data_slew, clock_slew):
+    spread = 2 * max(data_slew, clock_slew)
+    return -spread, spread
+
+
+def past_estimate(estimate, low, high, resolution):
+    """A secant estimate within the stop of an end is moved past itself, away from that end, by half the stop
+    and at most to the stop from that end, so that a trial beyond the transition closes the bracket."""
+    if estimate - low < resolution and estimate - low <= high - estimate:
+        return low + min(estimate - low + resolution / 2, resolution)
+    if high - estimate < resolution:
+        return high - min(high - estimate + resolution / 2, resolution)
+    return estimate
+
+
+def search(margin, low, high, limit, resolution=RESOLUTION, steps=BISECTION_STEPS):
+    """The least gap whose margin is at most 0, for a margin that passes through 0 once as the gap grows.
+
+    The bracket [low, high] is first made to hold by doubling its span from the end that holds, up to `limit`.
+    Then regula falsi (Illinois) narrows it, with a bisection step wherever an end's margin is infinite, that
+    is where a trial did not store the value. Returns (least passing gap, greatest failing gap, trials)."""
+    if low >= high:
+        raise BracketError(f"the bracket {low:g} to {high:g} is empty")
+    trials = 0
+
+    def trial(gap):
+        nonlocal trials
+        trials += 1
+        value = margin(gap)
+        if math.isnan(value):
+            raise CharacterizeError(f"the margin at {gap:g} ps is not a number")
+        return value
+
+    # make the bracket hold
+    anchor, span = low, high - low
+    upper, lower = trial(high), None
+    while upper > 0:
+        if span >= limit:
+            raise BracketError(f"no passing gap up to {high:g} ps")
+        span = min(2 * span, limit)
+        low, lower, high = high, upper, anchor + span
+        upper = trial(high)
+    anchor, span = high, high - low
+    if lower is None:
+        lower = trial(low)
+    while lower <= 0:
+        if span >= limit:
+            raise BracketError(f"no failing gap down to {low:g} ps")
+        span = min(2 * span, limit)
+        high, upper, low = low, lower, anchor - span
+        lower = trial(low)
+
+    # narrow it
+    side = None
+    for step in range(steps):
+        if high - low <= resolution:
+            break
+        secant = math.isfinite(lower) and lower > 0 >= upper
+        if secant:
+            gap = past_estimate(high - upper * (high - low) / (upper - lower), low, high, resolution)
+        else:
+            gap = (low + high) / 2
+        value = trial(gap)
+        if value <= 0:
+            if secant and side == "high":
+                lower /= 2
+            high, upper, side = gap, value, "high" if secant else None
+        else:
+            if secant and side == "low":
+                upper /= 2
+            low, lower, side = gap, value, "low" if secant else None
+    return high, low, trials
+
+
+def extrapolate(slews, values, slew):
+    """In proportion to the slew step from the last two points; the last value where there is only one."""
+    if len(values) == 1:
+        return values[0]
+    (before, last), (earlier, latest) = slews[-2:], values[-2:]
+    return latest + (latest - earlier) * (slew - last) / (last - before)
+
+
+def prediction(found, centres, data_slews, clock_slews, i, j):
+    """The centre of the first bracket at point (i, j) of a table, or None where the first-point bracket is used.
+
+    The base is the point's value at another corner, or else an extrapolation from the two rows before (along the
+    first row, from the two points before). The miss of the base at the point before in the same row, or for the
+    first point of a row based on another corner the miss at the first point of the row before, is added."""
+    def base(i, j):
+        x, y = data_slews[i], clock_slews[j]
+        if (x, y) in centres:
+            return centres[x, y], "corner"
+        if i > 0:
+            rows = range(max(i - 2, 0), i)
+            return extrapolate([data_slews[k] for k in rows], [found[data_slews[k], y] for k in rows], x), "rows"
+        if j > 0:
+            columns = range(max(j - 2, 0), j)
+            return extrapolate([clock_slews[k] for k in columns], [found[x, clock_slews[k]] for k in columns], y), "row"
+        return None, None
+
+    centre, kind = base(i, j)
+    if centre is None:
+        return None
+    before = (i, j - 1) if j > 0 else (i - 1, j) if kind == "corner" and i > 0 else None
+    if before and kind != "row":
+        earlier, earlier_kind = base(*before)
+        if earlier_kind == kind:
+            centre += found[data_slews[before[0]], clock_slews[before[1]]] - earlier
+    return centre
+
+
+def search_table(point_margin, data_slews, clock_slews, known=(), centres=()):
+    """Setup or hold over the index, row by row; `point_margin(data slew, clock slew)` gives the margin of a gap.
+
+    Points in `known` are taken as they are; `centres` are values of another corner. Returns (rows, trials)."""
+    found, centres, trials, rows = dict(known), dict(centres), 0, []
+    for i, x in enumerate(data_slews):
+        for j, y in enumerate(clock_slews):
+            if (x, y) in found:
+                continue
+            centre = prediction(found, centres, data_slews, clock_slews, i, j)
+            low, high = first_bracket(x, y) if centre is None else (centre - PREDICTED_HALF, centre + PREDICTED_HALF)
+            try:
+                value, _, count = search(point_margin(x, y), low, high, reach(x, y))
+            except BracketError as error:
+                raise BracketError(f"data slew {x:g} ps, clock slew {y:g} ps: {error}") from None
+            found[x, y] = value
+            trials += count
+        rows.append([found[x, y] for y in clock_slews])
+    return rows, trials
+
+
 def relaxed_gap(data_slew, clock_slew):
     return 100.0 + 2 * max(data_slew, clock_slew)
 
@@ -406,9 +545,11 @@ class ConstraintTask:
     data_slews: tuple
     clock_slews: tuple
     load: float
-    known: tuple = ()  # ((data slew, clock slew), value) already bisected
+    known: tuple = ()  # ((data slew, clock slew), value) already found at this corner
     pin: str = None  # the constrained pin; the cell's data pin when None
     variant: int = 0
+    centres: tuple = ()  # ((data slew, clock slew), value) of another corner
+    references: tuple = ()  # (reference slew, delay, slew, window) already run
 
 
 def task_check(cell, task):
@@ -419,9 +560,20 @@ def task_check(cell, task):
     raise CharacterizeError(f"{task.cell} has no {task.kind} check on {pin}")
 
 
+def garbled(values, plan):
+    names = ("final", "lowest", "highest") + (("delay",) if plan.output_edge else ())
+    for name in names:
+        value = values.get(name)
+        if name == "delay" and value is None:
+            continue
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise CharacterizeError(f"measure {name} of a race trial is {value!r}")
+
+
 def judge(values, reference, plan, vdd):
     """Whether a race trial stored the value in time: delay within the push-out bound where the output must move,
     then no move past the glitch bound from where it must stand still."""
+    garbled(values, plan)
     if plan.output_edge:
         if values["delay"] is None or values["delay"] / PS > PUSHOUT * reference:
             return False
@@ -432,33 +584,78 @@ def judge(values, reference, plan, vdd):
     return away < GLITCH * vdd
 
 
+def margin(values, reference, plan, vdd):
+    """The largest normalised criterion of a race trial: push-out ratio less PUSHOUT where the output must move,
+    and movement over the supply less GLITCH. It is at most 0 exactly when `judge` passes, and infinite where the
+    value was not stored (no output edge, or a final level off by more than GLITCH)."""
+    garbled(values, plan)
+    level = vdd if plan.level else 0.0
+    if plan.output_edge and values["delay"] is None:
+        return math.inf
+    if abs(values["final"] - level) > GLITCH * vdd:
+        return math.inf
+    away = (level - values["lowest"]) if plan.level else (values["highest"] - level)
+    excursion = (away - GLITCH * vdd) / vdd
+    if away >= GLITCH * vdd:
+        # a movement of exactly the limit fails
+        excursion = max(excursion, math.ulp(0.0))
+    if not plan.output_edge:
+        return excursion
+    return max((values["delay"] / PS - PUSHOUT * reference) / reference, excursion)
+
+
+@dataclass(frozen=True)
+class Reference:
+    delay: float
+    slew: float
+    window: float
+
+
+def reference_slew(race, data_slew, clock_slew):
+    """The slew that a race's reference depends on: the data edge's for a latch, the clock edge's otherwise."""
+    return data_slew if race == "latch" else clock_slew
+
+
+def relaxed_reference(runner, cell, task, data_slew, clock_slew, output, point, step_slew=None):
+    """The relaxed run of a task's race at these slews, a setup-type race in which the output moves.
+
+    The time step follows the smaller slew, or `step_slew` where it is given."""
+    check = task_check(cell, task)
+    if check.race == "gate":
+        kind, edge = "setup", "rise"
+    elif check.race == "latch":
+        kind, edge = "setup", task.data_edge
+    else:
+        kind, edge = task.kind, task.data_edge
+    header = dict(task.header)
+    build = lambda lead: RACES[check.race](cell, task.corner, header, kind, check.pin, edge, check.variants[task.variant],
+                                           data_slew, clock_slew, relaxed_gap(data_slew, clock_slew), lead)
+    scale = (0.7 / task.corner.vdd) ** 3
+    return Reference(*measure_edge(runner, point + ", reference", build, task.corner, header, step_slew or min(data_slew, clock_slew),
+                                   task.load, output, scale * 60.0 + 10.0))
+
+
 class Race:
     """One constraint point: the relaxed reference, then trials with the pin's edge `gap` ps from the clock edge."""
 
-    def __init__(self, runner, cell, task, data_slew, clock_slew, output, point):
+    def __init__(self, runner, cell, task, data_slew, clock_slew, output, point, relaxed=None):
         self.runner, self.cell, self.task, self.output, self.point = runner, cell, task, output, point
         self.data_slew, self.clock_slew = data_slew, clock_slew
         self.header = dict(task.header)
         self.check = task_check(cell, task)
         self.race = RACES[self.check.race]
         self.variant = self.check.variants[task.variant]
-        scale = (0.7 / task.corner.vdd) ** 3
+        self.relaxed = relaxed or self._relaxed()
+        self.reference = self.relaxed.delay
+        self.window = max(self.relaxed.window, 2 * (self.reference + 2 * self.relaxed.slew)) + max(data_slew, clock_slew)
+        self.settle = PUSHOUT * self.reference + 2 * self.relaxed.slew
 
-        # relaxed reference, always a setup-type race in which the output moves
-        reference_kind, reference_edge = self._reference()
-        build = lambda lead: self.race(cell, task.corner, self.header, reference_kind, self.check.pin, reference_edge, self.variant,
-                                       data_slew, clock_slew, relaxed_gap(data_slew, clock_slew), lead)
-        self.reference, reference_slew, window = measure_edge(runner, point + ", reference", build, task.corner, self.header,
-                                                              clock_slew, task.load, output, scale * 60.0 + 10.0)
-        self.window = max(window, 2 * (self.reference + 2 * reference_slew)) + max(data_slew, clock_slew)
-        self.settle = PUSHOUT * self.reference + 2 * reference_slew
-
-    def _reference(self):
-        if self.check.race == "gate":
-            return "setup", "rise"
+    def _relaxed(self):
+        # the slew that the delay is measured from is the point's own and the other one is QUICK, so that one run
+        # serves every point with that slew
         if self.check.race == "latch":
-            return "setup", self.task.data_edge
-        return self.task.kind, self.task.data_edge
+            return relaxed_reference(self.runner, self.cell, self.task, self.data_slew, QUICK, self.output, self.point)
+        return relaxed_reference(self.runner, self.cell, self.task, QUICK, self.clock_slew, self.output, self.point)
 
     def trial(self, gap):
         """The plan and measured values of one trial."""
@@ -474,9 +671,34 @@ class Race:
                           stop, min(self.data_slew, self.clock_slew), watch)
         return plan, values
 
-    def passes(self, gap):
+    def margin(self, gap):
         plan, values = self.trial(gap)
-        return judge(values, self.reference, plan, self.task.corner.vdd)
+        return margin(values, self.reference, plan, self.task.corner.vdd)
+
+    def passes(self, gap):
+        return self.margin(gap) <= 0
+
+
+class Races:
+    """The races of one table or grid check, sharing one reference run per reference slew."""
+
+    def __init__(self, runner, cell, task, output, label):
+        self.runner, self.cell, self.task, self.output, self.label = runner, cell, task, output, label
+        self.race = task_check(cell, task).race
+        self.relaxed = {slew: Reference(*values) for slew, *values in task.references}
+        self.runs = 0
+
+    def __call__(self, data_slew, clock_slew):
+        slew = reference_slew(self.race, data_slew, clock_slew)
+        point = f"{self.label}, data slew {data_slew:g} ps, clock slew {clock_slew:g} ps"
+        race = Race(self.runner, self.cell, self.task, data_slew, clock_slew, self.output, point, self.relaxed.get(slew))
+        if slew not in self.relaxed:
+            self.relaxed[slew] = race.relaxed
+            self.runs += 1
+        return race
+
+    def shared(self):
+        return tuple((slew, reference.delay, reference.slew, reference.window) for slew, reference in sorted(self.relaxed.items()))
 
 
 def constraint_table(runner, task):
@@ -485,36 +707,16 @@ def constraint_table(runner, task):
 
     cell = config.cell(task.cell)
     header = dict(task.header)
-    output = cells.outputs(cell)[0]
     check = task_check(cell, task)
     deck = decks.render("edge", task.cell, task.corner, header, cells.inputs(cell), cells.outputs(cell))
     runner.load(deck, f"edge/{task.cell}/{task.corner.name}/{task.kind}/{check.pin}/{task.variant}/{task.data_edge}")
-    table, trials, neighbour = [], 0, None
-    known = dict(task.known)
-    for data_slew in task.data_slews:
-        row = []
-        for clock_slew in task.clock_slews:
-            if (data_slew, clock_slew) in known:
-                neighbour = known[data_slew, clock_slew]
-                row.append(neighbour)
-                continue
-            point = f"{task.kind} {check.pin} {task.data_edge}, side state {task.variant}, data slew {data_slew:g} ps, clock slew {clock_slew:g} ps"
-            race = Race(runner, cell, task, data_slew, clock_slew, output, point)
-            if neighbour is None:
-                spread = 2 * max(data_slew, clock_slew)
-                low, high = -spread, spread
-            else:
-                low, high = neighbour - 10.0, neighbour + 10.0
-            try:
-                value, _, count = bisect(race.passes, low, high)
-            except BracketError as error:
-                raise CharacterizeError(f"{task.cell} at {task.corner.name}, {point}: {error}") from None
-            trials += count + 1
-            neighbour = value
-            row.append(value)
-        table.append(row)
-        neighbour = row[0]
-    return {"values": table, "trials": trials}
+    label = f"{task.kind} {check.pin} {task.data_edge}, side state {task.variant}"
+    races = Races(runner, cell, task, cells.outputs(cell)[0], label)
+    try:
+        values, trials = search_table(lambda x, y: races(x, y).margin, task.data_slews, task.clock_slews, task.known, task.centres)
+    except BracketError as error:
+        raise CharacterizeError(f"{task.cell} at {task.corner.name}, {label}, {error}") from None
+    return {"values": values, "trials": trials + races.runs, "references": races.shared()}
 
 
 @dataclass(frozen=True)
@@ -535,10 +737,10 @@ def constraint_check(runner, task):
     check = task_check(cell, table)
     deck = decks.render("edge", table.cell, table.corner, dict(table.header), cells.inputs(cell), cells.outputs(cell))
     runner.load(deck, f"edge/{table.cell}/{table.corner.name}/{table.kind}/{check.pin}/{table.variant}/{table.data_edge}/check")
+    races = Races(runner, cell, table, cells.outputs(cell)[0], f"{table.kind} {check.pin} {table.data_edge} check")
     found = []
     for data_slew, clock_slew, estimate in task.points:
-        point = f"{table.kind} {check.pin} {table.data_edge} check, data slew {data_slew:g} ps, clock slew {clock_slew:g} ps"
-        race = Race(runner, cell, table, data_slew, clock_slew, cells.outputs(cell)[0], point)
+        race = races(data_slew, clock_slew)
         found.append({"data_slew": data_slew, "clock_slew": clock_slew, "table": estimate,
                       "passes_above": race.passes(estimate + task.bound), "fails_below": not race.passes(estimate - task.bound)})
     return found

@@ -1,4 +1,5 @@
 import argparse
+import dataclasses
 import json
 import math
 import sys
@@ -146,19 +147,21 @@ def constraint_groups(name, cell, corner, header, grid, load, jobs, fixed=None):
         else:
             data, clock = grid["constraint_slew"], grid["constraint_slew"]
         groups[check.pin, check.kind] = {"check": check, "data": list(data), "clock": list(clock),
-                                         "known": {}, "history": [], "open": True, "tables": {}}
+                                         "known": {}, "references": {}, "history": [], "open": True, "tables": {}}
     rounds = 0 if fixed else CONSTRAINT_ROUNDS
     for round_number in range(rounds + 1):
         keys = [(key, variant, edge) for key, group in groups.items() if group["open"]
                 for variant in range(len(group["check"].variants)) for edge in EDGES]
         tasks = [characterize.ConstraintTask(name, corner, header, key[1], edge, tuple(groups[key]["data"]), tuple(groups[key]["clock"]),
-                                             load, tuple(groups[key]["known"].get((variant, edge), {}).items()), key[0], variant)
+                                             load, tuple(groups[key]["known"].get((variant, edge), {}).items()), key[0], variant,
+                                             references=groups[key]["references"].get((variant, edge), ()))
                  for key, variant, edge in keys]
         found = dict(zip(keys, spice.fan_out(characterize.constraint_table, tasks, jobs, f"{name} constraints")))
         for (key, variant, edge), result in found.items():
             groups[key]["trials"] = groups[key].get("trials", 0) + result["trials"]
         for (key, variant, edge), result in found.items():
             group = groups[key]
+            group["references"][variant, edge] = result["references"]
             known = group["known"].setdefault((variant, edge), {})
             for i, x in enumerate(group["data"]):
                 for j, y in enumerate(group["clock"]):
@@ -174,7 +177,8 @@ def constraint_groups(name, cell, corner, header, grid, load, jobs, fixed=None):
             group = groups[key]
             points = check_points(group["data"], group["clock"])
             table = group["tables"][edge]
-            checks.append(characterize.ConstraintCheck(task, tuple((x, y, lookup(group["data"], group["clock"], table, x, y))
+            shared = dataclasses.replace(task, references=group["references"][variant, edge])
+            checks.append(characterize.ConstraintCheck(shared, tuple((x, y, lookup(group["data"], group["clock"], table, x, y))
                                                                    for _, _, x, y in points), CONSTRAINT_BOUND))
             places.append(points)
         results = spice.fan_out(characterize.constraint_check, checks, jobs, f"{name} constraint check")
@@ -223,7 +227,7 @@ def constraint_groups(name, cell, corner, header, grid, load, jobs, fixed=None):
         constraints.append({"pin": pin, "related_pin": check.related_pin, "timing_type": check.timing_type,
                             "index_1": group["data"], "index_2": group["clock"],
                             "rise_constraint": group["tables"]["rise"], "fall_constraint": group["tables"]["fall"],
-                            "side_states": len(check.variants), "bisection_trials": group.get("trials", 0), "check": group["history"]})
+                            "side_states": len(check.variants), "search_trials": group.get("trials", 0), "check": group["history"]})
     return constraints
 
 

@@ -14,7 +14,7 @@ def install(monkeypatch, surface):
 
     def table(runner, task):
         values = [[surface(task, x, y) for y in task.clock_slews] for x in task.data_slews]
-        return {"values": values, "trials": 0}
+        return {"values": values, "trials": 0, "references": ()}
 
     def check(runner, task):
         found = []
@@ -169,3 +169,33 @@ def test_check_judges_the_table_against_every_state(monkeypatch, order):
     assert 113.1 in select["index_1"] and select["index_2"] == [5, 40, 320]
     assert not select["check"][-1]["missed"]
     assert select["rise_constraint"][select["index_1"].index(113.1)] == [pytest.approx(peaked(113.1, y)) for y in (5, 40, 320)]
+
+
+# reference runs shared by a table, its check and its next round
+
+def test_references_go_to_the_check_and_the_next_round(monkeypatch):
+    install(monkeypatch, lambda task, x, y: miss_at_middle(2.1)(task.kind, task.data_edge, x, y))
+    tables, checks = [], []
+
+    def table(runner, task):
+        tables.append(task)
+        ran = tuple((y, 50.0 + y, 10.0, 400.0) for y in task.clock_slews if y not in {entry[0] for entry in task.references})
+        values = [[miss_at_middle(2.1)(task.kind, task.data_edge, x, y) for y in task.clock_slews] for x in task.data_slews]
+        return {"values": values, "trials": len(ran), "references": tuple(sorted(task.references + ran))}
+
+    check = characterize.constraint_check
+
+    def recorded(runner, task):
+        checks.append(task)
+        return check(runner, task)
+
+    monkeypatch.setattr(characterize, "constraint_table", table)
+    monkeypatch.setattr(characterize, "constraint_check", recorded)
+    run.constraint_groups("DFFHQNx2_ASAP7_75t_R", config.cell("DFFHQNx2_ASAP7_75t_R"), config.corner("tt_0p70v_25c"), (),
+                          {"constraint_slew": [5, 40, 320]}, 0.72, 1)
+    shared = tuple((y, 50.0 + y, 10.0, 400.0) for y in (5, 40, 320))
+    first = [task for task in tables if not task.references]
+    assert len(first) == 4
+    assert all(task.table.references == shared for task in checks)
+    later = [task for task in tables if task.references]
+    assert len(later) == 2 and all(task.references == shared and task.kind == "setup" for task in later)

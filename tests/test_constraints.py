@@ -4,7 +4,7 @@ import pytest
 
 from jig_orbit import config, decks, kit, spice
 from jig_orbit.characterize import (GLITCH, PS, PUSHOUT, CharacterizeError, ConstraintTask, Race, arc_pins, constraint_table,
-                                    Plan, judge, worst_of)
+                                    Plan, judge, margin, worst_of)
 
 CELL = "DFFHQNx2_ASAP7_75t_R"
 LATCH = "DHLx1_ASAP7_75t_R"
@@ -36,12 +36,12 @@ def header():
     return tuple(kit.read_header().items())
 
 
-def race(runner, task):
+def race(runner, task, clock_slew=SLEW):
     """A trial function over the gap on the product's own constraint point."""
     cell = config.cell(task.cell)
     inputs, outputs = arc_pins(task.cell, cell)
     runner.load(decks.render("edge", task.cell, task.corner, dict(task.header), inputs, outputs), f"recheck/{task.kind}/{task.data_edge}")
-    point = Race(runner, cell, task, SLEW, SLEW, outputs[0], "recheck")
+    point = Race(runner, cell, task, SLEW, clock_slew, outputs[0], "recheck")
     vdd = task.corner.vdd
 
     def trial(gap):
@@ -50,22 +50,27 @@ def race(runner, task):
         level = vdd if plan.level else 0.0
         away = level - values["lowest"] if plan.level else values["highest"] - level
         kept = abs(values["final"] - level) <= GLITCH * vdd and away < GLITCH * vdd
-        return ratio, kept, judge(values, point.reference, plan, vdd)
+        passed = judge(values, point.reference, plan, vdd)
+        assert (margin(values, point.reference, plan, vdd) <= 0) == passed
+        return ratio, kept, passed
 
     return trial
 
 
-@pytest.mark.parametrize("cell, kind, data_edge", [(CELL, "setup", "rise"), (CELL, "setup", "fall"), (CELL, "hold", "rise"),
-                                                   (CELL, "hold", "fall"), (LATCH, "setup", "rise"), (LATCH, "hold", "fall")])
-def test_reported_value_holds(cell, kind, data_edge, header, tmp_path):
+# the last case is searched from a bracket predicted by the point before it
+@pytest.mark.parametrize("cell, kind, data_edge, clock_slews", [(CELL, "setup", "rise", (SLEW,)), (CELL, "setup", "fall", (SLEW,)),
+                                                                (CELL, "hold", "rise", (SLEW,)), (CELL, "hold", "fall", (SLEW,)),
+                                                                (LATCH, "setup", "rise", (SLEW,)), (LATCH, "hold", "fall", (SLEW,)),
+                                                                (CELL, "setup", "fall", (SLEW, 40.0))])
+def test_reported_value_holds(cell, kind, data_edge, clock_slews, header, tmp_path):
     corner = config.corner("tt_0p70v_25c")
-    task = ConstraintTask(cell, corner, header, kind, data_edge, (SLEW,), (SLEW,), LOAD)
+    task = ConstraintTask(cell, corner, header, kind, data_edge, (SLEW,), clock_slews, LOAD)
     table = constraint_table(spice.Runner(tmp_path / "run", tmp_path / "table"), task)
-    reported = table["values"][0][0]
+    reported = table["values"][0][-1]
 
     # a separate cache, so that every check below is simulated again
     check = spice.Runner(tmp_path / "run", tmp_path / "check")
-    trial = race(check, task)
+    trial = race(check, task, clock_slews[-1])
     ratio, kept, passed = trial(reported)
     assert passed and kept and ratio <= PUSHOUT, f"{kind} {data_edge} at {reported:.2f} ps: push-out {ratio:.3f}, kept {kept}"
     ratio, kept, passed = trial(reported - 1.0)
