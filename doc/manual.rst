@@ -70,15 +70,21 @@ Every limit of the method is given in the table below and nowhere else in this m
    * - movement of a kept or new level in a passing trial
      - less than 10 % of the supply
      - ``characterize.GLITCH``
-   * - first bracket of a constraint table, later points
-     - plus and minus twice the larger slew, then the neighbour's result plus and minus 10 ps
-     - ``characterize.constraint_table``
-   * - bracket widenings
-     - 4 at each end, the width doubling from the other end
-     - ``characterize.BRACKET_DOUBLINGS``
-   * - bisection stop
-     - 0.5 ps wide or 16 steps
+   * - first-point bracket of a constraint search
+     - plus and minus twice the larger slew of the point
+     - ``characterize.first_bracket``
+   * - predicted bracket of a constraint search
+     - the centre plus and minus 1 ps
+     - ``characterize.PREDICTED_HALF``
+   * - widening of a constraint bracket
+     - its span from the end that holds doubled, up to 64 times the larger slew (the first-point bracket after four doublings)
+     - ``characterize.reach``
+   * - constraint search stop
+     - 0.5 ps wide or 16 steps after the bracket holds
      - ``characterize.RESOLUTION``, ``characterize.BISECTION_STEPS``
+   * - constraint search against a bisection to 0.02 ps
+     - within 0.5 ps
+     - ``searchcheck.FINE``, ``characterize.RESOLUTION``
    * - delay and slew interpolation at table cell centres
      - 2 %
      - ``run.GRID_BOUND``
@@ -138,7 +144,7 @@ Delay runs from the related pin's 50 % crossing to the output's 50 % crossing. T
 Setup and hold
 --------------
 
-Setup and hold are found by bisection on the time between the constrained pin's edge and the clock edge, both at their 50 % crossings. The first point of a table starts from a wide bracket and each later point from a narrow one around its neighbour's result. A bracket that does not hold has its width doubled from its other end, so four widenings of plus and minus 10 ps reach 310 ps and -310 ps, and bisection then runs to its stop. The passing end of the last bracket is written. The reference delay is that of the same run with the pin relaxed, and the load is the smallest of the delay index.
+Setup and hold are searched on the gap between the constrained pin's edge and the clock edge, both at their 50 % crossings. Rise and fall constraints refer to the edge of the constrained pin. The load is the smallest of the delay index. A trial is judged against a reference delay, taken from a run of the same race with the pin relaxed.
 
 .. list-table::
    :header-rows: 1
@@ -156,9 +162,37 @@ Setup and hold are found by bisection on the time between the constrained pin's 
    * - clock gate, disable in time or late enable
      - GCLK stays low within the movement limit
 
-In a hold trial the pin is first relaxed at the level that the clock stores, and moves away after the clock edge, so the output switches at the edge and push-out shows. For SE of SDFHx1, both stored levels are bisected (D low and SI high, D high and SI low) and the larger limit is kept.
+In a hold trial the pin is first relaxed at the level that the clock stores, and moves away after the clock edge, so the output switches at the edge and push-out shows. For SE of SDFHx1, both stored levels are searched (D low and SI high, D high and SI low) and the larger limit is kept.
+
+The search works on the margin of a trial, which is the largest of its criteria in normalised form: the delay over the reference less the push-out limit, where the output must move, and the output's largest movement away from its level over the supply, less the movement limit. The margin is at most 0 exactly when the trial passes by the table above. A trial that did not store the value, with no output edge where one is due or a final level outside the movement limit, has an infinite margin. A hold trial that switches on time and is then pulled back by late data therefore fails by its movement alone, even when its push-out is within the limit.
+
+The search is regula falsi with the Illinois change. A step is a bisection instead where an end of the bracket has an infinite margin or both ends share a sign. A secant estimate that falls within the stop of an end is moved away from that end by half the stop, and no further than the stop from that end, so that a trial on the far side of the transition closes the bracket. The search ends at its stop, and the passing end of the last bracket is written.
+
+A table is searched row by row, each row being one data slew over the clock slews. Its first point starts from the first-point bracket, and every later point from the predicted bracket around the centre below. Points already found at the same corner in an earlier round of the grid check are kept as they are.
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - centre of the predicted bracket
+   * - a point with a value at a corner already built
+     - that value
+   * - third and later rows
+     - extrapolated from the two rows before it, in proportion to the data slew step
+   * - second row
+     - the value of the first row
+   * - first row, second point
+     - the value of the first point
+   * - first row, later points
+     - extrapolated from the two points before it, in proportion to the clock slew step
+
+Values of a corner already built are read from its results (``run.corner_centres``), and every side state is centred on that corner's kept table. Outside the first row, the miss of the centre at the point before in the same row is added where that point's centre was of the same kind, so a row that came out below its extrapolation is centred lower at its next point. A point that opens its row and has a value at another corner takes the miss at the first point of the row before. A bracket that does not contain the transition is widened by doubling its span from the end that holds, up to the widening limit, and a bracket that still does not contain it stops the build with the point named. The widening limit is far wider than a good prediction needs, because setup can move by tens of picoseconds between the 40 and 320 ps rows of the release index and a straight extrapolation over that step can miss by as much.
+
+One reference run per slew serves every point of a table, its grid check and the next round of that table. For flip-flops and the clock gate the reference follows the clock slew, and its data edge has the slew of the edges that only set a state. For latches the reference is the D to Q delay, which follows the data slew, and the closing clock edge has that short slew. The maximum time step of a run follows its smaller slew, so a reference run and the trials that use it may differ in time step. At tt_0p70v_25c the DFFHQNx2 clock-to-QN reference moved by at most 0.061 ps over data slews of 5, 10, 40 and 320 ps, at each clock slew of the release index, when every run took the time step of a 5 ps slew (``python3 -m jig_orbit.searchcheck --spread --corner tt_0p70v_25c --cell DFFHQNx2_ASAP7_75t_R --kind setup --step-slew 5``). With the time step that each run takes from its own slews it moved by at most 0.104 ps (the same command without ``--step-slew``). The same two commands gave at most 0.006 ps and 0.043 ps for the ICGx2 CLK to GCLK reference over data slews (``--cell ICGx2_ASAP7_75t_R --pin ENA``), and at most 0.138 ps and 0.168 ps for the DHLx1 D to Q reference over clock slews (``--cell DHLx1_ASAP7_75t_R``).
 
 In a clock gate trial CLK stays high until the run ends. The written ICGx2 hold of ENA and SE at 5 ps slews is simulated again with a 400 ps CLK pulse and measures of its own (``tests/test_clock_gate.py``). At the written value a late disable must give a GCLK pulse that rises within the push-out limit, stays high within the movement limit until CLK falls and then falls, and a late enable must leave GCLK low within the movement limit. Neither may hold 1 ps shorter.
+
+``python3 -m jig_orbit.searchcheck`` builds the chosen tables over an index with the search and bisects chosen points of them again, to the finer stop of the limits table, with the same reference runs. It prints both values, their difference and the transients a point of each, and it fails when a difference is past the limit. At tt_0p70v_25c, on the 5, 40 and 320 ps index, the D setup and hold tables of DFFHQNx2 and DHLx1 and the ENA tables of ICGx2, both edges, were compared at the points (5, 5), (40, 40) and (320, 5) ps of data and clock slew. Every searched value lay between 0.001 and 0.485 ps above the fine bisection. The search took 7.58 transients a point with its reference runs (819 over 108 points, of which 36 were reference runs), and the fine bisection 15.2 a point without its reference run (``python3 -m jig_orbit.searchcheck --corner tt_0p70v_25c --cell DFFHQNx2_ASAP7_75t_R --cell DHLx1_ASAP7_75t_R --pin D -j 1``, and the same with ``--cell ICGx2_ASAP7_75t_R --pin ENA`` alone).
 
 Pin capacitance
 ---------------
@@ -253,7 +287,7 @@ The scaling model is fitted per table entry by least squares (``jig_orbit/fit.py
 
 V0 and T0 are ``nom_voltage`` and ``nom_temperature`` of the kit's library header (0.7 V and 25 C). Delays, slews and pin capacitances are fitted as ln y, and setup and hold, which may be negative, as y itself. The capacitance of every held state is fitted on its own, and the predicted corner's capacitance and ranges are then taken over the predicted states, so a range never runs downward. ``python3 -m jig_orbit.predict`` writes the predicted corner's results in the same form as a simulated corner, with the worst residual of each kind at every fit corner (``fit_residuals``).
 
-``python3 -m jig_orbit.heldout`` simulates a fixed sample of a predicted corner directly: the first, middle and last points of every delay table (every side state, both edges), the first and last points of every constraint table, by bisection, and the capacitance of every input in every held state. Each rise and fall capacitance and both ends of each range are compared with the predicted ones.
+``python3 -m jig_orbit.heldout`` simulates a fixed sample of a predicted corner directly: the first, middle and last points of every delay table (every side state, both edges), the first and last points of every constraint table, each searched from its first-point bracket, and the capacitance of every input in every held state. Each rise and fall capacitance and both ends of each range are compared with the predicted ones.
 
 The scaling-model limits of the limits table hold at every fit corner, where a miss stops the prediction, and at the held-out sample, where a miss stops the build. The worst residual at each fit corner is kept under ``fit_residuals`` in the columns ``delay_pct`` and ``delay_ps`` (delay and slew), ``constraint_ps`` (setup and hold) and ``capacitance_pct`` (pin capacitance).
 

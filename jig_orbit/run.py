@@ -137,9 +137,23 @@ def check_points(data_index, clock_index):
     return points
 
 
-def constraint_groups(name, cell, corner, header, grid, load, jobs, fixed=None):
+def corner_centres(constraints):
+    """Every table point of a built corner's constraints, by (pin, kind) and edge, to centre the search elsewhere."""
+    centres = {}
+    for group in constraints:
+        kind = group["timing_type"].split("_")[0]
+        for edge in EDGES:
+            table = group[f"{edge}_constraint"]
+            centres.setdefault((group["pin"], kind), {})[edge] = tuple(
+                ((x, y), table[i][j]) for i, x in enumerate(group["index_1"]) for j, y in enumerate(group["index_2"]))
+    return centres
+
+
+def constraint_groups(name, cell, corner, header, grid, load, jobs, fixed=None, centres=None):
     """Setup and hold tables, the larger side state kept point by point, checked between index points and grown
-    where interpolation misses by more than the bound. With `fixed` indices the check runs once and nothing grows."""
+    where interpolation misses by more than the bound. With `fixed` indices the check runs once and nothing grows.
+    `centres` from `corner_centres` centre the search of every side state on another corner's kept table."""
+    centres = centres or {}
     groups = {}
     for check in cells.checks(cell):
         if fixed:
@@ -154,6 +168,7 @@ def constraint_groups(name, cell, corner, header, grid, load, jobs, fixed=None):
                 for variant in range(len(group["check"].variants)) for edge in EDGES]
         tasks = [characterize.ConstraintTask(name, corner, header, key[1], edge, tuple(groups[key]["data"]), tuple(groups[key]["clock"]),
                                              load, tuple(groups[key]["known"].get((variant, edge), {}).items()), key[0], variant,
+                                             centres=centres.get(key, {}).get(edge, ()),
                                              references=groups[key]["references"].get((variant, edge), ()))
                  for key, variant, edge in keys]
         found = dict(zip(keys, spice.fan_out(characterize.constraint_table, tasks, jobs, f"{name} constraints")))

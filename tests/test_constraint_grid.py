@@ -199,3 +199,27 @@ def test_references_go_to_the_check_and_the_next_round(monkeypatch):
     assert all(task.table.references == shared for task in checks)
     later = [task for task in tables if task.references]
     assert len(later) == 2 and all(task.references == shared and task.kind == "setup" for task in later)
+
+
+def test_centres_of_a_built_corner_reach_every_side_state(monkeypatch):
+    install(monkeypatch, lambda task, x, y: 0.0)
+    tables = []
+    table = characterize.constraint_table
+
+    def recorded(runner, task):
+        tables.append(task)
+        return table(runner, task)
+
+    monkeypatch.setattr(characterize, "constraint_table", recorded)
+    name = "SDFHx1_ASAP7_75t_R"
+    built = [{"pin": "SE", "timing_type": "setup_rising", "index_1": [5, 40], "index_2": [5, 80],
+              "rise_constraint": [[1.0, 2.0], [3.0, 4.0]], "fall_constraint": [[-1.0, -2.0], [-3.0, -4.0]]}]
+    centres = run.corner_centres(built)
+    assert centres == {("SE", "setup"): {"rise": (((5, 5), 1.0), ((5, 80), 2.0), ((40, 5), 3.0), ((40, 80), 4.0)),
+                                         "fall": (((5, 5), -1.0), ((5, 80), -2.0), ((40, 5), -3.0), ((40, 80), -4.0))}}
+    run.constraint_groups(name, config.cell(name), config.corner("tt_0p70v_25c"), (), {"constraint_slew": [5, 80]}, 0.72, 1,
+                          centres=centres)
+    select = [task for task in tables if (task.pin, task.kind) == ("SE", "setup")]
+    assert len(select) == 4 and {task.variant for task in select} == {0, 1}
+    assert all(task.centres == centres["SE", "setup"][task.data_edge] for task in select)
+    assert all(task.centres == () for task in tables if (task.pin, task.kind) != ("SE", "setup"))

@@ -217,6 +217,28 @@ def test_29_ps_step_between_rows():
     assert trials == sum(count.values())
 
 
+def test_another_corner_shifted_by_15_ps():
+    # the first point widens to find the shift, and every later point is centred on it
+    index = (5, 40, 320)
+    centres = {(x, y): kit_like(x, y) - 15.0 for x in index for y in index}
+    count = {}
+
+    def point(x, y):
+        true = kit_like(x, y)
+        count[x, y] = 0
+
+        def shape(gap):
+            count[x, y] += 1
+            return pushout(true, true - 2.0)(gap)
+        return shape
+
+    rows, _ = search_table(point, index, index, centres=centres)
+    for i, x in enumerate(index):
+        for j, y in enumerate(index):
+            assert kit_like(x, y) <= rows[i][j] <= kit_like(x, y) + RESOLUTION
+    assert count[5, 5] >= 6 and max(count[key] for key in count if key != (5, 5)) <= 4
+
+
 def test_known_points_are_kept():
     rows, trials = search_table(lambda x, y: (lambda gap: 3.0 - gap), (5, 40), (5,), known={(5, 5): 7.25})
     assert rows[0][0] == 7.25 and abs(rows[1][0] - 3.0) <= RESOLUTION and trials > 0
