@@ -1,4 +1,5 @@
 import argparse
+import dataclasses
 import json
 import math
 import sys
@@ -136,9 +137,23 @@ def check_points(data_index, clock_index):
     return points
 
 
-def constraint_groups(name, cell, corner, header, grid, load, jobs, fixed=None):
+def corner_centres(constraints):
+    """Every table point of a built corner's constraints, by (pin, kind) and edge, to centre the search elsewhere."""
+    centres = {}
+    for group in constraints:
+        kind = group["timing_type"].split("_")[0]
+        for edge in EDGES:
+            table = group[f"{edge}_constraint"]
+            centres.setdefault((group["pin"], kind), {})[edge] = tuple(
+                ((x, y), table[i][j]) for i, x in enumerate(group["index_1"]) for j, y in enumerate(group["index_2"]))
+    return centres
+
+
+def constraint_groups(name, cell, corner, header, grid, load, jobs, fixed=None, centres=None):
     """Setup and hold tables, the larger side state kept point by point, checked between index points and grown
-    where interpolation misses by more than the bound. With `fixed` indices the check runs once and nothing grows."""
+    where interpolation misses by more than the bound. With `fixed` indices the check runs once and nothing grows.
+    `centres` from `corner_centres` centre the search of every side state on another corner's kept table."""
+    centres = centres or {}
     groups = {}
     for check in cells.checks(cell):
         if fixed:
@@ -146,19 +161,22 @@ def constraint_groups(name, cell, corner, header, grid, load, jobs, fixed=None):
         else:
             data, clock = grid["constraint_slew"], grid["constraint_slew"]
         groups[check.pin, check.kind] = {"check": check, "data": list(data), "clock": list(clock),
-                                         "known": {}, "history": [], "open": True, "tables": {}}
+                                         "known": {}, "references": {}, "history": [], "open": True, "tables": {}}
     rounds = 0 if fixed else CONSTRAINT_ROUNDS
     for round_number in range(rounds + 1):
         keys = [(key, variant, edge) for key, group in groups.items() if group["open"]
                 for variant in range(len(group["check"].variants)) for edge in EDGES]
         tasks = [characterize.ConstraintTask(name, corner, header, key[1], edge, tuple(groups[key]["data"]), tuple(groups[key]["clock"]),
-                                             load, tuple(groups[key]["known"].get((variant, edge), {}).items()), key[0], variant)
+                                             load, tuple(groups[key]["known"].get((variant, edge), {}).items()), key[0], variant,
+                                             centres=centres.get(key, {}).get(edge, ()),
+                                             references=groups[key]["references"].get((variant, edge), ()))
                  for key, variant, edge in keys]
         found = dict(zip(keys, spice.fan_out(characterize.constraint_table, tasks, jobs, f"{name} constraints")))
         for (key, variant, edge), result in found.items():
             groups[key]["trials"] = groups[key].get("trials", 0) + result["trials"]
         for (key, variant, edge), result in found.items():
             group = groups[key]
+            group["references"][variant, edge] = result["references"]
             known = group["known"].setdefault((variant, edge), {})
             for i, x in enumerate(group["data"]):
                 for j, y in enumerate(group["clock"]):
@@ -174,7 +192,8 @@ def constraint_groups(name, cell, corner, header, grid, load, jobs, fixed=None):
             group = groups[key]
             points = check_points(group["data"], group["clock"])
             table = group["tables"][edge]
-            checks.append(characterize.ConstraintCheck(task, tuple((x, y, lookup(group["data"], group["clock"], table, x, y))
+            shared = dataclasses.replace(task, references=group["references"][variant, edge])
+            checks.append(characterize.ConstraintCheck(shared, tuple((x, y, lookup(group["data"], group["clock"], table, x, y))
                                                                    for _, _, x, y in points), CONSTRAINT_BOUND))
             places.append(points)
         results = spice.fan_out(characterize.constraint_check, checks, jobs, f"{name} constraint check")
@@ -223,7 +242,7 @@ def constraint_groups(name, cell, corner, header, grid, load, jobs, fixed=None):
         constraints.append({"pin": pin, "related_pin": check.related_pin, "timing_type": check.timing_type,
                             "index_1": group["data"], "index_2": group["clock"],
                             "rise_constraint": group["tables"]["rise"], "fall_constraint": group["tables"]["fall"],
-                            "side_states": len(check.variants), "bisection_trials": group.get("trials", 0), "check": group["history"]})
+                            "side_states": len(check.variants), "search_trials": group.get("trials", 0), "check": group["history"]})
     return constraints
 
 
