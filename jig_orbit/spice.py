@@ -1,3 +1,4 @@
+import contextlib
 import ctypes
 import hashlib
 import json
@@ -197,10 +198,11 @@ class Runner:
     def _engine(self):
         if self.engine is None:
             self.folder.mkdir(parents=True, exist_ok=True)
-            os.chdir(self.folder)
-            self.engine = Engine._instance or Engine()
+            with contextlib.chdir(self.folder):
+                self.engine = Engine._instance or Engine()
         if not self._loaded:
-            self.engine.load(self.deck, self.name)
+            with contextlib.chdir(self.folder):
+                self.engine.load(self.deck, self.name)
             self._loaded = True
         return self.engine
 
@@ -222,7 +224,11 @@ class Runner:
         if entry.exists():
             self.hits += 1
             return json.loads(entry.read_text())["values"]
-        found = self._engine().simulate(point, alters, tran, measures, optional)
+        # ngspice works in the worker's own run folder, and the caller's folder is given back after it, so that
+        # relative paths of the caller stay valid
+        engine = self._engine()
+        with contextlib.chdir(self.folder):
+            found = engine.simulate(point, alters, tran, measures, optional)
         self.runs += 1
         entry.parent.mkdir(parents=True, exist_ok=True)
         temporary = entry.with_suffix(f".{os.getpid()}.tmp")

@@ -10,5 +10,5 @@ sys.path.insert(0, str(ROOT))
 
 @pytest.fixture(autouse=True)
 def repo_root(monkeypatch):
-    # a Runner moves the process into its run folder, so every test starts and ends at the repo root
+    # every test starts at the repo root, whatever folder an earlier test left
     monkeypatch.chdir(ROOT)

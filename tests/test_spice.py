@@ -1,3 +1,5 @@
+import os
+
 import pytest
 
 from jig_orbit import characterize, config, decks, kit, spice
@@ -144,3 +146,11 @@ def test_progress_in_a_log(monkeypatch):
     for done in range(1, 101):
         spice._progress("runs", done, 100, 1000.0)
     assert log.text == "runs: 100 done in 20 s\n"
+
+
+def test_runner_leaves_the_working_folder(inverter, tmp_path):
+    runner = fresh_runner(inverter, tmp_path)
+    _, alters, start, _ = inverter
+    before = os.getcwd()
+    runner.point("in place", alters, tran(start), values(inverter))
+    assert os.getcwd() == before and runner.runs == 1
