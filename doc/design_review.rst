@@ -212,3 +212,8 @@ A review of the first landings (the code, a run of ``.ci/run`` on a clean clone,
      - low
      - The derate is applied to the output slew, and supplies and the model's reference come from the header's ``nom_voltage`` and ``nom_temperature``.
      - ``tests/test_derate.py``, ``tests/test_config.py``, ``tests/test_fit.py``.
+   * - L8
+     - A Runner that started ngspice in the calling process moved that process into its run folder, so the held-out report of INVx1, whose single capacitance task ran in place, was written under ``build/run/MainProcess/`` and the report of the sample lacked it (seen in ``make sample`` and in a clean-clone ``.ci/run``).
+     - medium
+     - ngspice works in the run folder only for the length of each call, and the caller's folder is given back after it.
+     - ``tests/test_spice.py::test_runner_leaves_the_working_folder``.
