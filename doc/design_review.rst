@@ -217,3 +217,33 @@ A review of the first landings (the code, a run of ``.ci/run`` on a clean clone,
      - medium
      - ngspice works in the run folder only for the length of each call, and the caller's folder is given back after it.
      - ``tests/test_spice.py::test_runner_leaves_the_working_folder``.
+
+Review of the second revision
+-----------------------------
+
+The rows below are those of the design review of the second revision of the architecture (Design review of the architecture, review of the second revision) that concern the constraint search and the budget, in this project's words, with what covers each here. Their figures are the review's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - A bracket centred on the row above, plus and minus 1 ps and doubled four times, reaches only 16 ps, while the kit's DFFHQNx2 setup moves by about 29 ps between its 40 and 320 ps data-slew rows, so the search would raise on the 320 ps row of every flip-flop.
+     - high
+     - The centre is extrapolated from the two rows before in proportion to the slew step, corrected by the miss of the point before in the same row, and the bracket widens by doubling until it reaches what the first point of a table reaches (plus and minus twice the larger slew, widened four times) before the search raises.
+     - ``tests/test_search.py::test_29_ps_step_between_rows`` and ``::test_reach_is_the_first_point_bracket_after_its_doublings``. The release index at tt_0p56v_m40c is built with the release corners.
+   * - V2
+     - A hold trial 1 ps inside the limit switches at 1.03 times the reference and is then pulled back by 25 % of the supply. It fails, yet a margin of push-out alone has the sign of a clean trial, so the secant finds no root there and a glitching trial could pass.
+     - high
+     - The margin is the largest of the normalised criteria (push-out less its limit, movement over the supply less its limit), and a bracket whose ends share a sign takes a bisection step.
+     - ``tests/test_search.py::test_hold_that_fails_on_its_glitch_alone`` and ``::test_margin_sign_is_the_pass_rule``.
+   * - V4
+     - Eight core-hours over nine direct corners at 0.9 core-hours each leaves nothing for the held-out runs, the inversion search, Rs, wires, paths and signoff, and the threefold gain of the search applies to constraint transients only.
+     - medium
+     - A budget line per release item, and a direct corner at most 0.75 core-hours.
+     - ``reports/budget.md``, each line measured by a named command.
