@@ -55,9 +55,18 @@ Every limit of the method is given in the table below and nowhere else in this m
    * - settled output, before and after the measured edge
      - within 2 % of the supply of its rail
      - ``characterize.SETTLE``
-   * - window doublings when the output has not settled
+   * - doublings of the lead, the window or the watched span when the output has not settled
      - 4, then the run stops
      - ``characterize.WINDOW_DOUBLINGS``
+   * - cut of a trial
+     - 10 ps before its first edge after the prefix
+     - ``characterize.CUT``
+   * - stop of a setup or hold trial
+     - 2 reference slews after its decision time, or after the start of its watched span where that is later
+     - ``characterize.TAIL``
+   * - node voltage at time zero of a trial
+     - within 1 uV of its ``.ic``
+     - ``spice.IC_TOLERANCE``
    * - slew of the edges that only set a state
      - 10 ps
      - ``characterize.QUICK``
@@ -107,9 +116,17 @@ Every limit of the method is given in the table below and nowhere else in this m
 Simulation
 ----------
 
-Each worker process holds one libngspice instance, loads the OSDI model once and runs with ``num_threads=1``. A deck template from ``decks/`` is loaded once per table. Every point changes the piecewise-linear sources and the load capacitor with ``alter`` and sends its own ``tran`` command with ``uic``, whose stop time is sized to that point. Every run sets ``.options klu method=gear reltol=1e-3 abstol=1e-10 chgtol=1e-16``.
+Each worker process holds one libngspice instance, loads the OSDI model once and runs with ``num_threads=1``. A deck template from ``decks/`` is rendered once per table, and every run sets ``.options klu method=gear reltol=1e-3 abstol=1e-10 chgtol=1e-16``. The piecewise-linear sources and the load capacitor of a run are set with ``alter``, and every run sends its own ``tran`` command, whose stop time and largest step are sized to that run.
 
-The ``.measure`` lines of a template are sent as ``meas`` commands after each point's transient. A measure that fails raises an error naming the deck, the point and the measure, and no earlier value is reused. Results are cached under ``build/cache/`` by the SHA-256 of the deck text, the contents of every included file, the OSDI model, the alter commands, the ``tran`` command, the measure lines and the SHA-256 of the libngspice file that the workers load, found in the process's memory map. A library that cannot be found, or that does not state its version, stops the run. Only successful runs are cached.
+Delay, slew, setup and hold runs start from a stored state. A settling run simulates the prefix of a sequence with ``uic``, which is the supply ramp and the edges that set the cell's state (see Stimulus). Every input then holds its level while ngspice saves every node voltage. A trial is simulated from its cut only. Its deck is the template with an ``.ic`` entry for every node, read from the settling run at the cut by linear interpolation, and with the supply as DC. Nodes tied to a voltage source take no ``.ic``. A plain operating point is not used because it did not converge at 0.56 V and -40 C (jig-orbit architecture, Simulation engine).
+
+The trial's ``tran`` has no ``uic``, so the operating point holds every node at its ``.ic`` value and solves the internal nodes of the BSIM-CMG devices, which ngspice names with a ``#`` and which ``.ic`` cannot set. The state is read at the trial's own cut, because the cell still drifts long after its write. Source points and measure times are moved back by the cut, and delays and slews are measured as in the whole sequence. The settling run takes the largest step of its trial, so up to the cut it takes the same steps as the whole sequence from the supply ramp.
+
+A worker keeps the settling runs of its current deck in memory, one for each prefix, load and step. Every trial of a constraint point shares one, as does every point of a setup table and of a latch or clock gate table with the same step. A settling run stops 50 steps after the cut that first asks for it and lasts at least 100 steps, because ngspice takes a shorter first step in a shorter run. A later cut runs it again, at least twice as long. With a fixed largest step ngspice takes the same steps up to the earlier stop, so the state at a cut does not depend on the run that gave it, which ``tests/test_spice.py`` checks. Pin capacitance is measured in one run from the supply ramp with ``uic``, because every held state and edge has a prefix of its own.
+
+A trial stops the build with an error naming the deck and the point when its settling run saved no node voltage, a value that is not finite or a time axis that does not rise, when ngspice warns of an ``.ic`` on a node that it does not know, or when a node does not start at its ``.ic`` within the limit.
+
+The ``.measure`` lines of a template are sent as ``meas`` commands after each point's transient. A measure that fails raises an error naming the deck, the point and the measure, and no earlier value is reused. Results are cached under ``build/cache/`` by the SHA-256 of the deck text, the contents of every included file, the OSDI model, the alter commands, the ``tran`` command, the measure lines and the SHA-256 of the libngspice file that the workers load, found in the process's memory map. The key of a trial also covers its settling run's alter commands and step and the cut, which fix its ``.ic`` values, so a cached trial needs no settling run. The settling runs themselves are not cached. A library that cannot be found, or that does not state its version, stops the run. Only successful runs are cached.
 
 On a terminal each batch of runs shows a bar with counts, and an estimate of the time left once a tenth of the batch is done. When standard error is not a terminal, as in CI, each batch prints one line when it is complete.
 
@@ -118,7 +135,39 @@ Stimulus
 
 Every input is a straight rail-to-rail ramp whose 10 % to 90 % time is the table slew times ``slew_derate_from_library``, so with the kit's derate of 1 the full ramp lasts the slew divided by 0.8. The thresholds and the slew derate are read from the kit's library header at run time. The supply ramps from 0 V over 20 ps and every input follows it. Edges that only set a state use a short slew of their own.
 
-Each run starts from the supply ramp, then puts the cell into the opposite state: a clock pulse for flip-flops, an open phase for latches. The measured edge comes only after the output has settled at its rail. A run whose output has not settled, before or after the measured edge, is repeated with the window doubled, up to the limit, and then raises.
+Each sequence starts with a prefix, which sets the cell's state and is simulated by the settling run, and then makes the edges of the trial. The measured edge comes only after the output has settled at its rail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - prefix
+     - trial edges
+   * - flip-flop clock to output
+     - a clock pulse that stores the opposite value, then data moved to the new value
+     - the measured clock edge
+   * - latch clock to output
+     - open on the old value, closed, then data moved
+     - the opening clock edge
+   * - latch D to Q, inverter, clock gate to a rising GCLK
+     - the supply ramp alone
+     - the measured input edge
+   * - clock gate to a falling GCLK
+     - a rising clock edge
+     - the falling clock edge
+   * - flip-flop setup
+     - a clock pulse that stores the opposite value
+     - the data edge and the clock edge
+   * - flip-flop hold
+     - a clock pulse that stores the opposite value, then data relaxed at the level to be captured
+     - the clock edge and the late data edge
+   * - latch and clock gate setup and hold
+     - the supply ramp alone
+     - the data or enable edge and the clock edge
+
+The two trial edges of a setup or hold run come in either order, and the cut is placed before the earlier one. A delay run stops a window after its measured edge. When the output has not settled before the edge, the time from the prefix to the edge (the lead) is doubled, and when it has not settled at the stop, the window is doubled. Both grow up to the doublings limit, and then the run raises.
+
+A setup or hold trial stops once its result is decided and its output has settled. A late edge is taken to have disturbed the output, if it does, by its input crossing plus the push-out limit times the reference delay. The decision time is therefore the latest, over the trial's edges, of that time and the end of the edge. The output is watched for movement from the push-out limit times the reference delay plus two reference slews after the trigger's crossing where it must switch, or from just before the first edge where it must keep its level. The stop follows the decision time, or the start of the watched span where that is later, by the trial tail limit. A trial that has failed by its stop (no output edge, one past the push-out limit, or a move past the movement limit) is kept as it is. Otherwise the output must be within the settled limit of its rail at the stop. If it is not, the trial is repeated with the watched span doubled, up to the doublings limit, and then raises, so an unsettled trial never passes.
 
 Delay and slew
 --------------

@@ -1,6 +1,6 @@
 from dataclasses import dataclass, field
 
-from . import cells, decks
+from . import cells, decks, spice
 
 PS, FF = 1e-12, 1e-15
 QUICK = 10.0  # ps, slew of the edges that only set a state
@@ -11,6 +11,8 @@ GLITCH = 0.10
 BRACKET_DOUBLINGS = 4
 BISECTION_STEPS = 16
 RESOLUTION = 0.5  # ps
+CUT = 10.0  # ps from the stored state to the first edge of a trial
+TAIL = 2.0  # reference slews after a trial is decided
 
 
 class CharacterizeError(Exception):
@@ -21,15 +23,27 @@ class BracketError(CharacterizeError):
     pass
 
 
+@dataclass(frozen=True)
+class Edge:
+    pin: str
+    begin: float
+    middle: float  # input threshold crossing
+    end: float
+
+
 @dataclass
 class Stimulus:
-    """Piecewise-linear rail-to-rail ramps, one list of points a pin."""
+    """Piecewise-linear rail-to-rail ramps, one list of points a pin.
+
+    The edges up to `settle()` form the prefix, which a settling run simulates once; a trial runs from its cut on."""
 
     vdd: float
     header: dict
     supply_ramp: float = 20.0
     points: dict = field(default_factory=dict)
     levels: dict = field(default_factory=dict)
+    edges: list = field(default_factory=list)
+    prefix: float = None
 
     def ramp(self, slew, edge="rise"):
         span = self.header[f"slew_upper_threshold_pct_{edge}"] - self.header[f"slew_lower_threshold_pct_{edge}"]
@@ -49,19 +63,57 @@ class Stimulus:
         begin = middle - (share if level else 1 - share) * ramp
         if begin <= self.points[pin][-1][0]:
             raise CharacterizeError(f"the edge of {pin} at {middle:.4g} ps overlaps the one before it")
+        if self.prefix is not None and begin <= self.prefix:
+            raise CharacterizeError(f"the edge of {pin} at {middle:.4g} ps overlaps the prefix, which ends at {self.prefix:.4g} ps")
         self.points[pin] += [(begin, self.levels[pin] * self.vdd), (begin + ramp, level * self.vdd)]
         self.levels[pin] = level
+        self.edges.append(Edge(pin, begin, middle, begin + ramp))
         return begin
 
     def last(self):
         return max(points[-1][0] for points in self.points.values())
 
+    def settle(self):
+        """Ends the prefix here."""
+        self.prefix = self.last()
+
+    def trial_edges(self):
+        if self.prefix is None:
+            raise CharacterizeError("the stimulus has no prefix, so no trial can start from a stored state")
+        return [edge for edge in self.edges if edge.begin > self.prefix]
+
+    def cut(self):
+        """Where the trial starts: CUT ps before its first edge after the prefix, whichever pin makes it."""
+        edges = self.trial_edges()
+        if not edges:
+            raise CharacterizeError("no edge follows the prefix")
+        first = min(edge.begin for edge in edges)
+        if first - CUT < self.prefix:
+            raise CharacterizeError(f"the edge at {first:.4g} ps starts within {CUT:g} ps of the prefix, which ends at {self.prefix:.4g} ps")
+        return first - CUT
+
     def alters(self):
-        lines = []
+        return [pwl(decks.node(pin), points) for pin, points in self.points.items()]
+
+    def settling_alters(self):
+        """The supply ramp and the prefix, after which every pin holds its level."""
+        self.trial_edges()
+        return [pwl("vdd", [(0.0, 0.0), (self.supply_ramp, self.vdd)])] + [
+            pwl(decks.node(pin), [(time, volts) for time, volts in points if time <= self.prefix]) for pin, points in self.points.items()]
+
+    def trial_alters(self, cut):
+        """The supply as DC, and every pin from its level at the cut with its later points moved back by the cut."""
+        lines = [pwl("vdd", [(0.0, self.vdd), (CUT, self.vdd)])]
         for pin, points in self.points.items():
-            pairs = " ".join(f"{time * PS:.6e} {volts:.6g}" for time, volts in points)
-            lines.append(f"alter @v{decks.node(pin)}[pwl] = [ {pairs} ]")
+            held = [volts for time, volts in points if time <= cut][-1]
+            later = [(time - cut, volts) for time, volts in points if time > cut]
+            lines.append(pwl(decks.node(pin), [(0.0, held)] + (later or [(CUT, held)])))
         return lines
+
+
+def pwl(node, points):
+    pairs = " ".join(f"{time * PS:.6e} {volts:.6g}" for time, volts in points)
+    return f"alter @v{node}[pwl] = [ {pairs} ]"
 
 
 @dataclass
@@ -77,9 +129,13 @@ class Plan:
     quiet_from: float = None  # for a kept level: where the output must already stand still
 
 
-def tran(stop, finest):
-    step = max(0.05, min(finest, 2.0))
-    return f"tran {step * PS:.4e} {stop * PS:.6e} 0 {step * PS:.4e} uic"
+def largest_step(finest):
+    return max(0.05, min(finest, 2.0))
+
+
+def tran(stop, finest, uic=False):
+    step = largest_step(finest)
+    return f"tran {step * PS:.4e} {stop * PS:.6e} 0 {step * PS:.4e}" + (" uic" if uic else "")
 
 
 def threshold_values(corner, header, edge):
@@ -101,41 +157,54 @@ def moving_pin(variant, default):
     return dict(variant).get("data", default)
 
 
-def simulate(runner, point, plan, corner, header, load, output, stop, slew, watch=None):
+def simulate(runner, point, plan, corner, header, load, output, stop, slew, watch=None, rest=None):
+    """One trial from the stored state at its cut; every time it is given runs on the sequence's own clock."""
     edge = plan.output_edge or ("rise" if plan.level else "fall")
     low, high = threshold_values(corner, header, edge)
-    ramp = plan.stimulus.ramp(slew)
-    alters = plan.stimulus.alters() + [f"alter cload_{decks.node(output)} = {load * FF:.6e}"]
-    values = {"trigger": decks.node(plan.trigger), "trigger_edge": plan.trigger_edge, "t_trigger": f"{(plan.start - 1) * PS:.6e}",
+    stimulus = plan.stimulus
+    ramp = stimulus.ramp(slew)
+    cut = stimulus.cut()
+    load_alter = f"alter cload_{decks.node(output)} = {load * FF:.6e}"
+    # the settling run takes the trial's own largest step, so that it reaches the state of the whole sequence
+    finest = min(ramp, 40.0) / 20
+    settling = spice.Settling(tuple(stimulus.settling_alters() + [load_alter]), largest_step(finest) * PS, cut * PS)
+    shifted = lambda time: f"{(time - cut) * PS:.6e}"
+    values = {"trigger": decks.node(plan.trigger), "trigger_edge": plan.trigger_edge, "t_trigger": shifted(plan.start - 1),
               "output": decks.node(output), "output_edge": edge, "slew_from": f"{low:.6g}", "slew_to": f"{high:.6g}",
-              "t_stop": f"{(stop - 0.5) * PS:.6e}", "t_start": f"{(plan.start - 0.5) * PS:.6e}"}
+              "t_stop": shifted(stop - 0.5), "t_start": shifted(plan.start - 0.5)}
     if watch is not None:
-        values["t_watch"] = f"{watch * PS:.6e}"
-    return runner.point(point, alters, tran(stop, min(ramp, 40.0) / 20), values, optional=("delay", "slew"))
+        # the output stands at its stored state up to the cut
+        values["t_watch"] = shifted(max(watch, cut))
+    return runner.point(point, stimulus.trial_alters(cut) + [load_alter], tran(stop - cut, finest), values,
+                        optional=("delay", "slew"), settling=settling, rest=None if rest is None else rest * PS)
 
 
 def measure_edge(runner, point, build, corner, header, slew, load, output, guess):
-    """Delay and slew of one output edge; the window grows until the output has settled before and after."""
-    window = guess
+    """Delay and slew of one output edge; the lead or the tail doubles until the output has settled before and after."""
+    lead = tail = guess
     for attempt in range(WINDOW_DOUBLINGS + 1):
-        plan = build(window)
-        stop = plan.stimulus.last() + window
+        plan = build(lead)
+        stop = plan.stimulus.last() + tail
         values = simulate(runner, point, plan, corner, header, load, output, stop, slew)
         rising = plan.output_edge == "rise"
-        if settled(values, rising, corner.vdd, "final") and settled(values, not rising, corner.vdd, "initial"):
+        before, after = settled(values, not rising, corner.vdd, "initial"), settled(values, rising, corner.vdd, "final")
+        if before and after:
             for name in ("delay", "slew"):
                 if values[name] is None:
                     raise CharacterizeError(f"{point}: {output} settled but measure {name} found no crossing")
             # the table transition times the derate is the time between the slew thresholds
             return values["delay"] / PS, values["slew"] / PS / header["slew_derate_from_library"], stop - plan.start
-        window *= 2
+        if not before:
+            lead *= 2
+        if not after:
+            tail *= 2
     raise CharacterizeError(f"{point}: {output} did not settle within {SETTLE:.0%} of the rail after {WINDOW_DOUBLINGS} window doublings")
 
 
 # delay sequences
 
 def clocked_sequence(cell, corner, header, slew, output_edge, lead, variant=(), data_slew=QUICK):
-    """Supply ramp, a clocked write of the opposite value, relaxed data, then the measured clock edge.
+    """Supply ramp, a clocked write of the opposite value and relaxed data as the prefix, then the measured clock edge.
 
     `lead` is the time the output is given to settle after the write."""
     stimulus = Stimulus(corner.vdd, header)
@@ -150,6 +219,7 @@ def clocked_sequence(cell, corner, header, slew, output_edge, lead, variant=(), 
     stimulus.edge(cell["clock"], 200.0, idle, QUICK)
     data_middle = max(260.0, 100.0 + lead)
     stimulus.edge(pin, data_middle, stored, data_slew)
+    stimulus.settle()
     middle = data_middle + stimulus.ramp(data_slew) / 2 + 100.0 + 2 * slew
     start = stimulus.edge(cell["clock"], middle, 1 - idle, slew)
     return Plan(stimulus, cell["clock"], cell["active"], start, output_edge)
@@ -165,6 +235,7 @@ def opening_sequence(cell, corner, header, slew, output_edge, lead, variant=()):
     stimulus.edge(cell["clock"], 60.0 + lead, 1 - open_level, QUICK)
     data_middle = 120.0 + lead
     stimulus.edge(cell["data"], data_middle, value, QUICK)
+    stimulus.settle()
     middle = data_middle + stimulus.ramp(QUICK) / 2 + 100.0 + 2 * slew
     start = stimulus.edge(cell["clock"], middle, open_level, slew)
     return Plan(stimulus, cell["clock"], "rise" if open_level else "fall", start, output_edge)
@@ -176,6 +247,7 @@ def transparent_sequence(cell, corner, header, slew, output_edge, lead, variant=
     value = int(output_edge == "rise")
     stimulus.start(cell["clock"], open_level)
     stimulus.start(cell["data"], 1 - value)
+    stimulus.settle()
     start = stimulus.edge(cell["data"], 40.0 + lead + stimulus.ramp(slew) / 2, value, slew)
     return Plan(stimulus, cell["data"], output_edge, start, output_edge)
 
@@ -184,6 +256,7 @@ def inverter_sequence(cell, corner, header, slew, output_edge, lead, variant=())
     stimulus = Stimulus(corner.vdd, header)
     level = int(output_edge == "rise")
     stimulus.start(cell["input"], level)
+    stimulus.settle()
     start = stimulus.edge(cell["input"], 40.0 + lead + stimulus.ramp(slew) / 2, 1 - level, slew)
     return Plan(stimulus, cell["input"], "fall" if level else "rise", start, output_edge)
 
@@ -195,9 +268,11 @@ def gate_sequence(cell, corner, header, slew, output_edge, lead, variant=()):
     for pin, level in variant:
         stimulus.start(pin, level)
     if output_edge == "rise":
+        stimulus.settle()
         start = stimulus.edge(cell["clock"], 40.0 + lead + stimulus.ramp(slew) / 2, 1, slew)
         return Plan(stimulus, cell["clock"], "rise", start, "rise")
     stimulus.edge(cell["clock"], 60.0, 1, QUICK)
+    stimulus.settle()
     start = stimulus.edge(cell["clock"], 80.0 + lead + stimulus.ramp(slew) / 2, 0, slew)
     return Plan(stimulus, cell["clock"], "fall", start, "fall")
 
@@ -332,12 +407,15 @@ def clocked_race(cell, corner, header, kind, pin, data_edge, variant, data_slew,
     relaxed = relaxed_gap(data_slew, clock_slew)
     ready = max(260.0, 100.0 + lead) + data_ramp
     if kind == "setup":
+        stimulus.settle()
         clock = ready + max(gap, 0.0) + clock_ramp
         stimulus.edge(pin, clock - gap, end_level, data_slew)
         start = stimulus.edge(cell["clock"], clock, 1 - idle, clock_slew)
     else:
+        # the relaxing edge does not move with the gap, so it joins the prefix
+        stimulus.edge(pin, ready + clock_ramp, start_level, data_slew)
+        stimulus.settle()
         clock = ready + relaxed + clock_ramp + max(-gap, 0.0)
-        stimulus.edge(pin, clock - relaxed - max(-gap, 0.0), start_level, data_slew)
         start = stimulus.edge(cell["clock"], clock, 1 - idle, clock_slew)
         stimulus.edge(pin, clock + gap, end_level, data_slew)
     shown = captured != cell["inverted"]
@@ -352,6 +430,7 @@ def latch_race(cell, corner, header, kind, pin, data_edge, variant, data_slew, c
     start_level, end_level = (0, 1) if data_edge == "rise" else (1, 0)
     stimulus.start(cell["clock"], open_level)
     stimulus.start(pin, start_level)
+    stimulus.settle()
     data_ramp, clock_ramp = stimulus.ramp(data_slew), stimulus.ramp(clock_slew)
     ready = 60.0 + lead + data_ramp
     if kind == "setup":
@@ -377,6 +456,7 @@ def gate_race(cell, corner, header, kind, pin, data_edge, variant, data_slew, cl
     stimulus.start(pin, start_level)
     for other, level in resolve(variant, start_level).items():
         stimulus.start(other, level)
+    stimulus.settle()
     data_ramp, clock_ramp = stimulus.ramp(data_slew), stimulus.ramp(clock_slew)
     ready = 60.0 + lead + data_ramp
     clock = ready + max(gap if kind == "setup" else -gap, 0.0) + clock_ramp
@@ -432,6 +512,32 @@ def judge(values, reference, plan, vdd):
     return away < GLITCH * vdd
 
 
+def decided(stimulus, reference):
+    """When the last edge of a trial has had its effect: the latest over its edges of the edge's end and of its input
+    crossing plus the push-out bound on the reference delay."""
+    edges = stimulus.trial_edges()
+    if not edges:
+        raise CharacterizeError("a trial needs an edge after its prefix")
+    return max(max(edge.end, edge.middle + PUSHOUT * reference) for edge in edges)
+
+
+def failed(values, reference, plan, vdd):
+    """Whether a trial has failed whatever follows its stop: a late or missing output edge, or a move past the glitch bound."""
+    if plan.output_edge and (values["delay"] is None or values["delay"] / PS > PUSHOUT * reference):
+        return True
+    level = vdd if plan.level else 0.0
+    away = (level - values["lowest"]) if plan.level else (values["highest"] - level)
+    return away >= GLITCH * vdd
+
+
+def at_rest(values, plan, vdd):
+    """The output within the settled limit of its rail, and no node moved by more than that over the last reference slew.
+
+    A latch left near its balance point by a trial at the edge of its window can hold the output still well past
+    the push-out bound and only then let it go; its own nodes still move, which is what the second test catches."""
+    return settled(values, plan.level, vdd, "final") and values["motion"] <= SETTLE * vdd
+
+
 class Race:
     """One constraint point: the relaxed reference, then trials with the pin's edge `gap` ps from the clock edge."""
 
@@ -448,10 +554,10 @@ class Race:
         reference_kind, reference_edge = self._reference()
         build = lambda lead: self.race(cell, task.corner, self.header, reference_kind, self.check.pin, reference_edge, self.variant,
                                        data_slew, clock_slew, relaxed_gap(data_slew, clock_slew), lead)
-        self.reference, reference_slew, window = measure_edge(runner, point + ", reference", build, task.corner, self.header,
-                                                              clock_slew, task.load, output, scale * 60.0 + 10.0)
-        self.window = max(window, 2 * (self.reference + 2 * reference_slew)) + max(data_slew, clock_slew)
-        self.settle = PUSHOUT * self.reference + 2 * reference_slew
+        self.reference, self.reference_slew, window = measure_edge(runner, point + ", reference", build, task.corner, self.header,
+                                                                   clock_slew, task.load, output, scale * 60.0 + 10.0)
+        self.lead = max(window, 2 * (self.reference + 2 * self.reference_slew)) + max(data_slew, clock_slew)
+        self.still = PUSHOUT * self.reference + 2 * self.reference_slew
 
     def _reference(self):
         if self.check.race == "gate":
@@ -460,19 +566,29 @@ class Race:
             return "setup", self.task.data_edge
         return self.task.kind, self.task.data_edge
 
+    def stop(self, plan, watch):
+        """The decision time plus TAIL reference slews, and never before the watched span has that length."""
+        return max(decided(plan.stimulus, self.reference), watch) + TAIL * self.reference_slew
+
     def trial(self, gap):
-        """The plan and measured values of one trial."""
+        """The plan and measured values of one trial, run until the output has settled or the trial has failed."""
         task = self.task
         plan = self.race(self.cell, task.corner, self.header, task.kind, self.check.pin, task.data_edge, self.variant,
-                         self.data_slew, self.clock_slew, gap, self.window)
+                         self.data_slew, self.clock_slew, gap, self.lead)
         if plan.output_edge:
-            watch = plan.start + plan.stimulus.ramp(self.data_slew if plan.trigger != self.cell.get("clock") else self.clock_slew) / 2 + self.settle
+            watch = plan.start + plan.stimulus.ramp(self.data_slew if plan.trigger != self.cell.get("clock") else self.clock_slew) / 2 + self.still
         else:
             watch = plan.quiet_from
-        stop = plan.stimulus.last() + self.window
-        values = simulate(self.runner, f"{self.point}, gap {gap:.4g} ps", plan, task.corner, self.header, task.load, self.output,
-                          stop, min(self.data_slew, self.clock_slew), watch)
-        return plan, values
+        point = f"{self.point}, gap {gap:.4g} ps"
+        stop = self.stop(plan, watch)
+        for attempt in range(WINDOW_DOUBLINGS + 1):
+            values = simulate(self.runner, point, plan, task.corner, self.header, task.load, self.output, stop,
+                              min(self.data_slew, self.clock_slew), watch, self.reference_slew)
+            if failed(values, self.reference, plan, task.corner.vdd) or at_rest(values, plan, task.corner.vdd):
+                return plan, values
+            stop += (stop - watch)
+        raise CharacterizeError(f"{point}: the cell had not come to rest at the stop after {WINDOW_DOUBLINGS} doublings "
+                                f"of the watched span")
 
     def passes(self, gap):
         plan, values = self.trial(gap)
@@ -611,7 +727,7 @@ def capacitance(runner, task):
             stop = start + ramp + lead
             alters = stimulus.alters() + [f"alter cload_{decks.node(outputs[0])} = {task.load * FF:.6e}"]
             point = f"{task.pin} {edge}, held {held or 'none'}"
-            measured = runner.point(point, alters, tran(stop, min(ramp, 40.0) / 20),
+            measured = runner.point(point, alters, tran(stop, min(ramp, 40.0) / 20, uic=True),
                                     {"driven": decks.node(task.pin), "t_from": f"{(start - 1) * PS:.6e}",
                                      "t_to": f"{(stop - 0.5) * PS:.6e}"})
             if not measured["charge"]:

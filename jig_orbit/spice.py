@@ -7,8 +7,11 @@ import os
 import re
 import sys
 import time
+from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
+
+import numpy as np
 
 from . import kit
 
@@ -58,6 +61,80 @@ def split_measures(deck):
     return "\n".join(circuit), measures
 
 
+SOURCE = re.compile(r"^v\S*\s+(\S+)\s+(\S+)", re.I)
+IC_NODES = 8  # nodes on one .ic line
+IC_TOLERANCE = 1e-6  # volts between a node's .ic and its value at time zero
+STORED_STATES = 16  # settling runs a worker keeps
+
+
+def driven_nodes(deck):
+    """Nodes tied to a voltage source in the deck's own lines; they take no .ic."""
+    nodes = set()
+    for line in deck.split("\n"):
+        found = SOURCE.match(line.strip())
+        if found:
+            nodes.update(node.lower() for node in found.groups())
+    return nodes - {"0"}
+
+
+def with_initial(deck, voltages):
+    """The deck with one .ic entry a node, placed before its .end."""
+    lines = deck.rstrip().split("\n")
+    if lines[-1].strip().lower() == ".end":
+        lines.pop()
+    entries = [f"v({node})={volts:.9g}" for node, volts in sorted(voltages.items())]
+    lines += [".ic " + " ".join(entries[at:at + IC_NODES]) for at in range(0, len(entries), IC_NODES)]
+    return "\n".join(lines + [".end"])
+
+
+@dataclass(frozen=True)
+class Settling:
+    """Where a trial starts: the state of the settling run made by `alters` with steps of `step`, read at `cut` (seconds)."""
+
+    alters: tuple
+    step: float
+    cut: float
+
+    def tran(self, stop):
+        return f"tran {self.step:.4e} {stop:.6e} 0 {self.step:.4e} uic"
+
+    def reach(self, before=None):
+        """The stop time of a settling run for this cut: past it by 50 steps, at least 100 steps long, and at least
+        twice as long as a run `before` that fell short. Below 100 steps ngspice would take a smaller first step."""
+        return max(self.cut + 50 * self.step, 100 * self.step, 2 * before if before else 0.0)
+
+
+class StoredState:
+    """Node voltages of one settling run, read at any time it covers."""
+
+    def __init__(self, name, times, voltages):
+        self.name = name
+        self.times = np.asarray(times, dtype=float)
+        if self.times.ndim != 1 or len(self.times) < 2 or not np.all(np.isfinite(self.times)) or np.any(np.diff(self.times) <= 0):
+            raise SpiceError(f"{name}: the stored state has no rising time axis")
+        if not voltages:
+            raise SpiceError(f"{name}: the stored state holds no node voltages")
+        self.voltages = {}
+        for node, values in voltages.items():
+            values = np.asarray(values, dtype=float)
+            if values.shape != self.times.shape:
+                raise SpiceError(f"{name}: the stored state of {node} has {values.size} values for {self.times.size} times")
+            if not np.all(np.isfinite(values)):
+                raise SpiceError(f"{name}: the stored state of {node} is not finite")
+            self.voltages[node] = values
+
+    def covers(self, time, step):
+        """Whether `time` lies clear of the run's shortened last step."""
+        return self.times[0] <= time <= self.times[-1] - 2 * step
+
+    def at(self, time):
+        """Every node's voltage at `time` seconds, interpolated linearly."""
+        if not self.times[0] <= time <= self.times[-1]:
+            raise SpiceError(f"{self.name}: the stored state runs from {self.times[0] / 1e-12:.4g} to {self.times[-1] / 1e-12:.4g} ps, "
+                             f"so it has no state at {time / 1e-12:.4g} ps")
+        return {node: float(np.interp(time, self.times, values)) for node, values in self.voltages.items()}
+
+
 LIBRARY = "libngspice.so.0"
 
 
@@ -95,6 +172,8 @@ class Engine:
             raise SpiceError("this process already holds a libngspice instance")
         self.lib = ctypes.CDLL(library)
         self.lib.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
+        self.lib.ngSpice_CurPlot.restype = ctypes.c_char_p
+        self.lib.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
         self.output, self.exited = [], None
         self._callbacks = (_PRINT(self._print), _STATUS(lambda *args: 0), _EXIT(self._exit), _BACKGROUND(lambda *args: 0))
         self.lib.ngSpice_Init(self._callbacks[0], self._callbacks[1], self._callbacks[2], None, None, self._callbacks[3], None)
@@ -133,6 +212,26 @@ class Engine:
             return None
         return found.contents.real[found.contents.length - 1]
 
+    def waveform(self, name):
+        found = self.lib.ngGet_Vec_Info(name.encode())
+        if not found or not found.contents.real or found.contents.length < 1:
+            return None
+        return np.ctypeslib.as_array(found.contents.real, shape=(found.contents.length,)).copy()
+
+    def node_voltages(self):
+        """Names of the node voltages in the current plot, less the device-internal nodes (named with a #)."""
+        plot = self.lib.ngSpice_CurPlot()
+        names = self.lib.ngSpice_AllVecs(plot) if plot else None
+        found, at = [], 0
+        while names and names[at]:
+            name = names[at].decode()
+            vector = self.lib.ngGet_Vec_Info(name.encode())
+            # 3 is SV_VOLTAGE in ngspice's vector types
+            if vector and vector.contents.type == 3 and "#" not in name:
+                found.append(name)
+            at += 1
+        return found
+
     def load(self, deck, name):
         circuit, self.measures = split_measures(deck)
         lines = [line for line in circuit.split("\n")]
@@ -140,6 +239,7 @@ class Engine:
             lines.append(".end")
         array = (ctypes.c_char_p * (len(lines) + 1))(*[line.encode() for line in lines], None)
         self.output.clear()
+        self.deck = None
         self.command("destroy all")
         self.command("remcirc")
         if self.lib.ngSpice_Circ(array) != 0 or self._failed():
@@ -147,22 +247,67 @@ class Engine:
         self.deck, self.name = deck, name
 
     def _errors(self):
-        return [line for line in self.output if re.search(r"error|abort|too small|singular|failed|not found|unknown", line, re.I)]
+        return [line for line in self.output if re.search(r"error|abort|too small|singular|failed|not found|unknown|non-existent", line, re.I)]
 
     def _failed(self):
-        return self.exited is not None or any(re.search(r"^stderr.*error|could not|unknown model", line, re.I) for line in self.output)
+        return self.exited is not None or any(re.search(r"^stderr.*error|could not|unknown model|IC on non-existent node", line, re.I)
+                                              for line in self.output)
 
-    def simulate(self, point, alters, tran, measures, optional=()):
-        """Run one point: alters, one tran, then the named measures; {name: value} or an error naming deck, point and measure.
-
-        A measure named in `optional` that finds no crossing comes back as None, for the caller to judge."""
+    def _transient(self, point, alters, tran):
         for line in alters:
             self.command(line)
         self.output.clear()
         self.command(tran)
         if self.exited is not None or any(re.search(r"aborted|timestep too small|singular matrix|doAnalyses", line, re.I) for line in self.output):
+            self.command("destroy all")
             raise SpiceError(f"{self.name}, point {point}: the transient was aborted: " + " | ".join(self._errors()[-3:]))
+
+    def settle(self, point, alters, tran, driven):
+        """A settling run; every node voltage it saved except those of `driven` nodes."""
+        self._transient(point, alters, tran)
+        times = self.waveform("time")
+        voltages = {name: self.waveform(name) for name in self.node_voltages() if name.lower() not in driven}
+        self.command("destroy all")
+        if times is None:
+            raise SpiceError(f"{self.name}, point {point}: the settling run saved no time axis")
+        return StoredState(f"{self.name}, point {point}", times, voltages)
+
+    def _check_start(self, point, initial):
+        """Every node must start at its .ic value; ngspice warns about unknown nodes but could ignore others silently."""
+        for node, volts in initial.items():
+            found = self.waveform(node)
+            if found is None:
+                raise SpiceError(f"{self.name}, point {point}: the trial saved no voltage of {node}, which has an .ic")
+            if abs(found[0] - volts) > IC_TOLERANCE:
+                raise SpiceError(f"{self.name}, point {point}: {node} started at {found[0]:.6g} V, not at its .ic of {volts:.6g} V")
+
+    def motion(self, span):
+        """The largest change of any node voltage over the last `span` seconds of the run."""
+        times = self.waveform("time")
+        if times is None or times[-1] - span < times[0]:
+            raise SpiceError(f"{self.name}: the run is shorter than the span of {span / 1e-12:.4g} ps over which its nodes must rest")
+        largest = 0.0
+        for name in self.node_voltages():
+            values = self.waveform(name)
+            largest = max(largest, abs(values[-1] - float(np.interp(times[-1] - span, times, values))))
+        return largest
+
+    def simulate(self, point, alters, tran, measures, optional=(), initial=None, rest=None):
+        """Run one point: alters, one tran, then the named measures; {name: value} or an error naming deck, point and measure.
+
+        A measure named in `optional` that finds no crossing comes back as None, for the caller to judge.
+        `initial` holds the .ic voltages of a deck loaded with them. With `rest` (seconds), "motion" is the largest
+        change of a node voltage over that span before the end."""
+        self._transient(point, alters, tran)
         values = {}
+        try:
+            if initial:
+                self._check_start(point, initial)
+            if rest is not None:
+                values["motion"] = self.motion(rest)
+        except SpiceError:
+            self.command("destroy all")
+            raise
         for name, text in measures.items():
             self.output.clear()
             self.command(f"meas tran {name} {text}")
@@ -185,44 +330,77 @@ class Runner:
     def __init__(self, folder=None, cache=None):
         self.folder = Path(folder or BUILD / "run" / "main")
         self.cache = Path(cache or BUILD / "cache")
-        self.engine, self.deck, self.runs, self.hits = None, None, 0, 0
+        self.engine, self.deck, self.runs, self.hits, self.settlings = None, None, 0, 0, 0
+        self.digest, self.states = None, {}
 
     def load(self, deck, name):
-        self.deck, self.name = deck, name
-        self._loaded = False
-        self.digest = hashlib.sha256(deck.encode()).hexdigest()
+        digest = hashlib.sha256(deck.encode()).hexdigest()
+        if digest != self.digest:
+            self.states = {}
+        self.deck, self.name, self.digest = deck, name, digest
         self.included = {path: file_digest(path) for path in included_files(deck)}
         self.template_measures = split_measures(deck)[1]
+        self.driven = driven_nodes(deck)
 
-    def _engine(self):
+    def _engine(self, deck=None):
+        """The engine with `deck` (by default the loaded template) in it; another runner may have used it since."""
         if self.engine is None:
             self.folder.mkdir(parents=True, exist_ok=True)
             os.chdir(self.folder)
             self.engine = Engine._instance or Engine()
-        if not self._loaded:
-            self.engine.load(self.deck, self.name)
-            self._loaded = True
+        deck = deck or self.deck
+        if self.engine.deck != deck:
+            self.engine.load(deck, self.name)
         return self.engine
 
-    def key(self, alters, tran, measures):
+    def key(self, alters, tran, measures, settling=None):
         record = {"deck": self.digest, "included": self.included, "osdi": file_digest(kit.osdi_file()),
                   "alters": list(alters), "tran": tran, "measures": measures, "libngspice": library_digest()}
+        if settling is not None:
+            # the settling run and the cut fix the .ic lines, so a cached trial needs no settling run
+            record["settling"] = {"alters": list(settling.alters), "step": f"{settling.step:.4e}", "cut": f"{settling.cut:.6e}"}
         return hashlib.sha256(json.dumps(record, sort_keys=True).encode()).hexdigest()
 
-    def point(self, point, alters, tran, values, optional=()):
-        """Measured values of one point; `values` fills the template's .measure lines."""
+    def stored_state(self, settling, point):
+        """The settling run's node voltages, from this worker's memory or run now.
+
+        A run that ends too soon for the cut is run again for longer. With a fixed largest step, ngspice takes the
+        same steps up to the shorter stop time, so the state at a cut does not depend on which run gave it."""
+        key = (self.digest, settling.alters, settling.step)
+        found = self.states.pop(key, None)
+        if found is None or not found.covers(settling.cut, settling.step):
+            if len(self.states) >= STORED_STATES:
+                self.states.pop(next(iter(self.states)))
+            stop = settling.reach(found.times[-1] if found is not None else None)
+            found = self._engine().settle(f"{point}, settling run", settling.alters, settling.tran(stop), self.driven)
+            self.settlings += 1
+        self.states[key] = found
+        return found
+
+    def point(self, point, alters, tran, values, optional=(), settling=None, rest=None):
+        """Measured values of one point; `values` fills the template's .measure lines.
+
+        With `settling`, the point is a trial that starts from a stored state given as .ic, and `tran` has no uic.
+        With `rest` (seconds), the values also hold the largest move of a node over that span before the end."""
         measures = {}
         for name, text in self.template_measures.items():
             try:
                 measures[name] = text.format(**values)
             except KeyError:
                 continue
-        key = self.key(alters, tran, {name: (text, name in optional) for name, text in measures.items()})
+        record = {name: (text, name in optional) for name, text in measures.items()}
+        if rest is not None:
+            record["motion"] = f"{rest:.6e}"
+        key = self.key(alters, tran, record, settling)
         entry = self.cache / key[:2] / f"{key}.json"
         if entry.exists():
             self.hits += 1
             return json.loads(entry.read_text())["values"]
-        found = self._engine().simulate(point, alters, tran, measures, optional)
+        initial = None
+        if settling is not None:
+            initial = self.stored_state(settling, point).at(settling.cut)
+        engine = self._engine(with_initial(self.deck, initial) if initial else None)
+        found = engine.simulate(point, alters, tran, measures, optional, initial, rest)
         self.runs += 1
         entry.parent.mkdir(parents=True, exist_ok=True)
         temporary = entry.with_suffix(f".{os.getpid()}.tmp")

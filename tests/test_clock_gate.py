@@ -22,7 +22,7 @@ def product_lead(runner, task, data_slew=SLEW, clock_slew=SLEW):
     """The lead of the product's own trials at this point, from the runner that built the table."""
     cell = config.cell(task.cell)
     runner.load(decks.render("edge", task.cell, task.corner, dict(task.header), cells.inputs(cell), cells.outputs(cell)), "lead")
-    return Race(runner, cell, task, data_slew, clock_slew, cell["output"], "lead").window
+    return Race(runner, cell, task, data_slew, clock_slew, cell["output"], "lead").lead
 
 
 def pulse_trial(runner, task, kind, data_edge, gap, lead, data_slew=SLEW, clock_slew=SLEW):
@@ -42,7 +42,7 @@ def pulse_trial(runner, task, kind, data_edge, gap, lead, data_slew=SLEW, clock_
               "t_rise": f"{(plan.start - 1) * PS:.6e}", "t_fall": f"{(fall_start - 1) * PS:.6e}", "t_stop": f"{(stop - 0.5) * PS:.6e}"}
     alters = stimulus.alters() + [f"alter cload_{decks.node(cell['output'])} = {task.load * FF:.6e}"]
     point = f"pulse {kind} {check.pin} {data_edge}, data slew {data_slew:g} ps, clock slew {clock_slew:g} ps, gap {gap:.4g} ps"
-    measured = runner.point(point, alters, tran(stop, min(stimulus.ramp(min(data_slew, clock_slew)), 40.0) / 20), values,
+    measured = runner.point(point, alters, tran(stop, min(stimulus.ramp(min(data_slew, clock_slew)), 40.0) / 20, uic=True), values,
                             optional=("delay", "dropped", "release"))
     return measured, fall
 

@@ -18,8 +18,9 @@ class Runner:
     def load(self, deck, name):
         pass
 
-    def point(self, point, alters, tran, values, optional=()):
-        times = [float(number) for number in re.findall(r"(\S+) \S+", re.search(r"\[ (.*) \]", alters[0])[1])]
+    def point(self, point, alters, tran, values, optional=(), settling=None, rest=None):
+        (line,) = [line for line in alters if line.startswith("alter @va[pwl]")]
+        times = [float(number) for number in re.findall(r"(\S+) \S+", re.search(r"\[ (.*) \]", line)[1])]
         self.ramps.append((times[-1] - times[-2]) / PS)
         self.thresholds.append((float(values["slew_from"]), float(values["slew_to"])))
         rising = values["output_edge"] == "rise"

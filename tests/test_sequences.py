@@ -113,8 +113,9 @@ class Runner:
     def __init__(self, vdd, answers):
         self.vdd, self.answers, self.stops = vdd, list(answers), []
 
-    def point(self, point, alters, tran, values, optional=()):
-        self.stops.append(float(values["t_stop"]) / PS + 0.5)
+    def point(self, point, alters, tran, values, optional=(), settling=None, rest=None):
+        # measure times run from the cut
+        self.stops.append(float(values["t_stop"]) / PS + 0.5 + settling.cut / PS)
         initial, final, delay, slew = self.answers.pop(0)
         return {"initial": initial * self.vdd, "final": final * self.vdd,
                 "delay": None if delay is None else delay * PS, "slew": None if slew is None else slew * PS}
@@ -122,15 +123,17 @@ class Runner:
 
 def measured(header, output_edge, answers, guess=50.0):
     corner = config.corner(CORNER)
-    windows = []
+    leads, plans = [], []
 
     def build(lead):
-        windows.append(lead)
-        return characterize.inverter_sequence(cell("INVx1"), corner, header, 20.0, output_edge, lead)
+        leads.append(lead)
+        plans.append(characterize.inverter_sequence(cell("INVx1"), corner, header, 20.0, output_edge, lead))
+        return plans[-1]
 
     runner = Runner(corner.vdd, answers)
     found = characterize.measure_edge(runner, "test point", build, corner, header, 20.0, 1.0, "Y", guess)
-    return found, windows, runner
+    tails = [stop - plan.stimulus.last() for stop, plan in zip(runner.stops, plans)]
+    return found, leads, tails
 
 
 def rising(initial, final, delay=12.0, slew=8.0):
@@ -146,35 +149,46 @@ INSIDE, PAST = SETTLE - 0.0001, SETTLE + 0.0001
 
 @pytest.mark.parametrize("edge, shape", [("rise", rising), ("fall", falling)])
 def test_settled_just_inside_the_bound_passes(header, edge, shape):
-    (delay, slew, span), windows, runner = measured(header, edge, [shape(INSIDE, INSIDE)])
+    (delay, slew, span), leads, tails = measured(header, edge, [shape(INSIDE, INSIDE)])
     assert (delay, slew) == pytest.approx((12.0, 8.0))
-    assert windows == [50.0] and len(runner.stops) == 1
+    assert leads == [50.0] and tails == pytest.approx([50.0])
 
 
 @pytest.mark.parametrize("edge, shape", [("rise", rising), ("fall", falling)])
-@pytest.mark.parametrize("unsettled", [(PAST, INSIDE), (INSIDE, PAST)])
-def test_settled_just_past_the_bound_doubles_the_window(header, edge, shape, unsettled):
-    (delay, slew, span), windows, runner = measured(header, edge, [shape(*unsettled), shape(INSIDE, INSIDE, 13.0, 9.0)])
+def test_unsettled_before_the_edge_doubles_the_lead(header, edge, shape):
+    (delay, slew, span), leads, tails = measured(header, edge, [shape(PAST, INSIDE), shape(INSIDE, INSIDE, 13.0, 9.0)])
     assert (delay, slew) == pytest.approx((13.0, 9.0))
-    assert windows == [50.0, 100.0] and len(runner.stops) == 2
+    assert leads == [50.0, 100.0] and tails == pytest.approx([50.0, 50.0])
+
+
+@pytest.mark.parametrize("edge, shape", [("rise", rising), ("fall", falling)])
+def test_unsettled_after_the_edge_doubles_the_tail(header, edge, shape):
+    (delay, slew, span), leads, tails = measured(header, edge, [shape(INSIDE, PAST), shape(INSIDE, INSIDE, 13.0, 9.0)])
+    assert (delay, slew) == pytest.approx((13.0, 9.0))
+    assert leads == [50.0, 50.0] and tails == pytest.approx([50.0, 100.0])
+
+
+def test_unsettled_on_both_sides_doubles_both(header):
+    (delay, slew, span), leads, tails = measured(header, "rise", [rising(PAST, PAST), rising(INSIDE, INSIDE)])
+    assert leads == [50.0, 100.0] and tails == pytest.approx([50.0, 100.0])
 
 
 def test_window_doubles_exactly_the_stated_number_of_times(header):
     answers = [rising(INSIDE, PAST)] * WINDOW_DOUBLINGS + [rising(INSIDE, INSIDE)]
-    (delay, slew, span), windows, runner = measured(header, "rise", answers)
-    assert windows == [50.0 * 2 ** count for count in range(WINDOW_DOUBLINGS + 1)]
+    (delay, slew, span), leads, tails = measured(header, "rise", answers)
+    assert tails == pytest.approx([50.0 * 2 ** count for count in range(WINDOW_DOUBLINGS + 1)])
 
     with pytest.raises(CharacterizeError, match=f"did not settle within 2% of the rail after {WINDOW_DOUBLINGS} window doublings"):
         measured(header, "rise", [rising(INSIDE, PAST)] * (WINDOW_DOUBLINGS + 1))
+    with pytest.raises(CharacterizeError, match="did not settle"):
+        measured(header, "rise", [rising(PAST, INSIDE)] * (WINDOW_DOUBLINGS + 1))
 
 
-def test_stop_follows_the_window(header):
-    (delay, slew, span), windows, runner = measured(header, "fall", [falling(PAST, INSIDE), falling(INSIDE, INSIDE)])
+def test_span_runs_from_the_measured_edge_to_the_stop(header):
     corner = config.corner(CORNER)
-    for window, stop in zip(windows, runner.stops):
-        plan = characterize.inverter_sequence(cell("INVx1"), corner, header, 20.0, "fall", window)
-        assert stop == pytest.approx(plan.stimulus.last() + window)
-    assert span == pytest.approx(runner.stops[-1] - plan.start)
+    (delay, slew, span), leads, tails = measured(header, "fall", [falling(INSIDE, PAST), falling(INSIDE, INSIDE)])
+    plan = characterize.inverter_sequence(cell("INVx1"), corner, header, 20.0, "fall", leads[-1])
+    assert span == pytest.approx(plan.stimulus.last() + tails[-1] - plan.start)
 
 
 @pytest.mark.parametrize("missing", ["delay", "slew"])

@@ -144,3 +144,122 @@ def test_progress_in_a_log(monkeypatch):
     for done in range(1, 101):
         spice._progress("runs", done, 100, 1000.0)
     assert log.text == "runs: 100 done in 20 s\n"
+
+
+# trials from a stored state
+
+FLOP = "DFFHQNx2_ASAP7_75t_R"
+FLOP_SLEW = 40.0
+
+
+@pytest.fixture(scope="module")
+def flop():
+    corner, header = config.corner("tt_0p70v_25c"), kit.read_header()
+    cell = config.cell(FLOP)
+    deck = decks.render("edge", FLOP, corner, header, ["CLK", "D"], ["QN"])
+    plan = characterize.clocked_sequence(cell, corner, header, FLOP_SLEW, "rise", 100.0)
+    return corner, header, deck, plan
+
+
+def flop_runner(flop, folder, cache="cache"):
+    runner = spice.Runner(folder / "run", folder / cache)
+    runner.load(flop[2], f"edge/{FLOP}/test")
+    return runner
+
+
+def flop_trial(runner, flop):
+    corner, header, deck, plan = flop
+    return characterize.simulate(runner, "trial", plan, corner, header, LOAD, "QN", plan.stimulus.last() + 100.0, FLOP_SLEW)
+
+
+def test_trial_from_the_stored_state_matches_the_whole_run(flop, tmp_path):
+    corner, header, deck, plan = flop
+    runner = flop_runner(flop, tmp_path)
+    trial = flop_trial(runner, flop)
+
+    # the same sequence from the supply ramp with uic, at the trial's own largest step of 2 ps
+    stop = plan.stimulus.last() + 100.0
+    low, high = characterize.threshold_values(corner, header, "rise")
+    values = {"trigger": "clk", "trigger_edge": "rise", "t_trigger": f"{(plan.start - 1) * PS:.6e}", "output": "qn",
+              "output_edge": "rise", "slew_from": f"{low:.6g}", "slew_to": f"{high:.6g}", "t_stop": f"{(stop - 0.5) * PS:.6e}",
+              "t_start": f"{(plan.start - 0.5) * PS:.6e}"}
+    whole = runner.point("whole", plan.stimulus.alters() + [f"alter cload_qn = {LOAD * characterize.FF:.6e}"],
+                         characterize.tran(stop, plan.stimulus.ramp(FLOP_SLEW) / 20, uic=True), values)
+    for name in ("delay", "slew"):
+        assert trial[name] == pytest.approx(whole[name], rel=1e-4), name
+    assert (runner.runs, runner.settlings) == (2, 1)
+
+
+def test_cached_trial_needs_no_settling_run(flop, tmp_path):
+    first = flop_runner(flop, tmp_path)
+    found = flop_trial(first, flop)
+    assert flop_trial(first, flop) == found
+    assert (first.runs, first.hits, first.settlings) == (1, 1, 1)
+
+    again = flop_runner(flop, tmp_path)
+    assert flop_trial(again, flop) == found
+    assert (again.runs, again.hits, again.settlings) == (0, 1, 0)
+
+
+def test_initial_state_leaves_out_driven_and_device_nodes(flop, tmp_path):
+    runner = flop_runner(flop, tmp_path)
+    flop_trial(runner, flop)
+    entries = [entry for line in runner.engine.deck.split("\n") if line.startswith(".ic ") for entry in line.split()[1:]]
+    nodes = {entry.split(")=")[0][2:] for entry in entries}
+    assert len(nodes) == len(entries) > 300
+    assert "qn" in nodes and any("%" in node for node in nodes)
+    # the BSIM-CMG device nodes (named with a #) are left to the operating point
+    assert not any("#" in node for node in nodes)
+    assert not nodes & {"vdd", "vss", "clk", "d"}
+
+
+def add_to_state(monkeypatch, extra):
+    at = spice.StoredState.at
+    monkeypatch.setattr(spice.StoredState, "at", lambda self, time: at(self, time) | extra)
+
+
+def test_unknown_node_in_the_stored_state_fails(flop, tmp_path, monkeypatch):
+    add_to_state(monkeypatch, {"xdut.nosuchnode": 0.3})
+    runner = flop_runner(flop, tmp_path)
+    with pytest.raises(spice.SpiceError, match="IC on non-existent node"):
+        flop_trial(runner, flop)
+    assert cached(runner) == []
+
+
+def test_initial_voltage_that_is_not_taken_fails(flop, tmp_path, monkeypatch):
+    # CLK is held low by its source, so an .ic of half the supply cannot hold
+    add_to_state(monkeypatch, {"clk": 0.35})
+    runner = flop_runner(flop, tmp_path)
+    with pytest.raises(spice.SpiceError, match=r"point trial: clk started at [-0-9.e]+ V, not at its .ic of 0.35 V"):
+        flop_trial(runner, flop)
+    assert cached(runner) == []
+
+
+@pytest.mark.parametrize("fault, message", [("nan", "is not finite"), ("none", "holds no node voltages")])
+def test_garbled_or_missing_settling_run_fails(flop, tmp_path, monkeypatch, fault, message):
+    if fault == "nan":
+        waveform = spice.Engine.waveform
+
+        def garbled(self, name):
+            found = waveform(self, name)
+            if name == "qn" and found is not None:
+                found[len(found) // 2] = float("nan")
+            return found
+        monkeypatch.setattr(spice.Engine, "waveform", garbled)
+    else:
+        monkeypatch.setattr(spice.Engine, "node_voltages", lambda self: [])
+    runner = flop_runner(flop, tmp_path)
+    with pytest.raises(spice.SpiceError, match=message):
+        flop_trial(runner, flop)
+    assert cached(runner) == [] and runner.states == {}
+
+
+def test_state_at_a_cut_does_not_depend_on_the_length_of_the_settling_run(flop, tmp_path):
+    corner, header, deck, plan = flop
+    runner = flop_runner(flop, tmp_path)
+    alters = tuple(plan.stimulus.settling_alters())
+    early = spice.Settling(alters, 2 * PS, 300 * PS)
+    short = runner.stored_state(early, "short").at(early.cut)
+    runner.stored_state(spice.Settling(alters, early.step, 900 * PS), "long")
+    assert runner.settlings == 2
+    assert runner.stored_state(early, "again").at(early.cut) == short
