@@ -52,8 +52,8 @@ Every limit of the method is given in the table below and nowhere else in this m
    * - limit
      - value
      - constant
-   * - settled output, before and after the measured edge
-     - within 2 % of the supply of its rail
+   * - settled output, before and after the measured edge, and the move of any node over the last reference slew of a setup or hold trial
+     - within 2 % of the supply of its rail, and 2 % of the supply
      - ``characterize.SETTLE``
    * - doublings of the lead, the window or the watched span when the output has not settled
      - 4, then the run stops
@@ -61,6 +61,9 @@ Every limit of the method is given in the table below and nowhere else in this m
    * - cut of a trial
      - 10 ps before its first edge after the prefix
      - ``characterize.CUT``
+   * - largest step of the settling run of a delay point
+     - 2 ps
+     - ``characterize.DELAY_SETTLING_STEP``
    * - stop of a setup or hold trial
      - 2 reference slews after its decision time, or after the start of its watched span where that is later
      - ``characterize.TAIL``
@@ -120,9 +123,9 @@ Each worker process holds one libngspice instance, loads the OSDI model once and
 
 Delay, slew, setup and hold runs start from a stored state. A settling run simulates the prefix of a sequence with ``uic``, which is the supply ramp and the edges that set the cell's state (see Stimulus). Every input then holds its level while ngspice saves every node voltage. A trial is simulated from its cut only. Its deck is the template with an ``.ic`` entry for every node, read from the settling run at the cut by linear interpolation, and with the supply as DC. Nodes tied to a voltage source take no ``.ic``. A plain operating point is not used because it did not converge at 0.56 V and -40 C (jig-orbit architecture, Simulation engine).
 
-The trial's ``tran`` has no ``uic``, so the operating point holds every node at its ``.ic`` value and solves the internal nodes of the BSIM-CMG devices, which ngspice names with a ``#`` and which ``.ic`` cannot set. The state is read at the trial's own cut, because the cell still drifts long after its write. Source points and measure times are moved back by the cut, and delays and slews are measured as in the whole sequence. The settling run takes the largest step of its trial, so up to the cut it takes the same steps as the whole sequence from the supply ramp.
+The trial's ``tran`` has no ``uic``, so the operating point holds every node at its ``.ic`` value and solves the internal nodes of the BSIM-CMG devices, which ngspice names with a ``#`` and which ``.ic`` cannot set. The state is read at the trial's own cut, because the cell still drifts long after its write. Source points and measure times are moved back by the cut, and delays and slews are measured as in the whole sequence. The settling run of a setup or hold point takes the largest step of its trials, so up to the cut it takes the same steps as the whole sequence from the supply ramp. A delay point has a single trial, which would then pay for its whole prefix at its own fine step, so its settling run takes the coarser step of the limits table instead. ``tests/test_spice.py`` holds a 5 ps point of DFFHQNx2 from such a state within 0.05 % of the whole sequence.
 
-A worker keeps the settling runs of its current deck in memory, one for each prefix, load and step. Every trial of a constraint point shares one, as does every point of a setup table and of a latch or clock gate table with the same step. A settling run stops 50 steps after the cut that first asks for it and lasts at least 100 steps, because ngspice takes a shorter first step in a shorter run. A later cut runs it again, at least twice as long. With a fixed largest step ngspice takes the same steps up to the earlier stop, so the state at a cut does not depend on the run that gave it, which ``tests/test_spice.py`` checks. Pin capacitance is measured in one run from the supply ramp with ``uic``, because every held state and edge has a prefix of its own.
+A worker keeps the settling runs of its current deck in memory, one for each prefix, load and step, up to 200 MB and dropping the oldest first. Every trial of a constraint point shares one, as does every point of a setup table and of a latch or clock gate table with the same step. A settling run stops 20 steps after the cut that first asks for it and lasts at least 100 steps, because ngspice takes a shorter first step in a shorter run. For a setup or hold point it runs on for the larger input ramp instead, because the cut moves with the gap by up to half a ramp. A later cut runs it again, at least twice as long. With a fixed largest step ngspice takes the same steps up to the earlier stop, so the state at a cut does not depend on the run that gave it, which ``tests/test_spice.py`` checks. Pin capacitance is measured in one run from the supply ramp with ``uic``, because every held state and edge has a prefix of its own.
 
 A trial stops the build with an error naming the deck and the point when its settling run saved no node voltage, a value that is not finite or a time axis that does not rise, when ngspice warns of an ``.ic`` on a node that it does not know, or when a node does not start at its ``.ic`` within the limit.
 
@@ -167,7 +170,9 @@ Each sequence starts with a prefix, which sets the cell's state and is simulated
 
 The two trial edges of a setup or hold run come in either order, and the cut is placed before the earlier one. A delay run stops a window after its measured edge. When the output has not settled before the edge, the time from the prefix to the edge (the lead) is doubled, and when it has not settled at the stop, the window is doubled. Both grow up to the doublings limit, and then the run raises.
 
-A setup or hold trial stops once its result is decided and its output has settled. A late edge is taken to have disturbed the output, if it does, by its input crossing plus the push-out limit times the reference delay. The decision time is therefore the latest, over the trial's edges, of that time and the end of the edge. The output is watched for movement from the push-out limit times the reference delay plus two reference slews after the trigger's crossing where it must switch, or from just before the first edge where it must keep its level. The stop follows the decision time, or the start of the watched span where that is later, by the trial tail limit. A trial that has failed by its stop (no output edge, one past the push-out limit, or a move past the movement limit) is kept as it is. Otherwise the output must be within the settled limit of its rail at the stop. If it is not, the trial is repeated with the watched span doubled, up to the doublings limit, and then raises, so an unsettled trial never passes.
+A setup or hold trial stops once its result is decided and the cell has come to rest. Its decision time is the latest, over the trial's edges, of the end of the edge and of its input crossing plus the push-out limit times the reference delay. The output is watched for movement from the push-out limit times the reference delay plus two reference slews after the trigger's crossing where it must switch, or from just before the first edge where it must keep its level. The stop follows the decision time, or the start of the watched span where that is later, by the trial tail limit. A trial that has failed by its stop (no output edge, one past the push-out limit, or a move past the movement limit) is kept as it is. Otherwise the output must be within the settled limit of its rail at the stop, and no node of the cell may have moved by more than that limit over the last reference slew. If either test fails, the trial is repeated with the watched span doubled, up to the doublings limit, and then raises, so a trial that has not come to rest never passes.
+
+The second test is needed because a latch left near its balance point can hold the output still well past the push-out bound and only then let it go. In ICGx2 at tt_0p70v_25c, with 5 ps ENA and 40 ps CLK slews, an ENA fall 28.5 ps before the clock keeps GCLK low past the first stop and then lets it rise. The output test alone passes that trial, and the node test fails it (``tests/test_stored_state.py``).
 
 Delay and slew
 --------------

@@ -12,6 +12,7 @@ BRACKET_DOUBLINGS = 4
 BISECTION_STEPS = 16
 RESOLUTION = 0.5  # ps
 CUT = 10.0  # ps from the stored state to the first edge of a trial
+DELAY_SETTLING_STEP = 2.0  # ps, largest step of the settling run of a delay point
 TAIL = 2.0  # reference slews after a trial is decided
 
 
@@ -157,17 +158,20 @@ def moving_pin(variant, default):
     return dict(variant).get("data", default)
 
 
-def simulate(runner, point, plan, corner, header, load, output, stop, slew, watch=None, rest=None):
-    """One trial from the stored state at its cut; every time it is given runs on the sequence's own clock."""
+def simulate(runner, point, plan, corner, header, load, output, stop, slew, watch=None, rest=None, settling_step=None, ahead=0.0):
+    """One trial from the stored state at its cut; every time it is given runs on the sequence's own clock.
+
+    The settling run takes the trial's own largest step unless `settling_step` (ps) is given, and a new one runs
+    `ahead` ps past the cut."""
     edge = plan.output_edge or ("rise" if plan.level else "fall")
     low, high = threshold_values(corner, header, edge)
     stimulus = plan.stimulus
     ramp = stimulus.ramp(slew)
     cut = stimulus.cut()
     load_alter = f"alter cload_{decks.node(output)} = {load * FF:.6e}"
-    # the settling run takes the trial's own largest step, so that it reaches the state of the whole sequence
     finest = min(ramp, 40.0) / 20
-    settling = spice.Settling(tuple(stimulus.settling_alters() + [load_alter]), largest_step(finest) * PS, cut * PS)
+    settling = spice.Settling(tuple(stimulus.settling_alters() + [load_alter]), (settling_step or largest_step(finest)) * PS, cut * PS,
+                              ahead * PS)
     shifted = lambda time: f"{(time - cut) * PS:.6e}"
     values = {"trigger": decks.node(plan.trigger), "trigger_edge": plan.trigger_edge, "t_trigger": shifted(plan.start - 1),
               "output": decks.node(output), "output_edge": edge, "slew_from": f"{low:.6g}", "slew_to": f"{high:.6g}",
@@ -179,13 +183,13 @@ def simulate(runner, point, plan, corner, header, load, output, stop, slew, watc
                         optional=("delay", "slew"), settling=settling, rest=None if rest is None else rest * PS)
 
 
-def measure_edge(runner, point, build, corner, header, slew, load, output, guess):
+def measure_edge(runner, point, build, corner, header, slew, load, output, guess, settling_step=None, ahead=0.0):
     """Delay and slew of one output edge; the lead or the tail doubles until the output has settled before and after."""
     lead = tail = guess
     for attempt in range(WINDOW_DOUBLINGS + 1):
         plan = build(lead)
         stop = plan.stimulus.last() + tail
-        values = simulate(runner, point, plan, corner, header, load, output, stop, slew)
+        values = simulate(runner, point, plan, corner, header, load, output, stop, slew, settling_step=settling_step, ahead=ahead)
         rising = plan.output_edge == "rise"
         before, after = settled(values, not rising, corner.vdd, "initial"), settled(values, rising, corner.vdd, "final")
         if before and after:
@@ -316,7 +320,8 @@ def delay_table(runner, task):
             build = lambda lead: sequence(cell, task.corner, header, slew, task.output_edge, lead, variant)
             guess = (last * 1.3 * load / before if last else scale * (60.0 + 8.0 * load)) + 10.0
             point = f"slew {slew:g} ps, load {load:g} fF"
-            delay, out_slew, used = measure_edge(runner, point, build, task.corner, header, slew, load, arc.pin, guess)
+            delay, out_slew, used = measure_edge(runner, point, build, task.corner, header, slew, load, arc.pin, guess,
+                                                 DELAY_SETTLING_STEP)
             last, before = delay + 1.6 * out_slew, load
             row_delay.append(delay)
             row_slew.append(out_slew)
@@ -512,7 +517,7 @@ def judge(values, reference, plan, vdd):
     return away < GLITCH * vdd
 
 
-def decided(stimulus, reference):
+def decision_time(stimulus, reference):
     """When the last edge of a trial has had its effect: the latest over its edges of the edge's end and of its input
     crossing plus the push-out bound on the reference delay."""
     edges = stimulus.trial_edges()
@@ -550,12 +555,16 @@ class Race:
         self.variant = self.check.variants[task.variant]
         scale = (0.7 / task.corner.vdd) ** 3
 
+        # the cut of a trial moves with the gap by up to half the larger ramp, so a settling run goes a whole ramp past it
+        ramps = Stimulus(task.corner.vdd, self.header)
+        self.ahead = max(ramps.ramp(data_slew), ramps.ramp(clock_slew))
+
         # relaxed reference, always a setup-type race in which the output moves
         reference_kind, reference_edge = self._reference()
         build = lambda lead: self.race(cell, task.corner, self.header, reference_kind, self.check.pin, reference_edge, self.variant,
                                        data_slew, clock_slew, relaxed_gap(data_slew, clock_slew), lead)
         self.reference, self.reference_slew, window = measure_edge(runner, point + ", reference", build, task.corner, self.header,
-                                                                   clock_slew, task.load, output, scale * 60.0 + 10.0)
+                                                                   clock_slew, task.load, output, scale * 60.0 + 10.0, ahead=self.ahead)
         self.lead = max(window, 2 * (self.reference + 2 * self.reference_slew)) + max(data_slew, clock_slew)
         self.still = PUSHOUT * self.reference + 2 * self.reference_slew
 
@@ -568,10 +577,10 @@ class Race:
 
     def stop(self, plan, watch):
         """The decision time plus TAIL reference slews, and never before the watched span has that length."""
-        return max(decided(plan.stimulus, self.reference), watch) + TAIL * self.reference_slew
+        return max(decision_time(plan.stimulus, self.reference), watch) + TAIL * self.reference_slew
 
     def trial(self, gap):
-        """The plan and measured values of one trial, run until the output has settled or the trial has failed."""
+        """The plan and measured values of one trial, run until the cell has come to rest or the trial has failed."""
         task = self.task
         plan = self.race(self.cell, task.corner, self.header, task.kind, self.check.pin, task.data_edge, self.variant,
                          self.data_slew, self.clock_slew, gap, self.lead)
@@ -583,7 +592,7 @@ class Race:
         stop = self.stop(plan, watch)
         for attempt in range(WINDOW_DOUBLINGS + 1):
             values = simulate(self.runner, point, plan, task.corner, self.header, task.load, self.output, stop,
-                              min(self.data_slew, self.clock_slew), watch, self.reference_slew)
+                              min(self.data_slew, self.clock_slew), watch, self.reference_slew, ahead=self.ahead)
             if failed(values, self.reference, plan, task.corner.vdd) or at_rest(values, plan, task.corner.vdd):
                 return plan, values
             stop += (stop - watch)

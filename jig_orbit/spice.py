@@ -64,7 +64,7 @@ def split_measures(deck):
 SOURCE = re.compile(r"^v\S*\s+(\S+)\s+(\S+)", re.I)
 IC_NODES = 8  # nodes on one .ic line
 IC_TOLERANCE = 1e-6  # volts between a node's .ic and its value at time zero
-STORED_STATES = 16  # settling runs a worker keeps
+STORED_BYTES = 200e6  # settling runs a worker keeps in memory
 
 
 def driven_nodes(deck):
@@ -89,19 +89,23 @@ def with_initial(deck, voltages):
 
 @dataclass(frozen=True)
 class Settling:
-    """Where a trial starts: the state of the settling run made by `alters` with steps of `step`, read at `cut` (seconds)."""
+    """Where a trial starts: the state of the settling run made by `alters` with steps of `step`, read at `cut` (seconds).
+
+    `ahead` is how far past the cut a new settling run goes, for the later cuts of other trials to share it."""
 
     alters: tuple
     step: float
     cut: float
+    ahead: float = 0.0
 
     def tran(self, stop):
         return f"tran {self.step:.4e} {stop:.6e} 0 {self.step:.4e} uic"
 
     def reach(self, before=None):
-        """The stop time of a settling run for this cut: past it by 50 steps, at least 100 steps long, and at least
-        twice as long as a run `before` that fell short. Below 100 steps ngspice would take a smaller first step."""
-        return max(self.cut + 50 * self.step, 100 * self.step, 2 * before if before else 0.0)
+        """The stop time of a settling run for this cut: past it by `ahead` and by at least 20 steps, at least 100 steps
+        long, and at least twice as long as a run `before` that fell short. Below 100 steps ngspice would take a
+        smaller first step."""
+        return max(self.cut + max(self.ahead, 20 * self.step), 100 * self.step, 2 * before if before else 0.0)
 
 
 class StoredState:
@@ -122,6 +126,10 @@ class StoredState:
             if not np.all(np.isfinite(values)):
                 raise SpiceError(f"{name}: the stored state of {node} is not finite")
             self.voltages[node] = values
+
+    @property
+    def size(self):
+        return self.times.nbytes + sum(values.nbytes for values in self.voltages.values())
 
     def covers(self, time, step):
         """Whether `time` lies clear of the run's shortened last step."""
@@ -212,11 +220,13 @@ class Engine:
             return None
         return found.contents.real[found.contents.length - 1]
 
-    def waveform(self, name):
+    def waveform(self, name, copy=True):
+        """A vector of the current plot; without `copy`, a view that lives only until the plot is destroyed."""
         found = self.lib.ngGet_Vec_Info(name.encode())
         if not found or not found.contents.real or found.contents.length < 1:
             return None
-        return np.ctypeslib.as_array(found.contents.real, shape=(found.contents.length,)).copy()
+        view = np.ctypeslib.as_array(found.contents.real, shape=(found.contents.length,))
+        return view.copy() if copy else view
 
     def node_voltages(self):
         """Names of the node voltages in the current plot, less the device-internal nodes (named with a #)."""
@@ -275,7 +285,7 @@ class Engine:
     def _check_start(self, point, initial):
         """Every node must start at its .ic value; ngspice warns about unknown nodes but could ignore others silently."""
         for node, volts in initial.items():
-            found = self.waveform(node)
+            found = self.waveform(node, copy=False)
             if found is None:
                 raise SpiceError(f"{self.name}, point {point}: the trial saved no voltage of {node}, which has an .ic")
             if abs(found[0] - volts) > IC_TOLERANCE:
@@ -283,13 +293,14 @@ class Engine:
 
     def motion(self, span):
         """The largest change of any node voltage over the last `span` seconds of the run."""
-        times = self.waveform("time")
+        times = self.waveform("time", copy=False)
         if times is None or times[-1] - span < times[0]:
             raise SpiceError(f"{self.name}: the run is shorter than the span of {span / 1e-12:.4g} ps over which its nodes must rest")
+        at = max(1, int(np.searchsorted(times, times[-1] - span)))
         largest = 0.0
         for name in self.node_voltages():
-            values = self.waveform(name)
-            largest = max(largest, abs(values[-1] - float(np.interp(times[-1] - span, times, values))))
+            values = self.waveform(name, copy=False)
+            largest = max(largest, abs(values[-1] - float(np.interp(times[-1] - span, times[at - 1:at + 1], values[at - 1:at + 1]))))
         return largest
 
     def simulate(self, point, alters, tran, measures, optional=(), initial=None, rest=None):
@@ -369,12 +380,14 @@ class Runner:
         key = (self.digest, settling.alters, settling.step)
         found = self.states.pop(key, None)
         if found is None or not found.covers(settling.cut, settling.step):
-            if len(self.states) >= STORED_STATES:
-                self.states.pop(next(iter(self.states)))
             stop = settling.reach(found.times[-1] if found is not None else None)
             found = self._engine().settle(f"{point}, settling run", settling.alters, settling.tran(stop), self.driven)
             self.settlings += 1
         self.states[key] = found
+
+        # the oldest go first, and the newest is always kept
+        while len(self.states) > 1 and sum(state.size for state in self.states.values()) > STORED_BYTES:
+            self.states.pop(next(iter(self.states)))
         return found
 
     def point(self, point, alters, tran, values, optional=(), settling=None, rest=None):

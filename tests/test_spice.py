@@ -263,3 +263,22 @@ def test_state_at_a_cut_does_not_depend_on_the_length_of_the_settling_run(flop, 
     runner.stored_state(spice.Settling(alters, early.step, 900 * PS), "long")
     assert runner.settlings == 2
     assert runner.stored_state(early, "again").at(early.cut) == short
+
+
+def test_delay_point_from_a_coarse_settling_run_agrees_with_the_whole_run(flop, tmp_path):
+    # at 5 ps the trial steps by 0.3125 ps, and the settling run of a delay point by 2 ps
+    corner, header, deck, _ = flop
+    plan = characterize.clocked_sequence(config.cell(FLOP), corner, header, 5.0, "fall", 100.0)
+    runner = flop_runner(flop, tmp_path)
+    stop = plan.stimulus.last() + 100.0
+    trial = characterize.simulate(runner, "trial", plan, corner, header, LOAD, "QN", stop, 5.0,
+                                  settling_step=characterize.DELAY_SETTLING_STEP)
+
+    low, high = characterize.threshold_values(corner, header, "fall")
+    values = {"trigger": "clk", "trigger_edge": "rise", "t_trigger": f"{(plan.start - 1) * PS:.6e}", "output": "qn",
+              "output_edge": "fall", "slew_from": f"{low:.6g}", "slew_to": f"{high:.6g}", "t_stop": f"{(stop - 0.5) * PS:.6e}",
+              "t_start": f"{(plan.start - 0.5) * PS:.6e}"}
+    whole = runner.point("whole", plan.stimulus.alters() + [f"alter cload_qn = {LOAD * characterize.FF:.6e}"],
+                         characterize.tran(stop, plan.stimulus.ramp(5.0) / 20, uic=True), values)
+    for name in ("delay", "slew"):
+        assert trial[name] == pytest.approx(whole[name], rel=5e-4), name

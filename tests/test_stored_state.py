@@ -5,7 +5,7 @@ import pytest
 
 from jig_orbit import cells, characterize, config, decks, kit, spice
 from jig_orbit.characterize import (CUT, GLITCH, PS, PUSHOUT, SETTLE, TAIL, WINDOW_DOUBLINGS, CharacterizeError, ConstraintTask,
-                                    Race, Stimulus, decided)
+                                    Race, Stimulus, decision_time)
 from jig_orbit.spice import Settling, SpiceError, StoredState
 
 CORNER = "tt_0p70v_25c"
@@ -179,7 +179,7 @@ def test_decision_takes_the_later_edge_in_both_orders(header):
         stimulus = two_pins(header)
         stimulus.edge(first, 300.0, 1 - stimulus.levels[first], 5.0)
         stimulus.edge(second, 340.0, 1 - stimulus.levels[second], 5.0)
-        assert decided(stimulus, reference) == pytest.approx(340.0 + PUSHOUT * reference)
+        assert decision_time(stimulus, reference) == pytest.approx(340.0 + PUSHOUT * reference)
 
 
 def test_decision_waits_for_a_slow_edge_to_end(header):
@@ -192,14 +192,14 @@ def test_decision_waits_for_a_slow_edge_to_end(header):
         else:
             stimulus.edge("A", 600.0, 0, 5.0)
             stimulus.edge("B", 500.0, 0, 320.0)
-        assert decided(stimulus, 50.0) == pytest.approx(500.0 + 200.0)
+        assert decision_time(stimulus, 50.0) == pytest.approx(500.0 + 200.0)
 
 
 class TrialRunner:
     """Answers the reference run with a settled edge and each trial with the next of `answers`."""
 
     def __init__(self, vdd, answers, reference=50.0, slew=20.0):
-        self.vdd, self.answers, self.calls, self.rests = vdd, list(answers), [], []
+        self.vdd, self.answers, self.calls, self.rests, self.settlings = vdd, list(answers), [], [], []
         self.reference, self.slew = reference, slew
 
     def load(self, deck, name):
@@ -207,11 +207,12 @@ class TrialRunner:
 
     def point(self, point, alters, tran, values, optional=(), settling=None, rest=None):
         self.rests.append(rest)
+        self.settlings.append(settling)
         times = {name: float(values[name]) / PS + settling.cut / PS for name in ("t_stop", "t_trigger") if name in values}
         if "t_watch" in values:
             times["t_watch"] = float(values["t_watch"]) / PS + settling.cut / PS
         self.calls.append((point, times))
-        if "reference" in point:
+        if "reference" in point or "load" in point:
             level = 1.0 if values["output_edge"] == "rise" else 0.0
             return {"initial": (1 - level) * self.vdd, "final": level * self.vdd, "delay": self.reference * PS, "slew": self.slew * PS}
         delay, final, lowest, highest, *motion = self.answers.pop(0)
@@ -263,6 +264,23 @@ def test_unsettled_passing_trial_is_run_longer(header):
     assert values["final"] == 0.0
     first, second = runner.calls[-2][1], runner.calls[-1][1]
     assert second["t_stop"] - second["t_watch"] == pytest.approx(2 * (first["t_stop"] + 0.5 - first["t_watch"]) - 0.5)
+
+
+def test_race_settles_at_the_step_of_its_trials(header):
+    race, runner = race_with([PASS])
+    race.trial(20.0)
+    # 5 ps slews give steps of 0.3125 ps, and the reference and the trial share the prefix of a setup race
+    assert [settling.step / PS for settling in runner.settlings] == pytest.approx([0.3125, 0.3125])
+    assert len({settling.alters for settling in runner.settlings}) == 1
+
+
+def test_delay_point_settles_at_the_coarsest_step(header):
+    corner = config.corner(CORNER)
+    runner = TrialRunner(corner.vdd, [])
+    task = characterize.TableTask("DFFHQNx2_ASAP7_75t_R", corner, tuple(header.items()), "rise", (5.0,), (0.72,))
+    characterize.delay_table(runner, task)
+    (settling,) = runner.settlings
+    assert settling.step / PS == pytest.approx(characterize.DELAY_SETTLING_STEP)
 
 
 def test_settled_just_inside_the_bound_is_returned(header):
@@ -339,11 +357,14 @@ def test_stored_state_covers_only_clear_of_its_last_step():
 
 def test_settling_reach():
     step = 2e-12
-    assert Settling((), step, 300e-12).reach() / PS == pytest.approx(400.0)
+    assert Settling((), step, 300e-12).reach() / PS == pytest.approx(340.0)
     assert Settling((), step, 100e-12).reach() / PS == pytest.approx(200.0)
     # a run that fell short is run at least twice as long, or further when the cut needs it
     assert Settling((), step, 500e-12).reach(400e-12) / PS == pytest.approx(800.0)
-    assert Settling((), step, 900e-12).reach(400e-12) / PS == pytest.approx(1000.0)
+    assert Settling((), step, 900e-12).reach(400e-12) / PS == pytest.approx(940.0)
+    # a setup or hold point asks for a ramp past its cut, and never less than 20 steps
+    assert Settling((), step, 300e-12, 100e-12).reach() / PS == pytest.approx(400.0)
+    assert Settling((), step, 300e-12, 10e-12).reach() / PS == pytest.approx(340.0)
 
 
 class SettlingEngine:
@@ -370,23 +391,30 @@ def settling_runner(tmp_path, monkeypatch):
 def test_settling_run_is_kept_and_run_longer_when_short(tmp_path, monkeypatch):
     runner, engine = settling_runner(tmp_path, monkeypatch)
     step = 2e-12
-    for cut in (300e-12, 250e-12, 390e-12):
+    for cut in (300e-12, 250e-12, 336e-12):
         runner.stored_state(Settling(("a",), step, cut), "point")
-    assert [stop / PS for stop in engine.runs] == pytest.approx([400.0])
-    # 390 ps is still clear of the last step of a run to 400 ps; 397 ps is not
-    runner.stored_state(Settling(("a",), step, 397e-12), "point")
-    assert [stop / PS for stop in engine.runs] == pytest.approx([400.0, 800.0])
+    assert [stop / PS for stop in engine.runs] == pytest.approx([340.0])
+    # 336 ps is still clear of the last step of a run to 340 ps; 337 ps is not
+    runner.stored_state(Settling(("a",), step, 337e-12), "point")
+    assert [stop / PS for stop in engine.runs] == pytest.approx([340.0, 680.0])
     runner.stored_state(Settling(("b",), step, 300e-12), "point")
     assert len(engine.runs) == 3 and runner.settlings == 3
 
 
 def test_stored_states_are_bounded_and_dropped_with_the_deck(tmp_path, monkeypatch):
     runner, engine = settling_runner(tmp_path, monkeypatch)
-    for number in range(spice.STORED_STATES + 1):
+    # each state of the stand-in engine holds 2 x 11 values of 8 bytes
+    monkeypatch.setattr(spice, "STORED_BYTES", 3 * 176)
+    for number in range(4):
         runner.stored_state(Settling((str(number),), 2e-12, 300e-12), "point")
-    assert len(runner.states) == spice.STORED_STATES
+    assert [key[1] for key in runner.states] == [("1",), ("2",), ("3",)]
     runner.stored_state(Settling(("0",), 2e-12, 300e-12), "point")
-    assert len(engine.runs) == spice.STORED_STATES + 2
+    assert len(engine.runs) == 5
+
+    # one state larger than the bound is still kept
+    monkeypatch.setattr(spice, "STORED_BYTES", 100)
+    runner.stored_state(Settling(("4",), 2e-12, 300e-12), "point")
+    assert [key[1] for key in runner.states] == [("4",)]
     runner.load("* another deck\n.end", "other")
     assert runner.states == {}
 
@@ -409,3 +437,27 @@ def test_driven_nodes_of_the_edge_deck(header):
     found = cell("SDFHx1")
     deck = decks.render("edge", "SDFHx1_ASAP7_75t_R", corner, header, cells.inputs(found), cells.outputs(found))
     assert spice.driven_nodes(deck) == {"vdd", "vss", "clk", "d", "si", "se"}
+
+
+# a latch left near its balance point
+
+def test_unresolved_latch_is_not_passed_on_its_output_alone(tmp_path, monkeypatch):
+    # ENA falls 28.5 ps before CLK, about 0.3 ps inside the setup limit; GCLK stays low past the first stop, then rises
+    corner = config.corner(CORNER)
+    task = ConstraintTask("ICGx2_ASAP7_75t_R", corner, tuple(kit.read_header().items()), "setup", "fall", (5.0,), (40.0,), 0.72, pin="ENA")
+    found = cell("ICGx2")
+
+    def trial(folder):
+        runner = spice.Runner(tmp_path / "run", tmp_path / folder)
+        runner.load(decks.render("edge", task.cell, corner, dict(task.header), cells.inputs(found), cells.outputs(found)), "latch")
+        race = Race(runner, found, task, 5.0, 40.0, "GCLK", "latch")
+        plan, values = race.trial(28.5)
+        return characterize.failed(values, race.reference, plan, corner.vdd), values, runner
+
+    failed, values, runner = trial("product")
+    assert failed and values["highest"] > GLITCH * corner.vdd
+    assert runner.runs > 2
+
+    monkeypatch.setattr(characterize, "at_rest", lambda values, plan, vdd: characterize.settled(values, plan.level, vdd, "final"))
+    failed, values, runner = trial("output")
+    assert not failed and values["highest"] < GLITCH * corner.vdd
