@@ -343,6 +343,7 @@ class Runner:
         self.folder = Path(folder or BUILD / "run" / "main")
         self.cache = Path(cache or BUILD / "cache")
         self.engine, self.deck, self.runs, self.hits, self.settlings = None, None, 0, 0, 0
+        self.activity = ""
         self.digest, self.states = None, {}
 
     def load(self, deck, name):
@@ -387,15 +388,23 @@ class Runner:
         if found is None or not found.covers(settling.cut, settling.step):
             stop = settling.reach(found.times[-1] if found is not None else None)
             engine = self._engine()
+            started = time.monotonic()
             with self._in_folder():
                 found = engine.settle(f"{point}, settling run", settling.alters, settling.tran(stop), self.driven)
             self.settlings += 1
+            self._log("settling", time.monotonic() - started)
         self.states[key] = found
 
         # the oldest go first, and the newest is always kept
         while len(self.states) > 1 and sum(state.size for state in self.states.values()) > STORED_BYTES:
             self.states.pop(next(iter(self.states)))
         return found
+
+    def _log(self, kind, seconds):
+        """One line a run in the worker's run log, which the budget command reads."""
+        line = json.dumps({"kind": kind, "deck": self.name, "activity": self.activity, "seconds": round(seconds, 4)})
+        with (self.folder / "runs.jsonl").open("a") as log:
+            log.write(line + "\n")
 
     def point(self, point, alters, tran, values, optional=(), settling=None, rest=None):
         """Measured values of one point; `values` fills the template's .measure lines.
@@ -422,9 +431,11 @@ class Runner:
         engine = self._engine(with_initial(self.deck, initial) if initial else None)
         # ngspice works in the worker's own run folder, and the caller's folder is given back after it, so that
         # relative paths of the caller stay valid
+        started = time.monotonic()
         with self._in_folder():
             found = engine.simulate(point, alters, tran, measures, optional, initial, rest)
         self.runs += 1
+        self._log("transient", time.monotonic() - started)
         entry.parent.mkdir(parents=True, exist_ok=True)
         temporary = entry.with_suffix(f".{os.getpid()}.tmp")
         temporary.write_text(json.dumps({"values": found, "ngspice": self.engine.version, "deck": self.name, "point": str(point)}))
@@ -441,11 +452,6 @@ def _start(root, cache):
     global _runner
     name = multiprocessing.current_process().name.replace("ForkPoolWorker-", "w").replace("SpawnPoolWorker-", "w")
     _runner = Runner(Path(root) / name, cache)
-
-
-def _call(task):
-    function, argument = task
-    return function(_runner, argument)
 
 
 def runner():
@@ -468,20 +474,22 @@ def fan_out(function, arguments, jobs=None, label="runs"):
     root, cache = (BUILD / "run").resolve(), (BUILD / "cache").resolve()
     if count == 1 or len(arguments) <= 1:
         _start(root, cache)
+        _runner.activity = label
         for at, argument in enumerate(arguments):
             results[at] = function(_runner, argument)
             _progress(label, at + 1, len(arguments), started)
         return results
     context = multiprocessing.get_context("fork")
     with context.Pool(count, initializer=_start, initargs=(str(root), str(cache)), maxtasksperchild=None) as pool:
-        for done, (at, result) in enumerate(pool.imap_unordered(_indexed, [(at, function, argument) for at, argument in enumerate(arguments)]), 1):
+        for done, (at, result) in enumerate(pool.imap_unordered(_indexed, [(at, function, argument, label) for at, argument in enumerate(arguments)]), 1):
             results[at] = result
             _progress(label, done, len(arguments), started)
     return results
 
 
 def _indexed(task):
-    at, function, argument = task
+    at, function, argument, label = task
+    _runner.activity = label
     return at, function(_runner, argument)
 
 
