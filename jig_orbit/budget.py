@@ -98,8 +98,10 @@ def summary(runs, results, wall, cpu, cores):
     return lines
 
 
-def corner(corner_name, jobs, cell_names=CELLS):
-    """One direct corner built from an empty cache in a folder of its own; returns the summary lines."""
+def corner(corner_name, jobs, cell_names=CELLS, keep=None):
+    """One direct corner built from an empty cache in a folder of its own; returns the summary lines.
+
+    With `keep`, the cells' results are copied there."""
     config.corner(corner_name)
     with tempfile.TemporaryDirectory() as folder:
         environment = dict(os.environ, JIG_BUILD=folder, PYTHONPATH=str(Path(__file__).resolve().parent.parent))
@@ -114,6 +116,10 @@ def corner(corner_name, jobs, cell_names=CELLS):
             raise BudgetError(f"the build of {corner_name} failed with exit {done.returncode}")
         cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
         results = [json.loads((Path(folder) / "tables" / f"{name}.json").read_text()) for name in cell_names]
+        if keep:
+            Path(keep).mkdir(parents=True, exist_ok=True)
+            for name, result in zip(cell_names, results):
+                (Path(keep) / f"{name}.json").write_text(json.dumps(result, indent=1))
         return summary(read_runs(Path(folder) / "run"), results, wall, cpu, sorted(os.sched_getaffinity(0)))
 
 
@@ -127,6 +133,7 @@ def main(argv=None):
     whole.add_argument("--corner", default="tt_0p70v_25c")
     whole.add_argument("-j", "--jobs", type=int, default=2)
     whole.add_argument("--cell", action="append", help="a cell to build instead of all seven")
+    whole.add_argument("--keep", help="a folder for the cells' results")
     args = parser.parse_args(argv)
     try:
         if args.command == "slowest":
@@ -135,7 +142,7 @@ def main(argv=None):
                 print(f"{args.cell} at {args.corner}, 320 ps, {load:g} fF, output {edge}: {seconds:.2f} s for {runs} transient(s) "
                       f"and {settlings} settling run(s), delay {delay:.1f} ps, slew {out_slew:.1f} ps, window {window:.0f} ps")
         else:
-            for line in corner(args.corner, args.jobs, args.cell or CELLS):
+            for line in corner(args.corner, args.jobs, args.cell or CELLS, args.keep):
                 print(line)
     except (BudgetError, config.ConfigError, kit.KitError, characterize.CharacterizeError, spice.SpiceError) as error:
         print(f"jig_orbit.budget: {error}", file=sys.stderr)
