@@ -176,7 +176,7 @@ Each sequence starts with a prefix, which sets the cell's state and is simulated
 
 The two trial edges of a setup or hold run come in either order, and the cut is placed before the earlier one. A delay run stops a window after its measured edge. When the output has not settled before the edge, the time from the prefix to the edge (the lead) is doubled, and when it has not settled at the stop, the window is doubled. Both grow up to the doublings limit, and then the run raises.
 
-A setup or hold trial stops once its result is decided and the cell has come to rest. Its decision time is the latest, over the trial's edges, of the end of the edge and of its input crossing plus the push-out limit times the reference delay. The output is watched for movement from the push-out limit times the reference delay plus two reference slews after the trigger's crossing where it must switch, or from just before the first edge where it must keep its level. The stop follows the decision time, or the start of the watched span where that is later, by the trial tail limit. A trial that has failed by its stop (no output edge, one past the push-out limit, or a move past the movement limit) is kept as it is. Otherwise the output must be within the settled limit of its rail at the stop, and no node of the cell may have moved by more than that limit over the last reference slew. If either test fails, the trial is repeated with the watched span doubled, up to the doublings limit, and then raises, so a trial that has not come to rest never passes.
+A setup or hold trial stops once its result is decided and the cell has come to rest. Its decision time is the latest, over the trial's edges, of the end of the edge and of its input crossing plus the push-out limit times the reference delay. The output is watched for movement from the push-out limit times the reference delay plus two reference slews after the trigger's crossing where it must switch, or from just before the first edge where it must keep its level. The stop follows the decision time, or the start of the watched span where that is later, by the trial tail limit. A trial that has failed by its stop (no output edge, one past the push-out limit, or a move past the movement limit) is kept as it is. Otherwise the output must be within the settled limit of its rail at the stop, and no node of the cell may have moved by more than that limit over the last reference slew. If either test fails, the trial is repeated with the watched span doubled, up to the doublings limit. A trial that has still not come to rest fails, because such a cell sits near its balance point, so the search moves away from it and a trial that has not come to rest never passes.
 
 The second test is needed because a latch left near its balance point can hold the output still well past the push-out bound and only then let it go. In ICGx2 at tt_0p70v_25c, with 5 ps ENA and 40 ps CLK slews, an ENA fall 28.5 ps before the clock keeps GCLK low past the first stop and then lets it rise. The output test alone passes that trial, and the node test fails it (``tests/test_stored_state.py``).
 

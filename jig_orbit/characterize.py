@@ -659,6 +659,8 @@ def judge(values, reference, plan, vdd):
     """Whether a race trial stored the value in time: delay within the push-out bound where the output must move,
     then no move past the glitch bound from where it must stand still."""
     garbled(values, plan)
+    if values.get("unsettled"):
+        return False
     if plan.output_edge:
         if values["delay"] is None or values["delay"] / PS > PUSHOUT * reference:
             return False
@@ -672,10 +674,10 @@ def judge(values, reference, plan, vdd):
 def margin(values, reference, plan, vdd):
     """The largest normalised criterion of a race trial: push-out ratio less PUSHOUT where the output must move,
     and movement over the supply less GLITCH. It is at most 0 exactly when `judge` passes, and infinite where the
-    value was not stored (no output edge, or a final level off by more than GLITCH)."""
+    value was not stored (no output edge, a final level off by more than GLITCH, or a cell that never came to rest)."""
     garbled(values, plan)
     level = vdd if plan.level else 0.0
-    if plan.output_edge and values["delay"] is None:
+    if values.get("unsettled") or plan.output_edge and values["delay"] is None:
         return math.inf
     if abs(values["final"] - level) > GLITCH * vdd:
         return math.inf
@@ -794,8 +796,9 @@ class Race:
             if failed(values, self.reference, plan, task.corner.vdd) or at_rest(values, plan, task.corner.vdd):
                 return plan, values
             stop += (stop - watch)
-        raise CharacterizeError(f"{point}: the cell had not come to rest at the stop after {WINDOW_DOUBLINGS} doublings "
-                                f"of the watched span")
+        # a cell still moving after every doubling sits near its balance point, so the trial counts as a failure and
+        # the search moves away from it
+        return plan, dict(values, unsettled=True)
 
     def margin(self, gap):
         plan, values = self.trial(gap)

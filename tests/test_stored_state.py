@@ -307,11 +307,19 @@ def test_failed_trial_is_not_run_longer(header, answer):
 
 
 @pytest.mark.parametrize("unsettled", [(52.0, 0.05, 0.0, 0.05), (52.0, 0.0, 0.0, 0.0, 0.05)])
-def test_trial_that_never_comes_to_rest_raises(header, unsettled):
+def test_trial_that_never_comes_to_rest_fails(header, unsettled):
     race, runner = race_with([unsettled] * (WINDOW_DOUBLINGS + 1))
-    with pytest.raises(CharacterizeError, match=f"had not come to rest at the stop after {WINDOW_DOUBLINGS} doublings"):
-        race.trial(20.0)
-    assert len(runner.calls) == 1 + WINDOW_DOUBLINGS + 1
+    plan, values = race.trial(20.0)
+    assert values["unsettled"] and len(runner.calls) == 1 + WINDOW_DOUBLINGS + 1
+    assert not characterize.judge(values, race.reference, plan, race.task.corner.vdd)
+    assert characterize.margin(values, race.reference, plan, race.task.corner.vdd) == math.inf
+
+
+@pytest.mark.parametrize("unsettled", [(52.0, 0.05, 0.0, 0.05), (52.0, 0.0, 0.0, 0.0, 0.05)])
+def test_trial_that_comes_to_rest_at_the_last_doubling_passes(header, unsettled):
+    race, runner = race_with([unsettled] * WINDOW_DOUBLINGS + [PASS])
+    plan, values = race.trial(20.0)
+    assert "unsettled" not in values and len(runner.calls) == 1 + WINDOW_DOUBLINGS + 1
 
 
 # stored state
