@@ -220,6 +220,7 @@ class TableTask:
     loads: tuple
     arc: int = 0
     variant: int = 0
+    known: tuple = ()  # ((slew, load), (delay, slew)) already measured at this corner
 
 
 def delay_table(runner, task):
@@ -233,6 +234,10 @@ def delay_table(runner, task):
     deck = decks.render("edge", task.cell, task.corner, header, cells.inputs(cell), cells.outputs(cell))
     runner.load(deck, f"edge/{task.cell}/{task.corner.name}/{arc.related_pin}-{arc.pin}/{task.variant}/{task.output_edge}")
     sequence = SEQUENCES[arc.sequence]
+    known = dict(task.known)
+    if stray := [point for point in known if point[0] not in task.slews or point[1] not in task.loads]:
+        raise CharacterizeError(f"{task.cell} at {task.corner.name}: a known point at slew {stray[0][0]:g} ps, load {stray[0][1]:g} fF "
+                                "is not on the index of its table")
     delays, slews = [], []
     scale = (0.7 / task.corner.vdd) ** 3
     for slew in task.slews:
@@ -241,7 +246,11 @@ def delay_table(runner, task):
             build = lambda lead: sequence(cell, task.corner, header, slew, task.output_edge, lead, variant)
             guess = (last * 1.3 * load / before if last else scale * (60.0 + 8.0 * load)) + 10.0
             point = f"slew {slew:g} ps, load {load:g} fF"
-            delay, out_slew, used = measure_edge(runner, point, build, task.corner, header, slew, load, arc.pin, guess)
+            # a known point is not run again but still sets the window guess of the point after it
+            if (slew, load) in known:
+                delay, out_slew = known[slew, load]
+            else:
+                delay, out_slew, used = measure_edge(runner, point, build, task.corner, header, slew, load, arc.pin, guess)
             last, before = delay + 1.6 * out_slew, load
             row_delay.append(delay)
             row_slew.append(out_slew)
