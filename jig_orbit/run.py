@@ -41,17 +41,30 @@ def misses(direct, estimate):
 # delay and slew tables
 
 def arc_measure(name, arc_number, arc, corner, header, jobs):
-    """A function of (slews, loads) giving both edges' delay and slew tables, the slowest side state kept point by point."""
-    def measure(slews, loads, label):
+    """A function of (slews, loads) giving both edges' delay and slew tables, the slowest side state kept point by point.
+
+    With `known`, a map of (side state, edge) to {(slew, load): (delay, slew)}, only the points it lacks are run, and it
+    takes every new point."""
+    states = range(len(arc.variants))
+
+    def measure(slews, loads, label, known=None):
+        known = {} if known is None else known
+        held = {(variant, edge): known.setdefault((variant, edge), {}) for variant in states for edge in EDGES}
+
         # one task a slew row, so that the rows of a table share the workers
-        keys = [(variant, edge, slew) for variant in range(len(arc.variants)) for edge in EDGES for slew in slews]
-        tasks = [characterize.TableTask(name, corner, header, edge, (slew,), tuple(loads), arc_number, variant)
+        keys = [(variant, edge, slew) for variant in states for edge in EDGES for slew in slews
+                if any((slew, load) not in held[variant, edge] for load in loads)]
+        tasks = [characterize.TableTask(name, corner, header, edge, (slew,), tuple(loads), arc_number, variant,
+                                        tuple(((slew, load), held[variant, edge][slew, load]) for load in loads if (slew, load) in held[variant, edge]))
                  for variant, edge, slew in keys]
-        found = dict(zip(keys, spice.fan_out(characterize.delay_table, tasks, jobs, f"{name} {arc.related_pin}-{arc.pin} {label}")))
-        rows = {(variant, edge): {kind: [found[variant, edge, slew][kind][0] for slew in slews] for kind in ("delay", "slew")}
-                for variant in range(len(arc.variants)) for edge in EDGES}
-        return {edge: {kind: characterize.worst_of([rows[variant, edge][kind] for variant in range(len(arc.variants))])
-                       for kind in ("delay", "slew")} for edge in EDGES}
+        if tasks:
+            found = spice.fan_out(characterize.delay_table, tasks, jobs, f"{name} {arc.related_pin}-{arc.pin} {label}")
+            for (variant, edge, slew), table in zip(keys, found):
+                for load, delay, out_slew in zip(loads, table["delay"][0], table["slew"][0]):
+                    held[variant, edge][slew, load] = (delay, out_slew)
+        return {edge: {kind: characterize.worst_of([[[held[variant, edge][slew, load][position] for load in loads] for slew in slews]
+                                                    for variant in states])
+                       for position, kind in enumerate(("delay", "slew"))} for edge in EDGES}
     return measure
 
 
@@ -93,36 +106,92 @@ def refine(measure, slews, loads, tables, grow=True):
     return new_slews, new_loads, worst, len(suspects)
 
 
-def arc_tables(name, cell, corner, header, grid, jobs, refine_grid, fixed=None):
-    """Delay and slew tables of every arc. With `fixed` indices (shared by every corner) the grid is checked once and not grown."""
-    found = []
-    for number, arc in enumerate(cells.arcs(cell)):
-        measure = arc_measure(name, number, arc, corner, header, jobs)
-        if fixed:
-            slews, loads, rounds = list(fixed[number]["index_1"]), list(fixed[number]["index_2"]), 0
-        else:
-            slews, loads, rounds = list(grid["delay_slew"]), list(loads_for(cell, grid)), REFINE_ROUNDS
-        history = []
+def extended(old, new, what):
+    """`new`, checked to hold every point of `old`."""
+    if lost := sorted(set(old) - set(new)):
+        raise characterize.CharacterizeError(f"{what}: the new index drops {', '.join(f'{value:g}' for value in lost)}, "
+                                             "so points of another index would be mixed into the table")
+    return sorted(new)
+
+
+class ArcBuild:
+    """One arc at one corner: its index, every point run so far in each side state and edge, and its grid history."""
+
+    def __init__(self, name, number, arc, corner, header, jobs, slews, loads):
+        self.name, self.arc, self.corner = name, arc, corner
+        self.measure = arc_measure(name, number, arc, corner, header, jobs)
+        self.slews, self.loads = list(slews), list(loads)
+        self.known, self.history, self.checked, self.tables = {}, [], None, None
+
+    @property
+    def index(self):
+        return list(self.slews), list(self.loads)
+
+    def extend(self, index):
+        what = f"{self.name} {self.arc.related_pin} to {self.arc.pin} at {self.corner.name}"
+        self.slews, self.loads = extended(self.slews, index[0], what), extended(self.loads, index[1], what)
+
+    def fill(self):
+        """The tables on the current index, running only the points not yet known."""
+        self.tables = self.measure(self.slews, self.loads, "delay", self.known)
+
+    def check(self, grow):
+        """The index that refinement grows the table to, or None where interpolation holds at every cell centre."""
+        slews, loads, worst, suspects = refine(self.measure, self.slews, self.loads, self.tables, grow)
+        self.history.append({"slews": list(self.slews), "loads": list(self.loads), "worst_centre_miss_pct": round(100 * worst, 3),
+                             "cells_missing": suspects})
+        if not suspects:
+            self.checked = self.index
+            return None
+        return slews, loads
+
+    def failure(self, rounds):
+        last = self.history[-1]
+        return characterize.CharacterizeError(f"{self.name} {self.arc.related_pin} to {self.arc.pin} at {self.corner.name}: linear "
+                                              f"interpolation still misses the centre runs by up to {last['worst_centre_miss_pct']:.2f} % "
+                                              f"in {last['cells_missing']} table cells after {rounds} rounds")
+
+    def entry(self):
+        arc, tables = self.arc, self.tables
+        return {"pin": arc.pin, "related_pin": arc.related_pin, "timing_type": arc.timing_type, "timing_sense": arc.timing_sense,
+                "index_1": list(self.slews), "index_2": list(self.loads),
+                "cell_rise": tables["rise"]["delay"], "rise_transition": tables["rise"]["slew"],
+                "cell_fall": tables["fall"]["delay"], "fall_transition": tables["fall"]["slew"],
+                "side_states": len(arc.variants), "grid": self.history}
+
+
+def settle_arcs(builds, rounds):
+    """Run, check and grow each arc until its check holds; the last of `rounds` growths is checked and not grown again.
+    A table whose current index has already passed its check at this corner is not checked again."""
+    for build in builds:
         for round_number in range(rounds + 1):
-            tables = measure(slews, loads, "delay")
-            if not refine_grid:
+            build.fill()
+            if build.checked == build.index:
                 break
-            new_slews, new_loads, worst, suspects = refine(measure, slews, loads, tables, round_number < rounds)
-            history.append({"slews": slews, "loads": loads, "worst_centre_miss_pct": round(100 * worst, 3), "cells_missing": suspects})
-            # the last round's table is checked but not grown again
-            if (new_slews, new_loads) == (slews, loads):
+            grown = build.check(round_number < rounds)
+            if grown is None:
                 break
-            slews, loads = new_slews, new_loads
-        if history and history[-1]["cells_missing"]:
-            raise characterize.CharacterizeError(f"{name} {arc.related_pin} to {arc.pin} at {corner.name}: linear interpolation still "
-                                                 f"misses the centre runs by up to {history[-1]['worst_centre_miss_pct']:.2f} % in "
-                                                 f"{history[-1]['cells_missing']} table cells after {rounds} rounds")
-        found.append({"pin": arc.pin, "related_pin": arc.related_pin, "timing_type": arc.timing_type, "timing_sense": arc.timing_sense,
-                      "index_1": slews, "index_2": loads,
-                      "cell_rise": tables["rise"]["delay"], "rise_transition": tables["rise"]["slew"],
-                      "cell_fall": tables["fall"]["delay"], "fall_transition": tables["fall"]["slew"],
-                      "side_states": len(arc.variants), "grid": history})
-    return found
+            if round_number == rounds or grown == build.index:
+                raise build.failure(rounds)
+            build.extend(grown)
+
+
+def arc_builds(name, cell, corner, header, grid, jobs, refine_grid, fixed=None):
+    """Delay and slew tables of every arc. With `fixed` indices (shared by every corner) the grid is checked once and not grown."""
+    builds = []
+    for number, arc in enumerate(cells.arcs(cell)):
+        index = (fixed[number]["index_1"], fixed[number]["index_2"]) if fixed else (grid["delay_slew"], loads_for(cell, grid))
+        builds.append(ArcBuild(name, number, arc, corner, header, jobs, *index))
+    if refine_grid:
+        settle_arcs(builds, 0 if fixed else REFINE_ROUNDS)
+    else:
+        for build in builds:
+            build.fill()
+    return builds
+
+
+def arc_tables(name, cell, corner, header, grid, jobs, refine_grid, fixed=None):
+    return [build.entry() for build in arc_builds(name, cell, corner, header, grid, jobs, refine_grid, fixed)]
 
 
 # setup and hold tables
@@ -136,95 +205,154 @@ def check_points(data_index, clock_index):
     return points
 
 
-def constraint_groups(name, cell, corner, header, grid, load, jobs, fixed=None):
-    """Setup and hold tables, the larger side state kept point by point, checked between index points and grown
-    where interpolation misses by more than the bound. With `fixed` indices the check runs once and nothing grows."""
-    groups = {}
-    for check in cells.checks(cell):
-        if fixed:
-            data, clock = fixed[f"{check.pin}/{check.kind}"]["index_1"], fixed[f"{check.pin}/{check.kind}"]["index_2"]
+def grown_index(data, clock, missed):
+    """The indices that a check's missed points add: the geometric midpoint of each bent interval, and both
+    midpoints of a missed centre only where no edge of its cell missed."""
+    data_middles, clock_middles = geometric_midpoints(data), geometric_midpoints(clock)
+    bent_data = {at for axis, at in missed if axis == "data"}
+    bent_clock = {at for axis, at in missed if axis == "clock"}
+    data, clock = list(data), list(clock)
+    for axis, at in missed:
+        if axis == "both" and (at[0] in bent_data or at[1] in bent_clock):
+            continue
+        if axis in ("data", "both"):
+            data.append(data_middles[at[0] if axis == "both" else at])
+        if axis in ("clock", "both"):
+            clock.append(clock_middles[at[1] if axis == "both" else at])
+    return sorted(set(data)), sorted(set(clock))
+
+
+class GroupBuild:
+    """One setup or hold group at one corner: its index, every point bisected so far in each side state and edge, and its check history."""
+
+    def __init__(self, name, check, corner, header, load, data, clock):
+        self.name, self.check, self.corner, self.header, self.load = name, check, corner, header, load
+        self.data, self.clock = list(data), list(clock)
+        self.known, self.history, self.checked, self.tables, self.trials = {}, [], None, {}, 0
+
+    @property
+    def index(self):
+        return list(self.data), list(self.clock)
+
+    @property
+    def key(self):
+        return f"{self.check.pin}/{self.check.kind}"
+
+    def extend(self, index):
+        what = f"{self.name} {self.check.kind} of {self.check.pin} at {self.corner.name}"
+        self.data, self.clock = extended(self.data, index[0], what), extended(self.clock, index[1], what)
+
+    def states(self):
+        return [(variant, edge) for variant in range(len(self.check.variants)) for edge in EDGES]
+
+    def missing(self, variant, edge):
+        known = self.known.get((variant, edge), {})
+        return any((x, y) not in known for x in self.data for y in self.clock)
+
+    def task(self, variant, edge):
+        known = self.known.get((variant, edge), {})
+        return characterize.ConstraintTask(self.name, self.corner, self.header, self.check.kind, edge, tuple(self.data), tuple(self.clock),
+                                           self.load, tuple(((x, y), known[x, y]) for x in self.data for y in self.clock if (x, y) in known),
+                                           self.check.pin, variant)
+
+    def failure(self, rounds):
+        return characterize.CharacterizeError(f"{self.name} {self.check.kind} of {self.check.pin} at {self.corner.name}: interpolation "
+                                              f"still misses after {rounds} rounds: " + "; ".join(self.history[-1]["missed"]))
+
+    def entry(self):
+        check = self.check
+        return {"pin": check.pin, "related_pin": check.related_pin, "timing_type": check.timing_type,
+                "index_1": list(self.data), "index_2": list(self.clock),
+                "rise_constraint": self.tables["rise"], "fall_constraint": self.tables["fall"],
+                "side_states": len(check.variants), "bisection_trials": self.trials, "check": self.history}
+
+
+def fill_groups(name, builds, jobs):
+    """Bisect, in one batch, every point of the groups' indices that is not yet known."""
+    keys = [(build, variant, edge) for build in builds for variant, edge in build.states() if build.missing(variant, edge)]
+    found = spice.fan_out(characterize.constraint_table, [build.task(variant, edge) for build, variant, edge in keys], jobs,
+                          f"{name} constraints") if keys else []
+    for (build, variant, edge), result in zip(keys, found):
+        build.trials += result["trials"]
+        known = build.known.setdefault((variant, edge), {})
+        for i, x in enumerate(build.data):
+            for j, y in enumerate(build.clock):
+                known[x, y] = result["values"][i][j]
+    for build in builds:
+        build.tables = {edge: characterize.worst_of([[[build.known[variant, edge][x, y] for y in build.clock] for x in build.data]
+                                                     for variant in range(len(build.check.variants))]) for edge in EDGES}
+
+
+def check_groups(name, builds, jobs):
+    """One two-sided test per check point and side state, in one batch; the kept table must bound the slowest state.
+    Returns, for each group, the index that its misses grow it to, or None where it holds."""
+    keys = [(build, variant, edge) for build in builds for variant, edge in build.states()]
+    checks, places = [], []
+    for build, variant, edge in keys:
+        points = check_points(build.data, build.clock)
+        table = build.tables[edge]
+        checks.append(characterize.ConstraintCheck(build.task(variant, edge), tuple((x, y, lookup(build.data, build.clock, table, x, y))
+                                                                                     for _, _, x, y in points), CONSTRAINT_BOUND))
+        places.append(points)
+    results = spice.fan_out(characterize.constraint_check, checks, jobs, f"{name} constraint check") if checks else []
+    verdicts = {}
+    for (build, variant, edge), points, result in zip(keys, places, results):
+        for place, outcome in zip(points, result):
+            entry = verdicts.setdefault((id(build), edge, place), {"above": True, "below": False, "outcome": outcome})
+            entry["above"] = entry["above"] and outcome["passes_above"]
+            entry["below"] = entry["below"] or outcome["fails_below"]
+
+    grown = []
+    for build in builds:
+        missed = [(place, edge, entry) for (other, edge, place), entry in verdicts.items()
+                  if other == id(build) and not (entry["above"] and entry["below"])]
+        build.history.append({"data_index": list(build.data), "clock_index": list(build.clock),
+                              "points_checked": len(check_points(build.data, build.clock)),
+                              "missed": [f"{edge} at data {entry['outcome']['data_slew']:g} ps, clock {entry['outcome']['clock_slew']:g} ps: "
+                                         f"table {entry['outcome']['table']:.2f} ps " + ("pessimistic" if entry["above"] else "optimistic")
+                                         + f" by more than {CONSTRAINT_BOUND:g} ps" for _, edge, entry in missed]})
+        if not missed:
+            build.checked = build.index
+            grown.append(None)
         else:
-            data, clock = grid["constraint_slew"], grid["constraint_slew"]
-        groups[check.pin, check.kind] = {"check": check, "data": list(data), "clock": list(clock),
-                                         "known": {}, "history": [], "open": True, "tables": {}}
-    rounds = 0 if fixed else CONSTRAINT_ROUNDS
+            grown.append(grown_index(build.data, build.clock, [(axis, at) for (axis, at, _, _), _, _ in missed]))
+    return grown
+
+
+def settle_groups(name, builds, jobs, rounds):
+    """Bisect, check and grow every group until its check holds, at most `rounds` growths; the groups share each batch.
+    A group whose current index has already passed its check at this corner is not checked again."""
+    waiting = list(builds)
     for round_number in range(rounds + 1):
-        keys = [(key, variant, edge) for key, group in groups.items() if group["open"]
-                for variant in range(len(group["check"].variants)) for edge in EDGES]
-        tasks = [characterize.ConstraintTask(name, corner, header, key[1], edge, tuple(groups[key]["data"]), tuple(groups[key]["clock"]),
-                                             load, tuple(groups[key]["known"].get((variant, edge), {}).items()), key[0], variant)
-                 for key, variant, edge in keys]
-        found = dict(zip(keys, spice.fan_out(characterize.constraint_table, tasks, jobs, f"{name} constraints")))
-        for (key, variant, edge), result in found.items():
-            groups[key]["trials"] = groups[key].get("trials", 0) + result["trials"]
-        for (key, variant, edge), result in found.items():
-            group = groups[key]
-            known = group["known"].setdefault((variant, edge), {})
-            for i, x in enumerate(group["data"]):
-                for j, y in enumerate(group["clock"]):
-                    known[x, y] = result["values"][i][j]
-        for key, group in groups.items():
-            if group["open"]:
-                states = range(len(group["check"].variants))
-                group["tables"] = {edge: characterize.worst_of([found[key, variant, edge]["values"] for variant in states]) for edge in EDGES}
-
-        # one two-sided test per check point and side state; the kept table must bound the slowest state
-        checks, places = [], []
-        for (key, variant, edge), task in zip(keys, tasks):
-            group = groups[key]
-            points = check_points(group["data"], group["clock"])
-            table = group["tables"][edge]
-            checks.append(characterize.ConstraintCheck(task, tuple((x, y, lookup(group["data"], group["clock"], table, x, y))
-                                                                   for _, _, x, y in points), CONSTRAINT_BOUND))
-            places.append(points)
-        results = spice.fan_out(characterize.constraint_check, checks, jobs, f"{name} constraint check")
-        verdicts = {}
-        for (key, variant, edge), points, result in zip(keys, places, results):
-            for place, outcome in zip(points, result):
-                entry = verdicts.setdefault((key, edge, place), {"above": True, "below": False, "outcome": outcome})
-                entry["above"] = entry["above"] and outcome["passes_above"]
-                entry["below"] = entry["below"] or outcome["fails_below"]
-
-        for key, group in groups.items():
-            if not group["open"]:
+        fill_groups(name, waiting, jobs)
+        waiting = [build for build in waiting if build.checked != build.index]
+        still = []
+        for build, grown in zip(waiting, check_groups(name, waiting, jobs)):
+            if grown is None:
                 continue
-            missed = [(place, edge, entry) for (other, edge, place), entry in verdicts.items()
-                      if other == key and not (entry["above"] and entry["below"])]
-            group["history"].append({"data_index": list(group["data"]), "clock_index": list(group["clock"]),
-                                     "points_checked": len(check_points(group["data"], group["clock"])),
-                                     "missed": [f"{edge} at data {entry['outcome']['data_slew']:g} ps, clock {entry['outcome']['clock_slew']:g} ps: "
-                                                f"table {entry['outcome']['table']:.2f} ps " + ("pessimistic" if entry["above"] else "optimistic")
-                                                + f" by more than {CONSTRAINT_BOUND:g} ps" for _, edge, entry in missed]})
-            if not missed:
-                group["open"] = False
-                continue
-            if round_number == rounds:
-                raise characterize.CharacterizeError(f"{name} {key[1]} of {key[0]} at {corner.name}: interpolation still misses after "
-                                                     f"{rounds} rounds: " + "; ".join(group["history"][-1]["missed"]))
-
-            # a centre miss adds both midpoints only where no edge of its cell shows the bent axis
-            data_middles, clock_middles = geometric_midpoints(group["data"]), geometric_midpoints(group["clock"])
-            bent_data = {at for (axis, at, _, _), _, _ in missed if axis == "data"}
-            bent_clock = {at for (axis, at, _, _), _, _ in missed if axis == "clock"}
-            for (axis, at, _, _), _, _ in missed:
-                if axis == "both" and (at[0] in bent_data or at[1] in bent_clock):
-                    continue
-                if axis in ("data", "both"):
-                    group["data"].append(data_middles[at[0] if axis == "both" else at])
-                if axis in ("clock", "both"):
-                    group["clock"].append(clock_middles[at[1] if axis == "both" else at])
-            group["data"], group["clock"] = sorted(set(group["data"])), sorted(set(group["clock"]))
-        if not any(group["open"] for group in groups.values()):
+            if round_number == rounds or grown == build.index:
+                raise build.failure(rounds)
+            build.extend(grown)
+            still.append(build)
+        waiting = still
+        if not waiting:
             break
 
-    constraints = []
-    for (pin, kind), group in groups.items():
-        check = group["check"]
-        constraints.append({"pin": pin, "related_pin": check.related_pin, "timing_type": check.timing_type,
-                            "index_1": group["data"], "index_2": group["clock"],
-                            "rise_constraint": group["tables"]["rise"], "fall_constraint": group["tables"]["fall"],
-                            "side_states": len(check.variants), "bisection_trials": group.get("trials", 0), "check": group["history"]})
-    return constraints
+
+def group_builds(name, cell, corner, header, grid, load, jobs, fixed=None):
+    """Setup and hold tables, the larger side state kept point by point, checked between index points and grown
+    where interpolation misses by more than the bound. With `fixed` indices the check runs once and nothing grows."""
+    builds = []
+    for check in cells.checks(cell):
+        key = f"{check.pin}/{check.kind}"
+        index = (fixed[key]["index_1"], fixed[key]["index_2"]) if fixed else (grid["constraint_slew"], grid["constraint_slew"])
+        builds.append(GroupBuild(name, check, corner, header, load, *index))
+    settle_groups(name, builds, jobs, 0 if fixed else CONSTRAINT_ROUNDS)
+    return builds
+
+
+def constraint_groups(name, cell, corner, header, grid, load, jobs, fixed=None):
+    return [build.entry() for build in group_builds(name, cell, corner, header, grid, load, jobs, fixed)]
 
 
 # pin capacitance
@@ -237,24 +365,32 @@ def capacitance_tasks(name, cell, corner, header, slews, load):
 
 # whole cell
 
-def characterize_cell(name, corner, grid, jobs, refine_grid=True, fixed=None):
-    cell = config.cell(name)
-    header = tuple(kit.read_header().items())
-    started = time.monotonic()
-    arcs = arc_tables(name, cell, corner, header, grid, jobs, refine_grid, fixed and fixed["arcs"])
+def pin_entries(name, cell, corner, header, grid, arcs, jobs):
+    """Every input's capacitance at the lightest load of the arcs, and every output's max_capacitance, the largest load."""
     light = min(arc["index_2"][0] for arc in arcs)
-    constraints = constraint_groups(name, cell, corner, header, grid, light, jobs, fixed and fixed["constraints"]) if cells.checks(cell) else []
-
     pins = {}
     tasks = capacitance_tasks(name, cell, corner, header, grid["delay_slew"], light)
     for task, found in zip(tasks, spice.fan_out(characterize.capacitance, tasks, jobs, f"{name} capacitance")):
         pins[task.pin] = {"direction": "input"} | found
     for pin in cells.outputs(cell):
         pins[pin] = {"direction": "output", "max_capacitance": max(arc["index_2"][-1] for arc in arcs)}
+    return pins
 
+
+def cell_result(name, cell, corner, arcs, constraints, pins, seconds):
     return cell | {"cell": name, "corner": {"name": corner.name, "vdd": corner.vdd, "temp": corner.temp},
-                   "area": kit.area(name), "pins": pins, "arcs": arcs, "constraints": constraints,
-                   "seconds": round(time.monotonic() - started, 1)}
+                   "area": kit.area(name), "pins": pins, "arcs": arcs, "constraints": constraints, "seconds": round(seconds, 1)}
+
+
+def characterize_cell(name, corner, grid, jobs, refine_grid=True, fixed=None):
+    cell = config.cell(name)
+    header = tuple(kit.read_header().items())
+    started = time.monotonic()
+    arcs = arc_tables(name, cell, corner, header, grid, jobs, refine_grid, fixed and fixed["arcs"])
+    light = min(arc["index_2"][0] for arc in arcs)
+    constraints = constraint_groups(name, cell, corner, header, grid, light, jobs, fixed and fixed["constraints"])
+    pins = pin_entries(name, cell, corner, header, grid, arcs, jobs)
+    return cell_result(name, cell, corner, arcs, constraints, pins, time.monotonic() - started)
 
 
 def shared_indices(path, names):
