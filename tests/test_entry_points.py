@@ -62,6 +62,29 @@ def test_run_refuses_a_file_as_its_folder(tmp_path):
     assert out.read_text() == ""
 
 
+# corners
+
+@pytest.mark.parametrize("cell, fit, named", [
+    (FLOP, ["tt_0p56v_25c", "tt_0p7v_25c"], ["tt_0p7v_25c"]),
+    (FLOP, ["tt_0p56v_25c", "tt_0p70v_m40c", "tt_0p77v_125c"], ["0.56 V and -40 C"]),
+    (FLOP, ["tt_0p56v_25c", "tt_0p77v_125c", "tt_0p56v_25c"], ["tt_0p56v_25c", "twice"]),
+    ("NOSUCHx1_ASAP7_75t_R", ["tt_0p56v_25c", "tt_0p77v_125c"], ["NOSUCHx1_ASAP7_75t_R"]),
+])
+def test_corners_refuses_before_making_its_folder(tmp_path, cell, fit, named):
+    out = tmp_path / "tables"
+    refused(run("corners", "--profile", "sample", "--cell", cell, "--fit", *fit, "--out", out, "-j", 1), *named)
+    assert not out.exists()
+
+
+def test_corners_refuses_a_file_as_a_corner_folder(tmp_path):
+    out = tmp_path / "tables"
+    out.mkdir()
+    (out / "tt_0p77v_125c").write_text("")
+    refused(run("corners", "--profile", "sample", "--cell", FLOP, "--fit", "tt_0p56v_25c", "tt_0p77v_125c", "--out", out, "-j", 1),
+            out / "tt_0p77v_125c", "is a file")
+    assert (out / "tt_0p77v_125c").read_text() == "" and not (out / "tt_0p56v_25c").exists()
+
+
 # write
 
 def test_fragment_of_a_cell_not_in_the_list(tmp_path):
