@@ -48,30 +48,18 @@ SAMPLE_LIBS := build/sample/lib/jig_orbit_tt_0p70v_25c.lib build/sample/lib/jig_
 SAMPLE_HELDOUT := $(foreach cell,$(SAMPLE_CELLS),build/sample/heldout/$(SAMPLE_PREDICTED)/$(cell).json)
 SAMPLE_TABLES := $(foreach corner,$(SAMPLE_FIT) $(SAMPLE_PREDICTED),$(foreach cell,$(SAMPLE_CELLS),build/sample/tables/$(corner)/$(cell).json))
 SAMPLE_FRAGMENTS := $(foreach corner,tt_0p70v_25c $(SAMPLE_PREDICTED),$(foreach cell,$(SAMPLE_CELLS),build/sample/lib/$(corner)/$(cell).lib))
-SAMPLE_STEPS := $(foreach corner,$(SAMPLE_FIT),$(foreach cell,$(SAMPLE_CELLS),build/sample/refined/$(corner)/$(cell).json)) \
-	$(foreach cell,$(SAMPLE_CELLS),build/sample/index/$(cell).json)
 
 # every step is named, so that make keeps each and rebuilds none that is up to date
-sample: $(SAMPLE_STEPS) $(SAMPLE_TABLES) $(SAMPLE_FRAGMENTS) $(SAMPLE_LIBS) $(SAMPLE_VIEWS) $(foreach cell,$(SAMPLE_CELLS),build/sample/verilog/$(cell).ok) $(SAMPLE_HELDOUT)
+sample: $(SAMPLE_TABLES) $(SAMPLE_FRAGMENTS) $(SAMPLE_LIBS) $(SAMPLE_VIEWS) $(foreach cell,$(SAMPLE_CELLS),build/sample/verilog/$(cell).ok) $(SAMPLE_HELDOUT)
 
 # the predicted library alone, without its held-out runs
 sample-predicted: $(filter build/sample/tables/$(SAMPLE_PREDICTED)/%,$(SAMPLE_TABLES)) $(filter build/sample/lib/$(SAMPLE_PREDICTED)/%,$(SAMPLE_FRAGMENTS)) build/sample/lib/jig_orbit_$(SAMPLE_PREDICTED).lib
 
-# refined per corner, then rebuilt on indices shared by every fit corner
-define sample_corner
-build/sample/refined/$(1)/%.json: build/.deps
-	$$(PYTHON) -m jig_orbit.run --profile sample --corner $(1) --cell $$* --out build/sample/refined/$(1) -j $$(JOBS) --run "$$(RUN)"
-
-build/sample/tables/$(1)/%.json: build/sample/index/%.json
-	$$(PYTHON) -m jig_orbit.run --profile sample --corner $(1) --cell $$* --index $$< --out build/sample/tables/$(1) -j $$(JOBS) --run "$$(RUN)"
-endef
-$(foreach corner,$(SAMPLE_FIT),$(eval $(call sample_corner,$(corner))))
-
-SAMPLE_REFINED = $(foreach corner,$(SAMPLE_FIT),build/sample/refined/$(corner)/$(1).json)
+# one command a cell builds every fit corner, and make runs it once for all targets of the pattern
 SAMPLE_FITTED = $(foreach corner,$(SAMPLE_FIT),build/sample/tables/$(corner)/$(1).json)
 
-build/sample/index/%.json: $$(call SAMPLE_REFINED,%)
-	$(PYTHON) -m jig_orbit.index $@ $^
+$(call SAMPLE_FITTED,%): build/.deps
+	$(PYTHON) -m jig_orbit.corners --profile sample --cell $* --fit $(SAMPLE_FIT) --out build/sample/tables -j $(JOBS) --run "$(RUN)"
 
 build/sample/tables/$(SAMPLE_PREDICTED)/%.json: $$(call SAMPLE_FITTED,%)
 	$(PYTHON) -m jig_orbit.predict $(SAMPLE_PREDICTED) $@ $^ --run "$(RUN)"

@@ -130,8 +130,8 @@ The check answers S2. Each setup and hold table is tested at the geometric midpo
    * - G2
      - An index refined at one corner only leaves the per-entry scaling fit without data at the other corners.
      - high
-     - Each fit corner is refined on its own, the indices are joined over the fit corners (``jig_orbit/index.py``), and every fit corner is built again on the joined indices with the checks run once and nothing grown.
-     - ``tests/test_predict.py``: fit corners on other indices stop the prediction; the union of indices. The CI sample is built this way.
+     - The indices are refined at the two extreme fit corners and joined, and every fit corner is built on the joined indices with its checks (``jig_orbit/corners.py``). A check that misses at any corner grows the joined indices there, and the corners built before it get the new rows and columns.
+     - ``tests/test_predict.py``: fit corners on other indices stop the prediction; the union of indices. ``tests/test_joined_index.py``: the extension adds only the new rows and columns. The CI sample is built this way.
    * - G3
      - Bisection at every check point costs about 10 transients a point and puts the release far over four hours on two cores.
      - high

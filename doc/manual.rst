@@ -82,13 +82,13 @@ Every limit of the method is given in the table below and nowhere else in this m
    * - delay and slew interpolation at table cell centres
      - 2 %
      - ``run.GRID_BOUND``
-   * - delay grid rounds
+   * - delay grid rounds, at each corner that refines or grows the indices
      - 3, the last checked and not grown
      - ``run.REFINE_ROUNDS``
    * - setup and hold interpolation between index points
      - 2 ps
      - ``run.CONSTRAINT_BOUND``
-   * - constraint grid rounds
+   * - constraint grid rounds, at each corner that refines or grows the indices
      - 3
      - ``run.CONSTRAINT_ROUNDS``
    * - scaling model and held-out runs, delay and slew
@@ -222,7 +222,7 @@ Table grids
      - data slew 5, 80 ps
      - clock slew 5, 80 ps
 
-Both kinds of table are refined where bilinear interpolation misses direct runs.
+Both kinds of table are refined where bilinear interpolation misses direct runs. When an index grows, the points already run at the corner are kept and only the new rows and columns are run. A kept delay point still sets the window guess of the next point of its row, as it does when the whole row is run.
 
 Delay and slew tables are run directly at the centre of every table cell. Where interpolation misses by more than the delay grid limit, the two midpoints of the cell are tried on their own and the interval whose midpoint misses is split, or both intervals where neither does. The last round is checked and not grown again, and the worst miss of each round is kept in the cell's results under ``grid``.
 
@@ -245,7 +245,18 @@ The command fails when no arcs item of the report is of the given corner, or whe
 Corners and the scaling model
 -----------------------------
 
-Corner names follow ``tt_0p56v_m55c`` and are listed in ``config/corners.toml`` with the fit sets. Each corner gives its supply as a factor of ``nom_voltage`` in the kit's library header (0.8, 0.9, 1.0 and 1.1 of 0.7 V), and the supply is that product rounded to the millivolt. Reading the list stops with the corner, its factor and the header's nominal supply named when a name does not agree with its supply and temperature. It also stops on a corner listed twice, or on a supply and temperature pair of the grid that has no corner. Every corner of a fit set is first characterised and refined on its own. The indices of a cell are then joined over the fit corners (``python3 -m jig_orbit.index``), and every fit corner is characterised again on the joined indices, with the grid checks run once and nothing grown, so that every table entry exists at every fit corner.
+Corner names follow ``tt_0p56v_m55c`` and are listed in ``config/corners.toml`` with the fit sets. Each corner gives its supply as a factor of ``nom_voltage`` in the kit's library header (0.8, 0.9, 1.0 and 1.1 of 0.7 V), and the supply is that product rounded to the millivolt. Reading the list stops with the corner, its factor and the header's nominal supply named when a name does not agree with its supply and temperature. It also stops on a corner listed twice, or on a supply and temperature pair of the grid that has no corner.
+
+Every corner of a fit set is built on one set of indices per cell, so that every table entry exists at every fit corner. ``python3 -m jig_orbit.corners --profile sample --cell CELL --fit CORNER ... --out FOLDER`` builds one cell at every fit corner and writes ``FOLDER/<corner>/<cell>.json`` for each. Without ``--fit`` it takes the profile's fit set from ``config/corners.toml``. The steps are:
+
+#. The indices are refined on their own at two extreme corners of the fit set, the one at its lowest supply and lowest temperature and the one at its highest supply and highest temperature. Both are found from the list, which gives tt_0p56v_m40c and tt_0p77v_125c for the release and tt_0p56v_25c and tt_0p77v_125c for the CI sample.
+#. The two refined indices are joined, point by point, for each arc and each setup or hold group.
+#. Every fit corner, the two extremes included, is built on the joined indices in the order of the list, and its grid checks are run. A check that misses grows the joined index of that table at that corner as refinement does, with the same limit of rounds at each corner.
+#. Every corner built before the last growth is extended by the new rows and columns of the joined indices. These are run, and the corner is not checked again.
+
+A corner runs only the points that it does not hold yet, so each point of its tables is run once, and an extreme corner runs only the points that the other extreme added. A check that has passed at a corner on the same index is not repeated. Points are matched by their slews and load, not by their place in the table, and an index that would drop a point already run stops the build. Each table keeps its check history in the results (``grid`` for delay and slew, ``check`` for setup and hold). An entry marked ``extended`` gives the index to which the table was extended after its last check. The command stops before any run when the fit set has no corner at one of the extremes or names a corner twice.
+
+``python3 -m jig_orbit.index`` joins the indices of results files in the same way, and ``jig_orbit.run --index`` builds one corner on given indices with the checks run once and nothing grown.
 
 The scaling model is fitted per table entry by least squares (``jig_orbit/fit.py``):
 
@@ -259,4 +270,4 @@ The scaling-model limits of the limits table hold at every fit corner, where a m
 
 ``python3 -m jig_orbit.report`` prints the worst residual of each kind at every fit corner and the worst held-out error of each kind.
 
-The CI sample fits the six corners of ``sample_fit`` (0.56, 0.70 and 0.77 V at 25 and 125 C) and predicts tt_0p63v_125c (``make sample``). ``make sample-predicted`` writes the predicted library alone, which the planted fault ``tests/faults/b0_sign.patch`` uses.
+The CI sample fits the six corners of ``sample_fit`` (0.56, 0.70 and 0.77 V at 25 and 125 C) and predicts tt_0p63v_125c (``make sample``). Make runs one ``jig_orbit.corners`` command per cell for all six fit corners, so the cells can run in parallel under ``make -j``. ``make sample-predicted`` writes the predicted library alone, which the planted fault ``tests/faults/b0_sign.patch`` uses.

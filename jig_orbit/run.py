@@ -43,8 +43,8 @@ def misses(direct, estimate):
 def arc_measure(name, arc_number, arc, corner, header, jobs):
     """A function of (slews, loads) giving both edges' delay and slew tables, the slowest side state kept point by point.
 
-    With `known`, a map of (side state, edge) to {(slew, load): (delay, slew)}, only the points it lacks are run, and it
-    takes every new point."""
+    With `known`, a map of (side state, edge) to {(slew, load): (delay, slew)}, only the points that it lacks are run,
+    and each new point is added to it."""
     states = range(len(arc.variants))
 
     def measure(slews, loads, label, known=None):
