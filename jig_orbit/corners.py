@@ -45,15 +45,15 @@ class CornerBuild:
             pairs.append((build, (shared["index_1"], shared["index_2"])))
         return pairs
 
-    def _move(self, joined):
+    def _widen(self, joined):
         for build, index in self._pairs(joined):
             build.extend(index)
 
     def settle(self, joined=None):
-        """Refinement on the profile's indices, or with `joined` a build on them that grows them where a check misses."""
+        """Refinement from the profile's indices or, given `joined`, a build on those indices that grows them where a check misses."""
         started = time.monotonic()
         if joined:
-            self._move(joined)
+            self._widen(joined)
         run.settle_arcs(self.arcs, run.REFINE_ROUNDS)
         run.settle_groups(self.name, self.groups, self.jobs, run.CONSTRAINT_ROUNDS)
         self.seconds += time.monotonic() - started
@@ -62,7 +62,7 @@ class CornerBuild:
         """The rows and columns that the joined indices gained after this corner was built, run without a new check."""
         started = time.monotonic()
         moved = [build for build, index in self._pairs(joined) if build.index != index]
-        self._move(joined)
+        self._widen(joined)
         for build in self.arcs:
             if build in moved:
                 build.fill()
