@@ -14,7 +14,7 @@ PREDICTED_HALF = 1.0  # ps
 BISECTION_STEPS = 16
 RESOLUTION = 0.5  # ps
 CUT = 10.0  # ps from the stored state to the first edge of a trial
-DELAY_SETTLING_STEP = 2.0  # ps, largest step of the settling run of a delay point
+SETTLING_STEP = 2.0  # ps, largest step of every settling run
 TAIL = 2.0  # reference slews after a trial is decided
 
 
@@ -185,9 +185,12 @@ def simulate(runner, point, plan, corner, header, load, output, stop, slew, watc
                         optional=("delay", "slew"), settling=settling, rest=None if rest is None else rest * PS)
 
 
-def measure_edge(runner, point, build, corner, header, slew, load, output, guess, settling_step=None, ahead=0.0):
-    """Delay and slew of one output edge; the lead or the tail doubles until the output has settled before and after."""
-    lead = tail = guess
+def measure_edge(runner, point, build, corner, header, slew, load, output, guess, settling_step=None, ahead=0.0, lead=None):
+    """Delay and slew of one output edge; the lead or the tail doubles until the output has settled before and after.
+
+    Both start at `guess` unless `lead` is given."""
+    tail = guess
+    lead = guess if lead is None else lead
     for attempt in range(WINDOW_DOUBLINGS + 1):
         plan = build(lead)
         stop = plan.stimulus.last() + tail
@@ -321,19 +324,28 @@ def delay_table(runner, task):
                                 "is not on the index of its table")
     delays, slews = [], []
     scale = (0.7 / task.corner.vdd) ** 3
+    # The prefix of every row is the same at one load, for its write uses quick edges, so the points of a load column share
+    # one lead and therefore one settling run, which runs on past the cut of the largest slew. The window guess follows
+    # the column where the point above is known, else the row.
+    leads, above = {}, {}
     for slew in task.slews:
         row_delay, row_slew, last, before = [], [], None, None
         for load in task.loads:
             build = lambda lead: sequence(cell, task.corner, header, slew, task.output_edge, lead, variant)
-            guess = (last * 1.3 * load / before if last else scale * (60.0 + 8.0 * load)) + 10.0
+            if load in above:
+                guess = above[load] * 1.3 + 10.0
+            else:
+                guess = (last * 1.3 * load / before if last else scale * (60.0 + 8.0 * load)) + 10.0
+            lead = leads.setdefault(load, guess)
             point = f"slew {slew:g} ps, load {load:g} fF"
             # a known point is not run again but still sets the window guess of the point after it
             if (slew, load) in known:
                 delay, out_slew = known[slew, load]
             else:
                 delay, out_slew, used = measure_edge(runner, point, build, task.corner, header, slew, load, arc.pin, guess,
-                                                     DELAY_SETTLING_STEP)
+                                                     SETTLING_STEP, ahead=2.0 * (max(task.slews) - slew), lead=lead)
             last, before = delay + 1.6 * out_slew, load
+            above[load] = last
             row_delay.append(delay)
             row_slew.append(out_slew)
         delays.append(row_delay)
@@ -730,7 +742,7 @@ def relaxed_reference(runner, cell, task, data_slew, clock_slew, output, point, 
     ramps = Stimulus(task.corner.vdd, header)
     ahead = max(ramps.ramp(data_slew), ramps.ramp(clock_slew))
     return Reference(*measure_edge(runner, point + ", reference", build, task.corner, header, step_slew or min(data_slew, clock_slew),
-                                   task.load, output, scale * 60.0 + 10.0, ahead=ahead))
+                                   task.load, output, scale * 60.0 + 10.0, SETTLING_STEP, ahead=ahead))
 
 
 def decision_time(stimulus, reference):
@@ -801,7 +813,7 @@ class Race:
         stop = self.stop(plan, watch)
         for attempt in range(WINDOW_DOUBLINGS + 1):
             values = simulate(self.runner, point, plan, task.corner, self.header, task.load, self.output, stop,
-                              min(self.data_slew, self.clock_slew), watch, self.reference_slew, ahead=self.ahead)
+                              min(self.data_slew, self.clock_slew), watch, self.reference_slew, SETTLING_STEP, self.ahead)
             if failed(values, self.reference, plan, task.corner.vdd) or at_rest(values, plan, task.corner.vdd):
                 return plan, values
             stop += (stop - watch)

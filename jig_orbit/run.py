@@ -51,16 +51,17 @@ def arc_measure(name, arc_number, arc, corner, header, jobs):
         known = {} if known is None else known
         held = {(variant, edge): known.setdefault((variant, edge), {}) for variant in states for edge in EDGES}
 
-        # one task a slew row, so that the rows of a table share the workers
-        keys = [(variant, edge, slew) for variant in states for edge in EDGES for slew in slews
-                if any((slew, load) not in held[variant, edge] for load in loads)]
-        tasks = [characterize.TableTask(name, corner, header, edge, (slew,), tuple(loads), arc_number, variant,
-                                        tuple(((slew, load), held[variant, edge][slew, load]) for load in loads if (slew, load) in held[variant, edge]))
-                 for variant, edge, slew in keys]
+        # one task a load column, so that the columns of a table share the workers and the points of a column share
+        # one settling run
+        keys = [(variant, edge, load) for variant in states for edge in EDGES for load in loads
+                if any((slew, load) not in held[variant, edge] for slew in slews)]
+        tasks = [characterize.TableTask(name, corner, header, edge, tuple(slews), (load,), arc_number, variant,
+                                        tuple(((slew, load), held[variant, edge][slew, load]) for slew in slews if (slew, load) in held[variant, edge]))
+                 for variant, edge, load in keys]
         if tasks:
             found = spice.fan_out(characterize.delay_table, tasks, jobs, f"{name} {arc.related_pin}-{arc.pin} {label}")
-            for (variant, edge, slew), table in zip(keys, found):
-                for load, delay, out_slew in zip(loads, table["delay"][0], table["slew"][0]):
+            for (variant, edge, load), table in zip(keys, found):
+                for slew, (delay,), (out_slew,) in zip(slews, table["delay"], table["slew"]):
                     held[variant, edge][slew, load] = (delay, out_slew)
         return {edge: {kind: characterize.worst_of([[[held[variant, edge][slew, load][position] for load in loads] for slew in slews]
                                                     for variant in states])

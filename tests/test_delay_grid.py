@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from jig_orbit import characterize, config, run, spice
+from jig_orbit import cells, characterize, config, kit, run, spice
 
 CORNER = "tt_0p70v_25c"
 TABLES = [(edge, kind) for edge in run.EDGES for kind in ("delay", "slew")]
@@ -195,3 +195,30 @@ def test_slower_side_state_is_kept_point_by_point(monkeypatch, first, second):
 
     # each state wins at some point, so neither state alone gives the kept table
     assert expected[0][0] == 40.0 - 0.25 + 1 and expected[-1][0] == 30.0 + 16.0 + 1
+
+
+def test_delay_tasks_are_load_columns_run_only_where_a_point_is_missing(monkeypatch):
+    tasks = []
+
+    def serial(function, arguments, jobs=None, label=""):
+        return [function(None, argument) for argument in arguments]
+
+    def table(runner, task):
+        tasks.append(task)
+        return {kind: [[(1.0 if kind == "delay" else 2.0) * (slew + 1000.0 * load) for load in task.loads] for slew in task.slews]
+                for kind in ("delay", "slew")}
+
+    monkeypatch.setattr(spice, "fan_out", serial)
+    monkeypatch.setattr(characterize, "delay_table", table)
+    cell = config.cell("INVx1_ASAP7_75t_R")
+    header = tuple(kit.read_header().items())
+    measure = run.arc_measure("INVx1_ASAP7_75t_R", 0, cells.arcs(cell)[0],
+                              config.corner(CORNER), header, 1)
+    known = {(0, "rise"): {(5, 1): (9.0, 9.0), (40, 1): (9.0, 9.0), (320, 1): (9.0, 9.0)}}
+    found = measure((5, 40, 320), (1, 2), "delay", known)
+    # the rise column at 1 fF is known whole, so three columns run, each over every slew at one load
+    assert sorted((task.output_edge, task.loads) for task in tasks) == [("fall", (1,)), ("fall", (2,)), ("rise", (2,))]
+    assert all(task.slews == (5, 40, 320) for task in tasks)
+    assert found["rise"]["delay"] == [[9.0, 2005.0], [9.0, 2040.0], [9.0, 2320.0]]
+    assert found["fall"]["slew"] == [[2 * 1005.0, 2 * 2005.0], [2 * 1040.0, 2 * 2040.0], [2 * 1320.0, 2 * 2320.0]]
+    assert known[0, "fall"][320, 2] == (2320.0, 4640.0)

@@ -282,7 +282,7 @@ def test_delay_point_from_a_coarse_settling_run_agrees_with_the_whole_run(flop, 
     runner = flop_runner(flop, tmp_path)
     stop = plan.stimulus.last() + 100.0
     trial = characterize.simulate(runner, "trial", plan, corner, header, LOAD, "QN", stop, 5.0,
-                                  settling_step=characterize.DELAY_SETTLING_STEP)
+                                  settling_step=characterize.SETTLING_STEP)
 
     low, high = characterize.threshold_values(corner, header, "fall")
     values = {"trigger": "clk", "trigger_edge": "rise", "t_trigger": f"{(plan.start - 1) * PS:.6e}", "output": "qn",

@@ -266,12 +266,22 @@ def test_unsettled_passing_trial_is_run_longer(header):
     assert second["t_stop"] - second["t_watch"] == pytest.approx(2 * (first["t_stop"] + 0.5 - first["t_watch"]) - 0.5)
 
 
-def test_race_settles_at_the_step_of_its_trials(header):
+def test_race_settles_at_the_coarse_step(header):
     race, runner = race_with([PASS])
     race.trial(20.0)
-    # 5 ps slews give steps of 0.3125 ps, and the reference and the trial share the prefix of a setup race
-    assert [settling.step / PS for settling in runner.settlings] == pytest.approx([0.3125, 0.3125])
+    # 5 ps slews give trial steps of 0.3125 ps, but the settling runs take the coarse step, and the reference and the
+    # trial share the prefix of a setup race
+    assert [settling.step / PS for settling in runner.settlings] == pytest.approx([characterize.SETTLING_STEP] * 2)
     assert len({settling.alters for settling in runner.settlings}) == 1
+
+
+def test_setup_races_of_other_slews_share_one_settling_run(header):
+    corner = config.corner(CORNER)
+    task = ConstraintTask("DFFHQNx2_ASAP7_75t_R", corner, tuple(kit.read_header().items()), "setup", "rise", (5.0, 320.0), (40.0, 320.0), 0.72)
+    runner = TrialRunner(corner.vdd, [PASS, PASS])
+    for data_slew, clock_slew in ((5.0, 320.0), (320.0, 40.0)):
+        Race(runner, cell("DFFHQNx2"), task, data_slew, clock_slew, "QN", "test").trial(20.0)
+    assert len({(settling.alters, settling.step) for settling in runner.settlings}) == 1
 
 
 def test_delay_point_settles_at_the_coarsest_step(header):
@@ -280,7 +290,25 @@ def test_delay_point_settles_at_the_coarsest_step(header):
     task = characterize.TableTask("DFFHQNx2_ASAP7_75t_R", corner, tuple(header.items()), "rise", (5.0,), (0.72,))
     characterize.delay_table(runner, task)
     (settling,) = runner.settlings
-    assert settling.step / PS == pytest.approx(characterize.DELAY_SETTLING_STEP)
+    assert settling.step / PS == pytest.approx(characterize.SETTLING_STEP)
+
+
+@pytest.mark.parametrize("loads", [(0.72, 46.08), (46.08, 0.72)])
+def test_delay_points_of_a_load_column_share_one_settling_run(header, loads):
+    corner = config.corner(CORNER)
+    runner = TrialRunner(corner.vdd, [])
+    task = characterize.TableTask("DFFHQNx2_ASAP7_75t_R", corner, tuple(header.items()), "rise", (5.0, 80.0, 320.0), loads)
+    characterize.delay_table(runner, task)
+    columns = {}
+    for settling in runner.settlings:
+        columns.setdefault(settling.alters, []).append(settling)
+    # one prefix a load, whatever the slew, and the first row's run reaches the cut of the largest slew
+    assert len(columns) == 2
+    for settlings in columns.values():
+        assert len(settlings) == 3
+        assert settlings[0].reach() >= max(settling.cut for settling in settlings)
+        # and no further than twice the slew step past its own cut, which bounds how far a cut moves with the slew
+        assert settlings[0].reach() == pytest.approx(settlings[0].cut + 2 * (320.0 - 5.0) * PS)
 
 
 def test_settled_just_inside_the_bound_is_returned(header):
