@@ -16,6 +16,7 @@ RESOLUTION = 0.5  # ps
 CUT = 10.0  # ps from the stored state to the first edge of a trial
 SETTLING_STEP = 2.0  # ps, largest step of every settling run
 TAIL = 2.0  # reference slews after a trial is decided
+LEAD_FACTOR = 4.0  # lead of a delay point over its first window guess
 
 
 class CharacterizeError(Exception):
@@ -325,8 +326,10 @@ def delay_table(runner, task):
     delays, slews = [], []
     scale = (0.7 / task.corner.vdd) ** 3
     # The prefix of every row is the same at one load, for its write uses quick edges, so the points of a load column share
-    # one lead and therefore one settling run, which runs on past the cut of the largest slew. The window guess follows
-    # the column where the point above is known, else the row.
+    # one lead and therefore one settling run, which runs on past the cut of the largest slew. The lead depends on the
+    # load alone and is a multiple of the first window guess, because the cell still drifts after the output has come
+    # within the settled limit: at the guess itself DHLx1 CLK to Q fall at 20 ps and 46.08 fF came out 2 % low. The
+    # window guess follows the column where the point above is known, else the row.
     leads, above = {}, {}
     for slew in task.slews:
         row_delay, row_slew, last, before = [], [], None, None
@@ -336,7 +339,7 @@ def delay_table(runner, task):
                 guess = above[load] * 1.3 + 10.0
             else:
                 guess = (last * 1.3 * load / before if last else scale * (60.0 + 8.0 * load)) + 10.0
-            lead = leads.setdefault(load, guess)
+            lead = leads.setdefault(load, LEAD_FACTOR * (scale * (60.0 + 8.0 * load) + 10.0))
             point = f"slew {slew:g} ps, load {load:g} fF"
             # a known point is not run again but still sets the window guess of the point after it
             if (slew, load) in known:

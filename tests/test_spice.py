@@ -2,7 +2,7 @@ import os
 
 import pytest
 
-from jig_orbit import characterize, config, decks, kit, spice
+from jig_orbit import cells, characterize, config, decks, kit, spice
 from jig_orbit.characterize import PS
 
 CELL = "INVx1_ASAP7_75t_R"
@@ -292,3 +292,24 @@ def test_delay_point_from_a_coarse_settling_run_agrees_with_the_whole_run(flop, 
                          characterize.tran(stop, plan.stimulus.ramp(5.0) / 20, uic=True), values)
     for name in ("delay", "slew"):
         assert trial[name] == pytest.approx(whole[name], rel=5e-4), name
+
+
+def test_delay_point_lead_lets_the_cell_settle(tmp_path):
+    # DHLx1 CLK to Q fall at 20 ps and 46.08 fF came out 2 % low when its lead was the window guess itself, with Q
+    # already within the settled limit; the table's lead must give the value of a lead twice as long within 0.05 %
+    name, slew, load = "DHLx1_ASAP7_75t_R", 20.0, 46.08
+    corner, header, cell = config.corner("tt_0p70v_25c"), kit.read_header(), config.cell(name)
+    task = characterize.TableTask(name, corner, tuple(header.items()), "fall", (slew,), (load,))
+    runner = spice.Runner(tmp_path / "run", tmp_path / "cache")
+    table = characterize.delay_table(runner, task)["delay"][0][0]
+
+    arc = cells.arcs(cell)[0]
+    build = lambda lead: characterize.SEQUENCES[arc.sequence](cell, corner, header, slew, "fall", lead, arc.variants[0])
+    guess = 60.0 + 8.0 * load + 10.0
+    longer, _, _ = characterize.measure_edge(runner, "longer", build, corner, header, slew, load, arc.pin, guess,
+                                             characterize.SETTLING_STEP, lead=2 * characterize.LEAD_FACTOR * guess)
+    short, _, _ = characterize.measure_edge(runner, "short", build, corner, header, slew, load, arc.pin, guess,
+                                            characterize.SETTLING_STEP, lead=guess)
+    assert table == pytest.approx(longer, rel=5e-4)
+    # the short lead is the fault this guards against
+    assert short < longer * 0.99
