@@ -29,8 +29,9 @@ The run times below come from `reports/budget.md`, which names each run.
 
 | command | time |
 |---|---|
-| `make lib` | about 5.3 core-hours (77 min 31 s on six cores) |
-| `make sample` and `.ci/run` | see `reports/budget.md`, CI table |
+| `make lib` | about 3.0 core-hours: 94.5 min on two cores of a busy machine for the seven cells (`python3 -m jig_orbit.budget corner`) |
+| `make sample` | 25 min 37 s on two cores of a busy machine, 44.6 CPU minutes |
+| `.ci/run` | 26 min 19 s on two cores of a busy machine |
 
 ## Required tools and kit
 

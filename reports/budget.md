@@ -1,8 +1,10 @@
 # Budget
 
-The figures below were measured on the development machine (8 cores, 24 GiB) on 2026-12-19. Each names the command that made it. Runs under `taskset -c 0,1` stand for the two-core machine of CI.
+The figures below were measured on the development machine (8 cores, 24 GiB) on 2026-12-19 and 2026-12-20. Each names the command that made it. Runs under `taskset -c 0,1` (or another pair of cores) stand for the two-core machine of CI.
 
-## Measured
+## Measured before the faster method
+
+These figures are of the method before issue 9: every trial ran from the supply ramp with `uic`, and setup and hold were bisected.
 
 | figure | value | run |
 |---|---|---|
@@ -16,14 +18,50 @@ The figures below were measured on the development machine (8 cores, 24 GiB) on 
 | `.ci/run` whole (install, 115 tests in 59 s, six-corner sample with its prediction and held-out runs, signoff with one planted fault) | 22 min 54 s wall, 240 MB peak resident memory | `env -i PATH=... HOME=<empty folder> taskset -c 0,1 bash .ci/run` in a clean clone of commit "README on the CI sample", beside a read-only copy of the shared folder; the single-corner sample of an earlier commit took 4 min 21 s |
 | `.ci/run` whole, at the review of the landed code | 47 min 34 s wall, of which the sample build 2671 s | `.ci/run` in a clean clone on two cores of a busy eight-core machine, commit "Decks refuse rise and fall thresholds that differ" |
 
-## Against the plan
+## One direct corner with the faster method
 
-The plan put one direct corner at about 4,000 transients or 40 core-minutes, and the release at about six core-hours. The measured typical corner took about 5.3 core-hours for the seven cells, so a release of nine direct corners would take about 48 core-hours, or 24 hours on two cores, against the four hours allowed. The corners away from 0.70 V and 25 C were not measured and may cost more at 0.56 V. The largest costs are:
+`python3 -m jig_orbit.budget corner -j 2 --keep FOLDER` builds tt_0p70v_25c of all seven cells with an empty cache in a folder of its own and prints the figures below from the run log of each worker. Both runs were made under GNU `time -v` and `taskset` on two cores each, side by side with other runs on the remaining six cores of the machine (sample builds, comparisons and CI), so the machine was busy throughout. Transient counts do not depend on the load of the machine; seconds do: the same 98 DFFHQNx2 delay trials took 0.659 s each in the first run and 0.396 s in the second.
 
-| cost | why |
-|---|---|
-| setup and hold | the constraint grid check grew the release index from 3 x 3 to 4 x 5 or 5 x 6 on every flip-flop and latch, and each added point is bisected at about 10 transients; the check itself costs two transients per check point and side state |
-| SDFHx1 | six constrained groups, two of them (SE) with two side states, took 2230 s on six workers, about 40 % of the corner |
-| the transient itself | about 1 s at most points, against the 0.6 s mean of the plan, because every run starts from the supply ramp and a clocked write and settles the output before the measured edge |
+| figure | commit "Report: the constraint search against a 0.02 ps bisection at 240 points" (stored state, windows ended once decided, Illinois search, one reference per slew, refinement once) | commit "Settling runs shared wider" (also settling runs shared by delay columns and at the coarse step) |
+|---|---|---|
+| cores | 0 and 1 | 6 and 7 |
+| wall | 121.8 min | 94.5 min |
+| CPU | 3.915 core-hours | 3.020 core-hours |
+| peak resident memory | 369 MB | 326 MB |
+| transients | 14,808, 0.573 s each | 15,443, 0.539 s each |
+| settling runs | 3,880, 1.318 s each | 2,179, 0.958 s each |
+| share of simulated time in settling runs | 37.6 % | 20.0 % |
+| constraint points and transients a point, reference runs included | 892, 6.50 | 920, 6.42 |
+| share by cell | SDFHx1 52.6 %, DFFLQx4 14.5 %, ICGx2 12.4 %, DFFHQNx2 11.1 %, DLLx3 5.3 %, DHLx1 3.9 %, INVx1 0.2 % | SDFHx1 57.3 %, ICGx2 14.3 %, DFFLQx4 11.2 %, DFFHQNx2 8.2 %, DLLx3 4.6 %, DHLx1 4.0 %, INVx1 0.3 % |
+| share by activity | grid checks 49.6 %, constraint search 42.5 %, delay tables 7.5 %, capacitance 0.4 % | grid checks 47.1 %, constraint search 46.4 %, delay tables 6.0 %, capacitance 0.5 % |
+| wall per cell (two workers) | DFFHQNx2 835 s, DFFLQx4 1083 s, DHLx1 299 s, DLLx3 402 s, ICGx2 902 s, SDFHx1 3752 s, INVx1 33 s | DFFHQNx2 493 s, DFFLQx4 659 s, DHLx1 240 s, DLLx3 274 s, ICGx2 805 s, SDFHx1 3155 s, INVx1 39 s |
 
-The release therefore needs a faster method before it can be run whole; until then the direct corners other than tt_0p70v_25c stand in `signoff/pending`. The CI sample, on its two-point constraint index and six fit corners, fits the CI budget of 60 minutes on two cores.
+The second run's delay leads were too short and some large-load delays came out up to 2.1 % low (doc/manual.rst, Simulation). The commit after it, "Delay lead four times the window guess", lengthens only the settling run of each delay column, which is shared by the column's seven slews; it was not benchmarked again. Delay tables were 6.0 % of the simulated time of the second run.
+
+### Levers
+
+| lever | measured effect | how it was measured |
+|---|---|---|
+| search: Illinois regula falsi from predicted brackets, one reference run per slew | 9.7 transients a constraint point before (DLLx3, bisection, reference run per point), 6.50 and 6.42 after over all constrained cells, reference runs included | the rows above; `reports/search.md` gives 7.33 and 7.65 a point on the fixed sample of 120 points per corner |
+| stored state and windows ended once decided | not separated on a whole corner: the constraint points, grid and index changed with the search in the same commits. The transient itself no longer runs the prefix; the settling runs that replace it were 37.6 % of the simulated time before the next lever | the first column |
+| settling runs shared by a delay load column, at the coarse step for every run | settling runs from 3,880 to 2,179 and their simulated time from 5,114 s to 2,087 s, 22 % of the first run's simulated 13,599 s; core-hours from 3.915 to 3.020 | the two columns; the constraint values of the two commits agreed to 0.058 ps at 48 points bisected to 0.02 ps (doc/manual.rst, Simulation) |
+| refinement once, at the two extreme corners | applies across corners, so one corner cannot show it; the CI sample uses it on its six fit corners | the CI rows below |
+
+### Against the target
+
+The target of issue 9 is 0.75 core-hours a direct corner. Before the faster method the corner took about 5.3 core-hours (the typical-corner build of all seven cells in the first table). The measured figure is now 3.02 core-hours on a busy machine, four times the target, so nine direct corners would take about 27 core-hours against the 6.75 that the release budget gives them, and `make release` is not built (`own:model:release_grid` in `signoff/pending`). The largest remaining cost is setup and hold: the constraint grid check and the constraint search took 47.1 % and 46.4 % of the simulated time. By cell, SDFHx1 took 57.3 %: six constrained groups, of which SE has two side states, whose indices grew over three check rounds; its grid-check trials and their settling runs alone took 1,637 s of its 4,223 s simulated. Each grid check point costs two trials and, for hold, a settling run of its own, because the relaxing data edge of a hold race lies in its prefix and moves with both slews.
+
+The committed typical-corner library was rebuilt on the commit "Delay lead four times the window guess" (see CI and the typical corner below), and its delays and slews were compared with the library committed before.
+
+## CI and the typical corner
+
+| figure | value | run |
+|---|---|---|
+| `.ci/run` whole | 26 min 19 s wall, 2,632 CPU seconds, 243 MB peak resident memory; tests 215 s, sample build 1,312 s, signoff of the sample SIGNOFF PASS | `env -i PATH=... HOME=<empty folder> taskset -c 2,3 /usr/bin/time -v bash .ci/run` in a clean clone of the commit "Committed sample library and scaling report from the sample build of the commit 'Settling runs shared wider'", while the other six cores ran a benchmark and a library build |
+| `make sample` alone | 25 min 37 s wall, 44.6 CPU minutes, 121 MB peak resident memory | `taskset -c 2,3 /usr/bin/time -v make sample JOBS=2` in a clean clone of the same commit with an empty cache, while the other six cores were busy |
+| signoff's own share on one corner | 1 min 20 s wall, 144 CPU seconds (0.04 core-hours, about 1.3 % of the 3.02 core-hours of the characterisation), 239 MB peak resident memory | `taskset -c 0,1 /usr/bin/time -v signoff run signoff/jig-orbit.toml` on the rebuilt typical-corner library |
+| typical-corner library of all seven cells | 36 min 30 s wall on six cores, later eight, shared with other runs: SDFHx1 1,859 s with six workers; DHLx1 469 s, DLLx3 643 s, INVx1 44 s, DFFHQNx2 1,026 s, ICGx2 1,056 s, DFFLQx4 1,340 s three at a time with two workers each | `python3 -m jig_orbit.run --profile release --corner tt_0p70v_25c --cell SDFHx1_ASAP7_75t_R -j 6` beside `make -j 3 JOBS=2` of the other six tables, then `make lib`, run named "make lib, all cells at tt_0p70v_25c", commit "Delay lead four times the window guess, by load alone" |
+
+The CI sample target of issue 9, 15 minutes on two idle cores, is not met: the sample alone took 44.6 CPU minutes, so even two idle cores would need over 22 minutes. The cores were not idle in either run above.
+
+The table files of the rebuilt typical corner were compared with the library committed before, at every index point that both have, by a one-off script that read the library with the `liberty` parser and is not kept in the repository: the delays and slews of DFFHQNx2 and SDFHx1 differ by at most 0.012 % and 0.016 % (bound 0.05 %), those of DFFLQx4 and the clock-to-output arcs of the latches by at most 0.05 %, ICGx2 by at most 0.31 %, and the D to Q arcs of the latches and INVx1 by up to 0.51 % (DHLx1 D to Q rise at 10 ps and 0.72 fF), because the library before had shorter leads (doc/manual.rst, Simulation). `signoff run signoff/jig-orbit.toml` passed the rebuilt, liberty, reference, logic and arcs checks at tt_0p70v_25c, as before, and stays open only for the corners not built (`reports/accuracy.md`).
