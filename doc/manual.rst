@@ -134,7 +134,7 @@ Delay, slew, setup and hold runs start from a stored state. A settling run simul
 
 The trial's ``tran`` has no ``uic``, so the operating point holds every node at its ``.ic`` value and solves the internal nodes of the BSIM-CMG devices, which ngspice names with a ``#`` and which ``.ic`` cannot set. The state is read at the trial's own cut, because the cell still drifts long after its write. Source points and measure times are moved back by the cut, and delays and slews are measured as in the whole sequence. Every settling run takes the coarse step of the limits table, whatever the step of its trials, so that points whose slews differ can share it; the trial itself runs at its own step from the cut. ``tests/test_spice.py`` holds a 5 ps point of DFFHQNx2 from such a state within 0.05 % of the whole sequence. For setup and hold, the settling runs took the step of their trials up to the commit "Report: the constraint search against a 0.02 ps bisection at 240 points". The change to the coarse step was compared by a bisection to 0.02 ps on that commit and on the commit "Settling runs shared wider" (``python3 -m jig_orbit.searchcheck``, see Setup and hold), at 48 points: the D tables of DFFHQNx2 at tt_0p70v_25c (``--cell DFFHQNx2_ASAP7_75t_R -j 1``) and the SE tables of ICGx2 and SDFHx1, both side states, at tt_0p56v_m40c (``--cell ICGx2_ASAP7_75t_R --cell SDFHx1_ASAP7_75t_R --pin SE -j 2``), each at the three default points and both data edges. The fine values of the two commits differed by at most 0.058 ps (SDFHx1 SE setup rise, second side state, at 5 and 5 ps), and at 37 of the 48 points not at all. Latch tables were not compared.
 
-A worker keeps the settling runs of its current deck in memory, one for each prefix, load and step, up to 200 MB and dropping the oldest first. Every trial of a constraint point shares one, as does every point of a setup table and of a latch or clock gate table. A delay table runs as one task a load column: its points share one lead, which depends on the load alone, so they share one prefix, and its settling run goes on past the cut of the column's largest slew, by twice the slew step. The lead is four times the first window guess because the cell still drifts after its output has come within the settled limit. In the benchmark run of the commit "Settling runs shared wider", whose lead was the guess itself, delays at large loads came out up to 2.1 % below the committed typical library (DHLx1 CLK to Q fall at 20 ps and 46.08 fF: 193.16 ps against 197.28 ps). At one point of each of five arcs (INVx1, SDFHx1, DFFHQNx2, both DHLx1 arcs, both output edges), four times the guess came within 0.07 % of eight times, and the guess itself was up to 2.0 % off (a one-off script that called ``characterize.measure_edge`` with each lead, not kept); ``tests/test_spice.py`` holds the DHLx1 point. The 0.07 % is DHLx1 D to Q rise at 5 ps and 11.52 fF (68.07 against 68.12 ps), which still drifted at eight times the guess, so the transparent D to Q delays of the latches depend on the lead at that level. Against the library committed before, whose leads were shorter, the rebuilt D to Q arcs and INVx1 moved by up to 0.51 % (``reports/budget.md``). A settling run stops 20 steps after the cut that first asks for it and lasts at least 100 steps, because ngspice takes a shorter first step in a shorter run. For a setup or hold point it runs on for the larger input ramp instead, because the cut moves with the gap by up to half a ramp. A later cut runs it again, at least twice as long. With a fixed largest step ngspice takes the same steps up to the earlier stop, so the state at a cut does not depend on the run that gave it, which ``tests/test_spice.py`` checks. Pin capacitance is measured in one run from the supply ramp with ``uic``, because every held state and edge has a prefix of its own.
+A worker keeps the settling runs of its current deck in memory, one for each prefix, load and step, up to 200 MB and dropping the oldest first. Every trial of a constraint point shares one, as does every point of a setup table and of a latch or clock gate table. A delay table runs as one task a load column: its points share one lead, which depends on the load alone, so they share one prefix, and its settling run goes on past the cut of the column's largest slew, by twice the slew step. The lead is four times the first window guess because the cell still drifts after its output has come within the settled limit. In the benchmark run of the commit "Settling runs shared wider", whose lead was the guess itself, delays at large loads came out up to 2.1 % below the committed typical library (DHLx1 CLK to Q fall at 20 ps and 46.08 fF: 193.16 ps against 197.28 ps). At one point of each of five arcs (INVx1, SDFHx1, DFFHQNx2, both DHLx1 arcs, both output edges), four times the guess came within 0.07 % of eight times, and the guess itself was up to 2.1 % off (a one-off script that called ``characterize.measure_edge`` with each lead, not kept); ``tests/test_spice.py`` holds the DHLx1 point. The 0.07 % is DHLx1 D to Q rise at 5 ps and 11.52 fF (68.07 against 68.12 ps), which still drifted at eight times the guess, so the transparent D to Q delays of the latches depend on the lead at that level. Against the library committed before, whose leads were shorter, the rebuilt D to Q arcs and INVx1 moved by up to 0.51 % (``reports/budget.md``). A settling run stops 20 steps after the cut that first asks for it and lasts at least 100 steps, because ngspice takes a shorter first step in a shorter run. For a setup or hold point it runs on for the larger input ramp instead, because the cut moves with the gap by up to half a ramp. A later cut runs it again, at least twice as long. With a fixed largest step ngspice takes the same steps up to the earlier stop, so the state at a cut does not depend on the run that gave it, which ``tests/test_spice.py`` checks. Pin capacitance is measured in one run from the supply ramp with ``uic``, because every held state and edge has a prefix of its own.
 
 A trial stops the build with an error naming the deck and the point when its settling run saved no node voltage, a value that is not finite or a time axis that does not rise, when ngspice warns of an ``.ic`` on a node that it does not know, or when a node does not start at its ``.ic`` within the limit.
 
