@@ -29,9 +29,9 @@ The run times below come from `reports/budget.md`, which names each run.
 
 | command | time |
 |---|---|
-| `make lib` | about 3.0 core-hours: 94.5 min on two cores of a busy machine for the seven cells (`python3 -m jig_orbit.budget corner`) |
-| `make sample` | 25 min 37 s on two cores of a busy machine, 44.6 CPU minutes |
-| `.ci/run` | 26 min 19 s on two cores of a busy machine |
+| `make lib` | about 3.0 core-hours: 94.5 min on two cores of a busy machine for the seven cells (`python3 -m jig_orbit.budget corner`, before the four-times delay lead, which lengthens only the settling runs of delay columns) |
+| `make sample` | 24 min 4 s on two otherwise idle cores, inside `.ci/run` |
+| `.ci/run` | 29 min 51 s on two otherwise idle cores |
 
 ## Required tools and kit
 
