@@ -335,11 +335,12 @@ def delay_table(runner, task):
         row_delay, row_slew, last, before = [], [], None, None
         for load in task.loads:
             build = lambda lead: sequence(cell, task.corner, header, slew, task.output_edge, lead, variant)
+            first = scale * (60.0 + 8.0 * load) + 10.0
             if load in above:
                 guess = above[load] * 1.3 + 10.0
             else:
-                guess = (last * 1.3 * load / before if last else scale * (60.0 + 8.0 * load)) + 10.0
-            lead = leads.setdefault(load, LEAD_FACTOR * (scale * (60.0 + 8.0 * load) + 10.0))
+                guess = last * 1.3 * load / before + 10.0 if last else first
+            lead = leads.setdefault(load, LEAD_FACTOR * first)
             point = f"slew {slew:g} ps, load {load:g} fF"
             # a known point is not run again but still sets the window guess of the point after it
             if (slew, load) in known:
