@@ -57,10 +57,10 @@ The committed typical-corner library was rebuilt on the commit "Delay lead four 
 
 | figure | value | run |
 |---|---|---|
-| `.ci/run` whole, with the four-times delay lead | 29 min 51 s wall, 2,960 CPU seconds, 243 MB peak resident memory; tests 296 s, sample build 1,444 s, signoff of the sample SIGNOFF PASS | `env -i PATH=... HOME=<empty folder> taskset -c 0,1 /usr/bin/time -v bash .ci/run` in a clean clone of the commit "Committed sample library and scaling report from a sample build with the four-times lead", with the other six cores idle |
-| `.ci/run` whole, before the four-times delay lead | 26 min 19 s wall, 2,632 CPU seconds, 243 MB peak resident memory; tests 215 s, sample build 1,312 s, signoff of the sample SIGNOFF PASS | `env -i PATH=... HOME=<empty folder> taskset -c 2,3 /usr/bin/time -v bash .ci/run` in a clean clone of the commit "Committed sample library and scaling report from the sample build of the commit 'Settling runs shared wider'", while the other six cores ran a benchmark and a library build |
-| `make sample` alone | 25 min 37 s wall, 44.6 CPU minutes, 121 MB peak resident memory | `taskset -c 2,3 /usr/bin/time -v make sample JOBS=2` in a clean clone of the same commit with an empty cache, while the other six cores were busy |
-| signoff's own share on one corner | 1 min 20 s wall, 144 CPU seconds (0.04 core-hours, about 1.3 % of the 3.02 core-hours of the characterisation), 239 MB peak resident memory | `taskset -c 0,1 /usr/bin/time -v signoff run signoff/jig-orbit.toml` on the rebuilt typical-corner library |
+| `.ci/run` whole, with the four-times delay lead | 29 min 51 s wall, 2,960 CPU seconds, 243 MB peak resident memory; tests 296 s, sample build 1,444 s, signoff of the sample SIGNOFF PASS | `env -i PATH=... HOME=<empty folder> taskset -c 0,1 time -v bash .ci/run` in a clean clone of the commit "Committed sample library and scaling report from a sample build with the four-times lead", with the other six cores idle |
+| `.ci/run` whole, before the four-times delay lead | 26 min 19 s wall, 2,632 CPU seconds, 243 MB peak resident memory; tests 215 s, sample build 1,312 s, signoff of the sample SIGNOFF PASS | `env -i PATH=... HOME=<empty folder> taskset -c 2,3 time -v bash .ci/run` in a clean clone of the commit "Committed sample library and scaling report from the sample build of the commit 'Settling runs shared wider'", while the other six cores ran a benchmark and a library build |
+| `make sample` alone | 25 min 37 s wall, 44.6 CPU minutes, 121 MB peak resident memory | `taskset -c 2,3 time -v make sample JOBS=2` in a clean clone of the same commit with an empty cache, while the other six cores were busy |
+| signoff's own share on one corner | 1 min 20 s wall, 144 CPU seconds (0.04 core-hours, about 1.3 % of the 3.02 core-hours of the characterisation), 239 MB peak resident memory | `taskset -c 0,1 time -v signoff run signoff/jig-orbit.toml` on the rebuilt typical-corner library |
 | typical-corner library of all seven cells | 36 min 30 s wall on six cores, later eight, shared with other runs: SDFHx1 1,859 s with six workers; DHLx1 469 s, DLLx3 643 s, INVx1 44 s, DFFHQNx2 1,026 s, ICGx2 1,056 s, DFFLQx4 1,340 s three at a time with two workers each | `python3 -m jig_orbit.run --profile release --corner tt_0p70v_25c --cell SDFHx1_ASAP7_75t_R -j 6` beside `make -j 3 JOBS=2` of the other six tables, then `make lib`, run named "make lib, all cells at tt_0p70v_25c", commit "Delay lead four times the window guess, by load alone" |
 
 The CI sample target of issue 9, 15 minutes on two idle cores, is not met: on two cores with the other six idle, two CI runs of the same method built the sample in 1,444 s and 1,220 s (the first row of the table and the run on the commit "Budget and README: CI on two otherwise idle cores with the four-times delay lead", 25 min 55 s whole, tests 285 s), against 900 s. The two runs differ by 15 % with nothing else running, so a single figure here carries that spread.
