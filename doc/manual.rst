@@ -124,6 +124,24 @@ Every limit of the method is given in the table below and nowhere else in this m
    * - specify block value against its Liberty entry
      - 0.001 ps
      - ``verilog.TOLERANCE``
+   * - Rs fit range, at 40 ps input slew
+     - the index loads from 11.52 fF up, at least two
+     - ``rs.FROM_LOAD``, ``rs.SLEW``
+   * - Rs slope from two unseen loads against the fitted slope
+     - 3 %
+     - ``rs.TOLERANCE_PCT``
+   * - Rs of an ideal 3 kohm resistor behind a 40 ps ramp, into 11.52, 23.04 and 46.08 fF
+     - within 5 %
+     - ``rs.IDEAL_KOHM``, ``rs.IDEAL_BOUND_PCT``
+   * - inversion search bracket
+     - the lowest and highest corner supply, widened by 0.07 V on both sides at a time, to 0.42 V and 0.91 V at most
+     - ``inversion.WIDEN``, ``inversion.LOWEST``, ``inversion.HIGHEST``
+   * - inversion search stop
+     - a bracket of 5 mV or less, or 8 steps after it holds
+     - ``inversion.RESOLUTION``, ``inversion.STEPS``
+   * - inversion check
+     - opposite slope signs 10 mV below and above the result
+     - ``inversion.CHECK_OFFSET``
 
 Simulation
 ----------
@@ -325,6 +343,17 @@ Outputs
 ``make lib`` writes a fragment per cell under ``build/lib/<corner>/`` and merges them with the header into ``build/lib/jig_orbit_<corner>.lib``. A fragment is written only for a cell of the cell list whose roles in the results agree with the list. Each fragment ends with a comment that names its cell, and the merge refuses a fragment without it or whose cell group does not close exactly at its end. The header carries the kit's units and thresholds, ``nom_voltage``, ``nom_temperature``, ``voltage_map`` and one operating condition for the corner. Every cell has ``pg_pin`` VDD and VSS, and every signal pin ``related_power_pin`` and ``related_ground_pin``.
 
 ``build/verilog/<cell>.v`` is a behavioural model with a ``specify`` block. Path delays are the Liberty values at 40 ps input slew and the middle load of the index, and each setup and hold pair is one ``$setuphold`` with signed limits at 40 ps data and clock slew. Where 40 ps is not an index point, the bilinear value is written and its comment says so. Icarus compiles every view with ``-gspecify``, and Yosys ``read_verilog -specify`` parses it back for a value-for-value comparison with the Liberty (``python3 -m jig_orbit.verilog check``). Icarus does not evaluate timing checks, so setup and hold are checked only by this comparison.
+
+Driver impedance and temperature inversion
+------------------------------------------
+
+Rs is fitted for every output arc and edge of a written library (``python3 -m jig_orbit.rs fit LIBRARY OUT``). The ``cell_rise`` or ``cell_fall`` row at 40 ps input slew is fitted by least squares to a line over the index loads from 11.52 fF up, and Rs is the slope divided by ln 2. This is the gate term of the gate-plus-line delay expression (transmission-line paper, Section II, expression (2)) with the 50 % threshold of the interconnect lecture notes (Delay, RC Model). The largest residual of the line is kept with each value. Since the units of the kit header are ps and fF, the slope in ps/fF is Rs in kohm, and a library in other units is refused. A table without a 40 ps row or with fewer than two loads in the range stops the fit.
+
+Two checks simulate again. ``jig_orbit.rs ideal`` drives a 3 kohm resistor from an ideal 40 ps ramp (``decks/rs_ideal.sp``) into 11.52, 23.04 and 46.08 fF and fits it in the same way. A slope read without ln 2 would be 44 % high there. Behind a ramp the slope over ln 2 reads a resistor low, because the ramp is not a step. By the closed form of a ramp into one RC pole the error is -2.9 % at 3 kohm and -5.2 % at 2 kohm, and ngspice agreed with it within 0.03 percentage points from 1 to 6 kohm (a one-off sweep of ``rs.ideal_check``, not kept). ``tests/test_rs.py`` holds the 3 kohm delays against the closed form, and the 1.5 and 2 kohm cases as listed misses. ``jig_orbit.rs slopes`` runs each arc and edge directly at two loads that are not index points, at a quarter and three quarters of the fit range on a log scale, with the side state that gives the larger delay, and ``jig_orbit.rs check`` compares the slope between them with the fitted slope. The check also names the arc whose direct rise and fall slopes differ most, as a share of the larger slope. The planted fault ``tests/faults/rs_edge.patch`` fits each edge from the other edge's table, and must fail the check at tt_0p63v_125c on INVx1 A to Y.
+
+The temperature inversion supply of each output arc and edge is found by ``python3 -m jig_orbit.inversion CELL OUT``. At a supply V the temperature slope is the delay at 125 C less the delay at -40 C, over 165 K, at 40 ps input slew and the middle load of the cell's base index (5.76 fF, or 11.52 fF for the x3 and x4 cells). Each delay is a direct run of the delay sequence, with the larger side state kept. The supply is bisected between the lowest and the highest corner supply. Where both ends have the same sign, both ends are widened, and the lowest neighbouring pair of supplies whose slopes differ in sign becomes the bracket. Supplies are rounded to 0.1 mV. The result is the middle of the last bracket, whose width is stated as the resolution reached. Direct runs 10 mV either side must give slopes of opposite sign, or the command fails. Where no sign change is found, both end slopes are kept. A run that fails is never replaced by a value, so the edge carries the error and the command fails. The same command runs every corner supply at every corner temperature for the datasheet's temperature plot. The -55 C runs are an extrapolation of the device models, and are marked so.
+
+``make datasheet`` writes ``build/datasheet/<cell>.md`` with its plots under ``build/datasheet/plots/`` (``python3 -m jig_orbit.datasheet``), for the corners of ``DATASHEET_CORNERS`` (by default the one release corner built, tt_0p70v_25c). A page holds, per output arc, Rs of both edges at every corner with the load range, the residual and the direct slope error, and the inversion supply of each edge with its check. Its plots are delay against load with the fitted lines, and delay against temperature at each supply. Every figure names the run of its data. ``make sample`` writes the same for the CI sample at its two library corners, with the inversion supply of DFFHQNx2 CLK to QN.
 
 Accuracy
 --------

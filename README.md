@@ -9,8 +9,9 @@ jig-orbit characterises six ASAP7 sequential cells of the R flavour (DFFHQNx2, D
 | Liberty of all seven cells at tt_0p70v_25c | built by `make lib`; a copy is committed as `lib/jig_orbit_tt_0p70v_25c.lib` |
 | Verilog views with specify blocks | built by `make lib`, checked value for value against the library |
 | CI sample: DFFHQNx2 and INVx1 at six direct corners, with tt_0p63v_125c predicted by the scaling model | built by `make sample`; its tt_0p70v_25c library is committed as `lib/jig_orbit_sample_tt_0p70v_25c.lib` |
+| driver impedance Rs with its two checks, the temperature inversion supply of every output arc, and a datasheet page per cell at tt_0p70v_25c | built by `make datasheet`; the DFFHQNx2 page is committed as `reports/datasheet/DFFHQNx2_ASAP7_75t_R.md` |
 | the other fifteen release corners | not built yet |
-| SPEF, SDF, the flop-and-wire design, driver impedance, wire figures and the datasheet | not built yet |
+| SPEF, SDF, the flop-and-wire design, the wire figures and the datasheet's error histograms | not built yet |
 
 Every part that is not built or not met yet stands in `signoff/pending` with its reason. The committed libraries in `lib/` can be read as they are, for example by `read_liberty` in OpenSTA or `read_liberty -lib` in Yosys.
 
@@ -23,13 +24,14 @@ Two commands do all the set-up. Each installs the Python packages that it needs 
 | `make lib` | characterises the seven cells at the default corner (tt_0p70v_25c), writes `build/lib/jig_orbit_tt_0p70v_25c.lib` and the Verilog views `build/verilog/<cell>.v`, and checks every view against the library |
 | `make check` | runs the test suite |
 
-`make sample` builds the CI sample into `build/sample/`: DFFHQNx2 and INVx1 on a short constraint index, simulated at six corners, the scaling model fitted on them, tt_0p63v_125c predicted and checked by direct runs at sample points, and the libraries of tt_0p70v_25c and tt_0p63v_125c with their Verilog views. `-j` is taken from `JOBS` (default: the number of cores), and each worker holds one libngspice instance. `.ci/run` runs the tests, builds the sample afresh and signs it off.
+`make datasheet` fits Rs on the library of `make lib`, runs its checks and the inversion search of every output arc, and writes `build/datasheet/<cell>.md` with its plots. `make sample` builds the CI sample into `build/sample/`: DFFHQNx2 and INVx1 on a short constraint index, simulated at six corners, the scaling model fitted on them, tt_0p63v_125c predicted and checked by direct runs at sample points, the libraries of tt_0p70v_25c and tt_0p63v_125c with their Verilog views, Rs at both library corners with its checks, the inversion supply of DFFHQNx2 CLK to QN and the sample's datasheet pages. `-j` is taken from `JOBS` (default: the number of cores), and each worker holds one libngspice instance. `.ci/run` runs the tests, builds the sample afresh and signs it off.
 
 The run times below come from `reports/budget.md`, which names each run.
 
 | command | time |
 |---|---|
 | `make lib` | about 3.0 core-hours: 94.5 min on two cores of a busy machine for the seven cells (`python3 -m jig_orbit.budget corner`, before the four-times delay lead, which lengthens only the settling runs of delay columns) |
+| `make datasheet` | 5 min 34 s on two cores from an empty cache, 0.173 core-hours, after `make lib` |
 | `make sample` | 24 min 4 s on two otherwise idle cores, inside `.ci/run` |
 | `.ci/run` | 29 min 51 s on two otherwise idle cores |
 
@@ -42,7 +44,7 @@ The run times below come from `reports/budget.md`, which names each run.
 | Yosys | 0.69 | reading the written Liberty and the Verilog views |
 | Icarus Verilog (`iverilog`) | 13.0 | compiling the Verilog views with `-gspecify` |
 | `signoff` | the machine's | the project's sign-off of the written libraries |
-| Python | 3.11 | the package `jig_orbit` (numpy, liberty-parser, pytest) |
+| Python | 3.11 | the package `jig_orbit` (numpy, liberty-parser, matplotlib, pytest) |
 | GNU make and patch | | the build and the planted faults |
 
 The kit is found through two variables:

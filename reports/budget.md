@@ -66,3 +66,11 @@ The committed typical-corner library was rebuilt on the commit "Delay lead four 
 The CI sample target of issue 9, 15 minutes on two idle cores, is not met: on two cores with the other six idle, two CI runs of the same method built the sample in 1,444 s and 1,220 s (the first row of the table and the run on the commit "Budget and README: CI on two otherwise idle cores with the four-times delay lead", 25 min 55 s whole, tests 285 s), against 900 s. The two runs differ by 15 % with nothing else running, so a single figure here carries that spread.
 
 The table files of the rebuilt typical corner were compared with the library committed before, at every index point that both have, by a one-off script that read the library with the `liberty` parser and is not kept in the repository: the delays and slews of DFFHQNx2 and SDFHx1 differ by at most 0.012 % and 0.016 % (bound 0.05 %), those of DFFLQx4 and the clock-to-output arcs of the latches by at most 0.05 %, ICGx2 by at most 0.31 %, and the D to Q arcs of the latches and INVx1 by up to 0.51 % (DHLx1 D to Q rise at 10 ps and 0.72 fF), because the library before had shorter leads (doc/manual.rst, Simulation). `signoff run signoff/jig-orbit.toml` passed the rebuilt, liberty, reference, logic and arcs checks at tt_0p70v_25c, as before, and stays open only for the corners not built (`reports/accuracy.md`).
+
+## Datasheet figures of the typical corner
+
+| figure | value | run |
+|---|---|---|
+| `make datasheet` from an empty cache: Rs fit, slopes at two unseen loads (22 delay tables of one slew and two loads), the ideal resistor (3 runs), and the inversion search of the 18 output edges with the temperature plot points | 5 min 34 s wall, 624 CPU seconds (0.173 core-hours), 115 MB peak resident memory; 794 transients and 748 settling runs, of which the inversion search took 740 and 704 | `env JIG_BUILD=<empty folder> taskset -c 6,7 time -v make datasheet JOBS=2 RUN="make datasheet"` on the typical-corner library of `make lib`, on the commit "Rs, its checks, the inversion supply and the datasheet" (the working tree before it was committed, with the same code), while the other cores ran tests |
+
+The release budget gives 0.2 core-hours to the inversion search and 0.35 to the Rs checks, wire direct runs and timed paths together. The inversion search of one corner's supplies covers every output arc once, because it runs its own supplies and temperatures. The Rs slope runs repeat at every corner that has a library, about 0.01 core-hours each at the typical corner.
