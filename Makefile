@@ -7,7 +7,7 @@ RUN ?= make
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: deps lib views datasheet sample sample-predicted sample-rs-check check test signoff-sample signoff clean
+.PHONY: deps lib views datasheet design sample sample-predicted sample-rs-check check test signoff-sample signoff clean
 .SECONDEXPANSION:
 .DELETE_ON_ERROR:
 
@@ -67,6 +67,41 @@ build/rs/ideal.json build/sample/rs/ideal.json: build/.deps
 build/inversion/%.json: build/.deps
 	$(PYTHON) -m jig_orbit.inversion $* $@ -j $(JOBS) --run "$(RUN), inversion supplies of $*"
 
+# flop-and-wire design: Yosys mapping, wire ladders from the test LEF, SPEF, OpenSTA, SDF and timed paths in ngspice.
+# The kit's technology LEF gives no R or C, so every line takes the test values of tests/cases/wire_tech.lef.
+DESIGN_STEPS = $(1)/$(2).json $(1)/lines.json $(1)/$(2).spef $(1)/sta/readback.json $(1)/$(2).sdf $(1)/sdf.json $(1)/paths.json
+
+define design_rules
+$(1)/$(2).json: design/$(2).v $(3) jig_orbit/design.py design/inverter_map.v config/wires.toml
+	$$(PYTHON) -m jig_orbit.design map design/$(2).v $(2) $(3) $(1)
+
+$(1)/lines.json: $(5) $(1)/$(2).json $(4) config/wires.toml jig_orbit/wire.py
+	$$(PYTHON) -m jig_orbit.wire lines $(5) $(2) $(1)/$(2).json $(3) $(4) $$@
+
+$(1)/$(2).spef: $(1)/$(2).json $(1)/lines.json $(5) jig_orbit/spef.py
+	$$(PYTHON) -m jig_orbit.spef $(1)/$(2).json $(1)/lines.json $(5) $$@
+
+$(1)/sta/readback.json: $(1)/$(2).spef $(1)/$(2).json sta/readback.tcl sta/flop_wire.sdc jig_orbit/design.py
+	$$(PYTHON) -m jig_orbit.design readback $(1)/$(2).json $(2) $(1)/$(2).spef $(1)/sta --lib $(3)
+
+$(1)/$(2).sdf: $(1)/sta/readback.json jig_orbit/sdf.py
+	$$(PYTHON) -m jig_orbit.sdf write $(1)/sta/readback.json $$@
+
+$(1)/sdf.json: $(1)/$(2).sdf $(1)/sta/readback.json sta/read_sdf.tcl
+	$$(PYTHON) -m jig_orbit.sdf check $(1)/sta/readback.json $(1)/$(2).sdf --report $$@
+
+$(1)/paths.json: $(1)/$(2).json $(1)/$(2).spef $(1)/sta/readback.json signoff/pending jig_orbit/paths.py decks/path.sp
+	$$(PYTHON) -m jig_orbit.paths $(1)/$(2).json $(2) $(1)/$(2).spef $(1)/sta/paths.json $(6) $$@ -j $$(JOBS) --run "$$(RUN), timed paths of $(2) at $(6)"
+endef
+
+build/wire/test_lef.json build/sample/wire/test_lef.json: tests/cases/wire_tech.lef jig_orbit/wire.py
+	$(PYTHON) -m jig_orbit.wire params $< $@
+
+DESIGN_CORNERS ?= $(CORNER)
+$(foreach corner,$(DESIGN_CORNERS),$(eval $(call design_rules,build/design/$(corner),flop_wire,build/lib/jig_orbit_$(corner).lib,build/rs/$(corner)/fit.json,build/wire/test_lef.json,$(corner))))
+
+design: $(foreach corner,$(DESIGN_CORNERS),$(call DESIGN_STEPS,build/design/$(corner),flop_wire))
+
 # CI sample: DFFHQNx2 and INVx1 on the short constraint index, fitted on six corners, tt_0p63v_125c predicted
 SAMPLE_FIT := tt_0p56v_25c tt_0p56v_125c tt_0p70v_25c tt_0p70v_125c tt_0p77v_25c tt_0p77v_125c
 SAMPLE_PREDICTED := tt_0p63v_125c
@@ -77,7 +112,8 @@ SAMPLE_FRAGMENTS := $(foreach corner,tt_0p70v_25c $(SAMPLE_PREDICTED),$(foreach 
 
 # every step is named, so that make keeps each and rebuilds none that is up to date
 sample: $(SAMPLE_TABLES) $(SAMPLE_FRAGMENTS) $(SAMPLE_LIBS) $(SAMPLE_VIEWS) $(foreach cell,$(SAMPLE_CELLS),build/sample/verilog/$(cell).ok) $(SAMPLE_HELDOUT) \
-	$(SAMPLE_RS:check.json=fit.json) $(SAMPLE_RS:check.json=slopes.json) $(SAMPLE_RS) build/sample/rs/ideal.json build/sample/inversion/DFFHQNx2_ASAP7_75t_R.json build/sample/datasheet/.done
+	$(SAMPLE_RS:check.json=fit.json) $(SAMPLE_RS:check.json=slopes.json) $(SAMPLE_RS) build/sample/rs/ideal.json build/sample/inversion/DFFHQNx2_ASAP7_75t_R.json build/sample/datasheet/.done \
+	build/sample/wire/test_lef.json $(call DESIGN_STEPS,build/sample/design/tt_0p70v_25c,flop_wire_sample)
 
 # the predicted library alone, without its held-out runs
 sample-predicted: $(filter build/sample/tables/$(SAMPLE_PREDICTED)/%,$(SAMPLE_TABLES)) $(filter build/sample/lib/$(SAMPLE_PREDICTED)/%,$(SAMPLE_FRAGMENTS)) build/sample/lib/jig_orbit_$(SAMPLE_PREDICTED).lib
@@ -128,6 +164,9 @@ build/sample/datasheet/.done: $(SAMPLE_RS) build/sample/rs/ideal.json build/samp
 		--inversion build/sample/inversion/DFFHQNx2_ASAP7_75t_R.json --out build/sample/datasheet
 	touch $@
 
+# the CI design at the sample's typical corner
+$(eval $(call design_rules,build/sample/design/tt_0p70v_25c,flop_wire_sample,build/sample/lib/jig_orbit_tt_0p70v_25c.lib,build/sample/rs/tt_0p70v_25c/fit.json,build/sample/wire/test_lef.json,tt_0p70v_25c))
+
 check: build/.deps
 	$(PYTHON) -m pytest -q tests
 
@@ -138,4 +177,4 @@ signoff: lib
 	signoff run signoff/jig-orbit.toml
 
 clean:
-	rm -rf build/lib build/sample build/tables build/verilog build/rs build/inversion build/datasheet
+	rm -rf build/lib build/sample build/tables build/verilog build/rs build/inversion build/datasheet build/wire build/design

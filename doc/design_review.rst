@@ -31,7 +31,7 @@ Findings of the plan review
      - A line fitted to the whole concave delay-load curve missed unseen loads by 7 to 12 %, and a check that reused ln 2 could not catch a wrong coefficient.
      - high
      - Fit over 11.52 fF and up, check against an ideal resistor driver and against two unseen loads per edge, plant the wrong-edge fault on the arc with the widest rise and fall gap.
-     - Not built yet: the Rs fit brings its tests and the wrong-edge fault.
+     - ``tests/test_rs.py`` (fit range, the ideal 3 kohm resistor against ngspice and the closed form, the unseen-load check just past its 3 % tolerance, the widest rise and fall gap picked in either order); ``tests/faults/rs_edge.patch`` with its ``[[fault]]`` entry in ``signoff/sample.toml``, caught at tt_0p63v_125c on INVx1 A to Y, whose slopes differ by 19.9 % (``reports/rs.md``).
    * - R4
      - DHLx1 gives no Q edge after its closing edge when data is on time, so a clock-referenced push-out rule rejects every point.
      - high
@@ -56,12 +56,12 @@ Findings of the plan review
      - The kit LEF has no R or C, so the wire stage stops and would take SPEF, SDF and timed paths down with it.
      - high
      - The CI design uses a test LEF under ``tests/cases/``, labelled as test values; kit wire targets are off that chain; kit wire figures stay pending.
-     - Not built yet: the wire stage brings the kit-LEF stop test.
+     - ``tests/test_wire.py`` (the kit LEF stops the wire stage with one line naming M2 and the three keywords, and writes nothing); the CI design runs on ``tests/cases/wire_tech.lef``, and its SPEF, SDF and ``reports/paths.md`` say that its wire values are test inputs.
    * - R9
      - On 200 um of M2 the effective capacitance is about half the total, so a lookup at total load is about 20 % slow against OpenSTA.
      - medium
      - SDF lookups at OpenSTA's slew and effective capacitance.
-     - Not built yet: the SDF writer brings its agreement test. The lookup itself is ``jig_orbit/table.py``, tested in ``tests/test_table.py``.
+     - ``tests/test_sdf.py`` and the ``sdf check`` step of ``make sample``: every IOPATH, INTERCONNECT and SETUPHOLD against OpenSTA's ``write_sdf``, 1 % or 0.1 ps. On the 200 um line OpenSTA's effective capacitance of the driver was 9.52 fF (rise) of 24.5 fF total (``reports/paths.md``). The lookup itself is ``jig_orbit/table.py``, tested in ``tests/test_table.py``.
    * - R10
      - 12 steps over 10 to 5000 um leave 1.22 um, so the check at 1 um either side fails for a fifth of bounds.
      - medium
@@ -71,7 +71,7 @@ Findings of the plan review
      - Near the inversion supply the slope is about 0.1 ps per mV, so a 1 mV stop is decided by solver tolerance.
      - medium
      - Stop at 5 mV or 8 steps and state the resolution.
-     - Not built yet: the inversion search brings its test.
+     - ``tests/test_inversion.py::test_search_stops_at_5_mv`` and ``::test_search_stops_after_8_steps``; the 10 mV check on direct runs of every output edge in ``make datasheet`` and of DFFHQNx2 CLK to QN in ``make sample`` (``reports/rs.md``).
 
 Cases of the second review
 --------------------------
@@ -247,3 +247,8 @@ The rows below are those of the design review of the second revision of the arch
      - medium
      - A budget line per release item, and a direct corner at most 0.75 core-hours.
      - ``reports/budget.md``, each line measured by a named command.
+   * - V5
+     - The SDF's INTERCONNECT values are OpenSTA's wire delays, so OpenSTA's ``write_sdf`` agrees with them even when the SPEF drops a shield's Cc, and a factor of 2 in INTERCONNECT hides under the 10 % path bound where the wire is a small share of the path.
+     - medium
+     - ``write_sdf`` checks the lookup and formatting only. INTERCONNECT is compared with an ngspice run of the converged ladder as the cell drives it, within 5 %, and each SETUPHOLD with ``write_sdf``'s SETUP and HOLD pair.
+     - ``jig_orbit/paths.py`` in ``make sample`` and ``make design``, with ``tests/test_paths.py`` (just past 5 % and 10 %, worst in either order). On the 200 um M2 line OpenSTA's wire delay misses ngspice by -10.24 % (rise) and -6.84 % (fall), so the row ``own:views:interconnect`` stands in ``signoff/pending``, and the check fails once the row and the figures disagree (``reports/paths.md``).

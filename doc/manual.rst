@@ -142,6 +142,18 @@ Every limit of the method is given in the table below and nowhere else in this m
    * - inversion check
      - opposite slope signs 10 mV below and above the result
      - ``inversion.CHECK_OFFSET``
+   * - pi sections of a line
+     - from 4, doubled until the far-end delay moves by less than 1 %, at most 7 doublings
+     - ``wire.FIRST_SECTIONS``, ``wire.MOVE_PCT``, ``wire.DOUBLINGS``
+   * - SDF against OpenSTA's ``write_sdf``
+     - 1 % or 0.1 ps, whichever is larger
+     - ``sdf`` module
+   * - timed path, OpenSTA against ngspice
+     - 10 %
+     - ``paths.PATH_BOUND_PCT``
+   * - INTERCONNECT, OpenSTA against ngspice
+     - 5 %
+     - ``paths.WIRE_BOUND_PCT``
 
 Simulation
 ----------
@@ -354,6 +366,19 @@ Two checks simulate again. ``jig_orbit.rs ideal`` drives a 3 kohm resistor from 
 The temperature inversion supply of each output arc and edge is found by ``python3 -m jig_orbit.inversion CELL OUT``. At a supply V the temperature slope is the delay at 125 C less the delay at -40 C, over 165 K, at 40 ps input slew and the middle load of the cell's base index (5.76 fF, or 11.52 fF for the x3 and x4 cells). Each delay is a direct run of the delay sequence, with the larger side state kept. The supply is bisected between the lowest and the highest corner supply. Where both ends have the same sign, both ends are widened, and the lowest neighbouring pair of supplies whose slopes differ in sign becomes the bracket. Supplies are rounded to 0.1 mV. The result is the middle of the last bracket, whose width is stated as the resolution reached. Direct runs 10 mV either side must give slopes of opposite sign, or the command fails. Where no sign change is found, both end slopes are kept. A run that fails is never replaced by a value, so the edge carries the error and the command fails. The same command runs every corner supply at every corner temperature for the datasheet's temperature plot. The -55 C runs are an extrapolation of the device models, and are marked so.
 
 ``make datasheet`` writes ``build/datasheet/<cell>.md`` with its plots under ``build/datasheet/plots/`` (``python3 -m jig_orbit.datasheet``), for the corners of ``DATASHEET_CORNERS`` (by default the one release corner built, tt_0p70v_25c). A page holds, per output arc, Rs of both edges at every corner with the load range, the residual and the direct slope error, and the inversion supply of each edge with its check. Its plots are delay against load with the fitted lines, and delay against temperature at each supply. Every figure names the run of its data. ``make sample`` writes the same for the CI sample at its two library corners, with the inversion supply of DFFHQNx2 CLK to QN.
+
+Wires and the flop-and-wire design
+----------------------------------
+
+Wire values are read from a technology LEF (``python3 -m jig_orbit.wire params LEF OUT``). For M2 and M3, R per unit length is ``RESISTANCE RPERSQ`` over ``WIDTH``, ground capacitance is ``CAPACITANCE CPERSQDIST`` times ``WIDTH``, and the coupling capacitance to each neighbour is ``EDGECAPACITANCE``. The kit's technology LEF gives none of these, so the command stops there with one line that names the file, the layers and the missing keywords, and writes nothing. The designs therefore take the test values of ``tests/cases/wire_tech.lef``, which gives Cc at least equal to Cg, and every SPEF, SDF and report made from it says that its wire values are test inputs.
+
+A line is a ladder of pi sections. The lines of the designs run between supply rails, so each unit length carries Cg + 2 Cc to ground. ``jig_orbit.wire lines`` takes each line of ``config/wires.toml`` and runs its ladder in ngspice behind an ideal 40 ps ramp and the largest Rs of its driving cell, into the Liberty capacitance of its loads. The section count doubles from 4 until the far-end delay moves by less than the limit.
+
+``design/flop_wire_sample.v`` is the CI design: two DFFHQNx2 over a 200 um M2 line, with INVx1 at the output. ``design/flop_wire.v`` is the release design: a DFFHQNx2 over the same line into a DFFLQx4, a DHLx1 and DLLx3 latch pair, an enable register bank that ``clockgate`` maps onto ICGx2, and an SDFHx1 instantiated by name. ``python3 -m jig_orbit.design map`` maps them with Yosys (``clockgate -liberty``, ``dfflibmap -liberty``, and inverters onto INVx1 by ``design/inverter_map.v``, because ABC cannot map onto a library whose one gate is an inverter). It fails when the netlist holds a cell that is not in the library, when a library cell is missing from it, or when Yosys logs an error or a warning. The only warning let through is the latch inference of an ``always_latch`` block.
+
+``python3 -m jig_orbit.spef`` writes each line as its converged ladder, with the driver pin at the near end and the loads at the far end. Pin capacitances are left to the Liberty. ``python3 -m jig_orbit.design readback`` runs OpenSTA (``sta/readback.tcl``, with ``sta/flop_wire.sdc``) on the mapped netlist, the Liberty and the SPEF. It reads back, from ``report_dcalc``, the input slew and effective capacitance of every cell arc, from ``report_edges`` the wire delays, and from ``report_checks`` the path delay of each register-to-register path over a line, and it has OpenSTA write its own SDF. Any warning, error or unparsed line fails the step. ``python3 -m jig_orbit.sdf write`` writes the SDF. IOPATH values and each setup and hold pair, as one SETUPHOLD with signed limits, are looked up in the Liberty tables at the read-back slews and effective capacitance. INTERCONNECT values are OpenSTA's wire delays. ``jig_orbit.sdf check`` compares every value with OpenSTA's ``write_sdf``, re-derives each IOPATH and SETUPHOLD from the parsed Liberty, and has OpenSTA read the SDF back with no warning.
+
+``python3 -m jig_orbit.paths`` runs each register-to-register path over a line in ngspice: both transistor-level flops on one clock of 40 ps slew, with the SPEF's ladder between them (``decks/path.sp``). The launching flop is written with the opposite value first, and the two measured clock edges make the far end rise and then fall. The run starts from the supply ramp with ``uic``, the first measured edge comes at least 1 ns after it, and the far end must rest at its rail before each measured edge and at the stop, or the clock period doubles. Each path delay, from the clock's 50 % crossing to the far end's, is compared with OpenSTA's. The wire delay, from the near end's crossing to the far end's, is compared with the SDF's INTERCONNECT. A path that misses fails the step. A wire delay that misses fails it unless the row ``own:views:interconnect`` stands in ``signoff/pending``, and a row under which nothing misses fails it too. ``make sample`` runs the CI design on the sample library of tt_0p70v_25c, and ``make design`` the release design at each corner of ``DESIGN_CORNERS``.
 
 Accuracy
 --------

@@ -11,7 +11,8 @@ jig-orbit characterises six ASAP7 sequential cells of the R flavour (DFFHQNx2, D
 | CI sample: DFFHQNx2 and INVx1 at six direct corners, with tt_0p63v_125c predicted by the scaling model | built by `make sample`; its tt_0p70v_25c library is committed as `lib/jig_orbit_sample_tt_0p70v_25c.lib` |
 | driver impedance Rs with its two checks, the temperature inversion supply of every output arc, and a datasheet page per cell at tt_0p70v_25c | built by `make datasheet`; the DFFHQNx2 page is committed as `reports/datasheet/DFFHQNx2_ASAP7_75t_R.md` |
 | the other fifteen release corners | not built yet |
-| SPEF, SDF, the flop-and-wire design, the wire figures and the datasheet's error histograms | not built yet |
+| the flop-and-wire designs mapped by Yosys, their SPEF and SDF read by OpenSTA, and their timed paths run in ngspice | CI design by `make sample`, release design at tt_0p70v_25c by `make design`; wire values from the test LEF `tests/cases/wire_tech.lef`, because the kit's technology LEF gives no R or C (`reports/paths.md`) |
+| the wire figures and the datasheet's error histograms | not built yet |
 
 Every part that is not built or not met yet stands in `signoff/pending` with its reason. The committed libraries in `lib/` can be read as they are, for example by `read_liberty` in OpenSTA or `read_liberty -lib` in Yosys.
 
@@ -24,7 +25,7 @@ Two commands do all the set-up. Each installs the Python packages that it needs 
 | `make lib` | characterises the seven cells at the default corner (tt_0p70v_25c), writes `build/lib/jig_orbit_tt_0p70v_25c.lib` and the Verilog views `build/verilog/<cell>.v`, and checks every view against the library |
 | `make check` | runs the test suite |
 
-`make datasheet` fits Rs on the library of `make lib`, runs its checks and the inversion search of every output arc, and writes `build/datasheet/<cell>.md` with its plots. `make sample` builds the CI sample into `build/sample/`: DFFHQNx2 and INVx1 on a short constraint index, simulated at six corners, the scaling model fitted on them, tt_0p63v_125c predicted and checked by direct runs at sample points, the libraries of tt_0p70v_25c and tt_0p63v_125c with their Verilog views, Rs at both library corners with its checks, the inversion supply of DFFHQNx2 CLK to QN and the sample's datasheet pages. `-j` is taken from `JOBS` (default: the number of cores), and each worker holds one libngspice instance. `.ci/run` runs the tests, builds the sample afresh and signs it off.
+`make design` maps `design/flop_wire.v` onto the library of `make lib`, writes its SPEF and SDF under `build/design/<corner>/`, checks the SDF against OpenSTA and runs its timed paths in ngspice. `make datasheet` fits Rs on the library of `make lib`, runs its checks and the inversion search of every output arc, and writes `build/datasheet/<cell>.md` with its plots. `make sample` builds the CI sample into `build/sample/`: DFFHQNx2 and INVx1 on a short constraint index, simulated at six corners, the scaling model fitted on them, tt_0p63v_125c predicted and checked by direct runs at sample points, the libraries of tt_0p70v_25c and tt_0p63v_125c with their Verilog views, Rs at both library corners with its checks, the inversion supply of DFFHQNx2 CLK to QN, the sample's datasheet pages, and the CI design `design/flop_wire_sample.v` with its SPEF, SDF and timed paths. `-j` is taken from `JOBS` (default: the number of cores), and each worker holds one libngspice instance. `.ci/run` runs the tests, builds the sample afresh and signs it off.
 
 The run times below come from `reports/budget.md`, which names each run.
 
@@ -40,8 +41,8 @@ The run times below come from `reports/budget.md`, which names each run.
 | tool | version used | used for |
 |---|---|---|
 | ngspice with libngspice and KLU | 45 | every simulation, with the kit's BSIM-CMG OSDI model |
-| OpenSTA (`sta`) | 3.1.0 | reading the written Liberty |
-| Yosys | 0.69 | reading the written Liberty and the Verilog views |
+| OpenSTA (`sta`) | 3.1.0 | reading the written Liberty, SPEF and SDF, effective capacitance, wire and path delays |
+| Yosys | 0.69 | reading the written Liberty and the Verilog views, mapping the flop-and-wire designs |
 | Icarus Verilog (`iverilog`) | 13.0 | compiling the Verilog views with `-gspecify` |
 | `signoff` | the machine's | the project's sign-off of the written libraries |
 | Python | 3.11 | the package `jig_orbit` (numpy, liberty-parser, matplotlib, pytest) |
@@ -70,7 +71,9 @@ The files `signoff/*.limits.toml` are locked copies and are never edited here.
 |---|---|
 | `jig_orbit/` | the Python package, one module per stage |
 | `decks/` | SPICE deck templates |
-| `config/` | corners, cells and table grids |
+| `design/` | the flop-and-wire RTL and the inverter map of the Yosys flow |
+| `sta/` | OpenSTA Tcl and the SDC of the designs |
+| `config/` | corners, cells, table grids and the lines of the designs |
 | `signoff/` | signoff configurations, locked limits, `pending` |
 | `lib/` | the committed Liberty samples, compared with the rebuilt ones by signoff |
 | `reports/` | short committed reports, each naming its run |
