@@ -7,7 +7,7 @@ RUN ?= make
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: deps lib views datasheet design sample sample-predicted sample-rs-check check test signoff-sample signoff clean
+.PHONY: deps lib views datasheet design sample sample-predicted sample-rs-check sample-miller-check check test signoff-sample signoff clean
 .SECONDEXPANSION:
 .DELETE_ON_ERROR:
 
@@ -48,9 +48,30 @@ INVERSIONS := $(foreach cell,$(CELLS),build/inversion/$(cell).json)
 
 datasheet: $(RS_CHECKS:check.json=fit.json) $(RS_CHECKS:check.json=slopes.json) build/datasheet/.done
 
-build/datasheet/.done: $(RS_CHECKS) build/rs/ideal.json $(INVERSIONS) jig_orbit/datasheet.py
-	$(PYTHON) -m jig_orbit.datasheet --rs $(RS_CHECKS:check.json=fit.json) --checks $(RS_CHECKS) --inversion $(INVERSIONS) --out build/datasheet
+WIRE_FIGURES := $(foreach corner,$(DATASHEET_CORNERS),build/wires/$(corner)/figures.json)
+WIRE_DIRECT := $(foreach corner,$(filter tt_0p70v_25c tt_0p56v_m40c tt_0p77v_125c,$(DATASHEET_CORNERS)),build/wires/$(corner)/direct.json)
+WIRE_BOUND := $(WIRE_DIRECT:direct.json=bound.json)
+
+build/datasheet/.done: $(RS_CHECKS) build/rs/ideal.json $(INVERSIONS) $(WIRE_FIGURES) $(WIRE_DIRECT) $(WIRE_BOUND) jig_orbit/datasheet.py
+	$(PYTHON) -m jig_orbit.datasheet --rs $(RS_CHECKS:check.json=fit.json) --checks $(RS_CHECKS) --inversion $(INVERSIONS) \
+		--wires $(WIRE_FIGURES) $(if $(WIRE_DIRECT),--direct $(WIRE_DIRECT) --bound $(WIRE_BOUND)) --out build/datasheet
 	touch $@
+
+# wire figures: the reduced model at every library corner, and the fixed sample of direct coupled runs at the three corners
+# of the architecture that have a library; a miss may pass only while signoff/pending names it
+PERIOD ?= 1000
+
+build/wires/%/figures.json: build/lib/jig_orbit_%.lib build/wire/test_lef.json jig_orbit/coupled.py signoff/pending
+	$(PYTHON) -m jig_orbit.coupled figures $< build/wire/test_lef.json $@ --period $(PERIOD) --scope release --pending signoff/pending \
+		-j $(JOBS) --run "$(RUN), wire figures at $*"
+
+build/wires/%/direct.json: build/lib/jig_orbit_%.lib build/wire/test_lef.json jig_orbit/coupled.py jig_orbit/crosstalk.py signoff/pending
+	$(PYTHON) -m jig_orbit.crosstalk sample $< build/wire/test_lef.json $@ --scope release --pending signoff/pending -j $(JOBS) \
+		--run "$(RUN), direct coupled runs at $*"
+
+build/wires/%/bound.json: build/lib/jig_orbit_%.lib build/wire/test_lef.json jig_orbit/coupled.py jig_orbit/crosstalk.py signoff/pending
+	$(PYTHON) -m jig_orbit.crosstalk bound $< build/wire/test_lef.json $@ --period $(PERIOD) --scope release --pending signoff/pending \
+		-j $(JOBS) --run "$(RUN), direct runs at the maximum usable length at $*"
 
 build/rs/%/fit.json: build/lib/jig_orbit_%.lib jig_orbit/rs.py
 	$(PYTHON) -m jig_orbit.rs fit $< $@
@@ -109,11 +130,12 @@ SAMPLE_LIBS := build/sample/lib/jig_orbit_tt_0p70v_25c.lib build/sample/lib/jig_
 SAMPLE_HELDOUT := $(foreach cell,$(SAMPLE_CELLS),build/sample/heldout/$(SAMPLE_PREDICTED)/$(cell).json)
 SAMPLE_TABLES := $(foreach corner,$(SAMPLE_FIT) $(SAMPLE_PREDICTED),$(foreach cell,$(SAMPLE_CELLS),build/sample/tables/$(corner)/$(cell).json))
 SAMPLE_FRAGMENTS := $(foreach corner,tt_0p70v_25c $(SAMPLE_PREDICTED),$(foreach cell,$(SAMPLE_CELLS),build/sample/lib/$(corner)/$(cell).lib))
+SAMPLE_RS := $(foreach corner,tt_0p70v_25c $(SAMPLE_PREDICTED),build/sample/rs/$(corner)/check.json)
 
 # every step is named, so that make keeps each and rebuilds none that is up to date
 sample: $(SAMPLE_TABLES) $(SAMPLE_FRAGMENTS) $(SAMPLE_LIBS) $(SAMPLE_VIEWS) $(foreach cell,$(SAMPLE_CELLS),build/sample/verilog/$(cell).ok) $(SAMPLE_HELDOUT) \
 	$(SAMPLE_RS:check.json=fit.json) $(SAMPLE_RS:check.json=slopes.json) $(SAMPLE_RS) build/sample/rs/ideal.json build/sample/inversion/DFFHQNx2_ASAP7_75t_R.json build/sample/datasheet/.done \
-	build/sample/wire/test_lef.json $(call DESIGN_STEPS,build/sample/design/tt_0p70v_25c,flop_wire_sample)
+	build/sample/wire/test_lef.json $(call DESIGN_STEPS,build/sample/design/tt_0p70v_25c,flop_wire_sample) build/sample/wires/tt_0p70v_25c/direct.json
 
 # the predicted library alone, without its held-out runs
 sample-predicted: $(filter build/sample/tables/$(SAMPLE_PREDICTED)/%,$(SAMPLE_TABLES)) $(filter build/sample/lib/$(SAMPLE_PREDICTED)/%,$(SAMPLE_FRAGMENTS)) build/sample/lib/jig_orbit_$(SAMPLE_PREDICTED).lib
@@ -143,8 +165,6 @@ build/sample/verilog/%.ok: build/sample/verilog/%.v build/sample/lib/jig_orbit_t
 	$(PYTHON) -m jig_orbit.verilog check $< build/sample/lib/jig_orbit_tt_0p70v_25c.lib $* && touch $@
 
 # Rs at both library corners of the sample, and the inversion supply of DFFHQNx2 CLK to QN
-SAMPLE_RS := $(foreach corner,tt_0p70v_25c $(SAMPLE_PREDICTED),build/sample/rs/$(corner)/check.json)
-
 sample-rs-check: $(SAMPLE_RS:check.json=fit.json) $(SAMPLE_RS:check.json=slopes.json) $(SAMPLE_RS)
 
 build/sample/rs/%/fit.json: build/sample/lib/jig_orbit_%.lib jig_orbit/rs.py
@@ -164,6 +184,17 @@ build/sample/datasheet/.done: $(SAMPLE_RS) build/sample/rs/ideal.json build/samp
 		--inversion build/sample/inversion/DFFHQNx2_ASAP7_75t_R.json --out build/sample/datasheet
 	touch $@
 
+# wire model of the CI sample: DFFHQNx2 CLK to QN on M2 at 10 and 500 um, reduced and direct. The Miller fault's check reads
+# the direct runs that make sample wrote and recomputes the reduced figure with the code as it stands, so it names no prerequisite.
+SAMPLE_WIRES := build/sample/wires/tt_0p70v_25c/direct.json
+
+$(SAMPLE_WIRES): build/sample/lib/jig_orbit_tt_0p70v_25c.lib build/sample/wire/test_lef.json jig_orbit/coupled.py jig_orbit/crosstalk.py signoff/pending
+	$(PYTHON) -m jig_orbit.crosstalk sample $< build/sample/wire/test_lef.json $@ --cell DFFHQNx2_ASAP7_75t_R --arc CLK:QN --layer M2 \
+		--length 10 --length 500 --scope sample --pending signoff/pending -j $(JOBS) --run "$(RUN), direct coupled runs of DFFHQNx2 CLK to QN"
+
+sample-miller-check:
+	$(PYTHON) -m jig_orbit.crosstalk fault-check $(SAMPLE_WIRES) build/sample/lib/jig_orbit_tt_0p70v_25c.lib build/sample/wire/test_lef.json
+
 # the CI design at the sample's typical corner
 $(eval $(call design_rules,build/sample/design/tt_0p70v_25c,flop_wire_sample,build/sample/lib/jig_orbit_tt_0p70v_25c.lib,build/sample/rs/tt_0p70v_25c/fit.json,build/sample/wire/test_lef.json,tt_0p70v_25c))
 
@@ -177,4 +208,4 @@ signoff: lib
 	signoff run signoff/jig-orbit.toml
 
 clean:
-	rm -rf build/lib build/sample build/tables build/verilog build/rs build/inversion build/datasheet build/wire build/design
+	rm -rf build/lib build/sample build/tables build/verilog build/rs build/inversion build/datasheet build/wire build/design build/wires

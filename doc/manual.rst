@@ -154,6 +154,18 @@ Every limit of the method is given in the table below and nowhere else in this m
    * - INTERCONNECT, OpenSTA against ngspice
      - 5 %
      - ``paths.WIRE_BOUND_PCT``
+   * - effective capacitance of a Thevenin driver
+     - moves by less than 0.5 %, at most 10 rounds
+     - ``coupled.CEFF_MOVE_PCT``, ``coupled.CEFF_ROUNDS``
+   * - interpolation between wire lengths
+     - 5 % in delay or slew at the middle of an interval, at most 3 rounds of added points
+     - ``coupled.INTERPOLATION_PCT``, ``coupled.REFINE_ROUNDS``
+   * - maximum usable length search
+     - 0.5 um or 14 steps, from 10 um to 5000 um, checked 1 um either side
+     - ``coupled.RESOLUTION``, ``coupled.BOUND_STEPS``, ``coupled.ASIDE``
+   * - reduced wire model against the direct coupled run
+     - 5 % in delay and in far-end slew
+     - ``crosstalk.BOUND_PCT``
 
 Simulation
 ----------
@@ -379,6 +391,15 @@ A line is a ladder of pi sections. The lines of the designs run between supply r
 ``python3 -m jig_orbit.spef`` writes each line as its converged ladder, with the driver pin at the near end and the loads at the far end. Pin capacitances are left to the Liberty. ``python3 -m jig_orbit.design readback`` runs OpenSTA (``sta/readback.tcl``, with ``sta/flop_wire.sdc``) on the mapped netlist, the Liberty and the SPEF. It reads back, from ``report_dcalc``, the input slew and effective capacitance of every cell arc, from ``report_edges`` the wire delays, and from ``report_checks`` the path delay of each register-to-register path over a line, and it has OpenSTA write its own SDF. Any warning, error or unparsed line fails the step. ``python3 -m jig_orbit.sdf write`` writes the SDF. IOPATH values and each setup and hold pair, as one SETUPHOLD with signed limits, are looked up in the Liberty tables at the read-back slews and effective capacitance. INTERCONNECT values are OpenSTA's wire delays. ``jig_orbit.sdf check`` compares every value with OpenSTA's ``write_sdf``, re-derives each IOPATH and SETUPHOLD from the parsed Liberty, and has OpenSTA read the SDF back with no warning.
 
 ``python3 -m jig_orbit.paths`` runs each register-to-register path over a line in ngspice: both transistor-level flops on one clock of 40 ps slew, with the SPEF's ladder between them (``decks/path.sp``). The launching flop is written with the opposite value first, and the two measured clock edges make the far end rise and then fall. The run starts from the supply ramp with ``uic``, the first measured edge comes at least 1 ns after it, and the far end must rest at its rail before each measured edge and at the stop, or the clock period doubles. Each path delay, from the clock's 50 % crossing to the far end's, is compared with OpenSTA's. The wire delay, from the near end's crossing to the far end's, is compared with the SDF's INTERCONNECT. A path that misses fails the step. A wire delay that misses fails it unless the row ``own:views:interconnect`` stands in ``signoff/pending``, and a row under which nothing misses fails it too. ``make sample`` runs the CI design on the sample library of tt_0p70v_25c, and ``make design`` the release design at each corner of ``DESIGN_CORNERS``.
+
+Wire figures
+------------
+
+The wire figures of the datasheet come from three equal lines side by side (``wire.coupled_netlist``). The victim couples to each neighbour section by section through Cc, the outer side of each neighbour carries its Cc to ground, and every far end carries the D pin capacitance of DFFHQNx2 from the Liberty. The Miller factor k of each pattern is set in ``coupled.MILLER`` and nowhere else. A neighbour's source swings 1 - k times the victim's: with it (in-phase, k = 0), not at all (quiet, k = 1) or against it (out-of-phase, k = 2).
+
+``python3 -m jig_orbit.coupled figures LIBRARY PARAMS OUT`` runs the reduced model for every output arc and edge of a library. The victim is a ramp behind a resistance. Both are solved so that the model's slew into a lumped load, and its change between loads 5 % either side, equal the cell's transition table, and the ramp's start then follows from the delay table. The load is the effective capacitance, the lumped load into which the model crosses 50 % when the near end of the coupled line does, iterated from the total capacitance. The neighbours are INVx1 modelled the same way, and a held neighbour sits behind INVx1's on-resistance, measured in a DC run of the transistor-level INVx1 at each corner by forcing its output 1 % and 2 % of the supply off each rail. Sources are aligned so that the neighbours' near-end 50 % crossings meet the victim's in a run with the couplings moved to ground. The section count is converged per length and layer on DFFHQNx2 CLK to QN. The lengths are 10, 20, 50, 100, 200, 300 and 500 um, and the middle of an interval is added where straight interpolation misses it. The maximum usable length is the longest line whose out-of-phase far-end slew, of the slower output edge, stays at or under a third of the clock period (``--period``, ``PERIOD`` of ``make datasheet``).
+
+``python3 -m jig_orbit.crosstalk sample`` runs the fixed sample directly: the transistor-level cell drives the victim through its own delay sequence, and transistor-level INVx1 cells drive the neighbours. Each neighbour's input is timed from a run with the couplings moved to ground, so that its near-end 50 % crossing meets the victim's. The direct patterns are set by the neighbours' output direction, never by ``coupled.MILLER``. ``jig_orbit.crosstalk bound`` makes one direct out-of-phase run at each maximum usable length. Each figure of the reduced model is compared with its direct run. A point that misses is left out of the datasheet, and every miss must stand by name in ``signoff/pending``, or the step fails, as it does when a listed point no longer misses. ``--rows`` prints those rows. ``jig_orbit.coupled figures`` treats its length intervals that stay unchecked, and length searches whose 1 um check fails, in the same way. The planted fault ``tests/faults/miller_factor.patch`` sets the out-of-phase factor to 1, and ``make sample-miller-check`` must then fail on DFFHQNx2 CLK to QN at 500 um of M2.
 
 Accuracy
 --------

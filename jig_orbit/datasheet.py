@@ -268,6 +268,155 @@ def page(cell, arcs, checks, inversion, plots):
     return "\n".join(lines).rstrip() + "\n"
 
 
+# wire figures
+
+PATTERN_NAMES = {"in_phase": "in-phase", "quiet": "quiet", "out_of_phase": "out-of-phase"}
+
+
+def _raw(path):
+    try:
+        return json.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise InputError(f"{path}: no such file") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise InputError(f"{path}: cannot be read ({error})") from None
+    except json.JSONDecodeError as error:
+        raise InputError(f"{path}: not JSON ({error.msg} at line {error.lineno})") from None
+
+
+def gather_wires(args):
+    """Reduced figures, direct checks and bound checks by corner; every point a check missed is marked."""
+    found = {}
+    try:
+        for path in args.wires:
+            data = _raw(path)
+            corner = data["corner"]["name"]
+            if corner in found:
+                raise InputError(f"{path}: corner {corner} is also given by {found[corner]['file']}")
+            found[corner] = {"file": path, "data": data, "direct": {}, "bound": {}, "direct_runs": set(), "bound_runs": set()}
+            for point in data["points"]:
+                float(point["delay_ps"]), float(point["slew_ps"])
+        for kind, paths in (("direct", args.direct), ("bound", args.bound)):
+            for path in paths:
+                data = _raw(path)
+                corner = data["corner"]["name"] if isinstance(data["corner"], dict) else data["corner"]
+                if corner not in found:
+                    raise InputError(f"{path}: corner {corner} has no reduced wire figures")
+                found[corner][f"{kind}_runs"].add(data["run"])
+                for row in data["rows"]:
+                    if kind == "direct":
+                        key = (row["cell"], row["related_pin"], row["pin"], row["edge"], row["layer"], float(row["length_um"]), row["pattern"])
+                        found[corner]["direct"][key] = row
+                    else:
+                        key = (row["cell"], row["related_pin"], row["pin"], row["layer"])
+                        found[corner]["bound"][key] = row
+    except (KeyError, TypeError, ValueError) as error:
+        raise InputError(f"a wire figure file lacks {error}") from None
+    return found
+
+
+def _misses(row):
+    return ", ".join(f"{figure} {row[f'{figure}_error_pct']:+.2f} %" for figure in ("delay", "slew") if f"{figure}_error_pct" in row)
+
+
+def length_plot(points, edge):
+    figure_, (delay_axes, slew_axes) = plt.subplots(1, 2, figsize=(9.6, 4.2))
+    for (layer, pattern), line in sorted(points.items()):
+        line = sorted(line, key=lambda point: point["length_um"])
+        style = "-" if layer == "M2" else "--"
+        label = f"{layer}, {PATTERN_NAMES[pattern]}"
+        delay_axes.plot([point["length_um"] for point in line], [point["delay_ps"] for point in line], style, marker="o", markersize=3, label=label)
+        slew_axes.plot([point["length_um"] for point in line], [point["slew_ps"] for point in line], style, marker="o", markersize=3, label=label)
+    slew_axes.set_ylabel("far-end slew (ps)")
+    slew_axes.set_xlabel("length (um)")
+    slew_axes.grid(True, alpha=0.3)
+    delay_axes.set_title(f"{edge}", fontsize="small")
+    return png(figure_, delay_axes, "length (um)")
+
+
+def wire_part(cell, wires, plots):
+    lines = []
+    for corner, entry in sorted(wires.items(), key=lambda item: (item[1]["data"]["corner"]["vdd"], item[1]["data"]["corner"]["temp"])):
+        data = entry["data"]
+        arcs = sorted({(point["related_pin"], point["pin"]) for point in data["points"] if point["cell"] == cell})
+        if not arcs:
+            continue
+        extrapolated = " This corner is an extrapolation of the device models." if data["corner"]["temp"] < -40 else ""
+        test = (f" The wire values are test inputs from {data.get('source')}, not figures of the kit." if data.get("test_values") else "")
+        coupling = "; ".join(f"{layer}: " + ", ".join(f"{PATTERN_NAMES[pattern]} {value:.4g}" for pattern, value in values.items())
+                             for layer, values in data["effective_coupling_ff_per_um"].items())
+        lines += ["", f"## Wires at {corner}", "",
+                  f"Reduced model of run '{data['run']}': three coupled lines, delay from the related pin's 50 % crossing to the victim's "
+                  f"far-end 50 % crossing and far-end 10-90 % slew, at {data['slew_ps']:g} ps input slew, with the {data['receiver']['pin']} pin "
+                  f"of {data['receiver']['cell']} ({data['receiver']['capacitance_ff']:.3g} fF) at every far end.{test}{extrapolated} "
+                  f"Coupling per side, k Cc (fF/um): {coupling}.", ""]
+        if entry["direct_runs"]:
+            lines += [f"Points of the fixed sample were run directly (run {', '.join(sorted(entry['direct_runs']))}). "
+                      "A point whose reduced figure misses its direct run by more than 5 % is left out and named below. "
+                      "The other lengths have no direct run of their own, so where the points around them miss they may be off by as much.", ""]
+        for related_pin, pin in arcs:
+            lines += [f"### {related_pin} to {pin}", ""]
+            left_out = []
+            for edge in EDGES:
+                points = [point for point in data["points"] if (point["cell"], point["related_pin"], point["pin"], point["edge"]) == (cell, related_pin, pin, edge)]
+                lengths = sorted({point["length_um"] for point in points})
+                layers = sorted({point["layer"] for point in points})
+                by_line = {}
+                for point in points:
+                    by_line.setdefault((point["layer"], point["pattern"]), []).append(point)
+                header = " | ".join(f"{layer} {PATTERN_NAMES[pattern]}" for layer in layers for pattern in PATTERN_NAMES)
+                lines += [f"Output {edge}, delay and far-end slew (ps):", "", f"| length (um) | {header} |",
+                          "|---|" + "---|" * (len(layers) * len(PATTERN_NAMES))]
+                for length in lengths:
+                    cells = []
+                    for layer in layers:
+                        for pattern in PATTERN_NAMES:
+                            point = next((found for found in by_line.get((layer, pattern), []) if found["length_um"] == length), None)
+                            check = entry["direct"].get((cell, related_pin, pin, edge, layer, length, pattern))
+                            if point is None:
+                                cells.append("")
+                            elif check is not None and check.get("miss"):
+                                cells.append("left out")
+                                left_out.append(f"{edge}, {length:g} um of {layer}, {PATTERN_NAMES[pattern]}: {_misses(check)}")
+                            else:
+                                cells.append(f"{point['delay_ps']:.1f}, {point['slew_ps']:.1f}")
+                    lines.append(f"| {length:g} | " + " | ".join(cells) + " |")
+                lines.append("")
+                kept = {key: [point for point in line if not entry["direct"].get((cell, related_pin, pin, edge, key[0], point["length_um"], key[1]), {}).get("miss")]
+                        for key, line in by_line.items()}
+                caption = (f"Delay and far-end slew of {related_pin} to {pin}, output {edge}, against length at {corner}, by the reduced model of run "
+                           f"'{data['run']}', points that miss their direct run left out.{test}{extrapolated}")
+                lines += figure(plots, f"{cell}_{related_pin}_{pin}_{edge}_{corner}_length", length_plot(kept, edge), caption)
+            if left_out:
+                lines += ["Left out, with the reduced model's error against the direct coupled run:", ""]
+                lines += [f"- {text}" for text in left_out] + [""]
+            bounds = [row for row in data["max_length"] if (row["cell"], row["related_pin"], row["pin"]) == (cell, related_pin, pin)]
+            if bounds:
+                lines += [f"Maximum usable length at a clock period of {bounds[0]['period_ps']:g} ps, where the out-of-phase far-end slew of the "
+                          f"slower edge stays at or under {bounds[0]['limit_ps']:.4g} ps:", "",
+                          "| layer | length | reduced slew 1 um either side | direct run at the bound |", "|---|---|---|---|"]
+                for row in bounds:
+                    worst = row["worst"]
+                    check = entry["bound"].get((cell, related_pin, pin, row["layer"]))
+                    if worst["status"] == "none":
+                        length = "no usable length (10 um already fails)"
+                    elif worst["status"] == "whole":
+                        length = f"the whole {worst['bound_um']:g} um"
+                    else:
+                        length = f"{worst['bound_um']:.1f} um ({worst['edge']})"
+                    aside = "passes" if worst.get("check", {}).get("passed", True) else "fails"
+                    if check is None or "direct" not in check:
+                        direct = "not run"
+                    elif abs(check.get("slew_error_pct", 0.0)) > 5.0:
+                        direct = f"misses by {check['slew_error_pct']:+.2f} %, so the length is left out"
+                        length = "left out"
+                    else:
+                        direct = f"{check['slew_error_pct']:+.2f} %"
+                    lines.append(f"| {row['layer']} | {length} | {aside} | {direct} |")
+                lines.append("")
+    return lines
+
+
 def write(target, content):
     target.parent.mkdir(parents=True, exist_ok=True)
     temporary = target.with_name(f".{target.name}.{os.getpid()}.tmp")
@@ -284,12 +433,16 @@ def main(argv=None):
     parser.add_argument("--rs", nargs="+", default=[], help="Rs fit files, one per corner")
     parser.add_argument("--checks", nargs="+", default=[], help="Rs check files, one per corner")
     parser.add_argument("--inversion", nargs="+", default=[], help="inversion search files, one per cell")
+    parser.add_argument("--wires", nargs="+", default=[], help="reduced wire figures, one file per corner")
+    parser.add_argument("--direct", nargs="+", default=[], help="direct coupled runs of the fixed sample, one file per corner")
+    parser.add_argument("--bound", nargs="+", default=[], help="direct runs at the maximum usable length, one file per corner")
     parser.add_argument("--out", required=True, type=Path)
     args = parser.parse_args(argv)
     if not args.rs and not args.inversion:
         parser.error("give at least one --rs or --inversion file")
     try:
         fits, checks, inversions = gather(args)
+        wires = gather_wires(args)
     except InputError as error:
         print(f"jig_orbit.datasheet: {error}", file=sys.stderr)
         return 1
@@ -297,7 +450,10 @@ def main(argv=None):
     # every page and plot is made in memory before the first file is written
     plots, pages = {}, {}
     for cell in sorted(set(fits) | set(inversions)):
-        pages[f"{cell}.md"] = page(cell, fits.get(cell, {}), checks, inversions.get(cell), plots).encode()
+        text = page(cell, fits.get(cell, {}), checks, inversions.get(cell), plots)
+        if extra := wire_part(cell, wires, plots):
+            text = text + "\n" + "\n".join(extra).rstrip() + "\n"
+        pages[f"{cell}.md"] = text.encode()
     try:
         for name, content in plots.items():
             write(args.out / "plots" / name, content)

@@ -296,6 +296,39 @@ def ladder_netlist(layer_params, length_um, sections, near, far, name="wire", sh
     return lines
 
 
+NEIGHBOURS = ("left", "victim", "right")
+
+
+def coupled_netlist(layer_params, length_um, sections, ends, name="line"):
+    """SPICE lines of three equal lines side by side, `ends` giving each line's (near, far) nodes by NEIGHBOURS.
+
+    The victim couples to each neighbour section by section through Cc. The outer side of each neighbour carries
+    its Cc to ground, as if its own outer neighbour were held, so every line carries Cg + 2 Cc."""
+    entry = check_layer(layer_params, "layer")
+    if isinstance(sections, bool) or not isinstance(sections, int) or sections < 1:
+        raise WireError(f"a ladder needs a whole number of sections from 1, not {sections!r}")
+    if not isinstance(length_um, (int, float)) or not math.isfinite(length_um) or length_um <= 0:
+        raise WireError(f"the line length is {length_um!r} um, not a length above zero")
+    if set(ends) != set(NEIGHBOURS):
+        raise WireError(f"a coupled line needs the ends of {', '.join(NEIGHBOURS)}")
+    resistance = entry["r_kohm_per_um"] * length_um / sections
+    ground = entry["cg_ff_per_um"] * length_um / sections
+    coupling = entry["cc_ff_per_um"] * length_um / sections
+    nodes = {line: [ends[line][0]] + [f"{name}_{line}_{at}" for at in range(1, sections)] + [ends[line][1]] for line in NEIGHBOURS}
+    share = [0.5] + [1.0] * (sections - 1) + [0.5]
+    lines = [f"* {name}: three lines of {length_um:g} um in {sections} pi sections"]
+    for line in NEIGHBOURS:
+        for at in range(sections):
+            lines.append(f"r{name}_{line}_{at + 1} {nodes[line][at]} {nodes[line][at + 1]} {resistance:.9g}k")
+        for at, part in enumerate(share):
+            outer = 0.0 if line == "victim" else coupling * part
+            lines.append(f"c{name}_{line}_{at} {nodes[line][at]} 0 {ground * part + outer:.9g}f")
+    for line in ("left", "right"):
+        for at, part in enumerate(share):
+            lines.append(f"c{name}_cc_{line}_{at} {nodes['victim'][at]} {nodes[line][at]} {coupling * part:.9g}f")
+    return lines
+
+
 # section convergence
 
 def far_delay(layer_params, length_um, sections, driver_kohm, load_ff, slew_ps=40.0, vdd=None):

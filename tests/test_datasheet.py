@@ -135,3 +135,53 @@ def test_rs_not_slope_over_ln2(tmp_path, capsys):
 @pytest.mark.parametrize("value, text", [(3.0253, "3.03"), (3.0, "3.00"), (0.0347, "0.0347"), (9.996, "10.0"), (123.4, "123")])
 def test_significant(value, text):
     assert datasheet.significant(value, 3) == text
+
+
+# wire figures
+
+def wire_files(folder, slew_error=1.0, bound_error=2.0):
+    points = [{"cell": CELL, "related_pin": "CLK", "pin": "QN", "edge": edge, "layer": "M2", "pattern": pattern, "length_um": length,
+               "delay_ps": 60.0 + length + 10 * number, "slew_ps": 20.0 + 2 * length + 10 * number}
+              for edge in ("rise", "fall") for number, pattern in enumerate(("in_phase", "quiet", "out_of_phase")) for length in (10.0, 100.0)]
+    figures = {"run": "a wire run", "corner": {"name": "tt_0p70v_25c", "vdd": 0.7, "temp": 25.0}, "source": "tests/cases/wire_tech.lef",
+               "test_values": True, "slew_ps": 40.0, "receiver": {"cell": CELL, "pin": "D", "capacitance_ff": 0.545},
+               "effective_coupling_ff_per_um": {"M2": {"in_phase": 0.0, "quiet": 0.05, "out_of_phase": 0.1}}, "points": points,
+               "max_length": [{"cell": CELL, "related_pin": "CLK", "pin": "QN", "layer": "M2", "period_ps": 1000.0, "limit_ps": 333.3,
+                               "worst": {"status": "bound", "bound_um": 148.6, "edge": "rise", "check": {"passed": True}}}]}
+    direct = {"run": "a direct run", "corner": {"name": "tt_0p70v_25c"}, "rows": [
+        {"cell": CELL, "related_pin": "CLK", "pin": "QN", "edge": "rise", "layer": "M2", "length_um": 100.0, "pattern": "quiet",
+         "miss": abs(slew_error) > 5, "delay_error_pct": 0.6, "slew_error_pct": slew_error}]}
+    bound = {"run": "a bound run", "corner": {"name": "tt_0p70v_25c"}, "rows": [
+        {"cell": CELL, "related_pin": "CLK", "pin": "QN", "layer": "M2", "direct": {"slew_ps": 300.0}, "slew_error_pct": bound_error}]}
+    for name, content in (("figures.json", figures), ("direct.json", direct), ("bound.json", bound)):
+        (folder / name).write_text(json.dumps(content))
+    return ["--wires", str(folder / "figures.json"), "--direct", str(folder / "direct.json"), "--bound", str(folder / "bound.json")]
+
+
+def test_wire_tables_say_test_values_and_give_the_bound(tmp_path):
+    assert datasheet.main(write_inputs(tmp_path) + wire_files(tmp_path)) == 0
+    text = (tmp_path / "out" / f"{CELL}.md").read_text()
+    assert "test inputs from tests/cases/wire_tech.lef" in text
+    assert "| 100 | 160.0, 220.0 | 170.0, 230.0 | 180.0, 240.0 |" in text
+    assert "148.6 um (rise)" in text and "+2.00 %" in text
+    assert "quiet 0.05" in text and "out-of-phase 0.1" in text
+
+
+def test_a_point_that_misses_its_direct_run_is_left_out(tmp_path):
+    assert datasheet.main(write_inputs(tmp_path) + wire_files(tmp_path, slew_error=16.42)) == 0
+    text = (tmp_path / "out" / f"{CELL}.md").read_text()
+    assert "| 100 | 160.0, 220.0 | left out | 180.0, 240.0 |" in text
+    assert "rise, 100 um of M2, quiet: delay +0.60 %, slew +16.42 %" in text
+
+
+def test_a_bound_that_misses_its_direct_run_is_left_out(tmp_path):
+    assert datasheet.main(write_inputs(tmp_path) + wire_files(tmp_path, bound_error=-5.01)) == 0
+    text = (tmp_path / "out" / f"{CELL}.md").read_text()
+    assert "148.6 um" not in text and "misses by -5.01 %" in text
+
+
+def test_direct_runs_of_a_corner_without_figures_fail(tmp_path, capsys):
+    arguments = write_inputs(tmp_path) + wire_files(tmp_path)
+    (tmp_path / "direct.json").write_text(json.dumps({"run": "x", "corner": {"name": "tt_0p77v_125c"}, "rows": []}))
+    assert datasheet.main(arguments) == 1
+    assert "tt_0p77v_125c" in capsys.readouterr().err

@@ -12,7 +12,8 @@ jig-orbit characterises six ASAP7 sequential cells of the R flavour (DFFHQNx2, D
 | driver impedance Rs with its two checks, the temperature inversion supply of every output arc, and a datasheet page per cell at tt_0p70v_25c | built by `make datasheet`; the DFFHQNx2 page is committed as `reports/datasheet/DFFHQNx2_ASAP7_75t_R.md` |
 | the other fifteen release corners | not built yet |
 | the flop-and-wire designs mapped by Yosys, their SPEF and SDF read by OpenSTA, and their timed paths run in ngspice | CI design by `make sample`, release design at tt_0p70v_25c by `make design`; wire values from the test LEF `tests/cases/wire_tech.lef`, because the kit's technology LEF gives no R or C (`reports/paths.md`) |
-| the wire figures and the datasheet's error histograms | not built yet |
+| wire figures: delay and far-end slew into three coupled M2 and M3 lines per neighbour pattern and the maximum usable length, by a reduced model checked against direct coupled runs | built by `make datasheet` at tt_0p70v_25c from the test LEF; the reduced model misses its direct runs at most points of the sample, which are left out and listed (`reports/wires.md`) |
+| the datasheet's error histograms | not built yet |
 
 Every part that is not built or not met yet stands in `signoff/pending` with its reason. The committed libraries in `lib/` can be read as they are, for example by `read_liberty` in OpenSTA or `read_liberty -lib` in Yosys.
 
@@ -25,14 +26,14 @@ Two commands do all the set-up. Each installs the Python packages that it needs 
 | `make lib` | characterises the seven cells at the default corner (tt_0p70v_25c), writes `build/lib/jig_orbit_tt_0p70v_25c.lib` and the Verilog views `build/verilog/<cell>.v`, and checks every view against the library |
 | `make check` | runs the test suite |
 
-`make design` maps `design/flop_wire.v` onto the library of `make lib`, writes its SPEF and SDF under `build/design/<corner>/`, checks the SDF against OpenSTA and runs its timed paths in ngspice. `make datasheet` fits Rs on the library of `make lib`, runs its checks and the inversion search of every output arc, and writes `build/datasheet/<cell>.md` with its plots. `make sample` builds the CI sample into `build/sample/`: DFFHQNx2 and INVx1 on a short constraint index, simulated at six corners, the scaling model fitted on them, tt_0p63v_125c predicted and checked by direct runs at sample points, the libraries of tt_0p70v_25c and tt_0p63v_125c with their Verilog views, Rs at both library corners with its checks, the inversion supply of DFFHQNx2 CLK to QN, the sample's datasheet pages, and the CI design `design/flop_wire_sample.v` with its SPEF, SDF and timed paths. `-j` is taken from `JOBS` (default: the number of cores), and each worker holds one libngspice instance. `.ci/run` runs the tests, builds the sample afresh and signs it off.
+`make design` maps `design/flop_wire.v` onto the library of `make lib`, writes its SPEF and SDF under `build/design/<corner>/`, checks the SDF against OpenSTA and runs its timed paths in ngspice. `make datasheet` fits Rs on the library of `make lib`, runs its checks and the inversion search of every output arc, computes the wire figures of the reduced model with their direct coupled runs, and writes `build/datasheet/<cell>.md` with its plots. The maximum usable length is for the clock period `PERIOD` in ps (`make datasheet PERIOD=800`), 1000 ps by default. `make sample` builds the CI sample into `build/sample/`: DFFHQNx2 and INVx1 on a short constraint index, simulated at six corners, the scaling model fitted on them, tt_0p63v_125c predicted and checked by direct runs at sample points, the libraries of tt_0p70v_25c and tt_0p63v_125c with their Verilog views, Rs at both library corners with its checks, the inversion supply of DFFHQNx2 CLK to QN, the sample's datasheet pages, the reduced and direct wire figures of DFFHQNx2 CLK to QN on M2 at 10 and 500 um, and the CI design `design/flop_wire_sample.v` with its SPEF, SDF and timed paths. `-j` is taken from `JOBS` (default: the number of cores), and each worker holds one libngspice instance. `.ci/run` runs the tests, builds the sample afresh and signs it off.
 
 The run times below come from `reports/budget.md`, which names each run.
 
 | command | time |
 |---|---|
 | `make lib` | about 3.0 core-hours: 94.5 min on two cores of a busy machine for the seven cells (`python3 -m jig_orbit.budget corner`, before the four-times delay lead, which lengthens only the settling runs of delay columns) |
-| `make datasheet` | 5 min 34 s on two cores from an empty cache, 0.173 core-hours, after `make lib` |
+| `make datasheet` | Rs and inversion: 5 min 34 s on two cores from an empty cache, 0.173 core-hours, after `make lib`; wire figures of all seven cells: 513 s on four cores, about 0.5 core-hours, and the direct coupled sample 3 min 13 s on six cores, about 0.25 core-hours (`reports/budget.md`) |
 | `make sample` | 24 min 4 s on two otherwise idle cores, inside `.ci/run` |
 | `.ci/run` | 29 min 51 s on two otherwise idle cores |
 

@@ -74,3 +74,13 @@ The table files of the rebuilt typical corner were compared with the library com
 | `make datasheet` from an empty cache: Rs fit, slopes at two unseen loads (22 delay tables of one slew and two loads), the ideal resistor (3 runs), and the inversion search of the 18 output edges with the temperature plot points | 5 min 34 s wall, 624 CPU seconds (0.173 core-hours), 115 MB peak resident memory; 794 transients and 748 settling runs, of which the inversion search took 740 and 704 | `env JIG_BUILD=<empty folder> taskset -c 6,7 time -v make datasheet JOBS=2 RUN="make datasheet"` on the typical-corner library of `make lib`, on the commit "Rs, its checks, the inversion supply and the datasheet" (the working tree before it was committed, with the same code), while the other cores ran tests |
 
 The release budget gives 0.2 core-hours to the inversion search and 0.35 to the Rs checks, wire direct runs and timed paths together. The inversion search of one corner's supplies covers every output arc once, because it runs its own supplies and temperatures. The Rs slope runs repeat at every corner that has a library, about 0.01 core-hours each at the typical corner.
+
+## Wire figures of the typical corner
+
+| figure | value | run |
+|---|---|---|
+| reduced model of all seven cells: 877 points (121 added by the length check) and 36 length searches | 513 s wall, about 31 core-minutes; by stage, sections 27 s, points 118 s, added points 174 s, length searches 191 s | `taskset -c 4-7 python3 -m jig_orbit.coupled figures lib/jig_orbit_tt_0p70v_25c.lib build/sample/wire/test_lef.json OUT -j 4` from an empty cache (`JIG_BUILD` set to an empty folder), working tree of the commit "Wire figures: reduced coupled-line model, direct coupled runs and the Miller fault" before it was committed, while other runs shared the machine |
+| direct coupled runs of the fixed sample, 252 points | 3 min 13 s wall on six cores, about 0.25 core-hours | `python3 -m jig_orbit.crosstalk sample lib/jig_orbit_tt_0p70v_25c.lib build/sample/wire/test_lef.json OUT -j 6` from an empty cache, the same working tree |
+| the CI sample's wire points: DFFHQNx2 CLK to QN on M2 at 10 and 500 um, three patterns, reduced and direct | 30.7 s wall | `taskset -c 4,5 python3 -m jig_orbit.crosstalk sample build/sample/lib/jig_orbit_tt_0p70v_25c.lib build/sample/wire/test_lef.json OUT --cell DFFHQNx2_ASAP7_75t_R --arc CLK:QN --layer M2 --length 10 --length 500 -j 2` from an empty cache, the same working tree |
+
+The release budget gives 0.35 core-hours to the Rs checks, the wire direct runs and the timed paths together. The direct coupled sample alone takes about 0.25 core-hours a corner, and the architecture runs it at three corners, about 0.75 core-hours, so the line is not met.
