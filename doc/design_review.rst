@@ -41,12 +41,12 @@ Findings of the plan review
      - A positive-edge register maps onto DFFHQNx2 with ``$_NOT_`` cells, which stay unmapped without an inverter in the library.
      - high
      - INVx1 is characterised and written into every library.
-     - INVx1 is in the CI sample library and in every written library, and passes signoff's liberty, logic and arcs checks. The mapping run itself comes with the flop-and-wire design.
+     - INVx1 is in the CI sample library and in every written library, and passes signoff's liberty, logic and arcs checks. ``jig_orbit.design map`` maps both flop-and-wire designs with every inverter on INVx1 and fails on any cell outside the library (``tests/test_design.py``, including a library without INVx1).
    * - R6
      - A CI build of the sample cell alone cannot map, annotate or time a design that uses all six cells.
      - high
      - The CI design is a DFFHQNx2 chain over an M2 line with INVx1.
-     - Not built yet: the flop-and-wire design brings the CI design run.
+     - ``design/flop_wire_sample.v`` in ``make sample``: mapped, its SPEF and SDF read by OpenSTA with no warning, its path timed in ngspice within 10 % (``reports/paths.md``).
    * - R7
      - Model error (3.3 %) and interpolation error (about 3 %) each took the whole 5 %.
      - high
@@ -66,7 +66,7 @@ Findings of the plan review
      - 12 steps over 10 to 5000 um leave 1.22 um, so the check at 1 um either side fails for a fifth of bounds.
      - medium
      - Stop at 0.5 um or 14 steps.
-     - Not built yet: the usable-length search brings its test.
+     - ``tests/test_coupled.py::test_the_search_stops_just_past_0_5_um`` and ``::test_the_search_stops_at_14_steps``; every bound of ``make datasheet`` passes its check 1 um either side (``reports/wires.md``).
    * - R11
      - Near the inversion supply the slope is about 0.1 ps per mV, so a 1 mV stop is decided by solver tolerance.
      - medium
@@ -89,7 +89,7 @@ Cases of the second review
      - With Cc equal to Cg and quiet neighbours, the held lines follow the victim through their own resistance, so the decoupled model with k = 1 is slow against the coupled run.
      - high
      - See the result below.
-     - ``reports/coupled_lines.md`` and ``decks/coupled_lines.sp``; the wire stage stands in ``signoff/pending``.
+     - ``reports/coupled_lines.md`` and ``decks/coupled_lines.sp``; the wire figures now come from the coupled three-line circuit (``wire.coupled_netlist``), and ``tests/test_coupled.py::test_held_neighbours_behind_the_inverter_differ_from_the_shielded_ladder`` shows the case.
    * - S2
      - Setup and hold are never checked between constraint index points, where the index steps are eightfold.
      - high
@@ -99,14 +99,14 @@ Cases of the second review
      - A negative hold written as ``$hold`` or SDF ``HOLD`` cannot carry its sign.
      - medium
      - Setup and hold pairs are to be written as ``$setuphold`` and ``SETUPHOLD`` with signed limits.
-     - Not built yet: the specify and SDF writers bring a test with a negative setup and one with a negative hold; ``signoff/pending`` row ``own:views:setuphold``.
+     - The Verilog views write ``$setuphold``, and ``jig_orbit.sdf`` writes SETUPHOLD with signed limits; ``tests/test_sdf.py`` has OpenSTA read back a negative setup and a negative hold with no warning.
    * - S4
      - The cache key left out the transient command, so a changed maximum step returned old results.
      - high
      - The key holds the deck text, every included file's contents, the OSDI model, the alter list, the ``tran`` command, the measure lines and the ngspice version.
      - ``tests/test_spice.py``: a change of the maximum step alone misses the cache.
 
-S2 held. The constraint grid check below was added for it, and in the typical-corner build of the committed library (``lib/jig_orbit_tt_0p70v_25c.lib``, run "make lib, all cells at tt_0p70v_25c") it grew every setup and hold index from 3 x 3 points to between 4 x 4 and 4 x 7 or 6 x 5, because interpolation on the 5, 40 and 320 ps points missed direct trials by more than 2 ps. S1 held on ideal RC lines (``reports/coupled_lines.md``): with held neighbours and Cc equal to Cg the decoupled model is 15.8 % slow when the line dominates and 23.1 % slow at a driver of 10 R, and 4 to 10 % fast with neighbours switching against the victim once the driver matters. Section count does not change it. The wire model is not built yet, so the case stands in ``signoff/pending`` under ``own:figures:wire_coupled``, with the rule that the test LEF must give Cc at least equal to Cg.
+S2 held. The constraint grid check below was added for it, and in the typical-corner build of the committed library (``lib/jig_orbit_tt_0p70v_25c.lib``, run "make lib, all cells at tt_0p70v_25c") it grew every setup and hold index from 3 x 3 points to between 4 x 4 and 4 x 7 or 6 x 5, because interpolation on the 5, 40 and 320 ps points missed direct trials by more than 2 ps. S1 held on ideal RC lines (``reports/coupled_lines.md``): with held neighbours and Cc equal to Cg the decoupled model is 15.8 % slow when the line dominates and 23.1 % slow at a driver of 10 R, and 4 to 10 % fast with neighbours switching against the victim once the driver matters. Section count does not change it. The wire figures are therefore made on the coupled three-line circuit, from a test LEF whose Cc is at least equal to Cg. Its reduced model, with Thevenin drivers, still misses the direct coupled runs at most points of the fixed sample, by up to +23.24 % in far-end slew (``reports/wires.md``), and those points stand in ``signoff/pending`` under ``own:figures:wire_coupled``.
 
 Review of the constraint grid check
 -----------------------------------

@@ -20,7 +20,7 @@ The path delay runs from the clock's 50 % crossing at the launching flop to the 
 | flop_wire | `_15_` to `_9_` over line_m2 | rise | 191.55 | 184.99 | -3.43 % |
 | flop_wire | `_15_` to `_9_` over line_m2 | fall | 190.82 | 187.42 | -1.78 % |
 
-Every path is within the 10 % gate.
+Every path is within the 10 % gate. `.ci/run` on a clean clone of the commit "Flop-and-wire designs: LEF reader, pi ladders, SPEF, SDF, OpenSTA and timed paths in ngspice" gave the same sample figures to the last digit (run "ci sample build, timed paths of flop_wire_sample at tt_0p70v_25c").
 
 ## INTERCONNECT
 
