@@ -57,6 +57,9 @@ The committed typical-corner library was rebuilt on the commit "Delay lead four 
 
 | figure | value | run |
 |---|---|---|
+| `.ci/run` whole, with Rs, the inversion supply, the CI design and the wire sample | 31 min 41 s wall, 3,035 CPU seconds, 242 MB peak resident memory; tests 400 s, sample build 1,433 s, signoff of the sample SIGNOFF PASS with three faults caught | `env -i PATH=... HOME=<empty folder> taskset -c 0,1 time -v bash .ci/run` in a clean clone of the commit "Design review rows name what now covers them; the CI run of the timed paths named", while the other six cores built release corners |
+| `.ci/run` whole, the same method at the commit "Wire figures: reduced coupled-line model, direct coupled runs and the Miller fault" | 33 min 18 s wall, 3,156 CPU seconds; tests 406 s, sample build 1,524 s, SIGNOFF PASS | the same command, while the other six cores built release corners |
+| `.ci/run` whole, before the wire figures, at the commit "Rs, its checks, the inversion supply and the datasheet" | 26 min 19 s wall, 2,617 CPU seconds; tests 233 s, sample build 1,279 s, SIGNOFF PASS | the same command, while other runs shared the other cores |
 | `.ci/run` whole, with the four-times delay lead | 29 min 51 s wall, 2,960 CPU seconds, 243 MB peak resident memory; tests 296 s, sample build 1,444 s, signoff of the sample SIGNOFF PASS | `env -i PATH=... HOME=<empty folder> taskset -c 0,1 time -v bash .ci/run` in a clean clone of the commit "Committed sample library and scaling report from a sample build with the four-times lead", with the other six cores idle |
 | `.ci/run` whole, before the four-times delay lead | 26 min 19 s wall, 2,632 CPU seconds, 243 MB peak resident memory; tests 215 s, sample build 1,312 s, signoff of the sample SIGNOFF PASS | `env -i PATH=... HOME=<empty folder> taskset -c 2,3 time -v bash .ci/run` in a clean clone of the commit "Committed sample library and scaling report from the sample build of the commit 'Settling runs shared wider'", while the other six cores ran a benchmark and a library build |
 | `make sample` alone | 25 min 37 s wall, 44.6 CPU minutes, 121 MB peak resident memory | `taskset -c 2,3 time -v make sample JOBS=2` in a clean clone of the same commit with an empty cache, while the other six cores were busy |
