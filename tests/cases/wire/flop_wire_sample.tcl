@@ -3,7 +3,7 @@ set here [file dirname [file normalize [info script]]]
 set library [file normalize $here/../../../lib/jig_orbit_sample_tt_0p70v_25c.lib]
 set out $::env(WIRE_OUT)
 
-yosys read_verilog $here/flop_wire_sample.v
+yosys read_verilog [file normalize $here/../../../design/flop_wire_sample.v]
 yosys hierarchy -top flop_wire_sample
 yosys proc
 yosys opt
@@ -13,7 +13,7 @@ yosys opt
 yosys read_liberty -lib $library
 yosys dfflibmap -liberty $library
 yosys opt -full
-yosys techmap -map $here/not_to_inv.v
+yosys techmap -map [file normalize $here/../../../design/inverter_map.v]
 yosys opt_clean
 
 # write_verilog would give the internal cell names new ones, which the JSON would not share
