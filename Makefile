@@ -7,7 +7,7 @@ RUN ?= make
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: deps lib views datasheet design sample sample-predicted sample-rs-check sample-miller-check check test signoff-sample signoff clean
+.PHONY: deps lib views datasheet design release release-libs sample sample-predicted sample-rs-check sample-miller-check check test signoff-sample signoff clean
 .SECONDEXPANSION:
 .DELETE_ON_ERROR:
 
@@ -122,6 +122,48 @@ DESIGN_CORNERS ?= $(CORNER)
 $(foreach corner,$(DESIGN_CORNERS),$(eval $(call design_rules,build/design/$(corner),flop_wire,build/lib/jig_orbit_$(corner).lib,build/rs/$(corner)/fit.json,build/wire/test_lef.json,$(corner))))
 
 design: $(foreach corner,$(DESIGN_CORNERS),$(call DESIGN_STEPS,build/design/$(corner),flop_wire))
+
+# release: the seven cells at the nine direct corners, each cell in one run on indices shared by its corners; the seven
+# predicted corners from the scaling model, each cell judged by its residual at the fit corners and by direct runs at the
+# fixed sample of grid points; a library per corner of the cells that pass, the Verilog views from the typical corner,
+# and signoff. The two corner lists are those of config/corners.toml, which tests/test_release.py compares with these.
+RELEASE_FIT := tt_0p56v_m40c tt_0p56v_25c tt_0p56v_125c tt_0p70v_m40c tt_0p70v_25c tt_0p70v_125c tt_0p77v_m40c tt_0p77v_25c tt_0p77v_125c
+RELEASE_PREDICTED := tt_0p56v_m55c tt_0p63v_m55c tt_0p63v_m40c tt_0p63v_25c tt_0p63v_125c tt_0p70v_m55c tt_0p77v_m55c
+RELEASE_CELLS ?= $(CELLS)
+RELEASE_FITTED = $(foreach corner,$(RELEASE_FIT),build/release/tables/$(corner)/$(1).json)
+RELEASE_SUMMARIES := $(foreach corner,$(RELEASE_FIT) $(RELEASE_PREDICTED),build/release/lib/jig_orbit_$(corner).json)
+RELEASE_VIEWS := $(foreach cell,$(RELEASE_CELLS),build/release/verilog/$(cell).v build/release/verilog/$(cell).ok)
+
+release: release-libs
+	signoff run signoff/jig-orbit.toml
+
+release-libs: $(RELEASE_SUMMARIES) $(RELEASE_VIEWS) build/release/pending-rows.txt
+
+$(call RELEASE_FITTED,%): build/.deps
+	$(PYTHON) -m jig_orbit.corners --profile release --cell $* --out build/release/tables -j $(JOBS) --run "$(RUN), direct corners of $*"
+
+# build/release/verdict/<corner>/<cell>.json
+build/release/verdict/%.json: $$(call RELEASE_FITTED,$$(notdir $$*)) config/corners.toml jig_orbit/release.py jig_orbit/predict.py jig_orbit/fit.py jig_orbit/heldout.py
+	$(PYTHON) -m jig_orbit.release judge $(patsubst %/,%,$(dir $*)) $@ --fit $(call RELEASE_FITTED,$(notdir $*)) \
+		--table build/release/tables/$*.json --heldout build/release/heldout/$*.json -j $(JOBS) --run "$(RUN), $(notdir $*) predicted at $(patsubst %/,%,$(dir $*))"
+
+$(foreach corner,$(RELEASE_FIT),build/release/lib/jig_orbit_$(corner).json): build/release/lib/jig_orbit_%.json: \
+		$$(foreach cell,$$(RELEASE_CELLS),build/release/tables/%/$$(cell).json) jig_orbit/release.py jig_orbit/write.py
+	$(PYTHON) -m jig_orbit.release merge $* build/release/lib/jig_orbit_$*.lib --tables $(filter %.json,$^)
+
+$(foreach corner,$(RELEASE_PREDICTED),build/release/lib/jig_orbit_$(corner).json): build/release/lib/jig_orbit_%.json: \
+		$$(foreach cell,$$(RELEASE_CELLS),build/release/verdict/%/$$(cell).json) jig_orbit/release.py jig_orbit/write.py
+	$(PYTHON) -m jig_orbit.release merge $* build/release/lib/jig_orbit_$*.lib --verdicts $(filter %.json,$^)
+
+build/release/verilog/%.v: build/release/tables/tt_0p70v_25c/%.json
+	$(PYTHON) -m jig_orbit.verilog write $< $@
+
+build/release/verilog/%.ok: build/release/verilog/%.v build/release/lib/jig_orbit_tt_0p70v_25c.json
+	$(PYTHON) -m jig_orbit.verilog check $< build/release/lib/jig_orbit_tt_0p70v_25c.lib $* && touch $@
+
+# the pending rows of every cell and corner that the release does not write, to compare with signoff/pending
+build/release/pending-rows.txt: $(RELEASE_SUMMARIES)
+	$(PYTHON) -m jig_orbit.release rows $^ --cells $(CELLS) > $@
 
 # CI sample: DFFHQNx2 and INVx1 on the short constraint index, fitted on six corners, tt_0p63v_125c predicted
 SAMPLE_FIT := tt_0p56v_25c tt_0p56v_125c tt_0p70v_25c tt_0p70v_125c tt_0p77v_25c tt_0p77v_125c

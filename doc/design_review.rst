@@ -111,7 +111,7 @@ S2 held. The constraint grid check below was added for it, and in the typical-co
 Review of the constraint grid check
 -----------------------------------
 
-The check answers S2. Each setup and hold table is tested at the geometric midpoint of every interval along every index line and at the centre of every index cell. At each such point one transient at the interpolated value plus 2 ps must store the value, and one at the interpolated value minus 2 ps must not. Where a point misses, the midpoint of the bent interval is added to the index of that setup or hold group, the new rows and columns are bisected, and the check runs again, at most three rounds. A table that still misses fails the build. Before it was built, the proposal went through a design review of its own, whose findings G1 to G8 are below with what was done about each.
+The check answers S2. Each setup and hold table is tested at the geometric midpoint of every interval along every index line and at the centre of every index cell. At each such point one transient at the interpolated value plus 2 ps must store the value, and one at the interpolated value minus 2 ps must not. Where a point misses, the midpoint of the bent interval is added to the index of that setup or hold group, the new rows and columns are bisected, and the check runs again, at most three rounds (five since the release run, where the setup table of DLLx3 at tt_0p56v_m40c still missed at one centre after three growths and held after the fourth). A table that still misses fails the build. Before it was built, the proposal went through a design review of its own, whose findings G1 to G8 are below with what was done about each.
 
 .. list-table::
    :header-rows: 1
@@ -252,3 +252,58 @@ The rows below are those of the design review of the second revision of the arch
      - medium
      - ``write_sdf`` checks the lookup and formatting only. INTERCONNECT is compared with an ngspice run of the converged ladder as the cell drives it, within 5 %, and each SETUPHOLD with ``write_sdf``'s SETUP and HOLD pair.
      - ``jig_orbit/paths.py`` in ``make sample`` and ``make design``, with ``tests/test_paths.py`` (just past 5 % and 10 %, worst in either order). On the 200 um M2 line OpenSTA's wire delay misses ngspice by -10.24 % (rise) and -6.84 % (fall), so the row ``own:views:interconnect`` stands in ``signoff/pending``, and the check fails once the row and the figures disagree (``reports/paths.md``).
+
+Review of the wider scaling model
+---------------------------------
+
+On the nine direct corners of the release, the five-term model of the architecture missed its own fit corners beyond the scaling-model limits on each of the three cells built first (INVx1 A to Y rise_transition by 3.73 % at tt_0p56v_25c, DHLx1 D setup_falling by up to 5.43 ps, DFFHQNx2 D setup_rising by 2.12 ps), so no cell could be written at a predicted corner. The proposal added the curvature terms dT^2, u^2 dT and u dT^2 to every entry, picked by the fit set, with one degree of freedom left on nine corners. It was chosen with a one-off study (scripts not kept) that compared model forms on those three cells against direct runs at the held-out points of the seven predicted corners, so for INVx1, DHLx1 and DFFHQNx2 those points are not unseen. A reviewer who had no part in the proposal was given the architecture, the issue and the proposal, and broke it with the cases below, computed on synthetic tables. The proposal was changed as the fix column says before it was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - M1
+     - With eight terms on the 3 x 3 grid the residual has one shape, so the fit-corner check tests one number. A departure e at tt_0p56v_m40c leaves 0.075 e at the fit corners and moves tt_0p56v_m55c by 1.31 e, so up to 26.5 ps passes the 2 ps check (5.1 ps with five terms).
+     - high
+     - Five terms stay the model of every entry. Only an entry that they miss at a fit corner takes the curvature terms, the results list those entries under ``model``, and the held-out runs check them.
+     - ``tests/test_scaling_terms.py::test_only_the_entry_that_five_terms_miss_takes_the_curvature_terms`` (the DHLx1 row takes them, every other entry keeps five terms and is predicted to 1e-9) and ``::test_five_terms_alone_miss_the_curved_entry``.
+   * - M2
+     - Each entry is fitted alone, so an error stays at its entry. A 4 % departure at one entry of a 7 x 7 table leaves 0.30 % at the fit corners with eight terms and gives 5.24 % at tt_0p56v_m55c, and the first, middle and last points never see it.
+     - high
+     - Every entry is fitted with both models, and the held-out sample of each table adds the entry where the two predictions differ most.
+     - ``tests/test_scaling_terms.py::test_held_out_sample_adds_the_entry_where_the_models_differ_most`` (larger curvature at either place) and ``::test_a_differ_point_outside_the_table_fails``. In the release run this point found INVx1 A to Y rise_transition 4.66 % off at tt_0p56v_m55c (160 ps, 0.72 fF).
+   * - M3
+     - SE of SDFHx1 keeps the larger of two stored levels, and side-state arcs the larger state. Two smooth levels that cross at 0.63 V, fitted as their maximum, leave 0.33 ps at the fit corners and write 3.80 ps too much at tt_0p63v_25c, at entries the constraint sample never reaches.
+     - high
+     - Each side state's table is kept in the results (``state_tables``), fitted on its own, and the larger taken after prediction. The constraint sample takes the middle entry too.
+     - ``tests/test_scaling_terms.py::test_side_states_are_fitted_one_by_one_and_the_larger_kept`` (release and sample fit sets) and ``::test_side_states_without_their_own_tables_fail``.
+   * - M4
+     - Other laws through the DHLx1 0.56 V row reach 78.82 to 81.38 ps at -55 C against 77.68 ps for the quadratic in T, so a -55 C setup can be 2.0 to 3.7 ps optimistic with every fit corner met.
+     - medium
+     - Hold out every constraint entry at tt_0p56v_m55c, at a cost to be measured against the budget.
+     - Not built. It stands in ``signoff/pending`` as ``own:model:cold_constraints``.
+   * - M5
+     - A rule that caps terms by order drops u dT^2 when one -40 C corner is missing, and the entry misses by 2.95 ps. Six CI corners plus tt_0p70v_m40c take dT^2 from one supply and predict tt_0p56v_m40c at 53.74 ps against 71.6 ps.
+     - medium
+     - The curvature terms are listed in ``config/corners.toml`` beside each fit set, need a full grid of at least three supplies by three temperatures, and are judged separable on u / 0.223 and dT / 100 with a degree of freedom left. Any other set of corners takes five terms.
+     - ``tests/test_scaling_terms.py::test_fit_sets_take_their_listed_terms``, ``::test_curvature_terms_need_a_full_grid``, ``::test_curvature_terms_on_two_temperatures_are_not_separable`` and ``::test_eight_known_coefficients_are_recovered_from_nine_corners`` (eight terms on eight corners refused).
+   * - M6
+     - When a missed corner joins the fit set, the refit moves the other predicted corners (tt_0p63v_m55c by 0.58 times the miss of tt_0p70v_m55c), which would be written without a new held-out check.
+     - high
+     - No corner moves into the fit set by itself. A cell that misses is left out of its predicted corner and listed, and every verdict depends on ``config/corners.toml``, so a change of the fit set judges every predicted corner again.
+     - ``tests/test_scaling_terms.py::test_a_verdict_is_judged_again_when_the_corner_list_changes`` and ``tests/test_release.py``.
+   * - M7
+     - Constraint tables stop their search at 0.5 ps. Errors of 0.5 ps in the worst sign pattern give 1.59 ps at tt_0p63v_m55c with eight terms (1.13 ps with five), 80 % of the 2 ps bound before the held-out reference adds its own stop.
+     - medium
+     - Fit constraints on the middle of the final bracket, add its half-width to the written value, and bisect held-out references to 0.02 ps.
+     - Not built. It stands in ``signoff/pending`` as ``own:model:search_stop``.
+   * - M8
+     - The CI sample takes exactly the five terms, so the curvature terms and their rule never run in CI and the b0 fault is caught in the five-term form only.
+     - low
+     - Unit tests of the curvature path, and the manual states what b0 means in each form.
+     - ``tests/test_scaling_terms.py`` and the manual (Corners and the scaling model).

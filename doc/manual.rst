@@ -110,7 +110,7 @@ Every limit of the method is given in the table below and nowhere else in this m
      - 2 ps
      - ``run.CONSTRAINT_BOUND``
    * - constraint grid rounds, at each corner that refines or grows the indices
-     - 3
+     - 5 (3 until the release run of DLLx3, whose setup table at tt_0p56v_m40c needed a fourth growth)
      - ``run.CONSTRAINT_ROUNDS``
    * - scaling model and held-out runs, delay and slew
      - 3 % or 2 ps, whichever is larger
@@ -404,7 +404,7 @@ The wire figures of the datasheet come from three equal lines side by side (``wi
 Accuracy
 --------
 
-``python3 -m jig_orbit.accuracy REPORT REFERENCE CORNER`` reads signoff's ``report.json`` and ``models/reference.<corner>.csv`` and prints, per arc class, the median and worst error against the kit's tables and the worst error against signoff's own ngspice runs. ``reports/accuracy.md`` holds its output for the typical corner, with the run that made it.
+``python3 -m jig_orbit.accuracy REPORT REFERENCE CORNER`` reads signoff's ``report.json`` and ``models/reference.<corner>.csv`` and prints, per arc class, the median and worst error against the kit's tables and the worst error against signoff's own ngspice runs. With ``--corners CORNER ...`` instead of a reference and a corner it prints, per corner and arc class, the worst error against signoff's ngspice runs and the setup and hold items passed and failed, and names the cells whose runs signoff could not make at a corner. ``python3 -m jig_orbit.report --grid TABLES`` prints the last grid check of every table of direct corners, and ``--verdicts VERDICTS`` the residuals at the fit corners and the verdict on each predicted cell. ``reports/accuracy.md`` and ``reports/scaling.md`` hold their output for the release, with the run that made it.
 
 The command fails when no arcs item of the report is of the given corner, or when an item is of a quantity that it does not know. Delay, slew, setup and hold items are tabulated, and signoff's capacitance, leakage, energy, recovery, removal and pulse items are read and left out. A class must have at least one value in both sources whenever a cell named there has arcs of that class, so a report of DFFHQNx2 and INVx1 alone shows "none" for the latch and clock gate classes.
 
@@ -428,12 +428,18 @@ The scaling model is fitted per table entry by least squares (``jig_orbit/fit.py
 
     ln y = a0 + a1 u + a2 u^2 + (b0 + b1 u) (T - T0),   u = ln(V / V0)
 
-V0 and T0 are ``nom_voltage`` and ``nom_temperature`` of the kit's library header (0.7 V and 25 C). Delays, slews and pin capacitances are fitted as ln y, and setup and hold, which may be negative, as y itself. The capacitance of every held state is fitted on its own, and the predicted corner's capacitance and ranges are then taken over the predicted states, so a range never runs downward. ``python3 -m jig_orbit.predict`` writes the predicted corner's results in the same form as a simulated corner, with the worst residual of each kind at every fit corner (``fit_residuals``).
+V0 and T0 are ``nom_voltage`` and ``nom_temperature`` of the kit's library header (0.7 V and 25 C). Delays, slews and pin capacitances are fitted as ln y, and setup and hold, which may be negative, as y itself. b0 is the temperature coefficient at V0 and T0.
 
-``python3 -m jig_orbit.heldout`` simulates a fixed sample of a predicted corner directly: the first, middle and last points of every delay table (every side state, both edges), the first and last points of every constraint table, each searched from its first-point bracket, and the capacitance of every input in every held state. Each rise and fall capacitance and both ends of each range are compared with the predicted ones.
+An entry that these five terms miss at a fit corner, by the scaling-model limits of the limits table, is fitted again with the curvature terms of ``wider_terms`` in ``config/corners.toml`` added (dT^2, u^2 dT and u dT^2, with dT = T - T0), and only that entry takes them. At 0.56 V setup can fall with temperature while it rises at 0.70 V, which five terms cannot follow. In the release run the five terms missed DHLx1 D setup_falling by up to 5.43 ps at tt_0p56v_25c. The curvature terms need a full grid of at least three supplies by three temperatures, so the CI sample (``sample_wider_terms``, empty) fits the five terms alone, and reading the list stops when a fit set with curvature terms is not such a grid. With all eight terms, the nine direct corners leave one degree of freedom, so the residual at the fit corners of such an entry says little, and the held-out runs check it (below). Every fit must separate its terms on u / 0.223 and dT / 100 and leave at least one degree of freedom, else the prediction stops. In an entry that takes the curvature terms b0 is the slope at V0 and T0 and no longer a mean over the temperature range.
 
-The scaling-model limits of the limits table hold at every fit corner, where a miss stops the prediction, and at the held-out sample, where a miss stops the build. The worst residual at each fit corner is kept under ``fit_residuals`` in the columns ``delay_pct`` and ``delay_ps`` (delay and slew), ``constraint_ps`` (setup and hold) and ``capacitance_pct`` (pin capacitance).
+Where a table keeps the larger of several side states (the CLK to QN arc of SDFHx1 and its SE setup and hold, the CLK to GCLK arc of ICGx2), each state's own table is kept in the results under ``state_tables``, each state is fitted on its own, and the larger is taken after prediction. Fitting the larger of two states as one table puts a kink into a smooth model where the states cross. The capacitance of every held state is fitted on its own in the same way, so a range never runs downward. ``python3 -m jig_orbit.predict`` writes the predicted corner's results in the same form as a simulated corner, with the worst residual of each kind at every fit corner (``fit_residuals``), and under ``model`` each table's entries that took the curvature terms and the entry where the five-term and the wider prediction differ most.
+
+``python3 -m jig_orbit.heldout`` simulates a fixed sample of a predicted corner directly: the first, middle and last points of every delay and constraint table (every side state, both edges, constraints searched from their first-point bracket), the entry where the two models differ most in each table that has a wider fit, and the capacitance of every input in every held state. Each rise and fall capacitance and both ends of each range are compared with the predicted ones.
+
+The scaling-model limits of the limits table hold at every fit corner and at the held-out sample. In the CI sample a miss at either stops the build. In the release (``make release``) a cell that misses at either, or whose held-out run fails in ngspice, is left out of that predicted corner's library and named with its measured error. The worst residual at each fit corner is kept under ``fit_residuals`` in the columns ``delay_pct`` and ``delay_ps`` (delay and slew), ``constraint_ps`` (setup and hold) and ``capacitance_pct`` (pin capacitance).
 
 ``python3 -m jig_orbit.report`` prints the worst residual of each kind at every fit corner and the worst held-out error of each kind.
 
 The CI sample fits the six corners of ``sample_fit`` (0.56, 0.70 and 0.77 V at 25 and 125 C) and predicts tt_0p63v_125c (``make sample``). Make runs one ``jig_orbit.corners`` command per cell for all six fit corners, so the cells can run in parallel under ``make -j``. ``make sample-predicted`` writes the predicted library alone, which the planted fault ``tests/faults/b0_sign.patch`` uses.
+
+The release (``make release``) builds each cell at the nine direct corners of ``fit`` with one ``jig_orbit.corners --profile release`` command per cell, and judges each cell at each of the seven predicted corners with ``python3 -m jig_orbit.release judge``. The judge fits the model, writes the predicted table only where the model meets its fit corners, runs the held-out sample, and writes a verdict under ``build/release/verdict/<corner>/<cell>.json``. ``jig_orbit.release merge`` writes ``build/release/lib/jig_orbit_<corner>.lib`` from every table of a direct corner and from the cells of a predicted corner whose verdict passed, and beside it a summary that names every cell left out with its stage and measured error. A predicted corner where no cell passed gets no library. ``jig_orbit.release rows`` prints the ``signoff/pending`` rows of every cell and corner not written, into ``build/release/pending-rows.txt``. The Verilog views come from the typical corner's tables (``build/release/verilog/``), and ``signoff run signoff/jig-orbit.toml`` judges the libraries. ``RELEASE_CELLS`` narrows the cells that are built, and the rest are then listed as not characterised. A verdict depends on ``config/corners.toml``, so a change of the fit set judges every predicted corner again. Every file that the release writes for a -55 C corner (predicted table, verdict, held-out report, fragment, library and summary) says that its tables are an extrapolation of the device models.

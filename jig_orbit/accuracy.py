@@ -83,8 +83,9 @@ def kit_errors(path):
     return found
 
 
-def simulated_errors(path, corner):
-    """{class: [error %]} of the tables against signoff's own ngspice runs, and {class: [passed, failed]} of constraint items."""
+def simulated_errors(path, corner, failed_runs=None):
+    """{class: [error %]} of the tables against signoff's own ngspice runs, and {class: [passed, failed]} of constraint items.
+    The cells whose runs signoff could not make at the corner (a CELL/CORNER/run item that did not pass) go into `failed_runs`."""
     try:
         report = json.loads(Path(path).read_text())
     except (OSError, json.JSONDecodeError) as error:
@@ -100,6 +101,13 @@ def simulated_errors(path, corner):
         if item.get("name") in REPORT_ITEMS:
             continue
         parts = str(item.get("name")).split("/")
+        if len(parts) == 3 and parts[2] == "run" and item.get("status") in ("error", "fail"):
+            corners.add(parts[1])
+            if parts[1] == corner:
+                if failed_runs is None:
+                    raise AccuracyError(f"{path}: signoff could not run {parts[0]} at {corner} ({item['status']})")
+                failed_runs.append(parts[0])
+            continue
         if len(parts) < 4 or "status" not in item:
             raise AccuracyError(f"{path}: cannot read the arcs item {item.get('name')!r}")
         cell, quantity, arc = parts[0], parts[2], parts[3]
@@ -128,7 +136,7 @@ def simulated_errors(path, corner):
             name = "clock to output"
         worst = max(item["ngspice_ps"], key=lambda value: abs(item["table_ps"] - value))
         errors[name].append(percent(item["table_ps"], worst))
-    if not names:
+    if not names and not failed_runs:
         raise AccuracyError(f"{path}: no arcs item is of corner {corner} (the report has {', '.join(sorted(corners)) or 'none'})")
     _empty(errors | {name: sum(counts) for name, counts in constraints.items()}, names, f"{path} at {corner}")
     return errors, constraints
@@ -152,13 +160,39 @@ def table(kit, simulated, constraints):
     return "\n".join(lines)
 
 
+def corner_table(report, corners):
+    """One row per corner and arc class: the worst error against signoff's ngspice and the number of items, and for
+    setup and hold the items passed and failed. A corner without arcs items in the report fails."""
+    lines = ["| corner | arc class | worst against signoff's ngspice | signoff items |", "|---|---|---|---|"]
+    for corner in corners:
+        failed = []
+        simulated, constraints = simulated_errors(report, corner, failed)
+        label = corner + (" (an extrapolation of the device models)" if config.corner(corner).extrapolated else "")
+        if failed:
+            lines.append(f"| {label} | {', '.join(sorted(failed))} | not simulated: signoff's run failed | none |")
+        for name in CLASSES:
+            if name in ("setup", "hold"):
+                passed, failed = constraints[name]
+                if passed + failed:
+                    lines.append(f"| {label} | {name} | store or lose | {passed} passed, {failed} failed |")
+            elif simulated[name]:
+                lines.append(f"| {label} | {name} | {max(simulated[name], key=abs):+.2f} % | {len(simulated[name])} compared |")
+    return "\n".join(lines)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="jig_orbit.accuracy", description="accuracy per arc class from a signoff run")
     parser.add_argument("report", help="signoff's report.json")
-    parser.add_argument("reference", help="signoff's models/reference.<corner>.csv")
-    parser.add_argument("corner")
+    parser.add_argument("reference", nargs="?", help="signoff's models/reference.<corner>.csv")
+    parser.add_argument("corner", nargs="?")
+    parser.add_argument("--corners", nargs="+", help="instead of a reference and a corner: a row per arc class at each of these corners")
     args = parser.parse_args(argv)
+    if bool(args.corners) == bool(args.reference and args.corner) or (args.reference and not args.corner):
+        parser.error("give a reference table and its corner, or --corners")
     try:
+        if args.corners:
+            print(corner_table(args.report, args.corners))
+            return 0
         kit = kit_errors(args.reference)
         simulated, constraints = simulated_errors(args.report, args.corner)
         print(table(kit, simulated, constraints))

@@ -9,7 +9,8 @@ from . import kit
 
 CONFIG = Path(__file__).resolve().parent.parent / "config"
 CORNER_KEYS = ("name", "supply", "temp")
-CORNER_LIST_KEYS = ("fit", "sample_fit", "corner")
+CORNER_LIST_KEYS = ("fit", "sample_fit", "corner", "wider_terms", "sample_wider_terms")
+WIDER_TERMS = ("dT^2", "u^2 dT", "u dT^2")
 KIND_ROLES = {
     "flop": ("clock", "active", "data", "output", "inverted", "loads"),
     "scan_flop": ("clock", "active", "data", "scan_in", "scan_enable", "output", "inverted", "loads"),
@@ -102,7 +103,29 @@ def corners(path=None, header=None):
             raise ConfigError(f"{path}: {key} names a corner twice")
         if missing := [name for name in listed if name not in found]:
             raise ConfigError(f"{path}: {key} names {', '.join(missing)}, which is not in the corner list")
+
+    # curvature terms only on a full grid of at least three supplies by three temperatures
+    for key, fit_key in (("wider_terms", "fit"), ("sample_wider_terms", "sample_fit")):
+        terms = data.get(key, [])
+        if not isinstance(terms, list) or any(term not in WIDER_TERMS for term in terms) or len(set(terms)) != len(terms):
+            raise ConfigError(f"{path}: {key} must list each of {', '.join(WIDER_TERMS)} at most once")
+        if terms:
+            chosen = [found[name] for name in data.get(fit_key, [])]
+            levels = sorted({corner.vdd for corner in chosen}), sorted({corner.temp for corner in chosen})
+            if len(levels[0]) < 3 or len(levels[1]) < 3 or len(chosen) != len(levels[0]) * len(levels[1]):
+                raise ConfigError(f"{path}: {key} needs {fit_key} to be a full grid of at least three supplies by three "
+                                  f"temperatures, not {len(chosen)} corners at {len(levels[0])} supplies and {len(levels[1])} temperatures")
     return found, data.get("fit", []), data.get("sample_fit", [])
+
+
+def wider_terms(names, path=None, header=None):
+    """The curvature terms of the fit set that `names` is, in any order; any other set of corners takes none."""
+    data = _read(path or CONFIG / "corners.toml")
+    corners(path, header)
+    for key, fit_key in (("wider_terms", "fit"), ("sample_wider_terms", "sample_fit")):
+        if sorted(names) == sorted(data.get(fit_key, [])):
+            return list(data.get(key, []))
+    return []
 
 
 def corner(name, path=None, header=None):

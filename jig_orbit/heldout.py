@@ -13,9 +13,16 @@ class HeldoutError(Exception):
     pass
 
 
-def sample_points(index_1, index_2):
-    """The fixed sample of grid points: first, middle and last of both indices together."""
+def sample_points(index_1, index_2, table=None):
+    """The fixed sample of grid points: first, middle and last of both indices together, and of a predicted table
+    fitted with curvature terms the entry of each of its tables where the two models differ most."""
     points = [(0, 0), (len(index_1) // 2, len(index_2) // 2), (len(index_1) - 1, len(index_2) - 1)]
+    for record in (table or {}).get("model", {}).values():
+        if record.get("differ_most") is not None:
+            i, j = record["differ_most"]
+            if not (0 <= i < len(index_1) and 0 <= j < len(index_2)):
+                raise HeldoutError(f"the entry ({i}, {j}) where the models differ most lies outside the {len(index_1)} x {len(index_2)} table")
+            points.append((i, j))
     return list(dict.fromkeys(points))
 
 
@@ -65,7 +72,7 @@ def check_cell(predicted, jobs=None):
     tasks, places = [], []
     for number, arc in enumerate(cells.arcs(cell)):
         table = predicted["arcs"][number]
-        for i, j in sample_points(table["index_1"], table["index_2"]):
+        for i, j in sample_points(table["index_1"], table["index_2"], table):
             for variant in range(len(arc.variants)):
                 for edge in EDGES:
                     tasks.append(characterize.TableTask(name, corner, header, edge, (table["index_1"][i],), (table["index_2"][j],),
@@ -88,8 +95,7 @@ def check_cell(predicted, jobs=None):
     for number, check in enumerate(cells.checks(cell)):
         table = predicted["constraints"][number]
         load = min(arc["index_2"][0] for arc in predicted["arcs"])
-        points = sample_points(table["index_1"], table["index_2"])
-        for i, j in dict.fromkeys([points[0], points[-1]]):
+        for i, j in sample_points(table["index_1"], table["index_2"], table):
             for variant in range(len(check.variants)):
                 for edge in EDGES:
                     tasks.append(characterize.ConstraintTask(name, corner, header, check.kind, edge, (table["index_1"][i],),

@@ -27,13 +27,19 @@ def _same(results, path, key):
     return first
 
 
-def _misses(predicted, measured, kind):
-    difference = np.abs(np.array(predicted) - np.array(measured))
+def _entry_misses(predicted, measured, kind):
+    """Entry by entry, whether the model misses the measured table beyond its bound."""
+    measured = np.asarray(measured, dtype=float)
+    difference = np.abs(np.asarray(predicted) - measured)
     if kind == "delay":
-        return (difference > np.maximum(DELAY_BOUND_PCT / 100 * np.abs(measured), DELAY_BOUND_PS)).any()
+        return difference > np.maximum(DELAY_BOUND_PCT / 100 * np.abs(measured), DELAY_BOUND_PS)
     if kind == "capacitance":
-        return (difference > CAPACITANCE_BOUND_PCT / 100 * np.abs(measured)).any()
-    return (difference > CONSTRAINT_BOUND_PS).any()
+        return difference > CAPACITANCE_BOUND_PCT / 100 * np.abs(measured)
+    return difference > CONSTRAINT_BOUND_PS
+
+
+def _misses(predicted, measured, kind):
+    return bool(_entry_misses(predicted, measured, kind).any())
 
 
 def _held_states(results, pin):
@@ -56,8 +62,12 @@ def _held_states(results, pin):
     return first
 
 
-def predict_cell(results, corner):
-    """The cell's results at `corner` from the scaling model fitted per table entry on the fit corners' results."""
+EXTRAPOLATION = "the tables at -55 C are an extrapolation of the device models, whose stated range ends at -40 C"
+
+
+def model_cell(results, corner):
+    """The cell's results at `corner` from the scaling model fitted per table entry on the fit corners' results, with
+    `fit_residuals` per fit corner and `fit_misses`, the tables that the model misses at a fit corner beyond the bounds."""
     corners = [config.Corner(result["corner"]["name"], result["corner"]["vdd"], result["corner"]["temp"]) for result in results]
     if corner.name in [fitted.name for fitted in corners]:
         raise PredictError(f"{corner.name} is a fit corner, not a predicted one")
@@ -68,11 +78,33 @@ def predict_cell(results, corner):
     residuals = {fitted.name: {"delay_pct": 0.0, "delay_ps": 0.0, "constraint_ps": 0.0, "capacitance_pct": 0.0} for fitted in corners}
     misses = []
 
+    wider = config.wider_terms([fitted.name for fitted in corners])
+
     def model(tables, kind, label):
+        """The predicted table and its record: the entries fitted with the curvature terms, and the entry where the
+        five-term and the wider prediction differ most, which the held-out runs add to their sample."""
         logarithmic = kind != "constraint"
+        measured = np.array(tables, dtype=float)
         coefficients = fit.fit(corners, tables, logarithmic)
-        for fitted, table in zip(corners, tables):
-            relative, absolute = fit.residuals(coefficients, [fitted], [table], logarithmic)[fitted.name]
+        fitted_values = np.array([fit.predict(coefficients, fitted.vdd, fitted.temp, logarithmic) for fitted in corners])
+        value = fit.predict(coefficients, corner.vdd, corner.temp, logarithmic)
+        record = {"wider_entries": [], "differ_most": None}
+        if wider:
+            wide = fit.fit(corners, tables, logarithmic, wider=wider)
+            wide_fitted = np.array([fit.predict(wide, fitted.vdd, fitted.temp, logarithmic, wider=wider) for fitted in corners])
+            wide_value = fit.predict(wide, corner.vdd, corner.temp, logarithmic, wider=wider)
+            differ = np.abs(np.log(wide_value / value)) if logarithmic else np.abs(wide_value - value)
+            record["differ_most"] = [int(place) for place in np.unravel_index(np.argmax(differ), differ.shape)]
+            record["differ"] = round(float(np.max(differ)), 6)
+            chosen = np.array([_entry_misses(fitted_values[number], measured[number], kind) for number in range(len(corners))]).any(axis=0)
+            fitted_values = np.where(chosen, wide_fitted, fitted_values)
+            value = np.where(chosen, wide_value, value)
+            record["wider_entries"] = [[int(i), int(j)] for i, j in zip(*np.nonzero(chosen))]
+        for number, fitted in enumerate(corners):
+            difference = np.abs(fitted_values[number] - measured[number])
+            absolute = float(np.max(difference))
+            # constraints may be zero, and their bound is absolute
+            relative = 0.0 if kind == "constraint" else float(np.max(difference / np.abs(measured[number])))
             entry = residuals[fitted.name]
             if kind == "delay":
                 entry["delay_pct"] = max(entry["delay_pct"], 100 * relative)
@@ -81,24 +113,60 @@ def predict_cell(results, corner):
                 entry["capacitance_pct"] = max(entry["capacitance_pct"], 100 * relative)
             else:
                 entry["constraint_ps"] = max(entry["constraint_ps"], absolute)
-            if _misses(fit.predict(coefficients, fitted.vdd, fitted.temp, logarithmic), table, kind):
-                misses.append(f"{label} at fit corner {fitted.name}")
-        return fit.predict(coefficients, corner.vdd, corner.temp, logarithmic).tolist()
+            if _misses(fitted_values[number], measured[number], kind):
+                misses.append(f"{label} at fit corner {fitted.name} ("
+                              + (f"{absolute:.2f} ps" if kind == "constraint" else f"{100 * relative:.2f} %, {absolute:.2f} ps") + ")")
+        return value.tolist(), record
+
+    def states_model(path, keys, kind, label, states):
+        """Every table of `keys`, each side state fitted on its own and the larger kept after prediction."""
+        tables, records = {}, {}
+        if states == 1:
+            for key in keys:
+                tables[key], records[key] = model([path(result)[key] for result in results], kind, f"{label} {key}")
+            return tables, records, None
+        for result in results:
+            found = path(result).get("state_tables")
+            if not isinstance(found, list) or len(found) != states:
+                raise PredictError(f"{result['corner']['name']}: {label} keeps the larger of {states} side states but its results "
+                                   "have no table of each state, so the states cannot be fitted one by one")
+        per_state = []
+        for state in range(states):
+            per_state.append({})
+            for key in keys:
+                table, record = model([path(result)["state_tables"][state][key] for result in results], kind,
+                                      f"{label} {key}, side state {state}")
+                per_state[-1][key] = table
+                kept = records.setdefault(key, {"wider_entries": [], "differ_most": None})
+                kept["wider_entries"] += [[state] + place for place in record["wider_entries"]]
+                if record["differ_most"] is not None and record["differ"] >= kept.get("differ", -1.0):
+                    kept["differ_most"], kept["differ"] = record["differ_most"], record["differ"]
+        for key in keys:
+            tables[key] = np.max(np.array([state[key] for state in per_state]), axis=0).tolist()
+        return tables, records, per_state
 
     predicted["arcs"] = []
     for number, arc in enumerate(base["arcs"]):
         path = lambda result: result["arcs"][number]
         entry = {key: _same(results, path, key) for key in ("pin", "related_pin", "timing_type", "timing_sense", "index_1", "index_2")}
-        for key in DELAY_TABLES:
-            entry[key] = model([path(result)[key] for result in results], "delay", f"{arc['related_pin']} to {arc['pin']} {key}")
+        states = _same(results, path, "side_states") if "side_states" in arc else 1
+        tables, records, per_state = states_model(path, DELAY_TABLES, "delay", f"{arc['related_pin']} to {arc['pin']}", states)
+        entry.update(tables)
+        entry["side_states"], entry["model"] = states, records
+        if per_state:
+            entry["state_tables"] = per_state
         predicted["arcs"].append(entry)
 
     predicted["constraints"] = []
     for number, check in enumerate(base["constraints"]):
         path = lambda result: result["constraints"][number]
         entry = {key: _same(results, path, key) for key in ("pin", "related_pin", "timing_type", "index_1", "index_2")}
-        for key in CONSTRAINT_TABLES:
-            entry[key] = model([path(result)[key] for result in results], "constraint", f"{check['pin']} {check['timing_type']} {key}")
+        states = _same(results, path, "side_states") if "side_states" in check else 1
+        tables, records, per_state = states_model(path, CONSTRAINT_TABLES, "constraint", f"{check['pin']} {check['timing_type']}", states)
+        entry.update(tables)
+        entry["side_states"], entry["model"] = states, records
+        if per_state:
+            entry["state_tables"] = per_state
         predicted["constraints"].append(entry)
 
     predicted["pins"] = {}
@@ -113,7 +181,7 @@ def predict_cell(results, corner):
         for edge in EDGES:
             for number, state in enumerate(states):
                 tables = [[[result["pins"][pin]["capacitance_states"][number][edge]]] for result in results]
-                state[edge] = model(tables, "capacitance", f"{pin} {edge}_capacitance, held {state['held'] or 'none'}")[0][0]
+                state[edge] = model(tables, "capacitance", f"{pin} {edge}_capacitance, held {state['held'] or 'none'}")[0][0][0]
             values = [state[edge] for state in states]
             entry[f"{edge}_capacitance"] = max(values)
             entry[f"{edge}_capacitance_range"] = [min(values), max(values)]
@@ -121,10 +189,26 @@ def predict_cell(results, corner):
         predicted["pins"][pin] = entry
 
     predicted["fit_residuals"] = {name: {key: round(value, 4) for key, value in entry.items()} for name, entry in residuals.items()}
-    if misses:
-        raise PredictError(f"{base['cell']}: the scaling model misses its own fit corners beyond 3 % or 2 ps (delays), 2 ps "
-                           f"(constraints) and 3 % (capacitances): " + "; ".join(misses[:8])
-                           + (f" and {len(misses) - 8} more" if len(misses) > 8 else ""))
+    predicted["fit_misses"] = misses
+    predicted["wider_terms"] = wider
+    if corner.extrapolated:
+        predicted["extrapolation"] = EXTRAPOLATION.replace("-55 C", f"{corner.temp:g} C")
+    return predicted
+
+
+def miss_text(predicted):
+    misses = predicted["fit_misses"]
+    return (f"{predicted['cell']}: the scaling model misses its own fit corners beyond 3 % or 2 ps (delays), 2 ps "
+            f"(constraints) and 3 % (capacitances): " + "; ".join(misses[:8])
+            + (f" and {len(misses) - 8} more" if len(misses) > 8 else ""))
+
+
+def predict_cell(results, corner):
+    """The cell's results at `corner` from the scaling model; a model that misses its own fit corners stops it."""
+    predicted = model_cell(results, corner)
+    if predicted["fit_misses"]:
+        raise PredictError(miss_text(predicted))
+    del predicted["fit_misses"]
     return predicted
 
 

@@ -11,7 +11,7 @@ from .table import lookup
 GRID_BOUND = 0.02
 REFINE_ROUNDS = 3
 CONSTRAINT_BOUND = 2.0  # ps
-CONSTRAINT_ROUNDS = 3
+CONSTRAINT_ROUNDS = 5
 EDGES = ("rise", "fall")
 
 
@@ -158,7 +158,16 @@ class ArcBuild:
                 "index_1": list(self.slews), "index_2": list(self.loads),
                 "cell_rise": tables["rise"]["delay"], "rise_transition": tables["rise"]["slew"],
                 "cell_fall": tables["fall"]["delay"], "fall_transition": tables["fall"]["slew"],
-                "side_states": len(arc.variants), "grid": self.history}
+                "side_states": len(arc.variants), "grid": self.history} | self.state_tables()
+
+    def state_tables(self):
+        """Each side state's own tables, where the written ones keep the larger of several, so that the scaling model
+        can fit each state on its own."""
+        if len(self.arc.variants) == 1:
+            return {}
+        keys = {("rise", 0): "cell_rise", ("rise", 1): "rise_transition", ("fall", 0): "cell_fall", ("fall", 1): "fall_transition"}
+        return {"state_tables": [{key: [[self.known[variant, edge][slew, load][position] for load in self.loads] for slew in self.slews]
+                                  for (edge, position), key in keys.items()} for variant in range(len(self.arc.variants))]}
 
 
 def settle_arcs(builds, rounds):
@@ -279,7 +288,13 @@ class GroupBuild:
         return {"pin": check.pin, "related_pin": check.related_pin, "timing_type": check.timing_type,
                 "index_1": list(self.data), "index_2": list(self.clock),
                 "rise_constraint": self.tables["rise"], "fall_constraint": self.tables["fall"],
-                "side_states": len(check.variants), "search_trials": self.trials, "check": self.history}
+                "side_states": len(check.variants), "search_trials": self.trials, "check": self.history} | self.state_tables()
+
+    def state_tables(self):
+        if len(self.check.variants) == 1:
+            return {}
+        return {"state_tables": [{f"{edge}_constraint": [[self.known[variant, edge][x, y] for y in self.clock] for x in self.data]
+                                  for edge in EDGES} for variant in range(len(self.check.variants))]}
 
 
 def fill_groups(name, builds, jobs):

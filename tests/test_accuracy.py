@@ -195,3 +195,45 @@ def test_command_line_fails_on_a_mistyped_corner():
     assert done.returncode == 1 and done.stdout == ""
     lines = done.stderr.splitlines()
     assert len(lines) == 1 and "tt_0p7v_25c" in lines[0] and "Traceback" not in done.stderr
+
+
+def test_corner_table_rows_and_a_corner_without_items_fails():
+    text = accuracy.corner_table(CASES / "report_small.json", ["tt_0p70v_25c"])
+    assert f"| tt_0p70v_25c | inverter | {100 * (10.0 / 9.7 - 1):+.2f} % | 2 compared |" in text
+    assert "| tt_0p70v_25c | hold | store or lose | 0 passed, 1 failed |" in text
+    with pytest.raises(accuracy.AccuracyError, match="no arcs item is of corner tt_0p56v_m40c"):
+        accuracy.corner_table(CASES / "report_small.json", ["tt_0p70v_25c", "tt_0p56v_m40c"])
+
+
+def test_command_wants_a_reference_with_its_corner_or_corners(capsys):
+    with pytest.raises(SystemExit):
+        accuracy.main([str(CASES / "report_small.json"), str(CASES / "reference_small.csv")])
+    with pytest.raises(SystemExit):
+        accuracy.main([str(CASES / "report_small.json"), str(CASES / "reference_small.csv"), "tt_0p70v_25c", "--corners", "tt_0p70v_25c"])
+    assert accuracy.main([str(CASES / "report_small.json"), "--corners", "tt_0p70v_25c"]) == 0
+
+
+def test_corner_table_marks_a_cold_corner(tmp_path):
+    report = json.loads((CASES / "report_small.json").read_text())
+    for item in report["checks"]["arcs"]["items"]:
+        item["name"] = item["name"].replace("tt_0p70v_25c", "tt_0p70v_m55c")
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps(report))
+    text = accuracy.corner_table(path, ["tt_0p70v_m55c"])
+    assert "| tt_0p70v_m55c (an extrapolation of the device models) | inverter |" in text
+    assert "extrapolation" not in accuracy.corner_table(CASES / "report_small.json", ["tt_0p70v_25c"])
+
+
+def test_a_run_signoff_could_not_make_is_named_and_never_skipped(tmp_path):
+    report = json.loads((CASES / "report_small.json").read_text())
+    report["checks"]["arcs"]["items"].append({"name": "DFFLQx4_ASAP7_75t_R/tt_0p70v_25c/run", "status": "error",
+                                              "text": "ngspice failed at tt_0p70v_25c"})
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps(report))
+    assert "| tt_0p70v_25c | DFFLQx4_ASAP7_75t_R | not simulated: signoff's run failed | none |" in accuracy.corner_table(path, ["tt_0p70v_25c"])
+    with pytest.raises(accuracy.AccuracyError, match="could not run DFFLQx4_ASAP7_75t_R"):
+        accuracy.simulated_errors(path, "tt_0p70v_25c")
+    # a corner whose only item is a failed run still gets its row
+    report["checks"]["arcs"]["items"] = [report["checks"]["arcs"]["items"][-1]]
+    path.write_text(json.dumps(report))
+    assert "not simulated" in accuracy.corner_table(path, ["tt_0p70v_25c"])

@@ -100,6 +100,7 @@ def test_cold_corner(tmp_path, header):
     data["corner"] = {"name": "tt_0p70v_m55c", "vdd": 0.7, "temp": -55.0}
     (tmp_path / "case.json").write_text(json.dumps(data))
     write.write_fragment(tmp_path / "case.json", tmp_path / "case.frag")
+    assert "extrapolation of the device models" in (tmp_path / "case.frag").read_text().split("\n")[0]
     write.merge("tt_0p70v_m55c", [tmp_path / "case.frag"], tmp_path / "cold.lib", header)
     parsed = parse_liberty((tmp_path / "cold.lib").read_text())
     assert parsed["nom_temperature"] == -55

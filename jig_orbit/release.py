@@ -1,0 +1,220 @@
+"""The release corners: a predicted cell is judged by the scaling model's residual at its fit corners and by direct runs
+at the fixed sample of grid points, and a corner's library holds only the cells that pass; the others are left out
+and named, with their measured error, for the pending list."""
+import argparse
+import json
+import sys
+from pathlib import Path
+
+from . import characterize, config, fit, heldout, kit, predict, spice, write
+
+VERDICT_KEYS = ("cell", "corner", "written", "stage", "reason", "table")
+
+
+class ReleaseError(Exception):
+    pass
+
+
+def _read(path):
+    try:
+        data = json.loads(Path(path).read_text())
+    except OSError as error:
+        raise ReleaseError(f"{path}: {error.strerror}") from None
+    except json.JSONDecodeError as error:
+        raise ReleaseError(f"{path}: not valid JSON ({error})") from None
+    if not isinstance(data, dict):
+        raise ReleaseError(f"{path}: not a JSON object")
+    return data
+
+
+def _write(path, data):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_name(path.name + ".tmp")
+    temporary.write_text(json.dumps(data, indent=1))
+    temporary.replace(path)
+
+
+def marked(data, corner):
+    """`data` with the extrapolation mark of a corner below -40 C."""
+    if corner.extrapolated:
+        data["extrapolation"] = predict.EXTRAPOLATION.replace("-55 C", f"{corner.temp:g} C")
+    return data
+
+
+def heldout_reason(report):
+    """The verdict's reason from a held-out report: its misses and its worst figures."""
+    misses = [row for key in ("delays", "constraints", "capacitances") for row in report[key] if row["miss"]]
+    parts = []
+    if report["worst_delay"]:
+        row = report["worst_delay"]
+        parts.append(f"worst delay or slew {row['error_pct']:+.2f} % ({row['table']} of {row['arc']} at {row['slew']:g} ps, "
+                     f"{row['load']:g} fF)")
+    if report["worst_constraint"]:
+        row = report["worst_constraint"]
+        parts.append(f"worst constraint {row['error_ps']:+.2f} ps ({row['table']} of {row['check']} at data {row['data_slew']:g} ps, "
+                     f"clock {row['clock_slew']:g} ps)")
+    if report["worst_capacitance"]:
+        row = report["worst_capacitance"]
+        parts.append(f"worst capacitance {row['error_pct']:+.2f} % ({row['value']} of {row['pin']})")
+    head = (f"{len(misses)} of the held-out points miss 3 % or 2 ps (delays and slews), 2 ps (constraints) or 3 % (capacitances)"
+            if misses else "every held-out point within its bound")
+    return head + ": " + "; ".join(parts)
+
+
+def judge(results, corner, table_path, heldout_path, jobs=None, run="", check=heldout.check_cell):
+    """The verdict on one cell at one predicted corner. The table is written only where the model holds at its fit
+    corners, and the held-out runs are made only then; the cell is written into the library only where both hold."""
+    predicted = predict.model_cell(results, corner)
+    verdict = marked({"cell": predicted["cell"], "corner": predicted["corner"], "table": str(table_path),
+                      "fit_residuals": predicted["fit_residuals"], "run": run}, corner)
+    if predicted["fit_misses"]:
+        verdict.update(written=False, stage="scaling model", reason=predict.miss_text(predicted), fit_misses=predicted["fit_misses"])
+        return verdict
+    del predicted["fit_misses"]
+    predicted["run"] = run or f"jig_orbit.release judge {corner.name}"
+    _write(table_path, predicted)
+    try:
+        delay_rows, constraint_rows, capacitance_rows = check(predicted, jobs)
+    except spice.SpiceError as error:
+        verdict.update(written=False, stage="held-out runs", reason=f"a direct run of the held-out sample failed, so the predicted "
+                                                                   f"tables cannot be checked: {error}")
+        return verdict
+    if not delay_rows or not capacitance_rows:
+        raise ReleaseError(f"{predicted['cell']} at {corner.name}: no " + ("delay sample point" if not delay_rows else "input capacitance")
+                           + " was run")
+    report = marked({"cell": predicted["cell"], "corner": corner.name, "delays": delay_rows, "constraints": constraint_rows,
+                     "capacitances": capacitance_rows,
+                     "worst_delay": heldout.worst(delay_rows, lambda row: abs(row["error_pct"])),
+                     "worst_constraint": heldout.worst(constraint_rows, lambda row: abs(row["error_ps"])),
+                     "worst_capacitance": heldout.worst(capacitance_rows, lambda row: abs(row["error_pct"]))}, corner)
+    _write(heldout_path, report)
+    missed = any(row["miss"] for row in delay_rows + constraint_rows + capacitance_rows)
+    verdict.update(written=not missed, stage="held-out runs", reason=heldout_reason(report), heldout=str(heldout_path),
+                   worst_delay=report["worst_delay"], worst_constraint=report["worst_constraint"],
+                   worst_capacitance=report["worst_capacitance"])
+    return verdict
+
+
+def read_verdict(path, corner_name):
+    verdict = _read(path)
+    if missing := [key for key in VERDICT_KEYS if key not in verdict]:
+        raise ReleaseError(f"{path}: no {missing[0]}, so not a verdict of jig_orbit.release judge")
+    if not isinstance(verdict["corner"], dict) or verdict["corner"].get("name") != corner_name:
+        raise ReleaseError(f"{path}: a verdict at {verdict['corner']!r}, not at {corner_name}")
+    if not isinstance(verdict["written"], bool):
+        raise ReleaseError(f"{path}: written is {verdict['written']!r}, not true or false")
+    return verdict
+
+
+def merge(corner, out, tables=(), verdicts=(), header=None):
+    """The corner's library from the cells that pass, and its summary: which cells were written and which left out, with why.
+    A direct corner gives its tables; a predicted one its verdicts. With no cell to write, no library is written."""
+    if bool(tables) == bool(verdicts):
+        raise ReleaseError(f"{corner.name}: give either the tables of a direct corner or the verdicts of a predicted one")
+    out = Path(out)
+    entries = []
+    for path in tables:
+        data = config.read_results(path)
+        if data["corner"]["name"] != corner.name:
+            raise ReleaseError(f"{path}: its tables are for {data['corner']['name']}, not {corner.name}")
+        entries.append({"cell": data["cell"], "written": True, "stage": "direct", "table": str(path), "reason": "simulated directly"})
+    for path in verdicts:
+        verdict = read_verdict(path, corner.name)
+        entries.append({key: verdict[key] for key in ("cell", "written", "stage", "table", "reason")})
+    names = [entry["cell"] for entry in entries]
+    if len(set(names)) != len(names):
+        raise ReleaseError(f"{corner.name}: a cell is given twice in {', '.join(names)}")
+    fragments = []
+    for entry in entries:
+        if entry["written"]:
+            fragment = out.parent / corner.name / f"{entry['cell']}.lib"
+            write.write_fragment(entry["table"], fragment)
+            fragments.append(fragment)
+    if fragments:
+        write.merge(corner.name, fragments, out, header)
+    elif out.exists():
+        out.unlink()
+    summary = marked({"corner": {"name": corner.name, "vdd": corner.vdd, "temp": corner.temp},
+                      "library": str(out) if fragments else None, "cells": entries}, corner)
+    _write(out.with_suffix(".json"), summary)
+    return summary
+
+
+def rows(summaries, cells, not_run="not characterised in this release run"):
+    """Pending rows for every cell of `cells` that a corner's summary does not write, and for a corner with no library."""
+    lines = []
+    for summary in summaries:
+        name = summary["corner"]["name"]
+        by_cell = {entry["cell"]: entry for entry in summary["cells"]}
+        # a corner without a library is one row, since signoff judges none of its cells
+        if not summary["library"]:
+            reasons = [f"{cell} " + (f"left out by the {by_cell[cell]['stage']}: {by_cell[cell]['reason']}" if cell in by_cell else not_run)
+                       for cell in cells]
+            lines.append(f"jig-orbit:liberty:{name}/present  no cell of this predicted corner passed, so no library is written: "
+                         + "; ".join(reasons))
+            continue
+        for cell in cells:
+            entry = by_cell.get(cell)
+            if entry is None:
+                lines.append(f"jig-orbit:liberty:{cell}/{name}/present  {not_run}")
+            elif not entry["written"]:
+                lines.append(f"jig-orbit:liberty:{cell}/{name}/present  left out by the {entry['stage']}: {entry['reason']}")
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="jig_orbit.release", description="judge, merge and list the release corners")
+    commands = parser.add_subparsers(dest="command", required=True)
+    one = commands.add_parser("judge", help="predict one cell at a predicted corner and check it by direct runs")
+    one.add_argument("corner")
+    one.add_argument("verdict", help="the verdict JSON to write")
+    one.add_argument("--fit", nargs="+", required=True, help="the cell's results at every fit corner")
+    one.add_argument("--table", required=True, help="where the predicted table goes")
+    one.add_argument("--heldout", required=True, help="where the held-out report goes")
+    one.add_argument("-j", "--jobs", type=int)
+    one.add_argument("--run", default="")
+    many = commands.add_parser("merge", help="write a corner's library from the cells that pass, and its summary")
+    many.add_argument("corner")
+    many.add_argument("out", help="the library to write; its summary goes beside it as .json")
+    many.add_argument("--tables", nargs="+", default=[], help="the cells' tables at a direct corner")
+    many.add_argument("--verdicts", nargs="+", default=[], help="the cells' verdicts at a predicted corner")
+    listed = commands.add_parser("rows", help="print the pending rows of the cells and corners that are not written")
+    listed.add_argument("summaries", nargs="+")
+    listed.add_argument("--cells", nargs="+", required=True, help="every cell of the release")
+    listed.add_argument("--not-run", default="not characterised in this release run", help="the reason given for a cell that was not built")
+    args = parser.parse_args(argv)
+    try:
+        if args.command == "judge":
+            corner = config.corner(args.corner)
+            results = [config.read_results(path) for path in args.fit]
+            verdict = judge(results, corner, args.table, args.heldout, args.jobs, args.run)
+            _write(args.verdict, verdict)
+            print(f"{verdict['cell']} at {corner.name}: {'written' if verdict['written'] else 'left out'} "
+                  f"({verdict['stage']}): {verdict['reason']}", file=sys.stderr)
+        elif args.command == "merge":
+            corner = config.corner(args.corner)
+            summary = merge(corner, args.out, args.tables, args.verdicts, kit.read_header())
+            written = [entry["cell"] for entry in summary["cells"] if entry["written"]]
+            print(f"{corner.name}: {len(written)} of {len(summary['cells'])} cells written"
+                  + ("" if summary["library"] else ", so no library"), file=sys.stderr)
+        else:
+            summaries = []
+            for path in args.summaries:
+                summary = _read(path)
+                if not isinstance(summary.get("corner"), dict) or "library" not in summary or not isinstance(summary.get("cells"), list):
+                    raise ReleaseError(f"{path}: not a corner summary of jig_orbit.release merge")
+                summaries.append(summary)
+            print("\n".join(rows(summaries, args.cells, args.not_run)))
+    except (ReleaseError, predict.PredictError, fit.FitError, config.ConfigError, kit.KitError, write.WriteError,
+            characterize.CharacterizeError, spice.SpiceError, heldout.HeldoutError) as error:
+        print(f"jig_orbit.release: {error}", file=sys.stderr)
+        return 1
+    except KeyError as error:
+        print(f"jig_orbit.release: a table or report has no {error.args[0]}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -10,7 +10,7 @@ jig-orbit characterises six ASAP7 sequential cells of the R flavour (DFFHQNx2, D
 | Verilog views with specify blocks | built by `make lib`, checked value for value against the library |
 | CI sample: DFFHQNx2 and INVx1 at six direct corners, with tt_0p63v_125c predicted by the scaling model | built by `make sample`; its tt_0p70v_25c library is committed as `lib/jig_orbit_sample_tt_0p70v_25c.lib` |
 | driver impedance Rs with its two checks, the temperature inversion supply of every output arc, and a datasheet page per cell at tt_0p70v_25c | built by `make datasheet`; the DFFHQNx2 page is committed as `reports/datasheet/DFFHQNx2_ASAP7_75t_R.md` |
-| the other fifteen release corners | not built yet |
+| the release: libraries of the nine direct corners and of the seven corners predicted by the scaling model, with held-out runs, Verilog views and signoff | built by `make release`; each cell left out of a corner stands in `signoff/pending` with its measured error, and SDFHx1 was not finished in the recorded run (`reports/accuracy.md`, `reports/scaling.md`) |
 | the flop-and-wire designs mapped by Yosys, their SPEF and SDF read by OpenSTA, and their timed paths run in ngspice | CI design by `make sample`, release design at tt_0p70v_25c by `make design`; wire values from the test LEF `tests/cases/wire_tech.lef`, because the kit's technology LEF gives no R or C (`reports/paths.md`) |
 | wire figures: delay and far-end slew into three coupled M2 and M3 lines per neighbour pattern and the maximum usable length, by a reduced model checked against direct coupled runs | built by `make datasheet` at tt_0p70v_25c from the test LEF; the reduced model misses its direct runs at most points of the sample, which are left out and listed (`reports/wires.md`) |
 | the datasheet's error histograms | not built yet |
@@ -26,7 +26,7 @@ Two commands do all the set-up. Each installs the Python packages that it needs 
 | `make lib` | characterises the seven cells at the default corner (tt_0p70v_25c), writes `build/lib/jig_orbit_tt_0p70v_25c.lib` and the Verilog views `build/verilog/<cell>.v`, and checks every view against the library |
 | `make check` | runs the test suite |
 
-`make design` maps `design/flop_wire.v` onto the library of `make lib`, writes its SPEF and SDF under `build/design/<corner>/`, checks the SDF against OpenSTA and runs its timed paths in ngspice. `make datasheet` fits Rs on the library of `make lib`, runs its checks and the inversion search of every output arc, computes the wire figures of the reduced model with their direct coupled runs, and writes `build/datasheet/<cell>.md` with its plots. The maximum usable length is for the clock period `PERIOD` in ps (`make datasheet PERIOD=800`), 1000 ps by default. `make sample` builds the CI sample into `build/sample/`: DFFHQNx2 and INVx1 on a short constraint index, simulated at six corners, the scaling model fitted on them, tt_0p63v_125c predicted and checked by direct runs at sample points, the libraries of tt_0p70v_25c and tt_0p63v_125c with their Verilog views, Rs at both library corners with its checks, the inversion supply of DFFHQNx2 CLK to QN, the sample's datasheet pages, the reduced and direct wire figures of DFFHQNx2 CLK to QN on M2 at 10 and 500 um, and the CI design `design/flop_wire_sample.v` with its SPEF, SDF and timed paths. `-j` is taken from `JOBS` (default: the number of cores), and each worker holds one libngspice instance. `.ci/run` runs the tests, builds the sample afresh and signs it off.
+`make release` builds every cell at the nine direct corners (one `jig_orbit.corners` run per cell on indices shared by the corners), predicts the seven other corners by the scaling model, checks each predicted cell by direct runs at a fixed sample of grid points, writes `build/release/lib/jig_orbit_<corner>.lib` of the cells that pass with a summary of those left out, and runs `signoff run signoff/jig-orbit.toml`. `RELEASE_CELLS` narrows the cells. `make design` maps `design/flop_wire.v` onto the library of `make lib`, writes its SPEF and SDF under `build/design/<corner>/`, checks the SDF against OpenSTA and runs its timed paths in ngspice. `make datasheet` fits Rs on the library of `make lib`, runs its checks and the inversion search of every output arc, computes the wire figures of the reduced model with their direct coupled runs, and writes `build/datasheet/<cell>.md` with its plots. The maximum usable length is for the clock period `PERIOD` in ps (`make datasheet PERIOD=800`), 1000 ps by default. `make sample` builds the CI sample into `build/sample/`: DFFHQNx2 and INVx1 on a short constraint index, simulated at six corners, the scaling model fitted on them, tt_0p63v_125c predicted and checked by direct runs at sample points, the libraries of tt_0p70v_25c and tt_0p63v_125c with their Verilog views, Rs at both library corners with its checks, the inversion supply of DFFHQNx2 CLK to QN, the sample's datasheet pages, the reduced and direct wire figures of DFFHQNx2 CLK to QN on M2 at 10 and 500 um, and the CI design `design/flop_wire_sample.v` with its SPEF, SDF and timed paths. `-j` is taken from `JOBS` (default: the number of cores), and each worker holds one libngspice instance. `.ci/run` runs the tests, builds the sample afresh and signs it off.
 
 The run times below come from `reports/budget.md`, which names each run.
 
@@ -76,7 +76,7 @@ The files `signoff/*.limits.toml` are locked copies and are never edited here.
 | `sta/` | OpenSTA Tcl and the SDC of the designs |
 | `config/` | corners, cells, table grids and the lines of the designs |
 | `signoff/` | signoff configurations, locked limits, `pending` |
-| `lib/` | the committed Liberty samples, compared with the rebuilt ones by signoff |
+| `lib/` | the committed Liberty samples: the CI sample's typical corner and the release's predicted tt_0p63v_25c, compared with the rebuilt ones by signoff, and the typical corner of `make lib`, which the tests read |
 | `reports/` | short committed reports, each naming its run |
 | `doc/` | reference manual (`manual.rst`) and the design review table (`design_review.rst`) |
 | `tests/` | pytest; `cases/` holds inputs written here and `faults/` the planted bugs |

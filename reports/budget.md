@@ -87,3 +87,19 @@ The release budget gives 0.2 core-hours to the inversion search and 0.35 to the 
 | the CI sample's wire points: DFFHQNx2 CLK to QN on M2 at 10 and 500 um, three patterns, reduced and direct | 30.7 s wall | `taskset -c 4,5 python3 -m jig_orbit.crosstalk sample build/sample/lib/jig_orbit_tt_0p70v_25c.lib build/sample/wire/test_lef.json OUT --cell DFFHQNx2_ASAP7_75t_R --arc CLK:QN --layer M2 --length 10 --length 500 -j 2` from an empty cache, the same working tree |
 
 The release budget gives 0.35 core-hours to the Rs checks, the wire direct runs and the timed paths together. The direct coupled sample alone takes about 0.25 core-hours a corner, and the architecture runs it at three corners, about 0.75 core-hours, so the line is not met.
+
+## The release
+
+The release was built in pieces over two working sessions on the eight-core machine, each cell's nine direct corners in one `python3 -m jig_orbit.corners --profile release --cell CELL --out build/release/tables` run on two or more cores, beside other runs. Runs that were stopped were started again and resumed from the cache, so no wall time of a whole `make release` from an empty cache was measured, and the sums below are the seconds that each run spent on each corner, cache hits included.
+
+| figure | value | run |
+|---|---|---|
+| INVx1, nine direct corners | 100 s | one `jig_orbit.corners` run, `-j 2`, run named "release corners, INVx1" |
+| DHLx1, nine direct corners | 2,757 s | the same, "release corners, DHLx1", with the cache of the typical-corner build |
+| DFFHQNx2, nine direct corners | 4,742 s | the same, "release corners, DFFHQNx2" |
+| DLLx3, nine direct corners | 4,911 s, with tt_0p56v_m40c from the cache of a first run that stopped there after three rounds of the constraint grid check | the same, "release corners, DLLx3", with five rounds |
+| DFFLQx4 and ICGx2 | not measured as a whole: both were stopped and resumed, and ICGx2 was run once more from the cache to keep each side state's tables | "release corners, DFFLQx4", "release corners, ICGx2" |
+| SDFHx1 | not finished: still at its extreme corners after about two hours on two to six cores | "release corners, SDFHx1" |
+| predicted corners, libraries and views of six cells (42 verdicts, each with its held-out runs) | 8 min 46 s wall, 1,856 CPU seconds, 176 MB peak resident memory; the held-out runs of DLLx3 were made here and most of the other cells' came from the cache of earlier verdicts | `taskset -c 0-3 time -v make -j 4 release-libs RELEASE_CELLS="<six cells>" JOBS=1 RUN="make release"` |
+
+The release cannot finish in four hours on two cores. One direct corner of the seven cells measured 3.02 core-hours (the benchmark above, on two cores of a busy machine) and 3.92 core-hours under `taskset -c 0,1` with the method before "Settling runs shared wider", so the nine direct corners alone take about 27 core-hours, 13.6 hours on two cores, before the held-out runs and signoff. The largest cost is SDFHx1, 57.3 % of a direct corner, and within every cell the constraint grid check and the constraint search (47.1 % and 46.4 % of the simulated time). It stands in `signoff/pending` as `own:model:release_grid`.
