@@ -10,7 +10,7 @@ jig-orbit characterises six ASAP7 sequential cells of the R flavour (DFFHQNx2, D
 | Verilog views with specify blocks | built by `make lib`, checked value for value against the library |
 | CI sample: DFFHQNx2 and INVx1 at six direct corners, with tt_0p63v_125c predicted by the scaling model | built by `make sample`; its tt_0p70v_25c library is committed as `lib/jig_orbit_sample_tt_0p70v_25c.lib` |
 | driver impedance Rs with its two checks, the temperature inversion supply of every output arc, and a datasheet page per cell at tt_0p70v_25c | built by `make datasheet`; the DFFHQNx2 page is committed as `reports/datasheet/DFFHQNx2_ASAP7_75t_R.md` |
-| the release: libraries of the nine direct corners and of the seven corners predicted by the scaling model, with held-out runs, Verilog views and signoff | built by `make release`; each cell left out of a corner stands in `signoff/pending` with its measured error, and SDFHx1 was not finished in the recorded run (`reports/accuracy.md`, `reports/scaling.md`) |
+| the release: libraries of the nine direct corners and of the seven corners predicted by the scaling model, with held-out runs, Verilog views and signoff | built by `make release`; each cell left out of a corner stands in `signoff/pending` with its measured error, and SDFHx1 is not in the recorded run, whose SDFHx1 corners stopped at tt_0p70v_m40c on an ngspice abort (`reports/accuracy.md`, `reports/scaling.md`) |
 | the flop-and-wire designs mapped by Yosys, their SPEF and SDF read by OpenSTA, and their timed paths run in ngspice | CI design by `make sample`, release design at tt_0p70v_25c by `make design`; wire values from the test LEF `tests/cases/wire_tech.lef`, because the kit's technology LEF gives no R or C (`reports/paths.md`) |
 | wire figures: delay and far-end slew into three coupled M2 and M3 lines per neighbour pattern and the maximum usable length, by a reduced model checked against direct coupled runs | built by `make datasheet` at tt_0p70v_25c from the test LEF; the reduced model misses its direct runs at most points of the sample, which are left out and listed (`reports/wires.md`) |
 | the datasheet's error histograms | not built yet |

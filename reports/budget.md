@@ -99,7 +99,7 @@ The release was built in pieces over two working sessions on the eight-core mach
 | DFFHQNx2, nine direct corners | 4,742 s | the same, "release corners, DFFHQNx2" |
 | DLLx3, nine direct corners | 4,911 s, with tt_0p56v_m40c from the cache of a first run that stopped there after three rounds of the constraint grid check | the same, "release corners, DLLx3", with five rounds |
 | DFFLQx4 and ICGx2 | not measured as a whole: both were stopped and resumed, and ICGx2 was run once more from the cache to keep each side state's tables | "release corners, DFFLQx4", "release corners, ICGx2" |
-| SDFHx1 | not finished: still at its extreme corners after about two hours on two to six cores | "release corners, SDFHx1" |
+| SDFHx1 | not finished: after about three hours of this session on two to eight cores, resumed from the cache several times, the run stopped at tt_0p70v_m40c, its fifth corner, where ngspice aborted the settling run of an SE hold trial with a time step too small | "release corners, SDFHx1" |
 | predicted corners, libraries and views of six cells (42 verdicts, each with its held-out runs) | 8 min 46 s wall, 1,856 CPU seconds, 176 MB peak resident memory; the held-out runs of DLLx3 were made here and most of the other cells' came from the cache of earlier verdicts | `taskset -c 0-3 time -v make -j 4 release-libs RELEASE_CELLS="<six cells>" JOBS=1 RUN="make release"` |
 
 The release cannot finish in four hours on two cores. One direct corner of the seven cells measured 3.02 core-hours (the benchmark above, on two cores of a busy machine) and 3.92 core-hours under `taskset -c 0,1` with the method before "Settling runs shared wider", so the nine direct corners alone take about 27 core-hours, 13.6 hours on two cores, before the held-out runs and signoff. The largest cost is SDFHx1, 57.3 % of a direct corner, and within every cell the constraint grid check and the constraint search (47.1 % and 46.4 % of the simulated time). It stands in `signoff/pending` as `own:model:release_grid`.
