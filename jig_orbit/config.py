@@ -5,12 +5,12 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import kit
+from . import fit, kit
 
 CONFIG = Path(__file__).resolve().parent.parent / "config"
 CORNER_KEYS = ("name", "supply", "temp")
 CORNER_LIST_KEYS = ("fit", "sample_fit", "corner", "wider_terms", "sample_wider_terms")
-WIDER_TERMS = ("dT^2", "u^2 dT", "u dT^2")
+WIDER_TERMS = tuple(fit.WIDER)
 KIND_ROLES = {
     "flop": ("clock", "active", "data", "output", "inverted", "loads"),
     "scan_flop": ("clock", "active", "data", "scan_in", "scan_enable", "output", "inverted", "loads"),
@@ -36,6 +36,13 @@ class Corner:
     @property
     def extrapolated(self):
         return self.temp < -40
+
+    @property
+    def extrapolation(self):
+        """The mark of every file made for a corner below the device models' stated range, or None."""
+        if not self.extrapolated:
+            return None
+        return f"the tables at {self.temp:g} C are an extrapolation of the device models, whose stated range ends at -40 C"
 
 
 def corner_name(vdd, temp):

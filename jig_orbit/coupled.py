@@ -1,5 +1,4 @@
 import argparse
-import json
 import math
 import sys
 import time
@@ -10,7 +9,7 @@ from string import Template
 
 from liberty.parser import parse_liberty
 
-from . import cells, characterize, config, decks, kit, spice, wire
+from . import cells, characterize, config, decks, jsonfile, kit, spice, wire
 from .table import lookup
 from .verilog import VerilogError, _axis, _name
 
@@ -827,20 +826,11 @@ def figures(library_path, params_path, chosen_cells=None, chosen_arcs=None, laye
 # entry point
 
 def _read(path):
-    try:
-        return json.loads(Path(path).read_text())
-    except OSError as error:
-        raise CoupledError(f"{path}: {error.strerror}") from None
-    except json.JSONDecodeError as error:
-        raise CoupledError(f"{path}: not JSON ({error})") from None
+    return jsonfile.read(path, CoupledError)
 
 
 def _write(path, data):
-    out = Path(path)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    temporary = out.with_name(out.name + ".tmp")
-    temporary.write_text(json.dumps(data, indent=1) + "\n")
-    temporary.replace(out)
+    jsonfile.write(path, data)
 
 
 def _arc(text):

@@ -8,7 +8,7 @@ from string import Template
 
 from liberty.parser import parse_liberty
 
-from . import cells, characterize, config, coupled, decks, kit, spice, wire
+from . import cells, characterize, config, coupled, decks, jsonfile, kit, spice, wire
 from .characterize import PS
 from .verilog import _name
 
@@ -755,20 +755,11 @@ def fault_check(direct_path, library_path, params_path):
 # entry points
 
 def _read(path):
-    try:
-        return json.loads(Path(path).read_text())
-    except OSError as error:
-        raise CrosstalkError(f"{path}: {error.strerror}") from None
-    except json.JSONDecodeError as error:
-        raise CrosstalkError(f"{path}: not JSON ({error})") from None
+    return jsonfile.read(path, CrosstalkError)
 
 
 def _write(path, data):
-    out = Path(path)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    temporary = out.with_name(out.name + ".tmp")
-    temporary.write_text(json.dumps(data, indent=1) + "\n")
-    temporary.replace(out)
+    jsonfile.write(path, data)
 
 
 def summary(report):

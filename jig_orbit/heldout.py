@@ -118,6 +118,21 @@ def check_cell(predicted, jobs=None):
     return delay_rows, constraint_rows, capacitance_rows(predicted["pins"], {task.pin: result for task, result in zip(tasks, found)})
 
 
+def summary(predicted, delay_rows, constraint_rows, capacitance_rows):
+    """The held-out report of one predicted cell, with the worst row of each kind; a report without a delay point or an
+    input capacitance cannot judge the cell."""
+    if not delay_rows or not capacitance_rows:
+        raise HeldoutError(f"{predicted['cell']} at {predicted['corner']['name']}: no "
+                           + ("delay sample point" if not delay_rows else "input capacitance") + " was run")
+    report = {"cell": predicted["cell"], "corner": predicted["corner"]["name"], "delays": delay_rows, "constraints": constraint_rows,
+              "capacitances": capacitance_rows, "worst_delay": worst(delay_rows, lambda row: abs(row["error_pct"])),
+              "worst_constraint": worst(constraint_rows, lambda row: abs(row["error_ps"])),
+              "worst_capacitance": worst(capacitance_rows, lambda row: abs(row["error_pct"]))}
+    if predicted.get("extrapolation"):
+        report["extrapolation"] = predicted["extrapolation"]
+    return report
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="jig_orbit.heldout", description="direct runs at sample points of a predicted corner")
     parser.add_argument("predicted", help="the cell's predicted results JSON")
@@ -136,15 +151,12 @@ def main(argv=None):
     except IndexError:
         print(f"jig_orbit.heldout: {args.predicted}: fewer tables than {predicted['cell']} has arcs and checks", file=sys.stderr)
         return 1
-    if not delay_rows or not capacitance_rows:
-        print(f"jig_orbit.heldout: {args.predicted}: no " + ("delay sample point" if not delay_rows else "input capacitance") + " was run",
-              file=sys.stderr)
+    try:
+        report = summary(predicted, delay_rows, constraint_rows, capacitance_rows)
+    except HeldoutError as error:
+        print(f"jig_orbit.heldout: {args.predicted}: {error}", file=sys.stderr)
         return 1
-    delay = worst(delay_rows, lambda row: abs(row["error_pct"]))
-    constraint = worst(constraint_rows, lambda row: abs(row["error_ps"]))
-    capacitance = worst(capacitance_rows, lambda row: abs(row["error_pct"]))
-    report = {"cell": predicted["cell"], "corner": predicted["corner"]["name"], "delays": delay_rows, "constraints": constraint_rows,
-              "capacitances": capacitance_rows, "worst_delay": delay, "worst_constraint": constraint, "worst_capacitance": capacitance}
+    delay, constraint, capacitance = report["worst_delay"], report["worst_constraint"], report["worst_capacitance"]
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.with_name(out.name + ".tmp").write_text(json.dumps(report, indent=1))

@@ -62,9 +62,6 @@ def _held_states(results, pin):
     return first
 
 
-EXTRAPOLATION = "the tables at -55 C are an extrapolation of the device models, whose stated range ends at -40 C"
-
-
 def model_cell(results, corner):
     """The cell's results at `corner` from the scaling model fitted per table entry on the fit corners' results, with
     `fit_residuals` per fit corner and `fit_misses`, the tables that the model misses at a fit corner beyond the bounds."""
@@ -145,29 +142,25 @@ def model_cell(results, corner):
             tables[key] = np.max(np.array([state[key] for state in per_state]), axis=0).tolist()
         return tables, records, per_state
 
-    predicted["arcs"] = []
-    for number, arc in enumerate(base["arcs"]):
-        path = lambda result: result["arcs"][number]
-        entry = {key: _same(results, path, key) for key in ("pin", "related_pin", "timing_type", "timing_sense", "index_1", "index_2")}
-        states = _same(results, path, "side_states") if "side_states" in arc else 1
-        tables, records, per_state = states_model(path, DELAY_TABLES, "delay", f"{arc['related_pin']} to {arc['pin']}", states)
-        entry.update(tables)
-        entry["side_states"], entry["model"] = states, records
-        if per_state:
-            entry["state_tables"] = per_state
-        predicted["arcs"].append(entry)
+    def groups(kind_key, keys, same_keys, kind, label):
+        """Every arc or constraint group of the cell, each table predicted by `states_model`."""
+        found = []
+        for number, group in enumerate(base[kind_key]):
+            path = lambda result: result[kind_key][number]
+            entry = {key: _same(results, path, key) for key in same_keys}
+            states = _same(results, path, "side_states") if "side_states" in group else 1
+            tables, records, per_state = states_model(path, keys, kind, label(group), states)
+            entry.update(tables)
+            entry["side_states"], entry["model"] = states, records
+            if per_state:
+                entry["state_tables"] = per_state
+            found.append(entry)
+        return found
 
-    predicted["constraints"] = []
-    for number, check in enumerate(base["constraints"]):
-        path = lambda result: result["constraints"][number]
-        entry = {key: _same(results, path, key) for key in ("pin", "related_pin", "timing_type", "index_1", "index_2")}
-        states = _same(results, path, "side_states") if "side_states" in check else 1
-        tables, records, per_state = states_model(path, CONSTRAINT_TABLES, "constraint", f"{check['pin']} {check['timing_type']}", states)
-        entry.update(tables)
-        entry["side_states"], entry["model"] = states, records
-        if per_state:
-            entry["state_tables"] = per_state
-        predicted["constraints"].append(entry)
+    predicted["arcs"] = groups("arcs", DELAY_TABLES, ("pin", "related_pin", "timing_type", "timing_sense", "index_1", "index_2"),
+                               "delay", lambda arc: f"{arc['related_pin']} to {arc['pin']}")
+    predicted["constraints"] = groups("constraints", CONSTRAINT_TABLES, ("pin", "related_pin", "timing_type", "index_1", "index_2"),
+                                      "constraint", lambda check: f"{check['pin']} {check['timing_type']}")
 
     predicted["pins"] = {}
     for pin, found in base["pins"].items():
@@ -192,7 +185,7 @@ def model_cell(results, corner):
     predicted["fit_misses"] = misses
     predicted["wider_terms"] = wider
     if corner.extrapolated:
-        predicted["extrapolation"] = EXTRAPOLATION.replace("-55 C", f"{corner.temp:g} C")
+        predicted["extrapolation"] = corner.extrapolation
     return predicted
 
 

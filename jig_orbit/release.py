@@ -2,11 +2,10 @@
 at the fixed sample of grid points, and a corner's library holds only the cells that pass; the others are left out
 and named, with their measured error, for the pending list."""
 import argparse
-import json
 import sys
 from pathlib import Path
 
-from . import characterize, config, fit, heldout, kit, predict, spice, write
+from . import characterize, config, fit, heldout, jsonfile, kit, predict, spice, write
 
 VERDICT_KEYS = ("cell", "corner", "written", "stage", "reason", "table")
 
@@ -16,29 +15,13 @@ class ReleaseError(Exception):
 
 
 def _read(path):
-    try:
-        data = json.loads(Path(path).read_text())
-    except OSError as error:
-        raise ReleaseError(f"{path}: {error.strerror}") from None
-    except json.JSONDecodeError as error:
-        raise ReleaseError(f"{path}: not valid JSON ({error})") from None
-    if not isinstance(data, dict):
-        raise ReleaseError(f"{path}: not a JSON object")
-    return data
-
-
-def _write(path, data):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(path.name + ".tmp")
-    temporary.write_text(json.dumps(data, indent=1))
-    temporary.replace(path)
+    return jsonfile.read_object(path, ReleaseError)
 
 
 def marked(data, corner):
     """`data` with the extrapolation mark of a corner below -40 C."""
     if corner.extrapolated:
-        data["extrapolation"] = predict.EXTRAPOLATION.replace("-55 C", f"{corner.temp:g} C")
+        data["extrapolation"] = corner.extrapolation
     return data
 
 
@@ -73,22 +56,15 @@ def judge(results, corner, table_path, heldout_path, jobs=None, run="", check=he
         return verdict
     del predicted["fit_misses"]
     predicted["run"] = run or f"jig_orbit.release judge {corner.name}"
-    _write(table_path, predicted)
+    jsonfile.write(table_path, predicted)
     try:
         delay_rows, constraint_rows, capacitance_rows = check(predicted, jobs)
     except spice.SpiceError as error:
         verdict.update(written=False, stage="held-out runs", reason=f"a direct run of the held-out sample failed, so the predicted "
                                                                    f"tables cannot be checked: {error}")
         return verdict
-    if not delay_rows or not capacitance_rows:
-        raise ReleaseError(f"{predicted['cell']} at {corner.name}: no " + ("delay sample point" if not delay_rows else "input capacitance")
-                           + " was run")
-    report = marked({"cell": predicted["cell"], "corner": corner.name, "delays": delay_rows, "constraints": constraint_rows,
-                     "capacitances": capacitance_rows,
-                     "worst_delay": heldout.worst(delay_rows, lambda row: abs(row["error_pct"])),
-                     "worst_constraint": heldout.worst(constraint_rows, lambda row: abs(row["error_ps"])),
-                     "worst_capacitance": heldout.worst(capacitance_rows, lambda row: abs(row["error_pct"]))}, corner)
-    _write(heldout_path, report)
+    report = heldout.summary(predicted, delay_rows, constraint_rows, capacitance_rows)
+    jsonfile.write(heldout_path, report)
     missed = any(row["miss"] for row in delay_rows + constraint_rows + capacitance_rows)
     verdict.update(written=not missed, stage="held-out runs", reason=heldout_reason(report), heldout=str(heldout_path),
                    worst_delay=report["worst_delay"], worst_constraint=report["worst_constraint"],
@@ -137,7 +113,7 @@ def merge(corner, out, tables=(), verdicts=(), header=None):
         out.unlink()
     summary = marked({"corner": {"name": corner.name, "vdd": corner.vdd, "temp": corner.temp},
                       "library": str(out) if fragments else None, "cells": entries}, corner)
-    _write(out.with_suffix(".json"), summary)
+    jsonfile.write(out.with_suffix(".json"), summary)
     return summary
 
 
@@ -189,7 +165,7 @@ def main(argv=None):
             corner = config.corner(args.corner)
             results = [config.read_results(path) for path in args.fit]
             verdict = judge(results, corner, args.table, args.heldout, args.jobs, args.run)
-            _write(args.verdict, verdict)
+            jsonfile.write(args.verdict, verdict)
             print(f"{verdict['cell']} at {corner.name}: {'written' if verdict['written'] else 'left out'} "
                   f"({verdict['stage']}): {verdict['reason']}", file=sys.stderr)
         elif args.command == "merge":

@@ -3,6 +3,8 @@ import json
 import sys
 from pathlib import Path
 
+from . import jsonfile
+
 
 def scaling(predicted_paths, heldout_paths):
     """Markdown tables of the fit residuals and the held-out runs of predicted corners."""
@@ -28,10 +30,7 @@ def scaling(predicted_paths, heldout_paths):
 
 
 def _read(path):
-    data = json.loads(Path(path).read_text())
-    if not isinstance(data, dict):
-        raise ValueError(f"{path}: not a JSON object")
-    return data
+    return jsonfile.read_object(path, ValueError)
 
 
 def residuals(verdict_paths):

@@ -1,5 +1,4 @@
 import argparse
-import json
 import math
 import re
 import sys
@@ -9,7 +8,7 @@ from string import Template
 import numpy as np
 from liberty.parser import parse_liberty
 
-from . import cells, characterize, config, decks, kit, spice
+from . import cells, characterize, config, decks, jsonfile, kit, spice
 from .verilog import _axis, _name
 
 SLEW = 40.0
@@ -254,20 +253,11 @@ def ideal_check(resistance=IDEAL_KOHM, loads=IDEAL_LOADS):
 # entry points
 
 def _read(path):
-    try:
-        return json.loads(Path(path).read_text())
-    except OSError as error:
-        raise RsError(f"{path}: {error.strerror}") from None
-    except json.JSONDecodeError as error:
-        raise RsError(f"{path}: not JSON ({error})") from None
+    return jsonfile.read(path, RsError)
 
 
 def _write(path, data):
-    out = Path(path)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    temporary = out.with_name(out.name + ".tmp")
-    temporary.write_text(json.dumps(data, indent=1))
-    temporary.replace(out)
+    jsonfile.write(path, data)
 
 
 def _arc_text(row):

@@ -1,5 +1,4 @@
 import argparse
-import json
 import math
 import os
 import re
@@ -8,7 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 from string import Template
 
-from . import characterize, decks, kit, spice
+from . import characterize, decks, jsonfile, kit, spice
 
 LAYERS = ("M2", "M3")
 TEST_MARK = "jig-orbit test values"
@@ -455,20 +454,11 @@ def line_sections(params, netlist_path, library_path, rs_path, design, config_pa
 # entry points
 
 def _read(path):
-    try:
-        return json.loads(Path(path).read_text())
-    except OSError as error:
-        raise WireError(f"{path}: {error.strerror}") from None
-    except json.JSONDecodeError as error:
-        raise WireError(f"{path}: not JSON ({error})") from None
+    return jsonfile.read(path, WireError)
 
 
 def _write(path, data):
-    out = Path(path)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    temporary = out.with_name(out.name + ".tmp")
-    temporary.write_text(json.dumps(data, indent=1) + "\n")
-    temporary.replace(out)
+    jsonfile.write(path, data)
 
 
 def portable(path):

@@ -312,8 +312,7 @@ def write_fragment(json_path, out_path):
         raise WriteError(f"{where} {name} does not match its {vdd} V and {temp} C")
     about = {"corner": {"name": name, "vdd": vdd, "temp": temp}, "run": _need(data, "run", str(json_path))}
     if config.Corner(name, vdd, temp).extrapolated:
-        about["extrapolation"] = (f"the tables at {temp:g} C are an extrapolation of the device models, "
-                                  "whose stated range ends at -40 C")
+        about["extrapolation"] = config.Corner(name, vdd, temp).extrapolation
     # every slash is escaped so that the run's text cannot close the comment
     mark = json.dumps(about).replace("/", "\\/")
     _write(out_path, f"/* jig-orbit {mark} */\n" + "\n".join(lines) + f"\n/* jig-orbit end of {data['cell']} */\n")

@@ -98,7 +98,7 @@ def test_a_failed_direct_run_leaves_the_cell_out_with_its_error(tmp_path):
 
 
 def test_no_sample_point_run_fails(tmp_path):
-    with pytest.raises(release.ReleaseError, match="no delay sample point was run"):
+    with pytest.raises(release.heldout.HeldoutError, match="no delay sample point was run"):
         release.judge([scaled(name) for name in FIT], config.corner("tt_0p63v_125c"), tmp_path / "t.json", tmp_path / "h.json",
                       check=lambda predicted, jobs: ([], [], rows_of()[2]))
 
@@ -161,7 +161,7 @@ def test_merge_refuses_a_verdict_of_another_corner_a_cell_twice_and_a_garbled_ve
         release.merge(corner, tmp_path / "a.lib", verdicts=[twice, twice])
     garbled = tmp_path / "garbled.json"
     garbled.write_text('{"cell": "x", "corner": ')
-    with pytest.raises(release.ReleaseError, match="not valid JSON"):
+    with pytest.raises(release.ReleaseError, match="not JSON"):
         release.merge(corner, tmp_path / "a.lib", verdicts=[garbled])
     garbled.write_text(json.dumps({"cell": CELL, "corner": {"name": corner.name}, "written": "yes", "stage": "s", "reason": "r",
                                    "table": "t"}))

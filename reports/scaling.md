@@ -30,7 +30,7 @@ The tables below were printed by `python3 -m jig_orbit.report --predicted build/
 
 The release run named "make release" built INVx1, DHLx1, DFFHQNx2, DFFLQx4, ICGx2 and DLLx3 at the nine direct corners (one `python3 -m jig_orbit.corners --profile release` command per cell, resumed from the cache where a run had been stopped) and judged each cell at the seven predicted corners with `python3 -m jig_orbit.release judge` (`make release-libs RELEASE_CELLS="..." RUN="make release"`, on the working tree of the commit that adds this section). SDFHx1 was left out: its direct corners were still running when the release was assembled, and its run later stopped at tt_0p70v_m40c, where ngspice aborted the settling run of an SE hold trial with a time step too small (`own:model:sdfhx1_release`). The model is the five-term model of every entry, with the curvature terms dT^2, u^2 dT and u dT^2 added only at an entry that the five terms miss at a fit corner (jig-orbit reference manual, Corners and the scaling model). Such entries were 5 of 528 in INVx1, 9 of 514 in DHLx1, 2 of 296 in DFFHQNx2, 7 of 346 in DFFLQx4, 53 of 880 in ICGx2 (counted per side state) and 13 of 660 in DLLx3. The model form was chosen in a study on INVx1, DHLx1 and DFFHQNx2 that used the direct runs at the held-out points of those three cells, so for them those points are not unseen. DFFLQx4, ICGx2 and DLLx3 played no part in it.
 
-The tables below were printed by `python3 -m jig_orbit.report --verdicts build/release/verdict/*/*.json`. The first gives the worst residual of each kind at every fit corner, which every predicted corner of a cell shares. The second gives each cell at each predicted corner, written into that corner's library or left out, with the stage that decided it and its worst held-out errors. The held-out sample is the first, middle and last point of every table, and in each table with a wider fit the entry where the two models differ most.
+The tables below were printed by `python3 -m jig_orbit.report --verdicts build/release/verdict/*/*.json`. The first gives the worst residual of each kind at every fit corner, which every predicted corner of a cell shares. The second gives each cell at each predicted corner, written into that corner's library or left out, with the stage that decided it and its worst errors at the held-out sample (for INVx1, DHLx1 and DFFHQNx2 these points informed the choice of model form, as said above). The held-out sample is the first, middle and last point of every table, and in each table with a wider fit the entry where the two models differ most.
 
 | cell | fit corner | worst delay or slew residual, relative (absolute) | worst constraint residual | worst capacitance residual |
 |---|---|---|---|---|
