@@ -41,7 +41,7 @@ Findings of the plan review
      - A positive-edge register maps onto DFFHQNx2 with ``$_NOT_`` cells, which stay unmapped without an inverter in the library.
      - high
      - INVx1 is characterised and written into every library.
-     - INVx1 is in the CI sample library and in every written library, and passes signoff's liberty, logic and arcs checks. ``jig_orbit.design map`` maps both flop-and-wire designs with every inverter on INVx1 and fails on any cell outside the library (``tests/test_design.py``, including a library without INVx1).
+     - INVx1 is in the CI sample library and in every written library, and passes signoff's liberty, logic and arcs checks. ``jig_orbit.wires.design map`` maps both flop-and-wire designs with every inverter on INVx1 and fails on any cell outside the library (``tests/test_design.py``, including a library without INVx1).
    * - R6
      - A CI build of the sample cell alone cannot map, annotate or time a design that uses all six cells.
      - high
@@ -51,7 +51,7 @@ Findings of the plan review
      - Model error (3.3 %) and interpolation error (about 3 %) each took the whole 5 %.
      - high
      - Interpolation held to 2 % by adding index points, the model to 3 %.
-     - Grid refinement in ``jig_orbit/run.py``: direct runs at the centre of every table cell, points added where linear interpolation misses by more than 2 %, and a build that still misses after three rounds stops. The model share is the held-out check of ``jig_orbit/heldout.py`` at grid points of the predicted corner (3 % or 2 ps), with ``reports/scaling.md`` for the CI sample.
+     - Grid refinement in ``jig_orbit/tables/run.py``: direct runs at the centre of every table cell, points added where linear interpolation misses by more than 2 %, and a build that still misses after three rounds stops. The model share is the held-out check of ``jig_orbit/model/heldout.py`` at grid points of the predicted corner (3 % or 2 ps), with ``reports/scaling.md`` for the CI sample.
    * - R8
      - The kit LEF has no R or C, so the wire stage stops and would take SPEF, SDF and timed paths down with it.
      - high
@@ -61,7 +61,7 @@ Findings of the plan review
      - On 200 um of M2 the effective capacitance is about half the total, so a lookup at total load is about 20 % slow against OpenSTA.
      - medium
      - SDF lookups at OpenSTA's slew and effective capacitance.
-     - ``tests/test_sdf.py`` and the ``sdf check`` step of ``make sample``: every IOPATH, INTERCONNECT and SETUPHOLD against OpenSTA's ``write_sdf``, 1 % or 0.1 ps. On the 200 um line OpenSTA's effective capacitance of the driver was 9.52 fF (rise) of 24.5 fF total (``reports/paths.md``). The lookup itself is ``jig_orbit/table.py``, tested in ``tests/test_table.py``.
+     - ``tests/test_sdf.py`` and the ``sdf check`` step of ``make sample``: every IOPATH, INTERCONNECT and SETUPHOLD against OpenSTA's ``write_sdf``, 1 % or 0.1 ps. On the 200 um line OpenSTA's effective capacitance of the driver was 9.52 fF (rise) of 24.5 fF total (``reports/paths.md``). The lookup itself is ``jig_orbit/tables/interpolate.py``, tested in ``tests/test_table.py``.
    * - R10
      - 12 steps over 10 to 5000 um leave 1.22 um, so the check at 1 um either side fails for a fifth of bounds.
      - medium
@@ -94,12 +94,12 @@ Cases of the second review
      - Setup and hold are never checked between constraint index points, where the index steps are eightfold.
      - high
      - See the result below.
-     - The constraint grid check of ``jig_orbit/run.py``, with ``tests/test_constraint_grid.py``.
+     - The constraint grid check of ``jig_orbit/tables/run.py``, with ``tests/test_constraint_grid.py``.
    * - S3
      - A negative hold written as ``$hold`` or SDF ``HOLD`` cannot carry its sign.
      - medium
      - Setup and hold pairs are to be written as ``$setuphold`` and ``SETUPHOLD`` with signed limits.
-     - The Verilog views write ``$setuphold``, and ``jig_orbit.sdf`` writes SETUPHOLD with signed limits; ``tests/test_sdf.py`` has OpenSTA read back a negative setup and a negative hold with no warning.
+     - The Verilog views write ``$setuphold``, and ``jig_orbit.views.sdf`` writes SETUPHOLD with signed limits; ``tests/test_sdf.py`` has OpenSTA read back a negative setup and a negative hold with no warning.
    * - S4
      - The cache key left out the transient command, so a changed maximum step returned old results.
      - high
@@ -123,14 +123,14 @@ The check answers S2. Each setup and hold table is tested at the geometric midpo
      - fix
      - covered by
    * - G1
-     - Checking cell centres alone misses bends of opposite sign on the two axes, which cancel there (in the kit's DFFHQNx2 ``setup_rising`` ``fall_constraint``, its own bilinear value less the value interpolated from its 5, 40 and 320 ps points is -0.05 ps at the centre (180, 180) and +3.85 ps at (180, 40), read with ``jig_orbit/table.py``).
+     - Checking cell centres alone misses bends of opposite sign on the two axes, which cancel there (in the kit's DFFHQNx2 ``setup_rising`` ``fall_constraint``, its own bilinear value less the value interpolated from its 5, 40 and 320 ps points is -0.05 ps at the centre (180, 180) and +3.85 ps at (180, 40), read with ``jig_orbit/tables/interpolate.py``).
      - high
      - Interval midpoints on every index line are checked as well as centres. A centre miss adds both midpoints only where no edge of its cell missed.
      - ``tests/test_constraint_grid.py``: bends along either axis add only that axis; a twist seen only at centres adds both.
    * - G2
      - An index refined at one corner only leaves the per-entry scaling fit without data at the other corners.
      - high
-     - The indices are refined at the two extreme fit corners and joined, and every fit corner is built on the joined indices with its checks (``jig_orbit/corners.py``). A check that misses at any corner grows the joined indices there, and the corners built before it get the new rows and columns.
+     - The indices are refined at the two extreme fit corners and joined, and every fit corner is built on the joined indices with its checks (``jig_orbit/tables/corners.py``). A check that misses at any corner grows the joined indices there, and the corners built before it get the new rows and columns.
      - ``tests/test_predict.py``: fit corners on other indices stop the prediction; the union of indices. ``tests/test_joined_index.py``: the extension adds only the new rows and columns. The CI sample is built this way.
    * - G3
      - Bisection at every check point costs about 10 transients a point and puts the release far over four hours on two cores.
@@ -141,7 +141,7 @@ The check answers S2. Each setup and hold table is tested at the geometric midpo
      - At predicted corners a model error and a grid error are judged together against 2 ps.
      - high
      - The held-out check compares predicted and direct values at grid points only, so the model is judged without interpolation error. A direct check between constraint index points at predicted corners is not built yet.
-     - ``jig_orbit/heldout.py``; the check between points at predicted corners stands in ``signoff/pending`` under ``own:model:predicted_between``.
+     - ``jig_orbit/model/heldout.py``; the check between points at predicted corners stands in ``signoff/pending`` under ``own:model:predicted_between``.
    * - G5
      - A 0.5 ps bisection stop makes a check by bisection undecided between 1.5 and 2.5 ps.
      - medium
@@ -251,7 +251,7 @@ The rows below are those of the design review of the second revision of the arch
      - The SDF's INTERCONNECT values are OpenSTA's wire delays, so OpenSTA's ``write_sdf`` agrees with them even when the SPEF drops a shield's Cc, and a factor of 2 in INTERCONNECT hides under the 10 % path bound where the wire is a small share of the path.
      - medium
      - ``write_sdf`` checks the lookup and formatting only. INTERCONNECT is compared with an ngspice run of the converged ladder as the cell drives it, within 5 %, and each SETUPHOLD with ``write_sdf``'s SETUP and HOLD pair.
-     - ``jig_orbit/paths.py`` in ``make sample`` and ``make design``, with ``tests/test_paths.py`` (just past 5 % and 10 %, worst in either order). On the 200 um M2 line OpenSTA's wire delay misses ngspice by -10.24 % (rise) and -6.84 % (fall), so the row ``own:views:interconnect`` stands in ``signoff/pending``, and the check fails once the row and the figures disagree (``reports/paths.md``).
+     - ``jig_orbit/wires/paths.py`` in ``make sample`` and ``make design``, with ``tests/test_paths.py`` (just past 5 % and 10 %, worst in either order). On the 200 um M2 line OpenSTA's wire delay misses ngspice by -10.24 % (rise) and -6.84 % (fall), so the row ``own:views:interconnect`` stands in ``signoff/pending``, and the check fails once the row and the figures disagree (``reports/paths.md``).
 
 Review of the wider scaling model
 ---------------------------------

@@ -39,7 +39,7 @@ jig-orbit characterises ASAP7 sequential cells of the R flavour with ngspice on 
      - A to Y, ``combinational``
      - none
 
-Pin roles are kept in ``config/cells.toml``, and the arcs, constraints and side states of each kind of cell in ``jig_orbit/cells.py``. The roles are checked whenever the list is read. Every role that the cell's kind needs must be given and no other, ``active`` must be ``rise`` or ``fall`` (``rise`` for a clock gate), ``inverted`` must be a boolean, ``loads`` must be one of x1 to x4, and no two roles may name the same pin.
+Pin roles are kept in ``config/cells.toml``, and the arcs, constraints and side states of each kind of cell in ``jig_orbit/engine/cells.py``. The roles are checked whenever the list is read. Every role that the cell's kind needs must be given and no other, ``active`` must be ``rise`` or ``fall`` (``rise`` for a clock gate), ``inverted`` must be a boolean, ``loads`` must be one of x1 to x4, and no two roles may name the same pin.
 
 Limits
 ------
@@ -174,7 +174,7 @@ Each worker process holds one libngspice instance, loads the OSDI model once and
 
 Delay, slew, setup and hold runs start from a stored state. A settling run simulates the prefix of a sequence with ``uic``, which is the supply ramp and the edges that set the cell's state (see Stimulus). Every input then holds its level while ngspice saves every node voltage. A trial is simulated from its cut only. Its deck is the template with an ``.ic`` entry for every node, read from the settling run at the cut by linear interpolation, and with the supply as DC. Nodes tied to a voltage source take no ``.ic``. A plain operating point is not used because it did not converge at 0.56 V and -40 C (jig-orbit architecture, Simulation engine).
 
-The trial's ``tran`` has no ``uic``, so the operating point holds every node at its ``.ic`` value and solves the internal nodes of the BSIM-CMG devices, which ngspice names with a ``#`` and which ``.ic`` cannot set. The state is read at the trial's own cut, because the cell still drifts long after its write. Source points and measure times are moved back by the cut, and delays and slews are measured as in the whole sequence. Every settling run takes the coarse step of the limits table, whatever the step of its trials, so that points whose slews differ can share it; the trial itself runs at its own step from the cut. ``tests/test_spice.py`` holds a 5 ps point of DFFHQNx2 from such a state within 0.05 % of the whole sequence. For setup and hold, the settling runs took the step of their trials up to the commit "Report: the constraint search against a 0.02 ps bisection at 240 points". The change to the coarse step was compared by a bisection to 0.02 ps on that commit and on the commit "Settling runs shared wider" (``python3 -m jig_orbit.searchcheck``, see Setup and hold), at 48 points: the D tables of DFFHQNx2 at tt_0p70v_25c (``--cell DFFHQNx2_ASAP7_75t_R -j 1``) and the SE tables of ICGx2 and SDFHx1, both side states, at tt_0p56v_m40c (``--cell ICGx2_ASAP7_75t_R --cell SDFHx1_ASAP7_75t_R --pin SE -j 2``), each at the three default points and both data edges. The fine values of the two commits differed by at most 0.058 ps (SDFHx1 SE setup rise, second side state, at 5 and 5 ps), and at 37 of the 48 points not at all. Latch tables were not compared.
+The trial's ``tran`` has no ``uic``, so the operating point holds every node at its ``.ic`` value and solves the internal nodes of the BSIM-CMG devices, which ngspice names with a ``#`` and which ``.ic`` cannot set. The state is read at the trial's own cut, because the cell still drifts long after its write. Source points and measure times are moved back by the cut, and delays and slews are measured as in the whole sequence. Every settling run takes the coarse step of the limits table, whatever the step of its trials, so that points whose slews differ can share it; the trial itself runs at its own step from the cut. ``tests/test_spice.py`` holds a 5 ps point of DFFHQNx2 from such a state within 0.05 % of the whole sequence. For setup and hold, the settling runs took the step of their trials up to the commit "Report: the constraint search against a 0.02 ps bisection at 240 points". The change to the coarse step was compared by a bisection to 0.02 ps on that commit and on the commit "Settling runs shared wider" (``python3 -m jig_orbit.tables.searchcheck``, see Setup and hold), at 48 points: the D tables of DFFHQNx2 at tt_0p70v_25c (``--cell DFFHQNx2_ASAP7_75t_R -j 1``) and the SE tables of ICGx2 and SDFHx1, both side states, at tt_0p56v_m40c (``--cell ICGx2_ASAP7_75t_R --cell SDFHx1_ASAP7_75t_R --pin SE -j 2``), each at the three default points and both data edges. The fine values of the two commits differed by at most 0.058 ps (SDFHx1 SE setup rise, second side state, at 5 and 5 ps), and at 37 of the 48 points not at all. Latch tables were not compared.
 
 A worker keeps the settling runs of its current deck in memory, one for each prefix, load and step, up to 200 MB and dropping the oldest first. Every trial of a constraint point shares one, as does every point of a setup table and of a latch or clock gate table. A delay table runs as one task a load column: its points share one lead, which depends on the load alone, so they share one prefix, and its settling run goes on past the cut of the column's largest slew, by twice the slew step. The lead is four times the first window guess because the cell still drifts after its output has come within the settled limit. In the benchmark run of the commit "Settling runs shared wider", whose lead was the guess itself, delays at large loads came out up to 2.1 % below the committed typical library (DHLx1 CLK to Q fall at 20 ps and 46.08 fF: 193.16 ps against 197.28 ps). At one point of each of five arcs (INVx1, SDFHx1, DFFHQNx2, both DHLx1 arcs, both output edges), four times the guess came within 0.07 % of eight times, and the guess itself was up to 2.1 % off (a one-off script that called ``characterize.measure_edge`` with each lead, not kept); ``tests/test_spice.py`` holds the DHLx1 point. The 0.07 % is DHLx1 D to Q rise at 5 ps and 11.52 fF (68.07 against 68.12 ps), which still drifted at eight times the guess, so the transparent D to Q delays of the latches depend on the lead at that level. Against the library committed before, whose leads were shorter, the rebuilt D to Q arcs and INVx1 moved by up to 0.51 % (``reports/budget.md``). A settling run stops 20 steps after the cut that first asks for it and lasts at least 100 steps, because ngspice takes a shorter first step in a shorter run. For a setup or hold point it runs on for the larger input ramp instead, because the cut moves with the gap by up to half a ramp. A later cut runs it again, at least twice as long. With a fixed largest step ngspice takes the same steps up to the earlier stop, so the state at a cut does not depend on the run that gave it, which ``tests/test_spice.py`` checks. Pin capacitance is measured in one run from the supply ramp with ``uic``, because every held state and edge has a prefix of its own.
 
@@ -287,11 +287,11 @@ A table is searched row by row, each row being one data slew over the clock slew
 
 Values of a corner already built are read from its results (``run.corner_centres``), and every side state is centred on that corner's kept table. Outside the first row, the miss of the centre at the point before in the same row is added where that point's centre was of the same kind, so a row that came out below its extrapolation is centred lower at its next point. A point that opens its row and has a value at another corner takes the miss at the first point of the row before. A bracket that does not contain the transition is widened by doubling its span from the end that holds, up to the widening limit, and a bracket that still does not contain it stops the build with the point named. The widening limit is far wider than a good prediction needs, because setup can move by tens of picoseconds between the 40 and 320 ps rows of the release index and a straight extrapolation over that step can miss by as much.
 
-One reference run per slew serves every point of a table, its grid check and the next round of that table. For flip-flops and the clock gate the reference follows the clock slew, and its data edge has the slew of the edges that only set a state. For latches the reference is the D to Q delay, which follows the data slew, and the closing clock edge has that short slew. The maximum time step of a run follows its smaller slew, so a reference run and the trials that use it may differ in time step. At tt_0p70v_25c the DFFHQNx2 clock-to-QN reference moved by at most 0.061 ps over data slews of 5, 10, 40 and 320 ps, at each clock slew of the release index, when every run took the time step of a 5 ps slew (``python3 -m jig_orbit.searchcheck --spread --corner tt_0p70v_25c --cell DFFHQNx2_ASAP7_75t_R --kind setup --step-slew 5``). With the time step that each run takes from its own slews it moved by at most 0.104 ps (the same command without ``--step-slew``). The same two commands gave at most 0.006 ps and 0.043 ps for the ICGx2 CLK to GCLK reference over data slews (``--cell ICGx2_ASAP7_75t_R --pin ENA``), and at most 0.138 ps and 0.168 ps for the DHLx1 D to Q reference over clock slews (``--cell DHLx1_ASAP7_75t_R``).
+One reference run per slew serves every point of a table, its grid check and the next round of that table. For flip-flops and the clock gate the reference follows the clock slew, and its data edge has the slew of the edges that only set a state. For latches the reference is the D to Q delay, which follows the data slew, and the closing clock edge has that short slew. The maximum time step of a run follows its smaller slew, so a reference run and the trials that use it may differ in time step. At tt_0p70v_25c the DFFHQNx2 clock-to-QN reference moved by at most 0.061 ps over data slews of 5, 10, 40 and 320 ps, at each clock slew of the release index, when every run took the time step of a 5 ps slew (``python3 -m jig_orbit.tables.searchcheck --spread --corner tt_0p70v_25c --cell DFFHQNx2_ASAP7_75t_R --kind setup --step-slew 5``). With the time step that each run takes from its own slews it moved by at most 0.104 ps (the same command without ``--step-slew``). The same two commands gave at most 0.006 ps and 0.043 ps for the ICGx2 CLK to GCLK reference over data slews (``--cell ICGx2_ASAP7_75t_R --pin ENA``), and at most 0.138 ps and 0.168 ps for the DHLx1 D to Q reference over clock slews (``--cell DHLx1_ASAP7_75t_R``).
 
 In a clock gate trial CLK stays high until the run ends. The written ICGx2 hold of ENA and SE at 5 ps slews is simulated again with a 400 ps CLK pulse and measures of its own (``tests/test_clock_gate.py``). At the written value a late disable must give a GCLK pulse that rises within the push-out limit, stays high within the movement limit until CLK falls and then falls, and a late enable must leave GCLK low within the movement limit. Neither may hold 1 ps shorter.
 
-``python3 -m jig_orbit.searchcheck`` builds the chosen tables over an index with the search and bisects chosen points of them again, to the finer stop of the limits table, with the same reference runs. It prints both values, their difference and the transients a point of each, and it fails when a difference is past the limit. At tt_0p70v_25c, on the 5, 40 and 320 ps index, the D setup and hold tables of DFFHQNx2 and DHLx1 and the ENA tables of ICGx2, both edges, were compared at the points (5, 5), (40, 40) and (320, 5) ps of data and clock slew. Every searched value lay between 0.001 and 0.485 ps above the fine bisection. The search took 7.58 transients a point with its reference runs (819 over 108 points, of which 36 were reference runs), and the fine bisection 15.2 a point without its reference run (``python3 -m jig_orbit.searchcheck --corner tt_0p70v_25c --cell DFFHQNx2_ASAP7_75t_R --cell DHLx1_ASAP7_75t_R --pin D -j 1``, and the same with ``--cell ICGx2_ASAP7_75t_R --pin ENA`` alone).
+``python3 -m jig_orbit.tables.searchcheck`` builds the chosen tables over an index with the search and bisects chosen points of them again, to the finer stop of the limits table, with the same reference runs. It prints both values, their difference and the transients a point of each, and it fails when a difference is past the limit. At tt_0p70v_25c, on the 5, 40 and 320 ps index, the D setup and hold tables of DFFHQNx2 and DHLx1 and the ENA tables of ICGx2, both edges, were compared at the points (5, 5), (40, 40) and (320, 5) ps of data and clock slew. Every searched value lay between 0.001 and 0.485 ps above the fine bisection. The search took 7.58 transients a point with its reference runs (819 over 108 points, of which 36 were reference runs), and the fine bisection 15.2 a point without its reference run (``python3 -m jig_orbit.tables.searchcheck --corner tt_0p70v_25c --cell DFFHQNx2_ASAP7_75t_R --cell DHLx1_ASAP7_75t_R --pin D -j 1``, and the same with ``--cell ICGx2_ASAP7_75t_R --pin ENA`` alone).
 
 Pin capacitance
 ---------------
@@ -366,45 +366,45 @@ Outputs
 
 ``make lib`` writes a fragment per cell under ``build/lib/<corner>/`` and merges them with the header into ``build/lib/jig_orbit_<corner>.lib``. A fragment is written only for a cell of the cell list whose roles in the results agree with the list. Each fragment ends with a comment that names its cell, and the merge refuses a fragment without it or whose cell group does not close exactly at its end. The header carries the kit's units and thresholds, ``nom_voltage``, ``nom_temperature``, ``voltage_map`` and one operating condition for the corner. Every cell has ``pg_pin`` VDD and VSS, and every signal pin ``related_power_pin`` and ``related_ground_pin``.
 
-``build/verilog/<cell>.v`` is a behavioural model with a ``specify`` block. Path delays are the Liberty values at 40 ps input slew and the middle load of the index, and each setup and hold pair is one ``$setuphold`` with signed limits at 40 ps data and clock slew. Where 40 ps is not an index point, the bilinear value is written and its comment says so. Icarus compiles every view with ``-gspecify``, and Yosys ``read_verilog -specify`` parses it back for a value-for-value comparison with the Liberty (``python3 -m jig_orbit.verilog check``). Icarus does not evaluate timing checks, so setup and hold are checked only by this comparison.
+``build/verilog/<cell>.v`` is a behavioural model with a ``specify`` block. Path delays are the Liberty values at 40 ps input slew and the middle load of the index, and each setup and hold pair is one ``$setuphold`` with signed limits at 40 ps data and clock slew. Where 40 ps is not an index point, the bilinear value is written and its comment says so. Icarus compiles every view with ``-gspecify``, and Yosys ``read_verilog -specify`` parses it back for a value-for-value comparison with the Liberty (``python3 -m jig_orbit.views.verilog check``). Icarus does not evaluate timing checks, so setup and hold are checked only by this comparison.
 
 Driver impedance and temperature inversion
 ------------------------------------------
 
-Rs is fitted for every output arc and edge of a written library (``python3 -m jig_orbit.rs fit LIBRARY OUT``). The ``cell_rise`` or ``cell_fall`` row at 40 ps input slew is fitted by least squares to a line over the index loads from 11.52 fF up, and Rs is the slope divided by ln 2. This is the gate term of the gate-plus-line delay expression (transmission-line paper, Section II, expression (2)) with the 50 % threshold of the interconnect lecture notes (Delay, RC Model). The largest residual of the line is kept with each value. Since the units of the kit header are ps and fF, the slope in ps/fF is Rs in kohm, and a library in other units is refused. A table without a 40 ps row or with fewer than two loads in the range stops the fit.
+Rs is fitted for every output arc and edge of a written library (``python3 -m jig_orbit.figures.rs fit LIBRARY OUT``). The ``cell_rise`` or ``cell_fall`` row at 40 ps input slew is fitted by least squares to a line over the index loads from 11.52 fF up, and Rs is the slope divided by ln 2. This is the gate term of the gate-plus-line delay expression (transmission-line paper, Section II, expression (2)) with the 50 % threshold of the interconnect lecture notes (Delay, RC Model). The largest residual of the line is kept with each value. Since the units of the kit header are ps and fF, the slope in ps/fF is Rs in kohm, and a library in other units is refused. A table without a 40 ps row or with fewer than two loads in the range stops the fit.
 
-Two checks simulate again. ``jig_orbit.rs ideal`` drives a 3 kohm resistor from an ideal 40 ps ramp (``decks/rs_ideal.sp``) into 11.52, 23.04 and 46.08 fF and fits it in the same way. A slope read without ln 2 would be 44 % high there. Behind a ramp the slope over ln 2 reads a resistor low, because the ramp is not a step. By the closed form of a ramp into one RC pole the error is -2.9 % at 3 kohm and -5.2 % at 2 kohm, and ngspice agreed with it within 0.03 percentage points from 1 to 6 kohm (a one-off sweep of ``rs.ideal_check``, not kept). ``tests/test_rs.py`` holds the 3 kohm delays against the closed form, and the 1.5 and 2 kohm cases as listed misses. ``jig_orbit.rs slopes`` runs each arc and edge directly at two loads that are not index points, at a quarter and three quarters of the fit range on a log scale, with the side state that gives the larger delay, and ``jig_orbit.rs check`` compares the slope between them with the fitted slope. The check also names the arc whose direct rise and fall slopes differ most, as a share of the larger slope. The planted fault ``tests/faults/rs_edge.patch`` fits each edge from the other edge's table, and must fail the check at tt_0p63v_125c on INVx1 A to Y.
+Two checks simulate again. ``jig_orbit.figures.rs ideal`` drives a 3 kohm resistor from an ideal 40 ps ramp (``decks/rs_ideal.sp``) into 11.52, 23.04 and 46.08 fF and fits it in the same way. A slope read without ln 2 would be 44 % high there. Behind a ramp the slope over ln 2 reads a resistor low, because the ramp is not a step. By the closed form of a ramp into one RC pole the error is -2.9 % at 3 kohm and -5.2 % at 2 kohm, and ngspice agreed with it within 0.03 percentage points from 1 to 6 kohm (a one-off sweep of ``rs.ideal_check``, not kept). ``tests/test_rs.py`` holds the 3 kohm delays against the closed form, and the 1.5 and 2 kohm cases as listed misses. ``jig_orbit.figures.rs slopes`` runs each arc and edge directly at two loads that are not index points, at a quarter and three quarters of the fit range on a log scale, with the side state that gives the larger delay, and ``jig_orbit.figures.rs check`` compares the slope between them with the fitted slope. The check also names the arc whose direct rise and fall slopes differ most, as a share of the larger slope. The planted fault ``tests/faults/rs_edge.patch`` fits each edge from the other edge's table, and must fail the check at tt_0p63v_125c on INVx1 A to Y.
 
-The temperature inversion supply of each output arc and edge is found by ``python3 -m jig_orbit.inversion CELL OUT``. At a supply V the temperature slope is the delay at 125 C less the delay at -40 C, over 165 K, at 40 ps input slew and the middle load of the cell's base index (5.76 fF, or 11.52 fF for the x3 and x4 cells). Each delay is a direct run of the delay sequence, with the larger side state kept. The supply is bisected between the lowest and the highest corner supply. Where both ends have the same sign, both ends are widened, and the lowest neighbouring pair of supplies whose slopes differ in sign becomes the bracket. Supplies are rounded to 0.1 mV. The result is the middle of the last bracket, whose width is stated as the resolution reached. Direct runs 10 mV either side must give slopes of opposite sign, or the command fails. Where no sign change is found, both end slopes are kept. A run that fails is never replaced by a value, so the edge carries the error and the command fails. The same command runs every corner supply at every corner temperature for the datasheet's temperature plot. The -55 C runs are an extrapolation of the device models, and are marked so.
+The temperature inversion supply of each output arc and edge is found by ``python3 -m jig_orbit.figures.inversion CELL OUT``. At a supply V the temperature slope is the delay at 125 C less the delay at -40 C, over 165 K, at 40 ps input slew and the middle load of the cell's base index (5.76 fF, or 11.52 fF for the x3 and x4 cells). Each delay is a direct run of the delay sequence, with the larger side state kept. The supply is bisected between the lowest and the highest corner supply. Where both ends have the same sign, both ends are widened, and the lowest neighbouring pair of supplies whose slopes differ in sign becomes the bracket. Supplies are rounded to 0.1 mV. The result is the middle of the last bracket, whose width is stated as the resolution reached. Direct runs 10 mV either side must give slopes of opposite sign, or the command fails. Where no sign change is found, both end slopes are kept. A run that fails is never replaced by a value, so the edge carries the error and the command fails. The same command runs every corner supply at every corner temperature for the datasheet's temperature plot. The -55 C runs are an extrapolation of the device models, and are marked so.
 
-``make datasheet`` writes ``build/datasheet/<cell>.md`` with its plots under ``build/datasheet/plots/`` (``python3 -m jig_orbit.datasheet``), for the corners of ``DATASHEET_CORNERS`` (by default the one release corner built, tt_0p70v_25c). A page holds, per output arc, Rs of both edges at every corner with the load range, the residual and the direct slope error, and the inversion supply of each edge with its check. Its plots are delay against load with the fitted lines, and delay against temperature at each supply. Every figure names the run of its data. ``make sample`` writes the same for the CI sample at its two library corners, with the inversion supply of DFFHQNx2 CLK to QN.
+``make datasheet`` writes ``build/datasheet/<cell>.md`` with its plots under ``build/datasheet/plots/`` (``python3 -m jig_orbit.figures.datasheet``), for the corners of ``DATASHEET_CORNERS`` (by default the one release corner built, tt_0p70v_25c). A page holds, per output arc, Rs of both edges at every corner with the load range, the residual and the direct slope error, and the inversion supply of each edge with its check. Its plots are delay against load with the fitted lines, and delay against temperature at each supply. Every figure names the run of its data. ``make sample`` writes the same for the CI sample at its two library corners, with the inversion supply of DFFHQNx2 CLK to QN.
 
 Wires and the flop-and-wire design
 ----------------------------------
 
-Wire values are read from a technology LEF (``python3 -m jig_orbit.wire params LEF OUT``). For M2 and M3, R per unit length is ``RESISTANCE RPERSQ`` over ``WIDTH``, ground capacitance is ``CAPACITANCE CPERSQDIST`` times ``WIDTH``, and the coupling capacitance to each neighbour is ``EDGECAPACITANCE``. The kit's technology LEF gives none of these, so the command stops there with one line that names the file, the layers and the missing keywords, and writes nothing. The designs therefore take the test values of ``tests/cases/wire_tech.lef``, which gives Cc at least equal to Cg, and every SPEF, SDF and report made from it says that its wire values are test inputs.
+Wire values are read from a technology LEF (``python3 -m jig_orbit.wires.wire params LEF OUT``). For M2 and M3, R per unit length is ``RESISTANCE RPERSQ`` over ``WIDTH``, ground capacitance is ``CAPACITANCE CPERSQDIST`` times ``WIDTH``, and the coupling capacitance to each neighbour is ``EDGECAPACITANCE``. The kit's technology LEF gives none of these, so the command stops there with one line that names the file, the layers and the missing keywords, and writes nothing. The designs therefore take the test values of ``tests/cases/wire_tech.lef``, which gives Cc at least equal to Cg, and every SPEF, SDF and report made from it says that its wire values are test inputs.
 
-A line is a ladder of pi sections. The lines of the designs run between supply rails, so each unit length carries Cg + 2 Cc to ground. ``jig_orbit.wire lines`` takes each line of ``config/wires.toml`` and runs its ladder in ngspice behind an ideal 40 ps ramp and the largest Rs of its driving cell, into the Liberty capacitance of its loads. The section count doubles from 4 until the far-end delay moves by less than the limit.
+A line is a ladder of pi sections. The lines of the designs run between supply rails, so each unit length carries Cg + 2 Cc to ground. ``jig_orbit.wires.wire lines`` takes each line of ``config/wires.toml`` and runs its ladder in ngspice behind an ideal 40 ps ramp and the largest Rs of its driving cell, into the Liberty capacitance of its loads. The section count doubles from 4 until the far-end delay moves by less than the limit.
 
-``design/flop_wire_sample.v`` is the CI design: two DFFHQNx2 over a 200 um M2 line, with INVx1 at the output. ``design/flop_wire.v`` is the release design: a DFFHQNx2 over the same line into a DFFLQx4, a DHLx1 and DLLx3 latch pair, an enable register bank that ``clockgate`` maps onto ICGx2, and an SDFHx1 instantiated by name. ``python3 -m jig_orbit.design map`` maps them with Yosys (``clockgate -liberty``, ``dfflibmap -liberty``, and inverters onto INVx1 by ``design/inverter_map.v``, because ABC cannot map onto a library whose one gate is an inverter). It fails when the netlist holds a cell that is not in the library, when a library cell is missing from it, or when Yosys logs an error or a warning. The only warning let through is the latch inference of an ``always_latch`` block.
+``design/flop_wire_sample.v`` is the CI design: two DFFHQNx2 over a 200 um M2 line, with INVx1 at the output. ``design/flop_wire.v`` is the release design: a DFFHQNx2 over the same line into a DFFLQx4, a DHLx1 and DLLx3 latch pair, an enable register bank that ``clockgate`` maps onto ICGx2, and an SDFHx1 instantiated by name. ``python3 -m jig_orbit.wires.design map`` maps them with Yosys (``clockgate -liberty``, ``dfflibmap -liberty``, and inverters onto INVx1 by ``design/inverter_map.v``, because ABC cannot map onto a library whose one gate is an inverter). It fails when the netlist holds a cell that is not in the library, when a library cell is missing from it, or when Yosys logs an error or a warning. The only warning let through is the latch inference of an ``always_latch`` block.
 
-``python3 -m jig_orbit.spef`` writes each line as its converged ladder, with the driver pin at the near end and the loads at the far end. Pin capacitances are left to the Liberty. ``python3 -m jig_orbit.design readback`` runs OpenSTA (``sta/readback.tcl``, with ``sta/flop_wire.sdc``) on the mapped netlist, the Liberty and the SPEF. It reads back, from ``report_dcalc``, the input slew and effective capacitance of every cell arc, from ``report_edges`` the wire delays, and from ``report_checks`` the path delay of each register-to-register path over a line, and it has OpenSTA write its own SDF. Any warning, error or unparsed line fails the step. ``python3 -m jig_orbit.sdf write`` writes the SDF. IOPATH values and each setup and hold pair, as one SETUPHOLD with signed limits, are looked up in the Liberty tables at the read-back slews and effective capacitance. INTERCONNECT values are OpenSTA's wire delays. ``jig_orbit.sdf check`` compares every value with OpenSTA's ``write_sdf``, re-derives each IOPATH and SETUPHOLD from the parsed Liberty, and has OpenSTA read the SDF back with no warning.
+``python3 -m jig_orbit.views.spef`` writes each line as its converged ladder, with the driver pin at the near end and the loads at the far end. Pin capacitances are left to the Liberty. ``python3 -m jig_orbit.wires.design readback`` runs OpenSTA (``sta/readback.tcl``, with ``sta/flop_wire.sdc``) on the mapped netlist, the Liberty and the SPEF. It reads back, from ``report_dcalc``, the input slew and effective capacitance of every cell arc, from ``report_edges`` the wire delays, and from ``report_checks`` the path delay of each register-to-register path over a line, and it has OpenSTA write its own SDF. Any warning, error or unparsed line fails the step. ``python3 -m jig_orbit.views.sdf write`` writes the SDF. IOPATH values and each setup and hold pair, as one SETUPHOLD with signed limits, are looked up in the Liberty tables at the read-back slews and effective capacitance. INTERCONNECT values are OpenSTA's wire delays. ``jig_orbit.views.sdf check`` compares every value with OpenSTA's ``write_sdf``, re-derives each IOPATH and SETUPHOLD from the parsed Liberty, and has OpenSTA read the SDF back with no warning.
 
-``python3 -m jig_orbit.paths`` runs each register-to-register path over a line in ngspice: both transistor-level flops on one clock of 40 ps slew, with the SPEF's ladder between them (``decks/path.sp``). The launching flop is written with the opposite value first, and the two measured clock edges make the far end rise and then fall. The run starts from the supply ramp with ``uic``, the first measured edge comes at least 1 ns after it, and the far end must rest at its rail before each measured edge and at the stop, or the clock period doubles. Each path delay, from the clock's 50 % crossing to the far end's, is compared with OpenSTA's. The wire delay, from the near end's crossing to the far end's, is compared with the SDF's INTERCONNECT. A path that misses fails the step. A wire delay that misses fails it unless the row ``own:views:interconnect`` stands in ``signoff/pending``, and a row under which nothing misses fails it too. ``make sample`` runs the CI design on the sample library of tt_0p70v_25c, and ``make design`` the release design at each corner of ``DESIGN_CORNERS``.
+``python3 -m jig_orbit.wires.paths`` runs each register-to-register path over a line in ngspice: both transistor-level flops on one clock of 40 ps slew, with the SPEF's ladder between them (``decks/path.sp``). The launching flop is written with the opposite value first, and the two measured clock edges make the far end rise and then fall. The run starts from the supply ramp with ``uic``, the first measured edge comes at least 1 ns after it, and the far end must rest at its rail before each measured edge and at the stop, or the clock period doubles. Each path delay, from the clock's 50 % crossing to the far end's, is compared with OpenSTA's. The wire delay, from the near end's crossing to the far end's, is compared with the SDF's INTERCONNECT. A path that misses fails the step. A wire delay that misses fails it unless the row ``own:views:interconnect`` stands in ``signoff/pending``, and a row under which nothing misses fails it too. ``make sample`` runs the CI design on the sample library of tt_0p70v_25c, and ``make design`` the release design at each corner of ``DESIGN_CORNERS``.
 
 Wire figures
 ------------
 
 The wire figures of the datasheet come from three equal lines side by side (``wire.coupled_netlist``). The victim couples to each neighbour section by section through Cc, the outer side of each neighbour carries its Cc to ground, and every far end carries the D pin capacitance of DFFHQNx2 from the Liberty. The Miller factor k of each pattern is set in ``coupled.MILLER`` and nowhere else. A neighbour's source swings 1 - k times the victim's: with it (in-phase, k = 0), not at all (quiet, k = 1) or against it (out-of-phase, k = 2).
 
-``python3 -m jig_orbit.coupled figures LIBRARY PARAMS OUT`` runs the reduced model for every output arc and edge of a library. The victim is a ramp behind a resistance. Both are solved so that the model's slew into a lumped load, and its change between loads 5 % either side, equal the cell's transition table, and the ramp's start then follows from the delay table. The load is the effective capacitance, the lumped load into which the model crosses 50 % when the near end of the coupled line does, iterated from the total capacitance. The neighbours are INVx1 modelled the same way, and a held neighbour sits behind INVx1's on-resistance, measured in a DC run of the transistor-level INVx1 at each corner by forcing its output 1 % and 2 % of the supply off each rail. Sources are aligned so that the neighbours' near-end 50 % crossings meet the victim's in a run with the couplings moved to ground. The section count is converged per length and layer on DFFHQNx2 CLK to QN. The lengths are 10, 20, 50, 100, 200, 300 and 500 um, and the middle of an interval is added where straight interpolation misses it. The maximum usable length is the longest line whose out-of-phase far-end slew, of the slower output edge, stays at or under a third of the clock period (``--period``, ``PERIOD`` of ``make datasheet``).
+``python3 -m jig_orbit.wires.coupled figures LIBRARY PARAMS OUT`` runs the reduced model for every output arc and edge of a library. The victim is a ramp behind a resistance. Both are solved so that the model's slew into a lumped load, and its change between loads 5 % either side, equal the cell's transition table, and the ramp's start then follows from the delay table. The load is the effective capacitance, the lumped load into which the model crosses 50 % when the near end of the coupled line does, iterated from the total capacitance. The neighbours are INVx1 modelled the same way, and a held neighbour sits behind INVx1's on-resistance, measured in a DC run of the transistor-level INVx1 at each corner by forcing its output 1 % and 2 % of the supply off each rail. Sources are aligned so that the neighbours' near-end 50 % crossings meet the victim's in a run with the couplings moved to ground. The section count is converged per length and layer on DFFHQNx2 CLK to QN. The lengths are 10, 20, 50, 100, 200, 300 and 500 um, and the middle of an interval is added where straight interpolation misses it. The maximum usable length is the longest line whose out-of-phase far-end slew, of the slower output edge, stays at or under a third of the clock period (``--period``, ``PERIOD`` of ``make datasheet``).
 
-``python3 -m jig_orbit.crosstalk sample`` runs the fixed sample directly: the transistor-level cell drives the victim through its own delay sequence, and transistor-level INVx1 cells drive the neighbours. Each neighbour's input is timed from a run with the couplings moved to ground, so that its near-end 50 % crossing meets the victim's. The direct patterns are set by the neighbours' output direction, never by ``coupled.MILLER``. ``jig_orbit.crosstalk bound`` makes one direct out-of-phase run at each maximum usable length. Each figure of the reduced model is compared with its direct run. A point that misses is left out of the datasheet, and every miss must stand by name in ``signoff/pending``, or the step fails, as it does when a listed point no longer misses. ``--rows`` prints those rows. ``jig_orbit.coupled figures`` treats its length intervals that stay unchecked, and length searches whose 1 um check fails, in the same way. The planted fault ``tests/faults/miller_factor.patch`` sets the out-of-phase factor to 1, and ``make sample-miller-check`` must then fail on DFFHQNx2 CLK to QN at 500 um of M2.
+``python3 -m jig_orbit.wires.crosstalk sample`` runs the fixed sample directly: the transistor-level cell drives the victim through its own delay sequence, and transistor-level INVx1 cells drive the neighbours. Each neighbour's input is timed from a run with the couplings moved to ground, so that its near-end 50 % crossing meets the victim's. The direct patterns are set by the neighbours' output direction, never by ``coupled.MILLER``. ``jig_orbit.wires.crosstalk bound`` makes one direct out-of-phase run at each maximum usable length. Each figure of the reduced model is compared with its direct run. A point that misses is left out of the datasheet, and every miss must stand by name in ``signoff/pending``, or the step fails, as it does when a listed point no longer misses. ``--rows`` prints those rows. ``jig_orbit.wires.coupled figures`` treats its length intervals that stay unchecked, and length searches whose 1 um check fails, in the same way. The planted fault ``tests/faults/miller_factor.patch`` sets the out-of-phase factor to 1, and ``make sample-miller-check`` must then fail on DFFHQNx2 CLK to QN at 500 um of M2.
 
 Accuracy
 --------
 
-``python3 -m jig_orbit.accuracy REPORT REFERENCE CORNER`` reads signoff's ``report.json`` and ``models/reference.<corner>.csv`` and prints, per arc class, the median and worst error against the kit's tables and the worst error against signoff's own ngspice runs. With ``--corners CORNER ...`` instead of a reference and a corner it prints, per corner and arc class, the worst error against signoff's ngspice runs and the setup and hold items passed and failed, and names the cells whose runs signoff could not make at a corner. ``python3 -m jig_orbit.report --grid TABLES`` prints the last grid check of every table of direct corners, and ``--verdicts VERDICTS`` the residuals at the fit corners and the verdict on each predicted cell. ``reports/accuracy.md`` and ``reports/scaling.md`` hold their output for the release, with the run that made it.
+``python3 -m jig_orbit.figures.accuracy REPORT REFERENCE CORNER`` reads signoff's ``report.json`` and ``models/reference.<corner>.csv`` and prints, per arc class, the median and worst error against the kit's tables and the worst error against signoff's own ngspice runs. With ``--corners CORNER ...`` instead of a reference and a corner it prints, per corner and arc class, the worst error against signoff's ngspice runs and the setup and hold items passed and failed, and names the cells whose runs signoff could not make at a corner. ``python3 -m jig_orbit.figures.report --grid TABLES`` prints the last grid check of every table of direct corners, and ``--verdicts VERDICTS`` the residuals at the fit corners and the verdict on each predicted cell. ``reports/accuracy.md`` and ``reports/scaling.md`` hold their output for the release, with the run that made it.
 
 The command fails when no arcs item of the report is of the given corner, or when an item is of a quantity that it does not know. Delay, slew, setup and hold items are tabulated, and signoff's capacitance, leakage, energy, recovery, removal and pulse items are read and left out. A class must have at least one value in both sources whenever a cell named there has arcs of that class, so a report of DFFHQNx2 and INVx1 alone shows "none" for the latch and clock gate classes.
 
@@ -413,7 +413,7 @@ Corners and the scaling model
 
 Corner names follow ``tt_0p56v_m55c`` and are listed in ``config/corners.toml`` with the fit sets. Each corner gives its supply as a factor of ``nom_voltage`` in the kit's library header (0.8, 0.9, 1.0 and 1.1 of 0.7 V), and the supply is that product rounded to the millivolt. Reading the list stops with the corner, its factor and the header's nominal supply named when a name does not agree with its supply and temperature. It also stops on a corner listed twice, or on a supply and temperature pair of the grid that has no corner.
 
-Every corner of a fit set is built on one set of indices per cell, so that every table entry exists at every fit corner. ``python3 -m jig_orbit.corners --profile sample --cell CELL --fit CORNER ... --out FOLDER`` builds one cell at every fit corner and writes ``FOLDER/<corner>/<cell>.json`` for each. Without ``--fit`` it takes the profile's fit set from ``config/corners.toml``. The steps are:
+Every corner of a fit set is built on one set of indices per cell, so that every table entry exists at every fit corner. ``python3 -m jig_orbit.tables.corners --profile sample --cell CELL --fit CORNER ... --out FOLDER`` builds one cell at every fit corner and writes ``FOLDER/<corner>/<cell>.json`` for each. Without ``--fit`` it takes the profile's fit set from ``config/corners.toml``. The steps are:
 
 #. The indices are refined on their own at two extreme corners of the fit set, the one at its lowest supply and lowest temperature and the one at its highest supply and highest temperature. Both are found from the list, which gives tt_0p56v_m40c and tt_0p77v_125c for the release and tt_0p56v_25c and tt_0p77v_125c for the CI sample.
 #. The two refined indices are joined, point by point, for each arc and each setup or hold group.
@@ -422,9 +422,9 @@ Every corner of a fit set is built on one set of indices per cell, so that every
 
 A corner runs only the points that it does not hold yet, so each point of its tables is run once, and an extreme corner runs only the points that the other extreme added. A check that has passed at a corner on the same index is not repeated. Points are matched by their slews and load, not by their place in the table, and an index that would drop a point already run stops the build. Each table keeps its check history in the results (``grid`` for delay and slew, ``check`` for setup and hold). An entry marked ``extended`` gives the index to which the table was extended after its last check. The command stops before any run when the fit set has no corner at one of the extremes or names a corner twice.
 
-``python3 -m jig_orbit.index`` joins the indices of results files in the same way, and ``jig_orbit.run --index`` builds one corner on given indices with the checks run once and nothing grown.
+``python3 -m jig_orbit.tables.index`` joins the indices of results files in the same way, and ``jig_orbit.tables.run --index`` builds one corner on given indices with the checks run once and nothing grown.
 
-The scaling model is fitted per table entry by least squares (``jig_orbit/fit.py``):
+The scaling model is fitted per table entry by least squares (``jig_orbit/model/fit.py``):
 
     ln y = a0 + a1 u + a2 u^2 + (b0 + b1 u) (T - T0),   u = ln(V / V0)
 
@@ -432,14 +432,14 @@ V0 and T0 are ``nom_voltage`` and ``nom_temperature`` of the kit's library heade
 
 An entry that these five terms miss at a fit corner, by the scaling-model limits of the limits table, is fitted again with the curvature terms of ``wider_terms`` in ``config/corners.toml`` added (dT^2, u^2 dT and u dT^2, with dT = T - T0), and only that entry takes them. At 0.56 V setup can fall with temperature while it rises at 0.70 V, which five terms cannot follow. In the release run the five terms missed DHLx1 D setup_falling by up to 5.43 ps at tt_0p56v_25c. The curvature terms need a full grid of at least three supplies by three temperatures, so the CI sample (``sample_wider_terms``, empty) fits the five terms alone, and reading the list stops when a fit set with curvature terms is not such a grid. With all eight terms, the nine direct corners leave one degree of freedom, so the residual at the fit corners of such an entry says little, and the held-out runs check it (below). Every fit must separate its terms on u / 0.223 and dT / 100 and leave at least one degree of freedom, else the prediction stops. In an entry that takes the curvature terms b0 is the slope at V0 and T0 and no longer a mean over the temperature range.
 
-Where a table keeps the larger of several side states (the CLK to QN arc of SDFHx1 and its SE setup and hold, the CLK to GCLK arc of ICGx2), each state's own table is kept in the results under ``state_tables``, each state is fitted on its own, and the larger is taken after prediction. Fitting the larger of two states as one table puts a kink into a smooth model where the states cross. The capacitance of every held state is fitted on its own in the same way, so a range never runs downward. ``python3 -m jig_orbit.predict`` writes the predicted corner's results in the same form as a simulated corner, with the worst residual of each kind at every fit corner (``fit_residuals``), and under ``model`` each table's entries that took the curvature terms and the entry where the five-term and the wider prediction differ most.
+Where a table keeps the larger of several side states (the CLK to QN arc of SDFHx1 and its SE setup and hold, the CLK to GCLK arc of ICGx2), each state's own table is kept in the results under ``state_tables``, each state is fitted on its own, and the larger is taken after prediction. Fitting the larger of two states as one table puts a kink into a smooth model where the states cross. The capacitance of every held state is fitted on its own in the same way, so a range never runs downward. ``python3 -m jig_orbit.model.predict`` writes the predicted corner's results in the same form as a simulated corner, with the worst residual of each kind at every fit corner (``fit_residuals``), and under ``model`` each table's entries that took the curvature terms and the entry where the five-term and the wider prediction differ most.
 
-``python3 -m jig_orbit.heldout`` simulates a fixed sample of a predicted corner directly: the first, middle and last points of every delay and constraint table (every side state, both edges, constraints searched from their first-point bracket), the entry where the two models differ most in each table that has a wider fit, and the capacitance of every input in every held state. Each rise and fall capacitance and both ends of each range are compared with the predicted ones.
+``python3 -m jig_orbit.model.heldout`` simulates a fixed sample of a predicted corner directly: the first, middle and last points of every delay and constraint table (every side state, both edges, constraints searched from their first-point bracket), the entry where the two models differ most in each table that has a wider fit, and the capacitance of every input in every held state. Each rise and fall capacitance and both ends of each range are compared with the predicted ones.
 
 The scaling-model limits of the limits table hold at every fit corner and at the held-out sample. In the CI sample a miss at either stops the build. In the release (``make release``) a cell that misses at either, or whose held-out run fails in ngspice, is left out of that predicted corner's library and named with its measured error. The worst residual at each fit corner is kept under ``fit_residuals`` in the columns ``delay_pct`` and ``delay_ps`` (delay and slew), ``constraint_ps`` (setup and hold) and ``capacitance_pct`` (pin capacitance).
 
-``python3 -m jig_orbit.report`` prints the worst residual of each kind at every fit corner and the worst held-out error of each kind.
+``python3 -m jig_orbit.figures.report`` prints the worst residual of each kind at every fit corner and the worst held-out error of each kind.
 
-The CI sample fits the six corners of ``sample_fit`` (0.56, 0.70 and 0.77 V at 25 and 125 C) and predicts tt_0p63v_125c (``make sample``). Make runs one ``jig_orbit.corners`` command per cell for all six fit corners, so the cells can run in parallel under ``make -j``. ``make sample-predicted`` writes the predicted library alone, which the planted fault ``tests/faults/b0_sign.patch`` uses.
+The CI sample fits the six corners of ``sample_fit`` (0.56, 0.70 and 0.77 V at 25 and 125 C) and predicts tt_0p63v_125c (``make sample``). Make runs one ``jig_orbit.tables.corners`` command per cell for all six fit corners, so the cells can run in parallel under ``make -j``. ``make sample-predicted`` writes the predicted library alone, which the planted fault ``tests/faults/b0_sign.patch`` uses.
 
-The release (``make release``) builds each cell at the nine direct corners of ``fit`` with one ``jig_orbit.corners --profile release`` command per cell, and judges each cell at each of the seven predicted corners with ``python3 -m jig_orbit.release judge``. The judge fits the model, writes the predicted table only where the model meets its fit corners, runs the held-out sample, and writes a verdict under ``build/release/verdict/<corner>/<cell>.json``. ``jig_orbit.release merge`` writes ``build/release/lib/jig_orbit_<corner>.lib`` from every table of a direct corner and from the cells of a predicted corner whose verdict passed, and beside it a summary that names every cell left out with its stage and measured error. A predicted corner where no cell passed gets no library. ``jig_orbit.release rows`` prints the ``signoff/pending`` rows of every cell and corner not written, into ``build/release/pending-rows.txt``. The Verilog views come from the typical corner's tables (``build/release/verilog/``), and ``signoff run signoff/jig-orbit.toml`` judges the libraries. ``RELEASE_CELLS`` narrows the cells that are built, and the rest are then listed as not characterised. A verdict depends on ``config/corners.toml``, so a change of the fit set judges every predicted corner again. Every file that the release writes for a -55 C corner (predicted table, verdict, held-out report, fragment, library and summary) says that its tables are an extrapolation of the device models.
+The release (``make release``) builds each cell at the nine direct corners of ``fit`` with one ``jig_orbit.tables.corners --profile release`` command per cell, and judges each cell at each of the seven predicted corners with ``python3 -m jig_orbit.model.judge``. The judge fits the model, writes the predicted table only where the model meets its fit corners, runs the held-out sample, and writes a verdict under ``build/release/verdict/<corner>/<cell>.json``. ``jig_orbit.views.release merge`` writes ``build/release/lib/jig_orbit_<corner>.lib`` from every table of a direct corner and from the cells of a predicted corner whose verdict passed, and beside it a summary that names every cell left out with its stage and measured error. A predicted corner where no cell passed gets no library. ``jig_orbit.views.release rows`` prints the ``signoff/pending`` rows of every cell and corner not written, into ``build/release/pending-rows.txt``. The Verilog views come from the typical corner's tables (``build/release/verilog/``), and ``signoff run signoff/jig-orbit.toml`` judges the libraries. ``RELEASE_CELLS`` narrows the cells that are built, and the rest are then listed as not characterised. A verdict depends on ``config/corners.toml``, so a change of the fit set judges every predicted corner again. Every file that the release writes for a -55 C corner (predicted table, verdict, held-out report, fragment, library and summary) says that its tables are an extrapolation of the device models.

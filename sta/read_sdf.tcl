@@ -1,4 +1,4 @@
-# jig_orbit.sdf writes the header: the files and the SDF to read
+# jig_orbit.views.sdf writes the header: the files and the SDF to read
 source $::env(JIG_ORBIT_STA_HEADER)
 
 foreach liberty $liberty_files {

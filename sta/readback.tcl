@@ -1,4 +1,4 @@
-# jig_orbit.design writes the header: the files, the cell arcs, the wire arcs and the line paths
+# jig_orbit.wires.design writes the header: the files, the cell arcs, the wire arcs and the line paths
 source $::env(JIG_ORBIT_STA_HEADER)
 
 foreach liberty $liberty_files {

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from jig_orbit import accuracy
+from jig_orbit.figures import accuracy
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -190,7 +190,7 @@ def test_empty_kit_class_fails(tmp_path):
 
 
 def test_command_line_fails_on_a_mistyped_corner():
-    done = subprocess.run([sys.executable, "-m", "jig_orbit.accuracy", str(REPORT), str(CASES / "reference_small.csv"), "tt_0p7v_25c"],
+    done = subprocess.run([sys.executable, "-m", "jig_orbit.figures.accuracy", str(REPORT), str(CASES / "reference_small.csv"), "tt_0p7v_25c"],
                           cwd=ROOT, env=os.environ | {"PYTHONPATH": str(ROOT)}, capture_output=True, text=True, timeout=120)
     assert done.returncode == 1 and done.stdout == ""
     lines = done.stderr.splitlines()

@@ -1,6 +1,6 @@
 import pytest
 
-from jig_orbit.characterize import BISECTION_STEPS, RESOLUTION, BracketError, bisect
+from jig_orbit.tables.search import BISECTION_STEPS, RESOLUTION, BracketError, bisect
 
 
 class Criterion:

@@ -2,7 +2,7 @@ import json
 
 import pytest
 
-from jig_orbit import budget
+from jig_orbit.tables import budget
 
 
 def log(folder, worker, lines):

@@ -1,7 +1,8 @@
 import pytest
 
-from jig_orbit import characterize, config, kit, spice
-from jig_orbit.decks import netlist_path
+from jig_orbit.engine import config, decks, kit, spice
+from jig_orbit.tables import measure, stimulus
+from jig_orbit.engine.decks import netlist_path
 
 CELL = "INVx1_ASAP7_75t_R"
 FLOP = "DFFHQNx2_ASAP7_75t_R"
@@ -51,7 +52,7 @@ def test_input_capacitance_agrees_with_an_rc_charge(tmp_path):
     corner = config.corner(CORNER)
     header = tuple(kit.read_header().items())
     runner = spice.Runner(tmp_path / "run", tmp_path / "cache")
-    measured = characterize.capacitance(runner, characterize.CapacitanceTask(CELL, corner, header, "A", 40.0, 0.72))
+    measured = measure.capacitance(runner, measure.CapacitanceTask(CELL, corner, header, "A", 40.0, 0.72))
 
     # second simulation: a step through 20 kohm, with the charge the step source delivers over the whole swing
     runner.load(rc_deck(), "rc")
@@ -66,7 +67,7 @@ def test_flop_data_capacitance_over_states_agrees_with_rc_charges(tmp_path):
     corner = config.corner(CORNER)
     header = tuple(kit.read_header().items())
     runner = spice.Runner(tmp_path / "run", tmp_path / "cache")
-    measured = characterize.capacitance(runner, characterize.CapacitanceTask(FLOP, corner, header, "D", 40.0, 0.72))
+    measured = measure.capacitance(runner, measure.CapacitanceTask(FLOP, corner, header, "D", 40.0, 0.72))
     assert [state["held"] for state in measured["capacitance_states"]] == [{"CLK": 0}, {"CLK": 1}]
 
     # second simulation of every state and edge; the written values are the largest and least of each edge
@@ -103,11 +104,11 @@ class FakeRunner:
 
 
 def fake_capacitance(monkeypatch, cell, pin, charges):
-    monkeypatch.setattr(characterize.decks, "render", lambda *arguments: "* no deck")
+    monkeypatch.setattr(decks, "render", lambda *arguments: "* no deck")
     corner = config.corner(CORNER)
     runner = FakeRunner(charges)
-    task = characterize.CapacitanceTask(cell, corner, tuple(kit.read_header().items()), pin, 40.0, 0.72)
-    return characterize.capacitance(runner, task), runner
+    task = measure.CapacitanceTask(cell, corner, tuple(kit.read_header().items()), pin, 40.0, 0.72)
+    return measure.capacitance(runner, task), runner
 
 
 @pytest.mark.parametrize("idle, active", [(0.52, 0.47), (0.47, 0.52)])
@@ -127,7 +128,7 @@ def test_largest_over_states_in_either_order(monkeypatch, idle, active):
 
 
 def test_largest_of_eight_states_in_the_middle(monkeypatch):
-    from jig_orbit import cells
+    from jig_orbit.engine import cells
     scan = config.cell("SDFHx1_ASAP7_75t_R")
     states = [str(held) for held in cells.capacitance_states(scan, "SI")]
     assert len(states) == 8
@@ -141,5 +142,5 @@ def test_largest_of_eight_states_in_the_middle(monkeypatch):
 @pytest.mark.parametrize("charge", [0.0, None])
 def test_no_charge_fails(monkeypatch, charge):
     charges = {edge: {"{'CLK': 0}": 0.5 * 0.7e-15, "{'CLK': 1}": charge} for edge in ("rise", "fall")}
-    with pytest.raises(characterize.CharacterizeError, match="D rise, held {'CLK': 1}: no charge was drawn"):
+    with pytest.raises(stimulus.CharacterizeError, match="D rise, held {'CLK': 1}: no charge was drawn"):
         fake_capacitance(monkeypatch, FLOP, "D", charges)

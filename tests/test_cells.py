@@ -1,6 +1,6 @@
 import pytest
 
-from jig_orbit import cells, config
+from jig_orbit.engine import cells, config
 
 
 def cell(name):

@@ -1,8 +1,9 @@
 import pytest
 
-from jig_orbit import cells, config, decks, kit, spice
-from jig_orbit.characterize import (FF, GLITCH, PS, PUSHOUT, ConstraintTask, Race, constraint_table, gate_race, relaxed_gap,
-                                    task_check, tran)
+from jig_orbit.engine import cells, config, decks, kit, spice
+from jig_orbit.tables.constraints import GLITCH, PUSHOUT, ConstraintTask, Race, constraint_table, task_check
+from jig_orbit.tables.measure import tran
+from jig_orbit.tables.stimulus import FF, PS, gate_race, relaxed_gap
 
 CELL = "ICGx2_ASAP7_75t_R"
 SLEW, LOAD = 5.0, 0.72

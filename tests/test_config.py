@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from jig_orbit import config
+from jig_orbit.engine import config
 
 GOOD = config.CONFIG / "corners.toml"
 CASES = Path(__file__).resolve().parent / "cases"

@@ -2,7 +2,8 @@ import math
 
 import pytest
 
-from jig_orbit import characterize, config, run, spice
+from jig_orbit.engine import config, spice
+from jig_orbit.tables import constraints, run, stimulus
 
 
 def serial(function, arguments, jobs=None, label=""):
@@ -25,8 +26,8 @@ def install(monkeypatch, surface):
         return found
 
     monkeypatch.setattr(spice, "fan_out", serial)
-    monkeypatch.setattr(characterize, "constraint_table", table)
-    monkeypatch.setattr(characterize, "constraint_check", check)
+    monkeypatch.setattr(constraints, "constraint_table", table)
+    monkeypatch.setattr(constraints, "constraint_check", check)
 
 
 def groups(monkeypatch, surface, slews=(5, 40, 320)):
@@ -98,7 +99,7 @@ def test_optimistic_and_pessimistic_misses_both_count(monkeypatch):
 def test_miss_that_never_closes_fails_the_build(monkeypatch):
     # every point off the first index sits 10 ps away, so no added point closes the gap
     surface = lambda kind, edge, x, y: 0.0 if kind != "setup" or x in (5, 40, 320) else 10.0
-    with pytest.raises(characterize.CharacterizeError, match="still misses after"):
+    with pytest.raises(stimulus.CharacterizeError, match="still misses after"):
         groups(monkeypatch, surface)
 
 
@@ -183,14 +184,14 @@ def test_references_go_to_the_check_and_the_next_round(monkeypatch):
         values = [[miss_at_middle(2.1)(task.kind, task.data_edge, x, y) for y in task.clock_slews] for x in task.data_slews]
         return {"values": values, "trials": len(ran), "references": tuple(sorted(task.references + ran))}
 
-    check = characterize.constraint_check
+    check = constraints.constraint_check
 
     def recorded(runner, task):
         checks.append(task)
         return check(runner, task)
 
-    monkeypatch.setattr(characterize, "constraint_table", table)
-    monkeypatch.setattr(characterize, "constraint_check", recorded)
+    monkeypatch.setattr(constraints, "constraint_table", table)
+    monkeypatch.setattr(constraints, "constraint_check", recorded)
     run.constraint_groups("DFFHQNx2_ASAP7_75t_R", config.cell("DFFHQNx2_ASAP7_75t_R"), config.corner("tt_0p70v_25c"), (),
                           {"constraint_slew": [5, 40, 320]}, 0.72, 1)
     shared = tuple((y, 50.0 + y, 10.0, 400.0) for y in (5, 40, 320))
@@ -204,13 +205,13 @@ def test_references_go_to_the_check_and_the_next_round(monkeypatch):
 def test_centres_of_a_built_corner_reach_every_side_state(monkeypatch):
     install(monkeypatch, lambda task, x, y: 0.0)
     tables = []
-    table = characterize.constraint_table
+    table = constraints.constraint_table
 
     def recorded(runner, task):
         tables.append(task)
         return table(runner, task)
 
-    monkeypatch.setattr(characterize, "constraint_table", recorded)
+    monkeypatch.setattr(constraints, "constraint_table", recorded)
     name = "SDFHx1_ASAP7_75t_R"
     built = [{"pin": "SE", "timing_type": "setup_rising", "index_1": [5, 40], "index_2": [5, 80],
               "rise_constraint": [[1.0, 2.0], [3.0, 4.0]], "fall_constraint": [[-1.0, -2.0], [-3.0, -4.0]]}]

@@ -2,9 +2,10 @@ import math
 
 import pytest
 
-from jig_orbit import config, decks, kit, spice
-from jig_orbit.characterize import (GLITCH, PS, PUSHOUT, CharacterizeError, ConstraintTask, Race, arc_pins, constraint_table,
-                                    Plan, judge, margin, worst_of)
+from jig_orbit.engine import config, decks, kit, spice
+from jig_orbit.tables.constraints import GLITCH, PUSHOUT, ConstraintTask, Race, constraint_table, judge, margin
+from jig_orbit.tables.measure import worst_of
+from jig_orbit.tables.stimulus import PS, CharacterizeError, arc_pins, Plan
 
 CELL = "DFFHQNx2_ASAP7_75t_R"
 LATCH = "DHLx1_ASAP7_75t_R"

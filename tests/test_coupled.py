@@ -7,7 +7,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from jig_orbit import config, coupled, kit, rs, wire
+from jig_orbit.engine import config, kit
+from jig_orbit.views import ladder
+from jig_orbit.wires import coupled, wire
+from jig_orbit.figures import rs
 
 ROOT = Path(__file__).resolve().parent.parent
 LIBRARY = "lib/jig_orbit_sample_tt_0p70v_25c.lib"
@@ -19,7 +22,7 @@ VDD = 0.7
 
 
 def run(*words):
-    return subprocess.run([sys.executable, "-m", "jig_orbit.coupled", *map(str, words)], cwd=ROOT,
+    return subprocess.run([sys.executable, "-m", "jig_orbit.wires.coupled", *map(str, words)], cwd=ROOT,
                           env=os.environ | {"PYTHONPATH": str(ROOT)}, capture_output=True, text=True, timeout=900)
 
 
@@ -293,7 +296,7 @@ def test_effective_capacitance_is_about_the_total_on_a_short_line(params):
     layer = params["layers"]["M2"]
     point = coupled.setup(LIBRARY, CORNER, *FLOP, "rise", layer)
     found = coupled.solve_point(point, 2.0, "quiet", 4)
-    total = wire.unit_capacitance(layer) * 2.0 + point.receiver_ff
+    total = ladder.unit_capacitance(layer) * 2.0 + point.receiver_ff
     assert found["ceff_ff"] == pytest.approx(total, rel=0.02)
     loads = found["thevenin"]["loads"]
     assert loads[-1]["move_pct"] < coupled.CEFF_MOVE_PCT
@@ -303,7 +306,7 @@ def test_effective_capacitance_is_well_under_the_total_on_a_long_line(params):
     layer = params["layers"]["M2"]
     point = coupled.setup(LIBRARY, CORNER, *FLOP, "rise", layer)
     found = coupled.solve_point(point, 500.0, "quiet", 8)
-    total = wire.unit_capacitance(layer) * 500.0 + point.receiver_ff
+    total = ladder.unit_capacitance(layer) * 500.0 + point.receiver_ff
     assert found["ceff_ff"] < 0.5 * total
     assert all(entry["move_pct"] >= coupled.CEFF_MOVE_PCT for entry in found["thevenin"]["loads"][:-1])
 
@@ -532,7 +535,7 @@ def test_the_entry_point_stops_on_a_missing_table_with_one_line(tmp_path, params
     out = tmp_path / "figures.json"
     result = run("figures", path, params_file, out, "--cell", FLOP[0], "--layer", "M2", "--length", "10")
     assert result.returncode != 0
-    assert result.stderr.strip().splitlines() == [f"jig_orbit.coupled: {path}: {FLOP[0]} CLK to QN has no fall_transition table"]
+    assert result.stderr.strip().splitlines() == [f"jig_orbit.wires.coupled: {path}: {FLOP[0]} CLK to QN has no fall_transition table"]
     assert list(tmp_path.iterdir()) == [path]
 
 
@@ -544,7 +547,7 @@ def test_the_entry_point_stops_on_a_missing_lef_value_with_one_line(tmp_path, pa
     out = tmp_path / "figures.json"
     result = run("figures", LIBRARY, path, out, "--length", "10")
     assert result.returncode != 0
-    assert result.stderr.strip().splitlines() == [f"jig_orbit.coupled: {path}: M3: cc_ff_per_um is None, not a number above zero"]
+    assert result.stderr.strip().splitlines() == [f"jig_orbit.wires.coupled: {path}: M3: cc_ff_per_um is None, not a number above zero"]
     assert not out.exists() and not out.with_name(out.name + ".tmp").exists()
 
 
@@ -554,7 +557,7 @@ def test_the_entry_point_names_a_garbled_params_file(tmp_path):
     result = run("figures", LIBRARY, path, tmp_path / "figures.json")
     assert result.returncode != 0
     lines = result.stderr.strip().splitlines()
-    assert len(lines) == 1 and lines[0].startswith(f"jig_orbit.coupled: {path}: not JSON")
+    assert len(lines) == 1 and lines[0].startswith(f"jig_orbit.wires.coupled: {path}: not JSON")
 
 
 # whole command

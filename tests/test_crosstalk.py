@@ -10,7 +10,8 @@ from pathlib import Path
 
 import pytest
 
-from jig_orbit import config, crosstalk, kit, spice, wire
+from jig_orbit.engine import config, kit, spice
+from jig_orbit.wires import crosstalk, wire
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "crosstalk"
@@ -387,7 +388,7 @@ def test_a_missing_lef_value_fails(tmp_path, field):
 
 
 def run(*words, cwd=ROOT, path=ROOT, env=None):
-    return subprocess.run([sys.executable, "-m", "jig_orbit.crosstalk", *map(str, words)], cwd=cwd,
+    return subprocess.run([sys.executable, "-m", "jig_orbit.wires.crosstalk", *map(str, words)], cwd=cwd,
                           env=os.environ | {"PYTHONPATH": str(path)} | (env or {}), capture_output=True, text=True, timeout=600)
 
 
@@ -397,7 +398,7 @@ def test_the_sample_command_stops_on_a_missing_lef_value(tmp_path):
     out = tmp_path / "out.json"
     found = run("sample", SAMPLE_LIB, params, out, "--cell", FLOP, "--layer", "M2")
     assert found.returncode == 1
-    assert found.stderr.strip().splitlines() == [line for line in found.stderr.strip().splitlines() if line.startswith("jig_orbit.crosstalk: ")]
+    assert found.stderr.strip().splitlines() == [line for line in found.stderr.strip().splitlines() if line.startswith("jig_orbit.wires.crosstalk: ")]
     assert "cc_ff_per_um" in found.stderr and len(found.stderr.strip().splitlines()) == 1
     assert not out.exists() and not list(tmp_path.glob("*.tmp"))
 
@@ -408,7 +409,7 @@ def test_the_sample_command_stops_on_a_missing_table(tmp_path):
     out = tmp_path / "out.json"
     found = run("sample", library_without(tmp_path, FLOP, "rise_transition"), params, out, "--cell", FLOP, "--layer", "M2")
     assert found.returncode == 1
-    assert found.stderr.strip().splitlines() == [f"jig_orbit.crosstalk: {tmp_path / 'broken.lib'}: {FLOP} CLK to QN has no rise_transition table"]
+    assert found.stderr.strip().splitlines() == [f"jig_orbit.wires.crosstalk: {tmp_path / 'broken.lib'}: {FLOP} CLK to QN has no rise_transition table"]
     assert not out.exists()
 
 
@@ -501,11 +502,11 @@ def copy_of_the_package(folder, patched):
 
 
 def test_the_miller_patch_applies_to_a_copy_only(tmp_path):
-    before = (ROOT / "jig_orbit" / "coupled.py").read_text()
+    before = (ROOT / "jig_orbit" / "wires" / "coupled.py").read_text()
     copy = copy_of_the_package(tmp_path / "patched", True)
-    text = (copy / "jig_orbit" / "coupled.py").read_text()
+    text = (copy / "jig_orbit" / "wires" / "coupled.py").read_text()
     assert '"out_of_phase": 1}' in text and "deliberate test bug" in text
-    assert (ROOT / "jig_orbit" / "coupled.py").read_text() == before
+    assert (ROOT / "jig_orbit" / "wires" / "coupled.py").read_text() == before
     assert (ROOT / "tests" / "faults" / "miller_factor.patch").read_text().startswith("deliberate test bug")
 
 
@@ -520,7 +521,7 @@ def test_the_miller_patch_turns_the_fault_check_from_pass_to_fail(tmp_path):
                           env={"JIG_BUILD": str(ROOT / "build")})
     assert found["clean"].returncode == 0, found["clean"].stderr
     assert found["patched"].returncode == 1, found["patched"].stderr
-    misses = [line for line in found["patched"].stderr.splitlines() if line.startswith("jig_orbit.crosstalk: ")]
+    misses = [line for line in found["patched"].stderr.splitlines() if line.startswith("jig_orbit.wires.crosstalk: ")]
     assert [line.split(":")[1].strip() for line in misses] == [f"{FLOP} CLK to QN {edge}, 500 um of M2, out_of_phase" for edge in ("rise", "fall")]
     assert all("more than 5 %" in line for line in misses)
 

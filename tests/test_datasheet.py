@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from jig_orbit import datasheet
+from jig_orbit.figures import datasheet
 
 CELL = "DFFHQNx2_ASAP7_75t_R"
 LOADS = [0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08]
@@ -121,7 +121,7 @@ def test_bad_input_stops_with_one_line(tmp_path, capsys, change, file, words):
     change(tmp_path, args)
     assert datasheet.main(args) == 1
     error = capsys.readouterr().err
-    assert error.count("\n") == 1 and error.startswith(f"jig_orbit.datasheet: {tmp_path / file}: ") and words in error
+    assert error.count("\n") == 1 and error.startswith(f"jig_orbit.figures.datasheet: {tmp_path / file}: ") and words in error
     assert not (tmp_path / "out").exists()
 
 

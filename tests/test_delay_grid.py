@@ -2,7 +2,8 @@ import math
 
 import pytest
 
-from jig_orbit import cells, characterize, config, kit, run, spice
+from jig_orbit.engine import cells, config, kit, spice
+from jig_orbit.tables import measure, run, stimulus
 
 CORNER = "tt_0p70v_25c"
 TABLES = [(edge, kind) for edge in run.EDGES for kind in ("delay", "slew")]
@@ -25,7 +26,7 @@ def install(monkeypatch, surface, labels=None):
                 for kind in ("delay", "slew")}
 
     monkeypatch.setattr(spice, "fan_out", serial)
-    monkeypatch.setattr(characterize, "delay_table", table)
+    monkeypatch.setattr(measure, "delay_table", table)
 
 
 def arcs(monkeypatch, surface, slews, loads, cell="INVx1_ASAP7_75t_R", refine_grid=True, labels=None):
@@ -98,7 +99,7 @@ def test_miss_closed_by_the_third_round_passes(monkeypatch):
 
 def test_miss_that_never_closes_fails(monkeypatch):
     labels = []
-    with pytest.raises(characterize.CharacterizeError, match=r"misses the centre runs by up to 2\.3\d % in 1 table cells after 3 rounds"):
+    with pytest.raises(stimulus.CharacterizeError, match=r"misses the centre runs by up to 2\.3\d % in 1 table cells after 3 rounds"):
         arcs(monkeypatch, bowed(0.006), (10, 330), (1, 2), labels=labels)
     assert labels.count("grid check") == run.REFINE_ROUNDS + 1
 
@@ -111,7 +112,7 @@ def test_fixed_indices_are_checked_once_and_never_grown(monkeypatch):
     fixed = [{"index_1": [5, 40, 320], "index_2": [1, 2, 4]}]
     grid = {"delay_slew": [5, 320], "load": [1, 4], "load_large": [1, 4]}
     name = "INVx1_ASAP7_75t_R"
-    with pytest.raises(characterize.CharacterizeError, match="after 0 rounds"):
+    with pytest.raises(stimulus.CharacterizeError, match="after 0 rounds"):
         run.arc_tables(name, config.cell(name), config.corner(CORNER), (), grid, 1, True, fixed)
     install(monkeypatch, centre_miss(0.019, ("fall", "delay")))
     arc = run.arc_tables(name, config.cell(name), config.corner(CORNER), (), grid, 1, True, fixed)[0]
@@ -209,13 +210,13 @@ def test_delay_tasks_are_load_columns_run_only_where_a_point_is_missing(monkeypa
                 for kind in ("delay", "slew")}
 
     monkeypatch.setattr(spice, "fan_out", serial)
-    monkeypatch.setattr(characterize, "delay_table", table)
+    monkeypatch.setattr(measure, "delay_table", table)
     cell = config.cell("INVx1_ASAP7_75t_R")
     header = tuple(kit.read_header().items())
-    measure = run.arc_measure("INVx1_ASAP7_75t_R", 0, cells.arcs(cell)[0],
-                              config.corner(CORNER), header, 1)
+    measured = run.arc_measure("INVx1_ASAP7_75t_R", 0, cells.arcs(cell)[0],
+                               config.corner(CORNER), header, 1)
     known = {(0, "rise"): {(5, 1): (9.0, 9.0), (40, 1): (9.0, 9.0), (320, 1): (9.0, 9.0)}}
-    found = measure((5, 40, 320), (1, 2), "delay", known)
+    found = measured((5, 40, 320), (1, 2), "delay", known)
     # the rise column at 1 fF is known whole, so three columns run, each over every slew at one load
     assert sorted((task.output_edge, task.loads) for task in tasks) == [("fall", (1,)), ("fall", (2,)), ("rise", (2,))]
     assert all(task.slews == (5, 40, 320) for task in tasks)

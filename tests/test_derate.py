@@ -2,8 +2,9 @@ import re
 
 import pytest
 
-from jig_orbit import config, kit
-from jig_orbit.characterize import PS, TableTask, delay_table
+from jig_orbit.engine import config, kit
+from jig_orbit.tables.measure import TableTask, delay_table
+from jig_orbit.tables.stimulus import PS
 
 CELL = "INVx1_ASAP7_75t_R"
 MEASURED_DELAY, MEASURED_SLEW = 20.0, 30.0  # ps, the slew between the 10 % and 90 % crossings

@@ -7,8 +7,9 @@ from pathlib import Path
 
 import pytest
 
-from jig_orbit import design
-from jig_orbit.design import DesignError
+from jig_orbit.engine import tools
+from jig_orbit.wires import design
+from jig_orbit.wires.design import DesignError
 
 ROOT = Path(__file__).resolve().parent.parent
 SAMPLE_LIB = ROOT / "lib" / "jig_orbit_sample_tt_0p70v_25c.lib"
@@ -20,7 +21,7 @@ RELEASE_CELLS = {f"{name}_ASAP7_75t_R" for name in ("DFFHQNx2", "DFFLQx4", "DHLx
 
 
 def run(*words):
-    return subprocess.run([sys.executable, "-m", "jig_orbit.design", *map(str, words)], cwd=ROOT,
+    return subprocess.run([sys.executable, "-m", "jig_orbit.wires.design", *map(str, words)], cwd=ROOT,
                           env=os.environ | {"PYTHONPATH": str(ROOT)}, capture_output=True, text=True, timeout=300)
 
 
@@ -28,7 +29,7 @@ def refused(done, *named):
     assert done.returncode != 0, done.stdout + done.stderr
     assert "Traceback" not in done.stderr, done.stderr
     lines = done.stderr.splitlines()
-    assert len(lines) == 1 and lines[0].startswith("jig_orbit.design: "), done.stderr
+    assert len(lines) == 1 and lines[0].startswith("jig_orbit.wires.design: "), done.stderr
     for text in named:
         assert str(text) in lines[0], lines[0]
     return lines[0]
@@ -192,30 +193,30 @@ def test_readback_refuses_a_spef_that_is_not_spef(sample, tmp_path):
 
 def test_log_with_a_warning_fails():
     with pytest.raises(DesignError, match="Warning: no paths"):
-        design.sta_sections("@@ write_sdf\nWarning: no paths\n@@ end\n", "log")
+        tools.sta_sections("@@ write_sdf\nWarning: no paths\n@@ end\n", "log", DesignError)
 
 
 def test_log_without_its_end_fails():
     with pytest.raises(DesignError, match="end marker"):
-        design.sta_sections("@@ write_sdf\n", "log")
+        tools.sta_sections("@@ write_sdf\n", "log", DesignError)
 
 
 def test_log_line_before_any_section_fails():
     with pytest.raises(DesignError, match="before any section"):
-        design.sta_sections("stray\n@@ end\n", "log")
+        tools.sta_sections("stray\n@@ end\n", "log", DesignError)
 
 
 def test_every_section_of_the_sample_log_parses(sample):
     out, _, _ = sample
     log = (out / "sta" / "opensta.log").read_text()
-    kinds = {words[0] for words, _ in design.sta_sections(log, "log")}
+    kinds = {words[0] for words, _ in tools.sta_sections(log, "log", DesignError)}
     assert kinds == {"dcalc", "edges", "path", "write_sdf"}
 
 
 def _section(sample, kind):
     out, _, _ = sample
     log = (out / "sta" / "opensta.log").read_text()
-    return next((words, lines) for words, lines in design.sta_sections(log, "log") if words[0] == kind)
+    return next((words, lines) for words, lines in tools.sta_sections(log, "log", DesignError) if words[0] == kind)
 
 
 def test_unparsed_dcalc_line_fails(sample):

@@ -51,14 +51,14 @@ def edited(tmp_path, name, change, source=CASES / f"{FLOP}.json"):
 def test_run_refuses_before_making_its_folder(tmp_path, arguments, environment, named):
     # one worker, so that a run which wrongly starts stays in this process
     out = tmp_path / "tables"
-    refused(run("run", *arguments, "--out", out, "-j", 1, **environment), *named)
+    refused(run("tables.run", *arguments, "--out", out, "-j", 1, **environment), *named)
     assert not out.exists()
 
 
 def test_run_refuses_a_file_as_its_folder(tmp_path):
     out = tmp_path / "tables"
     out.write_text("")
-    refused(run("run", "--corner", CORNER, "--cell", FLOP, "--out", out, "-j", 1), out, "is a file")
+    refused(run("tables.run", "--corner", CORNER, "--cell", FLOP, "--out", out, "-j", 1), out, "is a file")
     assert out.read_text() == ""
 
 
@@ -72,7 +72,7 @@ def test_run_refuses_a_file_as_its_folder(tmp_path):
 ])
 def test_corners_refuses_before_making_its_folder(tmp_path, cell, fit, named):
     out = tmp_path / "tables"
-    refused(run("corners", "--profile", "sample", "--cell", cell, "--fit", *fit, "--out", out, "-j", 1), *named)
+    refused(run("tables.corners", "--profile", "sample", "--cell", cell, "--fit", *fit, "--out", out, "-j", 1), *named)
     assert not out.exists()
 
 
@@ -80,7 +80,7 @@ def test_corners_refuses_a_file_as_a_corner_folder(tmp_path):
     out = tmp_path / "tables"
     out.mkdir()
     (out / "tt_0p77v_125c").write_text("")
-    refused(run("corners", "--profile", "sample", "--cell", FLOP, "--fit", "tt_0p56v_25c", "tt_0p77v_125c", "--out", out, "-j", 1),
+    refused(run("tables.corners", "--profile", "sample", "--cell", FLOP, "--fit", "tt_0p56v_25c", "tt_0p77v_125c", "--out", out, "-j", 1),
             out / "tt_0p77v_125c", "is a file")
     assert (out / "tt_0p77v_125c").read_text() == "" and not (out / "tt_0p56v_25c").exists()
 
@@ -90,14 +90,14 @@ def test_corners_refuses_a_file_as_a_corner_folder(tmp_path):
 def test_fragment_of_a_cell_not_in_the_list(tmp_path):
     source = edited(tmp_path, "other.json", lambda data: data.update(cell="NOSUCHx1_ASAP7_75t_R"))
     out = tmp_path / "other.frag"
-    refused(run("write", "fragment", source, out), source, "NOSUCHx1_ASAP7_75t_R")
+    refused(run("views.write", "fragment", source, out), source, "NOSUCHx1_ASAP7_75t_R")
     assert not out.exists()
 
 
 def test_fragment_with_roles_other_than_the_list(tmp_path):
     source = edited(tmp_path, "falling.json", lambda data: data.update(active="fall"))
     out = tmp_path / "falling.frag"
-    refused(run("write", "fragment", source, out), source, "active is 'fall'")
+    refused(run("views.write", "fragment", source, out), source, "active is 'fall'")
     assert not out.exists()
 
 
@@ -105,14 +105,14 @@ def test_fragment_of_bad_json(tmp_path):
     source = tmp_path / "cut.json"
     source.write_text((CASES / f"{FLOP}.json").read_text()[:500])
     out = tmp_path / "cut.frag"
-    refused(run("write", "fragment", source, out), source, "not valid JSON")
+    refused(run("views.write", "fragment", source, out), source, "not valid JSON")
     assert not out.exists()
 
 
 @pytest.fixture(scope="module")
 def fragment(tmp_path_factory):
     out = tmp_path_factory.mktemp("fragment") / f"{FLOP}.frag"
-    done = run("write", "fragment", CASES / f"{FLOP}.json", out)
+    done = run("views.write", "fragment", CASES / f"{FLOP}.json", out)
     assert done.returncode == 0, done.stderr
     return out.read_text()
 
@@ -153,14 +153,14 @@ def test_merge_refuses_a_broken_fragment(tmp_path, fragment, change, message):
     broken.write_text(change(fragment))
     assert broken.read_text() != fragment
     out = tmp_path / "broken.lib"
-    refused(run("write", "merge", CORNER, out, broken), broken, message)
+    refused(run("views.write", "merge", CORNER, out, broken), broken, message)
     assert not out.exists()
 
 
 def test_merge_of_a_whole_fragment(tmp_path, fragment):
     whole = tmp_path / "whole.frag"
     whole.write_text(fragment)
-    done = run("write", "merge", CORNER, tmp_path / "whole.lib", whole)
+    done = run("views.write", "merge", CORNER, tmp_path / "whole.lib", whole)
     assert done.returncode == 0 and done.stderr == "", done.stderr
     assert "jig-orbit end" not in (tmp_path / "whole.lib").read_text()
 
@@ -168,8 +168,8 @@ def test_merge_of_a_whole_fragment(tmp_path, fragment):
 # index, predict and held-out runs
 
 @pytest.mark.parametrize("module, arguments", [
-    ("index", []),
-    ("predict", [CORNER]),
+    ("tables.index", []),
+    ("model.predict", [CORNER]),
 ])
 def test_results_readers_name_the_file(tmp_path, module, arguments):
     good = CASES / f"{FLOP}.json"
@@ -187,13 +187,13 @@ def test_heldout_names_the_file(tmp_path):
     cut = tmp_path / "cut.json"
     cut.write_text((CASES / f"{FLOP}.json").read_text()[:300])
     out = tmp_path / "heldout.json"
-    refused(run("heldout", cut, out), cut, "not valid JSON")
+    refused(run("model.heldout", cut, out), cut, "not valid JSON")
     assert not out.exists()
 
 
 def test_predict_refuses_a_mistyped_corner(tmp_path):
     out = tmp_path / "out.json"
-    refused(run("predict", "tt_0p7v_25c", out, CASES / f"{FLOP}.json"), "tt_0p7v_25c")
+    refused(run("model.predict", "tt_0p7v_25c", out, CASES / f"{FLOP}.json"), "tt_0p7v_25c")
     assert not out.exists()
 
 
@@ -202,12 +202,12 @@ def test_predict_refuses_a_mistyped_corner(tmp_path):
 @pytest.fixture(scope="module")
 def view(tmp_path_factory):
     folder = tmp_path_factory.mktemp("view")
-    for words in (["write", "fragment", CASES / f"{FLOP}.json", folder / f"{FLOP}.frag"],
-                  ["write", "merge", CORNER, folder / "cases.lib", folder / f"{FLOP}.frag"],
-                  ["verilog", "write", CASES / f"{FLOP}.json", folder / f"{FLOP}.v"]):
+    for words in (["views.write", "fragment", CASES / f"{FLOP}.json", folder / f"{FLOP}.frag"],
+                  ["views.write", "merge", CORNER, folder / "cases.lib", folder / f"{FLOP}.frag"],
+                  ["views.verilog", "write", CASES / f"{FLOP}.json", folder / f"{FLOP}.v"]):
         done = run(words[0], *words[1:])
         assert done.returncode == 0, done.stderr
-    done = run("verilog", "check", folder / f"{FLOP}.v", folder / "cases.lib", FLOP)
+    done = run("views.verilog", "check", folder / f"{FLOP}.v", folder / "cases.lib", FLOP)
     assert done.returncode == 0, done.stdout + done.stderr
     return folder
 
@@ -223,6 +223,6 @@ def test_check_fails_on_a_crash(tmp_path, view, tool, body, named):
     fake = tmp_path / "bin" / tool
     fake.write_text(f"#!/bin/sh\n{body}\n")
     fake.chmod(0o755)
-    done = run("verilog", "check", view / f"{FLOP}.v", view / "cases.lib", FLOP, PATH=f"{tmp_path / 'bin'}:{os.environ['PATH']}")
+    done = run("views.verilog", "check", view / f"{FLOP}.v", view / "cases.lib", FLOP, PATH=f"{tmp_path / 'bin'}:{os.environ['PATH']}")
     refused(done, f"{FLOP}.v", f"{tool} crashed ({named})")
     assert "agrees" not in done.stdout

@@ -4,7 +4,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from jig_orbit import config, fit
+from jig_orbit.engine import config
+from jig_orbit.model import fit
 
 FIT = ["tt_0p56v_m40c", "tt_0p56v_25c", "tt_0p56v_125c", "tt_0p70v_m40c", "tt_0p70v_25c", "tt_0p70v_125c",
        "tt_0p77v_m40c", "tt_0p77v_25c", "tt_0p77v_125c"]

@@ -1,6 +1,7 @@
 import pytest
 
-from jig_orbit import config, inversion
+from jig_orbit.engine import config
+from jig_orbit.figures import inversion
 
 
 def linear(root, gain=1.0):
@@ -125,7 +126,7 @@ def test_a_check_of_the_same_sign_fails(monkeypatch):
 
 def test_a_failed_run_is_reported_and_never_a_result(monkeypatch):
     def delay(runner, task, vdd, temp):
-        raise inversion.characterize.CharacterizeError(f"QN did not settle at {vdd:g} V")
+        raise inversion.stimulus.CharacterizeError(f"QN did not settle at {vdd:g} V")
     monkeypatch.setattr(inversion, "delay", delay)
     entry = inversion.edge_search(None, task())
     assert "supply" not in entry and "did not settle" in entry["error"]

@@ -4,7 +4,8 @@ from collections import Counter
 
 import pytest
 
-from jig_orbit import characterize, config, corners, kit, run, spice
+from jig_orbit.engine import config, kit, spice
+from jig_orbit.tables import constraints, corners, measure, run, stimulus
 
 FLOP = "DFFHQNx2_ASAP7_75t_R"
 SAMPLE = ["tt_0p56v_25c", "tt_0p56v_125c", "tt_0p70v_25c", "tt_0p70v_125c", "tt_0p77v_25c", "tt_0p77v_125c"]
@@ -75,10 +76,10 @@ class Bench:
         self.constraint = constraint or (lambda corner, kind, edge, x, y: 0.05 * x - 0.03 * y + corner.vdd + 0.01 * corner.temp)
         self.log, self.label, self.runs = [], "", 0
         monkeypatch.setattr(spice, "fan_out", self.fan_out)
-        monkeypatch.setattr(characterize, "delay_table", self.delay_table)
-        monkeypatch.setattr(characterize, "constraint_table", self.constraint_table)
-        monkeypatch.setattr(characterize, "constraint_check", self.constraint_check)
-        monkeypatch.setattr(characterize, "capacitance", self.capacitance)
+        monkeypatch.setattr(measure, "delay_table", self.delay_table)
+        monkeypatch.setattr(constraints, "constraint_table", self.constraint_table)
+        monkeypatch.setattr(constraints, "constraint_check", self.constraint_check)
+        monkeypatch.setattr(measure, "capacitance", self.capacitance)
 
     def fan_out(self, function, arguments, jobs=None, label=""):
         self.label = label.split(" ", 1)[1]
@@ -269,7 +270,7 @@ def test_miss_past_the_round_limit_fails(monkeypatch):
     delay = lambda corner, kind, x, y: planar(corner, x, y) + (0.002 * (x - 5) ** 2 if corner.name == MIDDLE else 0.0)
     Bench(monkeypatch, delay)
     grid = dict(GRID, delay_slew=[5, 325])
-    with pytest.raises(characterize.CharacterizeError, match=f"CLK to QN at {MIDDLE}: .* after {run.REFINE_ROUNDS} rounds"):
+    with pytest.raises(stimulus.CharacterizeError, match=f"CLK to QN at {MIDDLE}: .* after {run.REFINE_ROUNDS} rounds"):
         corners.build_cell(FLOP, SAMPLE, grid, 1)
 
 
@@ -277,7 +278,7 @@ def test_constraint_miss_past_the_round_limit_fails(monkeypatch):
     # every point off the first index of one corner sits 10 ps away, so no added point closes the gap
     constraint = lambda corner, kind, edge, x, y: 10.0 if corner.name == MIDDLE and kind == "setup" and x not in (5, 80) else 0.0
     Bench(monkeypatch, constraint=constraint)
-    with pytest.raises(characterize.CharacterizeError, match=f"setup of D at {MIDDLE}: interpolation still misses after "
+    with pytest.raises(stimulus.CharacterizeError, match=f"setup of D at {MIDDLE}: interpolation still misses after "
                                                               f"{run.CONSTRAINT_ROUNDS} rounds"):
         corners.build_cell(FLOP, SAMPLE, GRID, 1)
 
@@ -287,10 +288,10 @@ def test_constraint_miss_past_the_round_limit_fails(monkeypatch):
 def test_index_that_drops_a_known_point_fails():
     cell = config.cell(FLOP)
     arc = run.ArcBuild(FLOP, 0, run.cells.arcs(cell)[0], config.corner(MIDDLE), (), 1, [5, 20, 80], [1, 2])
-    with pytest.raises(characterize.CharacterizeError, match="drops 20"):
+    with pytest.raises(stimulus.CharacterizeError, match="drops 20"):
         arc.extend(([5, 40, 80], [1, 2, 4]))
     group = run.GroupBuild(FLOP, run.cells.checks(cell)[0], config.corner(MIDDLE), (), 0.72, [5, 80], [5, 20, 80])
-    with pytest.raises(characterize.CharacterizeError, match="drops 20"):
+    with pytest.raises(stimulus.CharacterizeError, match="drops 20"):
         group.extend(([5, 20, 80], [5, 80]))
 
 
@@ -312,16 +313,16 @@ class Runner:
 
 
 def delay_task(known=()):
-    return characterize.TableTask(FLOP, config.corner("tt_0p70v_25c"), tuple(kit.read_header().items()), "rise", (40.0,),
+    return measure.TableTask(FLOP, config.corner("tt_0p70v_25c"), tuple(kit.read_header().items()), "rise", (40.0,),
                                   (1.0, 2.0, 4.0, 8.0), 0, 0, known)
 
 
 def test_known_points_of_a_row_are_not_run_and_the_rest_run_as_in_a_whole_row():
     whole = Runner()
-    table = characterize.delay_table(whole, delay_task())
+    table = measure.delay_table(whole, delay_task())
     known = tuple(((40.0, load), (table["delay"][0][j], table["slew"][0][j])) for j, load in enumerate((1.0, 2.0, 4.0, 8.0)) if load in (1.0, 4.0))
     part = Runner()
-    assert characterize.delay_table(part, delay_task(known)) == table
+    assert measure.delay_table(part, delay_task(known)) == table
     assert [point for point, _ in part.runs] == ["slew 40 ps, load 2 fF", "slew 40 ps, load 8 fF"]
 
     # the same windows as in the whole row, so that the runs meet the cache
@@ -330,5 +331,5 @@ def test_known_points_of_a_row_are_not_run_and_the_rest_run_as_in_a_whole_row():
 
 @pytest.mark.parametrize("point", [(80.0, 1.0), (40.0, 3.0)])
 def test_known_point_off_the_index_fails(point):
-    with pytest.raises(characterize.CharacterizeError, match="is not on the index"):
-        characterize.delay_table(Runner(), delay_task(((point, (30.0, 12.0)),)))
+    with pytest.raises(stimulus.CharacterizeError, match="is not on the index"):
+        measure.delay_table(Runner(), delay_task(((point, (30.0, 12.0)),)))

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from jig_orbit import kit
+from jig_orbit.engine import kit
 
 CASES = Path(__file__).resolve().parent / "cases"
 MISSING = "NOSUCHx1_ASAP7_75t_R"
@@ -87,7 +87,7 @@ def test_header_without_groups():
 
 
 def test_deck_refuses_edge_dependent_thresholds():
-    from jig_orbit import config, decks
+    from jig_orbit.engine import config, decks
 
     corner = config.corner("tt_0p70v_25c")
     header = kit.read_header()

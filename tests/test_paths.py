@@ -2,7 +2,8 @@ import re
 
 import pytest
 
-from jig_orbit import config, kit, paths
+from jig_orbit.engine import config, kit
+from jig_orbit.wires import paths
 
 HEADER = """*SPEF "IEEE 1481-1998"
 *DESIGN "flop_wire_sample"

@@ -6,7 +6,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from jig_orbit import config, heldout, index, predict
+from jig_orbit.engine import config
+from jig_orbit.tables import index
+from jig_orbit.model import heldout, predict
 
 CASE = json.loads((Path(__file__).resolve().parent / "cases" / "DFFHQNx2_ASAP7_75t_R.json").read_text())
 FIT = ["tt_0p56v_25c", "tt_0p56v_125c", "tt_0p70v_25c", "tt_0p70v_125c", "tt_0p77v_25c", "tt_0p77v_125c"]
@@ -273,22 +275,22 @@ def test_heldout_capacitance_pins_must_match():
 
 
 def test_heldout_runs_every_input_capacitance(monkeypatch):
-    from jig_orbit import characterize
+    from jig_orbit.tables import constraints, measure
     predicted = predict.predict_cell([scaled(name) for name in FIT], config.corner("tt_0p63v_125c"))
     runs = {}
 
     def fan_out(function, tasks, jobs=None, label=""):
         runs[function] = list(tasks)
-        if function is characterize.delay_table:
+        if function is measure.delay_table:
             return [{"delay": [[20.0]], "slew": [[20.0]]} for task in tasks]
-        if function is characterize.constraint_table:
+        if function is constraints.constraint_table:
             return [{"values": [[0.0]], "trials": 1} for task in tasks]
         return [{key: predicted["pins"][task.pin][key] for key in ("rise_capacitance", "rise_capacitance_range", "fall_capacitance",
                                                                   "fall_capacitance_range")} for task in tasks]
 
     monkeypatch.setattr(heldout.spice, "fan_out", fan_out)
     delay_rows, constraint_rows, capacitance_rows = heldout.check_cell(predicted)
-    tasks = runs[characterize.capacitance]
+    tasks = runs[measure.capacitance]
     assert [(task.pin, task.corner.name, task.slew, task.load) for task in tasks] == [
         ("CLK", "tt_0p63v_125c", 40, predicted["arcs"][0]["index_2"][0]), ("D", "tt_0p63v_125c", 40, predicted["arcs"][0]["index_2"][0])]
     assert len(capacitance_rows) == 12 and not any(row["miss"] for row in capacitance_rows)
@@ -319,7 +321,7 @@ def test_sample_points_are_fixed():
 
 
 def test_scaling_report_lines(tmp_path):
-    from jig_orbit import report
+    from jig_orbit.figures import report
     predicted = predict.predict_cell([scaled(name) for name in FIT], config.corner("tt_0p63v_125c"))
     predicted_path = tmp_path / "predicted.json"
     predicted_path.write_text(json.dumps(predicted))
@@ -344,7 +346,8 @@ def test_scaling_report_lines(tmp_path):
 
 @pytest.mark.parametrize("slower", [0, 1])
 def test_heldout_keeps_the_slower_side_state(monkeypatch, slower):
-    from jig_orbit import cells, characterize
+    from jig_orbit.engine import cells
+    from jig_orbit.tables import constraints, measure
     name = "SDFHx1_ASAP7_75t_R"
     square = {"index_1": [5, 80], "index_2": [0.72, 1.44]}
     arc = {"pin": "QN", "related_pin": "CLK", "timing_type": "rising_edge", "timing_sense": "non_unate", **square,
@@ -358,10 +361,10 @@ def test_heldout_keeps_the_slower_side_state(monkeypatch, slower):
                  "constraints": checks, "pins": {pin_name: dict(pin) for pin_name in ("CLK", "D", "SI", "SE")}}
 
     def fan_out(function, tasks, jobs=None, label=""):
-        if function is characterize.delay_table:
+        if function is measure.delay_table:
             return [{"delay": [[30.0 if task.variant == slower else 20.0]], "slew": [[12.0 if task.variant == slower else 9.0]]}
                     for task in tasks]
-        if function is characterize.constraint_table:
+        if function is constraints.constraint_table:
             return [{"values": [[3.0 if task.variant == slower else 1.0]], "trials": 1} for task in tasks]
         return [{key: pin[key] for key in ("rise_capacitance", "rise_capacitance_range", "fall_capacitance", "fall_capacitance_range")}
                 for task in tasks]

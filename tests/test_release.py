@@ -4,7 +4,9 @@ from pathlib import Path
 
 import pytest
 
-from jig_orbit import config, release
+from jig_orbit.engine import config
+from jig_orbit.model import judge
+from jig_orbit.views import release
 from test_predict import FIT, scaled
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -24,17 +26,17 @@ def test_makefile_corner_lists_are_those_of_the_corner_list():
 
 
 def rows_of(delay_error_pct=1.0, constraint_error_ps=0.5, capacitance_error_pct=1.0):
-    """Held-out rows with one figure each, marked as jig_orbit.heldout marks them."""
+    """Held-out rows with one figure each, marked as jig_orbit.model.heldout marks them."""
     direct = 50.0
     stated = direct * (1 + delay_error_pct / 100)
     delays = [{"arc": "CLK to QN", "table": "cell_rise", "slew": 5, "load": 0.72, "predicted": stated, "direct": direct,
-               "error_pct": delay_error_pct, "miss": release.heldout.delay_miss(stated, direct)}]
+               "error_pct": delay_error_pct, "miss": judge.heldout.delay_miss(stated, direct)}]
     constraints = [{"check": "D setup_rising", "table": "rise_constraint", "data_slew": 5, "clock_slew": 5,
                     "predicted": 10 + constraint_error_ps, "direct": 10.0, "error_ps": constraint_error_ps,
-                    "miss": abs(constraint_error_ps) > release.predict.CONSTRAINT_BOUND_PS}]
+                    "miss": abs(constraint_error_ps) > judge.predict.CONSTRAINT_BOUND_PS}]
     capacitances = [{"pin": "D", "value": "rise_capacitance", "predicted": 0.5 * (1 + capacitance_error_pct / 100),
                      "direct": 0.5, "error_pct": capacitance_error_pct,
-                     "miss": release.heldout.capacitance_miss(0.5 * (1 + capacitance_error_pct / 100), 0.5)}]
+                     "miss": judge.heldout.capacitance_miss(0.5 * (1 + capacitance_error_pct / 100), 0.5)}]
     return delays, constraints, capacitances
 
 
@@ -45,7 +47,7 @@ def judged(tmp_path, corner="tt_0p63v_125c", results=None, **errors):
         calls.append(predicted)
         return rows_of(**errors)
 
-    verdict = release.judge(results or [scaled(name) for name in FIT], config.corner(corner), tmp_path / "table.json",
+    verdict = judge.judge(results or [scaled(name) for name in FIT], config.corner(corner), tmp_path / "table.json",
                             tmp_path / "heldout.json", check=check)
     return verdict, calls
 
@@ -90,16 +92,16 @@ def test_a_model_that_misses_its_fit_corners_writes_no_table_and_runs_nothing(tm
 
 def test_a_failed_direct_run_leaves_the_cell_out_with_its_error(tmp_path):
     def check(predicted, jobs):
-        raise release.spice.SpiceError("edge/x, point slew 10 ps: the transient was aborted: timestep too small")
+        raise judge.spice.SpiceError("edge/x, point slew 10 ps: the transient was aborted: timestep too small")
 
-    verdict = release.judge([scaled(name) for name in FIT], config.corner("tt_0p63v_125c"), tmp_path / "t.json", tmp_path / "h.json",
+    verdict = judge.judge([scaled(name) for name in FIT], config.corner("tt_0p63v_125c"), tmp_path / "t.json", tmp_path / "h.json",
                             check=check)
     assert not verdict["written"] and "timestep too small" in verdict["reason"] and not (tmp_path / "h.json").exists()
 
 
 def test_no_sample_point_run_fails(tmp_path):
-    with pytest.raises(release.heldout.HeldoutError, match="no delay sample point was run"):
-        release.judge([scaled(name) for name in FIT], config.corner("tt_0p63v_125c"), tmp_path / "t.json", tmp_path / "h.json",
+    with pytest.raises(judge.heldout.HeldoutError, match="no delay sample point was run"):
+        judge.judge([scaled(name) for name in FIT], config.corner("tt_0p63v_125c"), tmp_path / "t.json", tmp_path / "h.json",
                       check=lambda predicted, jobs: ([], [], rows_of()[2]))
 
 
@@ -205,7 +207,7 @@ def test_command_fails_on_a_missing_summary(tmp_path, capsys):
 
 
 def test_report_of_verdicts_and_residuals(tmp_path):
-    from jig_orbit import report
+    from jig_orbit.figures import report
     verdict, _ = judged(tmp_path / "a", corner="tt_0p63v_m55c", delay_error_pct=4.5)
     path = tmp_path / "verdict.json"
     path.write_text(json.dumps(verdict))
@@ -218,7 +220,7 @@ def test_report_of_verdicts_and_residuals(tmp_path):
 
 @pytest.mark.parametrize("first, second", [(1.5, 0.4), (0.4, 1.5)])
 def test_grid_report_takes_the_worst_arc_in_either_order(tmp_path, first, second):
-    from jig_orbit import report
+    from jig_orbit.figures import report
     data = scaled("tt_0p70v_25c")
     data["arcs"] = [dict(data["arcs"][0], grid=[{"worst_centre_miss_pct": 9.0}, {"worst_centre_miss_pct": value}])
                     for value in (first, second)]
@@ -233,7 +235,7 @@ def test_grid_report_takes_the_worst_arc_in_either_order(tmp_path, first, second
 
 
 def test_report_fails_on_garbled_input(tmp_path, capsys):
-    from jig_orbit import report
+    from jig_orbit.figures import report
     bad = tmp_path / "bad.json"
     bad.write_text("[1, 2")
     assert report.main(["--grid", str(bad)]) == 1

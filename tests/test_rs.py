@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from jig_orbit import rs
+from jig_orbit.figures import rs
 
 ROOT = Path(__file__).resolve().parent.parent
 SAMPLE_LIB = ROOT / "lib" / "jig_orbit_sample_tt_0p70v_25c.lib"
@@ -15,7 +15,7 @@ LOADS = [0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08]
 
 
 def run(*words):
-    return subprocess.run([sys.executable, "-m", "jig_orbit.rs", *map(str, words)], cwd=ROOT,
+    return subprocess.run([sys.executable, "-m", "jig_orbit.figures.rs", *map(str, words)], cwd=ROOT,
                           env=os.environ | {"PYTHONPATH": str(ROOT)}, capture_output=True, text=True, timeout=300)
 
 

@@ -6,7 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from jig_orbit import config, fit, heldout, predict
+from jig_orbit.engine import config
+from jig_orbit.model import fit, heldout, predict
 from test_predict import scaled
 
 ROOT = Path(__file__).resolve().parent.parent

@@ -7,9 +7,10 @@ from pathlib import Path
 
 import pytest
 
-from jig_orbit import design, sdf
-from jig_orbit.sdf import Entry, SdfError
-from jig_orbit.table import lookup
+from jig_orbit.views import sdf
+from jig_orbit.wires import design
+from jig_orbit.views.sdf import Entry, SdfError
+from jig_orbit.tables.interpolate import lookup
 
 ROOT = Path(__file__).resolve().parent.parent
 SAMPLE_LIB = ROOT / "lib" / "jig_orbit_sample_tt_0p70v_25c.lib"
@@ -18,7 +19,7 @@ CASES = ROOT / "tests" / "cases"
 
 
 def run(*words):
-    return subprocess.run([sys.executable, "-m", "jig_orbit.sdf", *map(str, words)], cwd=ROOT,
+    return subprocess.run([sys.executable, "-m", "jig_orbit.views.sdf", *map(str, words)], cwd=ROOT,
                           env=os.environ | {"PYTHONPATH": str(ROOT)}, capture_output=True, text=True, timeout=300)
 
 

@@ -3,9 +3,11 @@ import math
 
 import pytest
 
-from jig_orbit import characterize, config
-from jig_orbit.characterize import (BISECTION_STEPS, GLITCH, PS, PUSHOUT, RESOLUTION, BracketError, ConstraintTask, Plan, Races,
-                                    Reference, bisect, judge, margin, prediction, reach, search, search_table)
+from jig_orbit.engine import config
+from jig_orbit.tables import constraints, stimulus
+from jig_orbit.tables.constraints import GLITCH, PUSHOUT, ConstraintTask, Races, Reference, judge, margin
+from jig_orbit.tables.search import BISECTION_STEPS, RESOLUTION, BracketError, bisect, prediction, reach, search, search_table
+from jig_orbit.tables.stimulus import PS, Plan
 
 VDD, REFERENCE = 0.7, 50.0
 
@@ -99,7 +101,7 @@ def test_bracket_that_never_holds_raises():
 
 
 def test_margin_that_is_not_a_number_raises():
-    with pytest.raises(characterize.CharacterizeError, match="not a number"):
+    with pytest.raises(stimulus.CharacterizeError, match="not a number"):
         search(lambda gap: math.nan if gap < 0 else -0.1, -10.0, 10.0, 320.0)
 
 
@@ -295,14 +297,14 @@ def test_margin_is_the_largest_criterion():
 def test_garbled_measure_fails(name, value):
     values = measured(REFERENCE, VDD, VDD, VDD) | {name: value}
     for function in (judge, margin):
-        with pytest.raises(characterize.CharacterizeError, match=f"measure {name}"):
+        with pytest.raises(stimulus.CharacterizeError, match=f"measure {name}"):
             function(values, REFERENCE, plan("rise", 1), VDD)
 
 
 def test_missing_measure_fails():
     values = measured(REFERENCE, VDD, VDD, VDD)
     del values["lowest"]
-    with pytest.raises(characterize.CharacterizeError, match="measure lowest"):
+    with pytest.raises(stimulus.CharacterizeError, match="measure lowest"):
         margin(values, REFERENCE, plan("rise", 1), VDD)
 
 
@@ -317,7 +319,7 @@ class StubRace:
 @pytest.mark.parametrize("name, pin, follows", [("DFFHQNx2_ASAP7_75t_R", None, 1), ("DHLx1_ASAP7_75t_R", None, 0),
                                                 ("ICGx2_ASAP7_75t_R", "ENA", 1)])
 def test_one_reference_per_slew(monkeypatch, name, pin, follows):
-    monkeypatch.setattr(characterize, "Race", StubRace)
+    monkeypatch.setattr(constraints, "Race", StubRace)
     index = (5.0, 40.0, 320.0)
     task = ConstraintTask(name, config.corner("tt_0p70v_25c"), (), "hold", "fall", index, index, 0.72, pin=pin)
     races = Races(None, config.cell(name), task, "Q", "test")

@@ -2,8 +2,10 @@ import argparse
 
 import pytest
 
-from jig_orbit import characterize, config, kit, searchcheck
-from jig_orbit.characterize import RESOLUTION, ConstraintTask
+from jig_orbit.engine import config, kit
+from jig_orbit.tables import constraints, searchcheck
+from jig_orbit.tables.constraints import ConstraintTask
+from jig_orbit.tables.search import RESOLUTION
 
 INDEX = (5.0, 40.0, 320.0)
 
@@ -38,8 +40,8 @@ def test_compare_finds_the_fine_value(monkeypatch, offset):
         values = [[true_value(x, y) + offset for y in INDEX] for x in INDEX]
         return {"values": values, "trials": 45, "references": ((5.0, 50.0, 10.0, 400.0),)}
 
-    monkeypatch.setattr(characterize, "constraint_table", table)
-    monkeypatch.setattr(characterize, "Races", FakeRaces)
+    monkeypatch.setattr(constraints, "constraint_table", table)
+    monkeypatch.setattr(constraints, "Races", FakeRaces)
     found = searchcheck.compare(FakeRunner(), (task(), ((5.0, 5.0), (320.0, 40.0))))
     assert found["points"] == 9 and found["trials"] == 45 and found["references"] == 1
     for row in found["rows"]:

@@ -1,7 +1,9 @@
 import pytest
 
-from jig_orbit import cells, characterize, config, kit
-from jig_orbit.characterize import PS, SETTLE, WINDOW_DOUBLINGS, CharacterizeError
+from jig_orbit.engine import cells, config, kit
+from jig_orbit.tables import measure, stimulus
+from jig_orbit.tables.measure import SETTLE, WINDOW_DOUBLINGS
+from jig_orbit.tables.stimulus import CharacterizeError, PS, clocked_sequence, gate_sequence, inverter_sequence, opening_sequence, transparent_sequence
 
 CORNER = "tt_0p70v_25c"
 SLEWS = (5.0, 320.0)
@@ -43,7 +45,7 @@ def test_clocked_data_settles_before_the_measured_clock_edge(header):
     corner = config.corner(CORNER)
     variants = lambda found: [variant for arc in cells.arcs(found) for variant in arc.variants]
     for found, slew, output_edge, lead, variant in cases(("DFFHQNx2", "DFFLQx4", "SDFHx1"), variants):
-        plan = characterize.clocked_sequence(found, corner, header, slew, output_edge, lead, variant)
+        plan = clocked_sequence(found, corner, header, slew, output_edge, lead, variant)
         clock = edges(plan.stimulus, found["clock"])
         data = edges(plan.stimulus, dict(variant).get("data", found["data"]))
         storing, idle, measured = clock
@@ -60,7 +62,7 @@ def test_clocked_data_settles_before_the_measured_clock_edge(header):
 def test_latch_data_settles_before_the_measured_opening_edge(header):
     corner = config.corner(CORNER)
     for found, slew, output_edge, lead, variant in cases(("DHLx1", "DLLx3"), lambda found: [()]):
-        plan = characterize.opening_sequence(found, corner, header, slew, output_edge, lead, variant)
+        plan = opening_sequence(found, corner, header, slew, output_edge, lead, variant)
         closing, opening = edges(plan.stimulus, found["clock"])
         (data,) = edges(plan.stimulus, found["data"])
         assert plan.start == opening[0]
@@ -74,7 +76,7 @@ def test_latch_data_settles_before_the_measured_opening_edge(header):
 def test_transparent_data_edge_waits_out_the_lead(header):
     corner = config.corner(CORNER)
     for found, slew, output_edge, lead, variant in cases(("DHLx1", "DLLx3"), lambda found: [()]):
-        plan = characterize.transparent_sequence(found, corner, header, slew, output_edge, lead, variant)
+        plan = transparent_sequence(found, corner, header, slew, output_edge, lead, variant)
         assert edges(plan.stimulus, found["clock"]) == []
         (data,) = edges(plan.stimulus, found["data"])
         assert plan.start == data[0]
@@ -84,7 +86,7 @@ def test_transparent_data_edge_waits_out_the_lead(header):
 def test_inverter_input_edge_waits_out_the_lead(header):
     corner = config.corner(CORNER)
     for found, slew, output_edge, lead, variant in cases(("INVx1",), lambda found: [()]):
-        plan = characterize.inverter_sequence(found, corner, header, slew, output_edge, lead, variant)
+        plan = inverter_sequence(found, corner, header, slew, output_edge, lead, variant)
         (edge,) = edges(plan.stimulus, found["input"])
         assert plan.start == edge[0]
         assert edge[0] >= plan.stimulus.supply_ramp + lead
@@ -94,7 +96,7 @@ def test_gate_clock_edge_waits_out_the_lead(header):
     corner = config.corner(CORNER)
     variants = lambda found: cells.arcs(found)[0].variants
     for found, slew, output_edge, lead, variant in cases(("ICGx2",), variants):
-        plan = characterize.gate_sequence(found, corner, header, slew, output_edge, lead, variant)
+        plan = gate_sequence(found, corner, header, slew, output_edge, lead, variant)
         clock = edges(plan.stimulus, found["clock"])
         assert plan.start == clock[-1][0]
         assert all(edges(plan.stimulus, pin) == [] for pin, _ in variant)
@@ -127,11 +129,11 @@ def measured(header, output_edge, answers, guess=50.0):
 
     def build(lead):
         leads.append(lead)
-        plans.append(characterize.inverter_sequence(cell("INVx1"), corner, header, 20.0, output_edge, lead))
+        plans.append(inverter_sequence(cell("INVx1"), corner, header, 20.0, output_edge, lead))
         return plans[-1]
 
     runner = Runner(corner.vdd, answers)
-    found = characterize.measure_edge(runner, "test point", build, corner, header, 20.0, 1.0, "Y", guess)
+    found = measure.measure_edge(runner, "test point", build, corner, header, 20.0, 1.0, "Y", guess)
     tails = [stop - plan.stimulus.last() for stop, plan in zip(runner.stops, plans)]
     return found, leads, tails
 
@@ -187,7 +189,7 @@ def test_window_doubles_exactly_the_stated_number_of_times(header):
 def test_span_runs_from_the_measured_edge_to_the_stop(header):
     corner = config.corner(CORNER)
     (delay, slew, span), leads, tails = measured(header, "fall", [falling(INSIDE, PAST), falling(INSIDE, INSIDE)])
-    plan = characterize.inverter_sequence(cell("INVx1"), corner, header, 20.0, "fall", leads[-1])
+    plan = inverter_sequence(cell("INVx1"), corner, header, 20.0, "fall", leads[-1])
     assert span == pytest.approx(plan.stimulus.last() + tails[-1] - plan.start)
 
 

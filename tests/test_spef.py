@@ -9,7 +9,8 @@ from pathlib import Path
 
 import pytest
 
-from jig_orbit import spef, wire
+from jig_orbit.views import spef
+from jig_orbit.wires import wire
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "wire"
@@ -19,7 +20,7 @@ DESIGN = "flop_wire_sample"
 
 
 def run(*words):
-    return subprocess.run([sys.executable, "-m", "jig_orbit.spef", *map(str, words)], cwd=ROOT,
+    return subprocess.run([sys.executable, "-m", "jig_orbit.views.spef", *map(str, words)], cwd=ROOT,
                           env=os.environ | {"PYTHONPATH": str(ROOT)}, capture_output=True, text=True, timeout=300)
 
 
@@ -147,7 +148,7 @@ def test_a_net_missing_from_the_netlist_fails(design):
     lines = [{"net": "line_m3", "layer": "M2", "length_um": 200.0, "sections": 8}]
     result, out = spef_of(design, lines=lines, name="missing.spef")
     assert result.returncode != 0
-    assert result.stderr.strip().splitlines() == [f"jig_orbit.spef: {design / f'{DESIGN}.json'}: has no net line_m3"]
+    assert result.stderr.strip().splitlines() == [f"jig_orbit.views.spef: {design / f'{DESIGN}.json'}: has no net line_m3"]
     assert not out.exists() and not out.with_name(out.name + ".tmp").exists()
 
 
@@ -167,7 +168,7 @@ def rewired(design, port):
 def test_a_net_with_no_load_fails(design):
     result, out = spef_of(design, netlist=rewired(design, "D"), name="noload.spef")
     assert result.returncode != 0
-    assert result.stderr.strip().splitlines() == [f"jig_orbit.spef: {design / 'noload.spef.netlist.json'}: net line_m2 has no load"]
+    assert result.stderr.strip().splitlines() == [f"jig_orbit.views.spef: {design / 'noload.spef.netlist.json'}: net line_m2 has no load"]
     assert not out.exists()
 
 

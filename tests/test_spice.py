@@ -2,8 +2,9 @@ import os
 
 import pytest
 
-from jig_orbit import cells, characterize, config, decks, kit, spice
-from jig_orbit.characterize import PS
+from jig_orbit.engine import cells, config, decks, kit, spice
+from jig_orbit.tables import measure, stimulus
+from jig_orbit.tables.stimulus import FF, PS, SEQUENCES, clocked_sequence, inverter_sequence
 
 CELL = "INVx1_ASAP7_75t_R"
 SLEW, LOAD = 5.0, 0.72
@@ -14,10 +15,10 @@ def inverter():
     corner = config.corner("tt_0p70v_25c")
     header = kit.read_header()
     deck = decks.render("edge", CELL, corner, header, ["A"], ["Y"])
-    plan = characterize.inverter_sequence(config.cell(CELL), corner, header, SLEW, "rise", 30.0)
+    plan = inverter_sequence(config.cell(CELL), corner, header, SLEW, "rise", 30.0)
     stimulus, start = plan.stimulus, plan.start
-    alters = stimulus.alters() + [f"alter cload_y = {LOAD * characterize.FF:.6e}"]
-    return deck, alters, start, characterize.threshold_values(corner, header, "rise")
+    alters = stimulus.alters() + [f"alter cload_y = {LOAD * FF:.6e}"]
+    return deck, alters, start, measure.threshold_values(corner, header, "rise")
 
 
 def fresh_runner(inverter, folder):
@@ -167,7 +168,7 @@ def flop():
     corner, header = config.corner("tt_0p70v_25c"), kit.read_header()
     cell = config.cell(FLOP)
     deck = decks.render("edge", FLOP, corner, header, ["CLK", "D"], ["QN"])
-    plan = characterize.clocked_sequence(cell, corner, header, FLOP_SLEW, "rise", 100.0)
+    plan = clocked_sequence(cell, corner, header, FLOP_SLEW, "rise", 100.0)
     return corner, header, deck, plan
 
 
@@ -179,7 +180,7 @@ def flop_runner(flop, folder, cache="cache"):
 
 def flop_trial(runner, flop):
     corner, header, deck, plan = flop
-    return characterize.simulate(runner, "trial", plan, corner, header, LOAD, "QN", plan.stimulus.last() + 100.0, FLOP_SLEW)
+    return measure.simulate(runner, "trial", plan, corner, header, LOAD, "QN", plan.stimulus.last() + 100.0, FLOP_SLEW)
 
 
 def test_trial_from_the_stored_state_matches_the_whole_run(flop, tmp_path):
@@ -189,12 +190,12 @@ def test_trial_from_the_stored_state_matches_the_whole_run(flop, tmp_path):
 
     # the same sequence from the supply ramp with uic, at the trial's own largest step of 2 ps
     stop = plan.stimulus.last() + 100.0
-    low, high = characterize.threshold_values(corner, header, "rise")
+    low, high = measure.threshold_values(corner, header, "rise")
     values = {"trigger": "clk", "trigger_edge": "rise", "t_trigger": f"{(plan.start - 1) * PS:.6e}", "output": "qn",
               "output_edge": "rise", "slew_from": f"{low:.6g}", "slew_to": f"{high:.6g}", "t_stop": f"{(stop - 0.5) * PS:.6e}",
               "t_start": f"{(plan.start - 0.5) * PS:.6e}"}
-    whole = runner.point("whole", plan.stimulus.alters() + [f"alter cload_qn = {LOAD * characterize.FF:.6e}"],
-                         characterize.tran(stop, plan.stimulus.ramp(FLOP_SLEW) / 20, uic=True), values)
+    whole = runner.point("whole", plan.stimulus.alters() + [f"alter cload_qn = {LOAD * FF:.6e}"],
+                         measure.tran(stop, plan.stimulus.ramp(FLOP_SLEW) / 20, uic=True), values)
     for name in ("delay", "slew"):
         assert trial[name] == pytest.approx(whole[name], rel=1e-4), name
     assert (runner.runs, runner.settlings) == (2, 1)
@@ -278,18 +279,18 @@ def test_state_at_a_cut_does_not_depend_on_the_length_of_the_settling_run(flop, 
 def test_delay_point_from_a_coarse_settling_run_agrees_with_the_whole_run(flop, tmp_path):
     # at 5 ps the trial steps by 0.3125 ps, and the settling run of a delay point by 2 ps
     corner, header, deck, _ = flop
-    plan = characterize.clocked_sequence(config.cell(FLOP), corner, header, 5.0, "fall", 100.0)
+    plan = clocked_sequence(config.cell(FLOP), corner, header, 5.0, "fall", 100.0)
     runner = flop_runner(flop, tmp_path)
     stop = plan.stimulus.last() + 100.0
-    trial = characterize.simulate(runner, "trial", plan, corner, header, LOAD, "QN", stop, 5.0,
-                                  settling_step=characterize.SETTLING_STEP)
+    trial = measure.simulate(runner, "trial", plan, corner, header, LOAD, "QN", stop, 5.0,
+                                  settling_step=measure.SETTLING_STEP)
 
-    low, high = characterize.threshold_values(corner, header, "fall")
+    low, high = measure.threshold_values(corner, header, "fall")
     values = {"trigger": "clk", "trigger_edge": "rise", "t_trigger": f"{(plan.start - 1) * PS:.6e}", "output": "qn",
               "output_edge": "fall", "slew_from": f"{low:.6g}", "slew_to": f"{high:.6g}", "t_stop": f"{(stop - 0.5) * PS:.6e}",
               "t_start": f"{(plan.start - 0.5) * PS:.6e}"}
-    whole = runner.point("whole", plan.stimulus.alters() + [f"alter cload_qn = {LOAD * characterize.FF:.6e}"],
-                         characterize.tran(stop, plan.stimulus.ramp(5.0) / 20, uic=True), values)
+    whole = runner.point("whole", plan.stimulus.alters() + [f"alter cload_qn = {LOAD * FF:.6e}"],
+                         measure.tran(stop, plan.stimulus.ramp(5.0) / 20, uic=True), values)
     for name in ("delay", "slew"):
         assert trial[name] == pytest.approx(whole[name], rel=5e-4), name
 
@@ -299,17 +300,17 @@ def test_delay_point_lead_lets_the_cell_settle(tmp_path):
     # already within the settled limit; the table's lead must give the value of a lead twice as long within 0.05 %
     name, slew, load = "DHLx1_ASAP7_75t_R", 20.0, 46.08
     corner, header, cell = config.corner("tt_0p70v_25c"), kit.read_header(), config.cell(name)
-    task = characterize.TableTask(name, corner, tuple(header.items()), "fall", (slew,), (load,))
+    task = measure.TableTask(name, corner, tuple(header.items()), "fall", (slew,), (load,))
     runner = spice.Runner(tmp_path / "run", tmp_path / "cache")
-    table = characterize.delay_table(runner, task)["delay"][0][0]
+    table = measure.delay_table(runner, task)["delay"][0][0]
 
     arc = cells.arcs(cell)[0]
-    build = lambda lead: characterize.SEQUENCES[arc.sequence](cell, corner, header, slew, "fall", lead, arc.variants[0])
+    build = lambda lead: SEQUENCES[arc.sequence](cell, corner, header, slew, "fall", lead, arc.variants[0])
     guess = 60.0 + 8.0 * load + 10.0
-    longer, _, _ = characterize.measure_edge(runner, "longer", build, corner, header, slew, load, arc.pin, guess,
-                                             characterize.SETTLING_STEP, lead=2 * characterize.LEAD_FACTOR * guess)
-    short, _, _ = characterize.measure_edge(runner, "short", build, corner, header, slew, load, arc.pin, guess,
-                                            characterize.SETTLING_STEP, lead=guess)
+    longer, _, _ = measure.measure_edge(runner, "longer", build, corner, header, slew, load, arc.pin, guess,
+                                             measure.SETTLING_STEP, lead=2 * measure.LEAD_FACTOR * guess)
+    short, _, _ = measure.measure_edge(runner, "short", build, corner, header, slew, load, arc.pin, guess,
+                                            measure.SETTLING_STEP, lead=guess)
     assert table == pytest.approx(longer, rel=5e-4)
     # the short lead is the fault this guards against
     assert short < longer * 0.99

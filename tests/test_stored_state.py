@@ -3,10 +3,12 @@ import math
 import numpy as np
 import pytest
 
-from jig_orbit import cells, characterize, config, decks, kit, spice
-from jig_orbit.characterize import (CUT, GLITCH, PS, PUSHOUT, SETTLE, TAIL, WINDOW_DOUBLINGS, CharacterizeError, ConstraintTask,
-                                    Race, Stimulus, decision_time)
-from jig_orbit.spice import Settling, SpiceError, StoredState
+from jig_orbit.engine import cells, config, decks, kit, spice
+from jig_orbit.tables import constraints, measure, stimulus
+from jig_orbit.tables.constraints import GLITCH, PUSHOUT, TAIL, ConstraintTask, Race, decision_time
+from jig_orbit.tables.measure import SETTLE, WINDOW_DOUBLINGS
+from jig_orbit.tables.stimulus import CUT, CharacterizeError, PS, SEQUENCES, Stimulus, clocked_race, gate_race, latch_race
+from jig_orbit.engine.spice import Settling, SpiceError, StoredState
 
 CORNER = "tt_0p70v_25c"
 
@@ -116,7 +118,7 @@ GAPS = (-40.0, -3.0, 0.0, 3.0, 40.0)
 
 def test_setup_trials_of_a_table_share_one_prefix(header):
     flop = cell("DFFHQNx2")
-    plans = race_plans(flop, characterize.clocked_race, "setup", "D", "rise", (), [(5.0, 5.0), (40.0, 320.0), (320.0, 5.0)], GAPS, header)
+    plans = race_plans(flop, clocked_race, "setup", "D", "rise", (), [(5.0, 5.0), (40.0, 320.0), (320.0, 5.0)], GAPS, header)
     assert shared(plans)
     for plan in plans:
         assert [edge.pin for edge in plan.stimulus.trial_edges()] in (["D", "CLK"], ["CLK", "D"])
@@ -125,17 +127,17 @@ def test_setup_trials_of_a_table_share_one_prefix(header):
 def test_hold_trials_of_a_point_share_one_prefix(header):
     flop = cell("DFFHQNx2")
     for slews in [(5.0, 5.0), (320.0, 40.0)]:
-        plans = race_plans(flop, characterize.clocked_race, "hold", "D", "fall", (), [slews], GAPS, header)
+        plans = race_plans(flop, clocked_race, "hold", "D", "fall", (), [slews], GAPS, header)
         assert shared(plans)
         for plan in plans:
             # the relaxing data edge is in the prefix, and only the clock and the late data edge are simulated
             assert sorted(edge.pin for edge in plan.stimulus.trial_edges()) == ["CLK", "D"]
-    assert not shared(race_plans(flop, characterize.clocked_race, "hold", "D", "fall", (), [(5.0, 5.0), (320.0, 40.0)], (0.0,), header))
+    assert not shared(race_plans(flop, clocked_race, "hold", "D", "fall", (), [(5.0, 5.0), (320.0, 40.0)], (0.0,), header))
 
 
 @pytest.mark.parametrize("gap, first", [(20.0, "D"), (-20.0, "CLK")])
 def test_setup_cut_follows_the_order_of_the_edges(header, gap, first):
-    (plan,) = race_plans(cell("DFFHQNx2"), characterize.clocked_race, "setup", "D", "rise", (), [(40.0, 40.0)], (gap,), header)
+    (plan,) = race_plans(cell("DFFHQNx2"), clocked_race, "setup", "D", "rise", (), [(40.0, 40.0)], (gap,), header)
     edges = plan.stimulus.trial_edges()
     earliest = min(edges, key=lambda edge: edge.begin)
     assert earliest.pin == first
@@ -144,7 +146,7 @@ def test_setup_cut_follows_the_order_of_the_edges(header, gap, first):
 
 @pytest.mark.parametrize("gap, first", [(20.0, "CLK"), (-20.0, "D")])
 def test_hold_cut_follows_the_order_of_the_edges(header, gap, first):
-    (plan,) = race_plans(cell("DFFHQNx2"), characterize.clocked_race, "hold", "D", "rise", (), [(5.0, 5.0)], (gap,), header)
+    (plan,) = race_plans(cell("DFFHQNx2"), clocked_race, "hold", "D", "rise", (), [(5.0, 5.0)], (gap,), header)
     earliest = min(plan.stimulus.trial_edges(), key=lambda edge: edge.begin)
     assert earliest.pin == first
     assert plan.stimulus.cut() == pytest.approx(earliest.begin - CUT)
@@ -153,9 +155,9 @@ def test_hold_cut_follows_the_order_of_the_edges(header, gap, first):
 def test_latch_and_gate_trials_of_a_table_share_one_prefix(header):
     slews = [(5.0, 5.0), (320.0, 40.0)]
     for kind in ("setup", "hold"):
-        assert shared(race_plans(cell("DHLx1"), characterize.latch_race, kind, "D", "rise", (), slews, GAPS, header))
-        check = characterize.task_check(cell("ICGx2"), ConstraintTask("ICGx2_ASAP7_75t_R", None, (), kind, "rise", (), (), 0.0, pin="ENA"))
-        assert shared(race_plans(cell("ICGx2"), characterize.gate_race, kind, "ENA", "rise", check.variants[0], slews, GAPS, header))
+        assert shared(race_plans(cell("DHLx1"), latch_race, kind, "D", "rise", (), slews, GAPS, header))
+        check = constraints.task_check(cell("ICGx2"), ConstraintTask("ICGx2_ASAP7_75t_R", None, (), kind, "rise", (), (), 0.0, pin="ENA"))
+        assert shared(race_plans(cell("ICGx2"), gate_race, kind, "ENA", "rise", check.variants[0], slews, GAPS, header))
 
 
 def test_every_sequence_has_a_prefix_before_its_measured_edge(header):
@@ -165,7 +167,7 @@ def test_every_sequence_has_a_prefix_before_its_measured_edge(header):
         for arc in cells.arcs(found):
             for variant in arc.variants:
                 for output_edge in ("rise", "fall"):
-                    plan = characterize.SEQUENCES[arc.sequence](found, corner, header, 40.0, output_edge, 150.0, variant)
+                    plan = SEQUENCES[arc.sequence](found, corner, header, 40.0, output_edge, 150.0, variant)
                     (edge,) = plan.stimulus.trial_edges()
                     assert edge.begin == plan.start and edge.pin == plan.trigger
                     assert plan.stimulus.prefix < plan.stimulus.cut() == plan.start - CUT
@@ -271,7 +273,7 @@ def test_race_settles_at_the_coarse_step(header):
     race.trial(20.0)
     # 5 ps slews give trial steps of 0.3125 ps, but the settling runs take the coarse step, and the reference and the
     # trial share the prefix of a setup race
-    assert [settling.step / PS for settling in runner.settlings] == pytest.approx([characterize.SETTLING_STEP] * 2)
+    assert [settling.step / PS for settling in runner.settlings] == pytest.approx([measure.SETTLING_STEP] * 2)
     assert len({settling.alters for settling in runner.settlings}) == 1
 
 
@@ -287,18 +289,18 @@ def test_setup_races_of_other_slews_share_one_settling_run(header):
 def test_delay_point_settles_at_the_coarsest_step(header):
     corner = config.corner(CORNER)
     runner = TrialRunner(corner.vdd, [])
-    task = characterize.TableTask("DFFHQNx2_ASAP7_75t_R", corner, tuple(header.items()), "rise", (5.0,), (0.72,))
-    characterize.delay_table(runner, task)
+    task = measure.TableTask("DFFHQNx2_ASAP7_75t_R", corner, tuple(header.items()), "rise", (5.0,), (0.72,))
+    measure.delay_table(runner, task)
     (settling,) = runner.settlings
-    assert settling.step / PS == pytest.approx(characterize.SETTLING_STEP)
+    assert settling.step / PS == pytest.approx(measure.SETTLING_STEP)
 
 
 @pytest.mark.parametrize("loads", [(0.72, 46.08), (46.08, 0.72)])
 def test_delay_points_of_a_load_column_share_one_settling_run(header, loads):
     corner = config.corner(CORNER)
     runner = TrialRunner(corner.vdd, [])
-    task = characterize.TableTask("DFFHQNx2_ASAP7_75t_R", corner, tuple(header.items()), "rise", (5.0, 80.0, 320.0), loads)
-    characterize.delay_table(runner, task)
+    task = measure.TableTask("DFFHQNx2_ASAP7_75t_R", corner, tuple(header.items()), "rise", (5.0, 80.0, 320.0), loads)
+    measure.delay_table(runner, task)
     columns = {}
     for settling in runner.settlings:
         columns.setdefault(settling.alters, []).append(settling)
@@ -339,8 +341,8 @@ def test_trial_that_never_comes_to_rest_fails(header, unsettled):
     race, runner = race_with([unsettled] * (WINDOW_DOUBLINGS + 1))
     plan, values = race.trial(20.0)
     assert values["unsettled"] and len(runner.calls) == 1 + WINDOW_DOUBLINGS + 1
-    assert not characterize.judge(values, race.reference, plan, race.task.corner.vdd)
-    assert characterize.margin(values, race.reference, plan, race.task.corner.vdd) == math.inf
+    assert not constraints.judge(values, race.reference, plan, race.task.corner.vdd)
+    assert constraints.margin(values, race.reference, plan, race.task.corner.vdd) == math.inf
 
 
 @pytest.mark.parametrize("unsettled", [(52.0, 0.05, 0.0, 0.05), (52.0, 0.0, 0.0, 0.0, 0.05)])
@@ -488,12 +490,12 @@ def test_unresolved_latch_is_not_passed_on_its_output_alone(tmp_path, monkeypatc
         runner.load(decks.render("edge", task.cell, corner, dict(task.header), cells.inputs(found), cells.outputs(found)), "latch")
         race = Race(runner, found, task, 5.0, 40.0, "GCLK", "latch")
         plan, values = race.trial(28.5)
-        return characterize.failed(values, race.reference, plan, corner.vdd), values, runner
+        return constraints.failed(values, race.reference, plan, corner.vdd), values, runner
 
     failed, values, runner = trial("product")
     assert failed and values["highest"] > GLITCH * corner.vdd
     assert runner.runs > 2
 
-    monkeypatch.setattr(characterize, "at_rest", lambda values, plan, vdd: characterize.settled(values, plan.level, vdd, "final"))
+    monkeypatch.setattr(constraints, "at_rest", lambda values, plan, vdd: measure.settled(values, plan.level, vdd, "final"))
     failed, values, runner = trial("output")
     assert not failed and values["highest"] < GLITCH * corner.vdd

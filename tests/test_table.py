@@ -1,6 +1,6 @@
 import pytest
 
-from jig_orbit.table import lookup
+from jig_orbit.tables.interpolate import lookup
 
 SLEWS = [5, 10, 20]
 LOADS = [1, 2, 4]

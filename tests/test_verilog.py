@@ -6,7 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from jig_orbit import kit, verilog, write
+from jig_orbit.engine import kit
+from jig_orbit.views import verilog, write
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -154,10 +155,10 @@ def test_behaviour(built, tmp_path, cell):
 def test_command_line(built, tmp_path):
     cell, library = "SDFHx1_ASAP7_75t_R", built / "cases.lib"
     out = tmp_path / "verilog" / f"{cell}.v"
-    done = run(sys.executable, "-m", "jig_orbit.verilog", "write", CASES / f"{cell}.json", out)
+    done = run(sys.executable, "-m", "jig_orbit.views.verilog", "write", CASES / f"{cell}.json", out)
     assert done.returncode == 0, done.stderr
-    done = run(sys.executable, "-m", "jig_orbit.verilog", "check", out, library, cell)
+    done = run(sys.executable, "-m", "jig_orbit.views.verilog", "check", out, library, cell)
     assert done.returncode == 0 and "agrees" in done.stdout, done.stdout + done.stderr
     out.write_text(out.read_text().replace("posedge SI", "negedge SI", 1))
-    done = run(sys.executable, "-m", "jig_orbit.verilog", "check", out, library, cell)
+    done = run(sys.executable, "-m", "jig_orbit.views.verilog", "check", out, library, cell)
     assert done.returncode == 1 and "$setuphold(posedge CLK, posedge SI) is missing" in done.stdout, done.stdout

@@ -7,7 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from jig_orbit import kit, wire
+from jig_orbit.engine import kit
+from jig_orbit.wires import wire
 
 ROOT = Path(__file__).resolve().parent.parent
 TEST_LEF = "tests/cases/wire_tech.lef"
@@ -15,7 +16,7 @@ KEYWORDS = ("RESISTANCE RPERSQ", "CAPACITANCE CPERSQDIST", "EDGECAPACITANCE")
 
 
 def run(*words):
-    return subprocess.run([sys.executable, "-m", "jig_orbit.wire", *map(str, words)], cwd=ROOT,
+    return subprocess.run([sys.executable, "-m", "jig_orbit.wires.wire", *map(str, words)], cwd=ROOT,
                           env=os.environ | {"PYTHONPATH": str(ROOT)}, capture_output=True, text=True, timeout=300)
 
 
@@ -46,7 +47,7 @@ def test_kit_lef_stops_with_one_line_and_writes_nothing(tmp_path):
     lines = result.stderr.strip().splitlines()
     assert len(lines) == 1
     line = lines[0]
-    assert line.startswith(f"jig_orbit.wire: {lef}: ")
+    assert line.startswith(f"jig_orbit.wires.wire: {lef}: ")
     assert "M2" in line and line.index("M2") < line.index("M3")
     for keyword in KEYWORDS:
         assert keyword in line.split("M3")[0]
@@ -74,7 +75,7 @@ def test_a_missing_keyword_stops_the_entry_point_with_one_line(tmp_path):
     out = tmp_path / "params.json"
     result = run("params", path, out)
     assert result.returncode != 0
-    assert result.stderr.strip().splitlines() == [f"jig_orbit.wire: {path}: the wire values are missing (M2 has no EDGECAPACITANCE)"]
+    assert result.stderr.strip().splitlines() == [f"jig_orbit.wires.wire: {path}: the wire values are missing (M2 has no EDGECAPACITANCE)"]
     assert not out.exists() and not out.with_name(out.name + ".tmp").exists()
 
 
@@ -283,7 +284,7 @@ def test_converge_entry_point_refuses_an_unknown_layer(tmp_path):
     out = tmp_path / "converge.json"
     result = run("converge", params, "--layer", "M7", "--length", 200, "--driver-kohm", 3.0, "--load-ff", 0.6, out)
     assert result.returncode != 0
-    assert result.stderr.strip().splitlines() == [f"jig_orbit.wire: {params}: has no layer M7"]
+    assert result.stderr.strip().splitlines() == [f"jig_orbit.wires.wire: {params}: has no layer M7"]
     assert not out.exists()
 
 

@@ -7,7 +7,8 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from jig_orbit import kit, write
+from jig_orbit.engine import kit
+from jig_orbit.views import write
 
 ROOT = Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "cases" / "DFFHQNx2_ASAP7_75t_R.json"
@@ -37,7 +38,7 @@ def library(tmp_path_factory):
     folder = tmp_path_factory.mktemp("lib")
     fragment, merged = folder / "DFFHQNx2_ASAP7_75t_R.frag", folder / f"{CORNER}.lib"
     for arguments in (["fragment", str(CASE), str(fragment)], ["merge", CORNER, str(merged), str(fragment)]):
-        done = subprocess.run([sys.executable, "-m", "jig_orbit.write", *arguments], cwd=ROOT, capture_output=True, text=True)
+        done = subprocess.run([sys.executable, "-m", "jig_orbit.views.write", *arguments], cwd=ROOT, capture_output=True, text=True)
         assert done.returncode == 0, done.stderr
     return merged
 

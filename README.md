@@ -26,13 +26,13 @@ Two commands do all the set-up. Each installs the Python packages that it needs 
 | `make lib` | characterises the seven cells at the default corner (tt_0p70v_25c), writes `build/lib/jig_orbit_tt_0p70v_25c.lib` and the Verilog views `build/verilog/<cell>.v`, and checks every view against the library |
 | `make check` | runs the test suite |
 
-`make release` builds every cell at the nine direct corners (one `jig_orbit.corners` run per cell on indices shared by the corners), predicts the seven other corners by the scaling model, checks each predicted cell by direct runs at a fixed sample of grid points, writes `build/release/lib/jig_orbit_<corner>.lib` of the cells that pass with a summary of those left out, and runs `signoff run signoff/jig-orbit.toml`. `RELEASE_CELLS` narrows the cells. `make design` maps `design/flop_wire.v` onto the library of `make lib`, writes its SPEF and SDF under `build/design/<corner>/`, checks the SDF against OpenSTA and runs its timed paths in ngspice. `make datasheet` fits Rs on the library of `make lib`, runs its checks and the inversion search of every output arc, computes the wire figures of the reduced model with their direct coupled runs, and writes `build/datasheet/<cell>.md` with its plots. The maximum usable length is for the clock period `PERIOD` in ps (`make datasheet PERIOD=800`), 1000 ps by default. `make sample` builds the CI sample into `build/sample/`: DFFHQNx2 and INVx1 on a short constraint index, simulated at six corners, the scaling model fitted on them, tt_0p63v_125c predicted and checked by direct runs at sample points, the libraries of tt_0p70v_25c and tt_0p63v_125c with their Verilog views, Rs at both library corners with its checks, the inversion supply of DFFHQNx2 CLK to QN, the sample's datasheet pages, the reduced and direct wire figures of DFFHQNx2 CLK to QN on M2 at 10 and 500 um, and the CI design `design/flop_wire_sample.v` with its SPEF, SDF and timed paths. `-j` is taken from `JOBS` (default: the number of cores), and each worker holds one libngspice instance. `.ci/run` runs the tests, builds the sample afresh and signs it off.
+`make release` builds every cell at the nine direct corners (one `jig_orbit.tables.corners` run per cell on indices shared by the corners), predicts the seven other corners by the scaling model, checks each predicted cell by direct runs at a fixed sample of grid points, writes `build/release/lib/jig_orbit_<corner>.lib` of the cells that pass with a summary of those left out, and runs `signoff run signoff/jig-orbit.toml`. `RELEASE_CELLS` narrows the cells. `make design` maps `design/flop_wire.v` onto the library of `make lib`, writes its SPEF and SDF under `build/design/<corner>/`, checks the SDF against OpenSTA and runs its timed paths in ngspice. `make datasheet` fits Rs on the library of `make lib`, runs its checks and the inversion search of every output arc, computes the wire figures of the reduced model with their direct coupled runs, and writes `build/datasheet/<cell>.md` with its plots. The maximum usable length is for the clock period `PERIOD` in ps (`make datasheet PERIOD=800`), 1000 ps by default. `make sample` builds the CI sample into `build/sample/`: DFFHQNx2 and INVx1 on a short constraint index, simulated at six corners, the scaling model fitted on them, tt_0p63v_125c predicted and checked by direct runs at sample points, the libraries of tt_0p70v_25c and tt_0p63v_125c with their Verilog views, Rs at both library corners with its checks, the inversion supply of DFFHQNx2 CLK to QN, the sample's datasheet pages, the reduced and direct wire figures of DFFHQNx2 CLK to QN on M2 at 10 and 500 um, and the CI design `design/flop_wire_sample.v` with its SPEF, SDF and timed paths. `-j` is taken from `JOBS` (default: the number of cores), and each worker holds one libngspice instance. `.ci/run` runs the tests, builds the sample afresh and signs it off.
 
 The run times below come from `reports/budget.md`, which names each run.
 
 | command | time |
 |---|---|
-| `make lib` | about 3.0 core-hours: 94.5 min on two cores of a busy machine for the seven cells (`python3 -m jig_orbit.budget corner`, before the four-times delay lead, which lengthens only the settling runs of delay columns) |
+| `make lib` | about 3.0 core-hours: 94.5 min on two cores of a busy machine for the seven cells (`python3 -m jig_orbit.tables.budget corner`, before the four-times delay lead, which lengthens only the settling runs of delay columns) |
 | `make datasheet` | Rs and inversion: 5 min 34 s on two cores from an empty cache, 0.173 core-hours, after `make lib`; wire figures of all seven cells: 513 s on four cores, about 0.5 core-hours, and the direct coupled sample 3 min 13 s on six cores, about 0.25 core-hours (`reports/budget.md`) |
 | `make sample` | 23 min 53 s on two cores, inside `.ci/run`, while the other six cores were busy |
 | `.ci/run` | 31 min 41 s on two cores, while the other six cores were busy |

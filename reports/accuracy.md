@@ -1,10 +1,10 @@
 # Accuracy of the release libraries
 
-The release run named "make release" wrote libraries of INVx1, DHLx1, DFFHQNx2, DFFLQx4, ICGx2 and DLLx3 at fifteen of the sixteen corners (`reports/scaling.md` names the cells left out at predicted corners; SDFHx1 was not built). `taskset -c 0-3 signoff run signoff/jig-orbit.toml` (signoff 1.6c) on those libraries, on the working tree of the commit that adds this report, ended SIGNOFF OPEN in 8 min 7 s: lock, rebuilt (the committed `lib/jig_orbit_tt_0p63v_25c.lib`) and reference passed, and liberty, logic and arcs failed only on rows of `signoff/pending`. Those rows are the cells not written at a corner and, at every -40 and -55 C corner, the flip-flops, latches and the clock gate, whose runs signoff could not make because its decks find no operating point there. The tables below were printed by `python3 -m jig_orbit.accuracy` and `python3 -m jig_orbit.report` from that run and from the release tables.
+The release run named "make release" wrote libraries of INVx1, DHLx1, DFFHQNx2, DFFLQx4, ICGx2 and DLLx3 at fifteen of the sixteen corners (`reports/scaling.md` names the cells left out at predicted corners; SDFHx1 was not built). `taskset -c 0-3 signoff run signoff/jig-orbit.toml` (signoff 1.6c) on those libraries, on the working tree of the commit that adds this report, ended SIGNOFF OPEN in 8 min 7 s: lock, rebuilt (the committed `lib/jig_orbit_tt_0p63v_25c.lib`) and reference passed, and liberty, logic and arcs failed only on rows of `signoff/pending`. Those rows are the cells not written at a corner and, at every -40 and -55 C corner, the flip-flops, latches and the clock gate, whose runs signoff could not make because its decks find no operating point there. The tables below were printed by `python3 -m jig_orbit.figures.accuracy` and `python3 -m jig_orbit.figures.report` from that run and from the release tables.
 
 ## Against signoff's ngspice, per corner
 
-`python3 -m jig_orbit.accuracy build/signoff/jig-orbit/report.json --corners <the fifteen corners>`. Each figure is the worst error of a delay or slew table at signoff's grid point, its point between grid points and any sharp bend, against the farther of signoff's runs. signoff's bound is 5 % or 2 ps, so a figure above 5 % lies on a delay under 40 ps and within 2 ps, and every such item passed. Setup and hold are judged by whether the cell stores at the table value plus 2 ps and is disturbed 30 % short of it. A row "not simulated" names the cells that signoff could not run at that corner.
+`python3 -m jig_orbit.figures.accuracy build/signoff/jig-orbit/report.json --corners <the fifteen corners>`. Each figure is the worst error of a delay or slew table at signoff's grid point, its point between grid points and any sharp bend, against the farther of signoff's runs. signoff's bound is 5 % or 2 ps, so a figure above 5 % lies on a delay under 40 ps and within 2 ps, and every such item passed. Setup and hold are judged by whether the cell stores at the table value plus 2 ps and is disturbed 30 % short of it. A row "not simulated" names the cells that signoff could not run at that corner.
 
 | corner | arc class | worst against signoff's ngspice | signoff items |
 |---|---|---|---|
@@ -77,7 +77,7 @@ The release run named "make release" wrote libraries of INVx1, DHLx1, DFFHQNx2, 
 
 ## The typical corner against the kit
 
-`python3 -m jig_orbit.accuracy build/signoff/jig-orbit/report.json build/signoff/jig-orbit/models/reference.tt_0p70v_25c.csv tt_0p70v_25c`. Errors against the kit are those of every table entry that the kit also has (delays and slews in %, setup and hold in ps, own value less the kit's). signoff's median against the kit was 3.41 % for delays and slews (limit 25 %, over 1,984 entries, DFFHQNx2 furthest at 3.99 %) and 11.7 % for setup and hold, which it reports without a limit.
+`python3 -m jig_orbit.figures.accuracy build/signoff/jig-orbit/report.json build/signoff/jig-orbit/models/reference.tt_0p70v_25c.csv tt_0p70v_25c`. Errors against the kit are those of every table entry that the kit also has (delays and slews in %, setup and hold in ps, own value less the kit's). signoff's median against the kit was 3.41 % for delays and slews (limit 25 %, over 1,984 entries, DFFHQNx2 furthest at 3.99 %) and 11.7 % for setup and hold, which it reports without a limit.
 
 | arc class | kit median | kit worst | worst against signoff's ngspice | signoff items |
 |---|---|---|---|---|
@@ -90,7 +90,7 @@ The release run named "make release" wrote libraries of INVx1, DHLx1, DFFHQNx2, 
 
 ## Grid check at the direct corners
 
-Where signoff's runs fail, the project's own checks stand in. Every table point of a direct corner is a direct run, and the grid check runs every table cell centre and every midpoint of a setup and hold table, growing the index until linear interpolation holds within 2 % (delays and slews) or 2 ps (setup and hold). `python3 -m jig_orbit.report --grid build/release/tables/<direct corner>/<cell>.json ...` gives the last check of each table. A table extended afterwards by rows that another corner needed keeps those rows unchecked at that corner.
+Where signoff's runs fail, the project's own checks stand in. Every table point of a direct corner is a direct run, and the grid check runs every table cell centre and every midpoint of a setup and hold table, growing the index until linear interpolation holds within 2 % (delays and slews) or 2 ps (setup and hold). `python3 -m jig_orbit.figures.report --grid build/release/tables/<direct corner>/<cell>.json ...` gives the last check of each table. A table extended afterwards by rows that another corner needed keeps those rows unchecked at that corner.
 
 | corner | cell | delay tables: worst centre miss of the last check | setup and hold: points of the last check, missed |
 |---|---|---|---|
@@ -151,7 +151,7 @@ Where signoff's runs fail, the project's own checks stand in. Every table point 
 
 ## The typical corner of `make lib`
 
-The release library of all seven cells at tt_0p70v_25c (`make lib`, release index, run named "make lib, all cells at tt_0p70v_25c", on the commit "Delay lead four times the window guess, by load alone") was judged by `signoff run signoff/jig-orbit.toml` (signoff 1.6c), which passed the liberty, logic, arcs, reference and rebuilt checks at this corner. The table below was printed by `python3 -m jig_orbit.accuracy build/signoff/jig-orbit/report.json build/signoff/jig-orbit/models/reference.tt_0p70v_25c.csv tt_0p70v_25c` from that run.
+The release library of all seven cells at tt_0p70v_25c (`make lib`, release index, run named "make lib, all cells at tt_0p70v_25c", on the commit "Delay lead four times the window guess, by load alone") was judged by `signoff run signoff/jig-orbit.toml` (signoff 1.6c), which passed the liberty, logic, arcs, reference and rebuilt checks at this corner. The table below was printed by `python3 -m jig_orbit.figures.accuracy build/signoff/jig-orbit/report.json build/signoff/jig-orbit/models/reference.tt_0p70v_25c.csv tt_0p70v_25c` from that run.
 
 Errors against the kit are those of every table entry that the kit also has (delays and slews in %, setup and hold in ps, own value less the kit's). Errors against ngspice are those of signoff's own runs at one grid point, one point between grid points and any sharp bend of each table, taking the farther of signoff's runs. Setup and hold are not a number in signoff's report: at one point of each table the cell must store at the limit plus 2 ps and be disturbed 30 % short of it.
 

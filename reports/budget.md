@@ -8,7 +8,7 @@ These figures are of the method before issue 9: every trial ran from the supply 
 
 | figure | value | run |
 |---|---|---|
-| one transient at the slowest point (DFFHQNx2 CLK to QN, 320 ps, 46.08 fF, tt_0p56v_m40c), output rise | 0.94 s, window 1.9 ns | `taskset -c 0 python3 -m jig_orbit.budget`, empty cache, engine started before timing |
+| one transient at the slowest point (DFFHQNx2 CLK to QN, 320 ps, 46.08 fF, tt_0p56v_m40c), output rise | 0.94 s, window 1.9 ns | `taskset -c 0 python3 -m jig_orbit.tables.budget`, empty cache, engine started before timing |
 | the same, output fall | 0.92 s | the same run |
 | mean transients per bisected constraint point | 9.7 (620 transients over 64 points, each with its reference run) | DLLx3 at tt_0p70v_25c, release index, in `make lib` ("make lib, all cells at tt_0p70v_25c") |
 | typical-corner build of DFFHQNx2, DFFLQx4 and INVx1 | 36 min 29 s wall, 130 MB peak resident memory | GNU `time -v taskset -c 0,1 make lib JOBS=2 CELLS="DFFHQNx2_ASAP7_75t_R DFFLQx4_ASAP7_75t_R INVx1_ASAP7_75t_R"` in a clean clone with an empty cache |
@@ -20,7 +20,7 @@ These figures are of the method before issue 9: every trial ran from the supply 
 
 ## One direct corner with the faster method
 
-`python3 -m jig_orbit.budget corner -j 2 --keep FOLDER` builds tt_0p70v_25c of all seven cells with an empty cache in a folder of its own and prints the figures below from the run log of each worker. Both runs were made under GNU `time -v` and `taskset` on two cores each, side by side with other runs on the remaining six cores of the machine (sample builds, comparisons and CI), so the machine was busy throughout. Transient counts do not depend on the load of the machine; seconds do: the same 98 DFFHQNx2 delay trials took 0.659 s each in the first run and 0.396 s in the second.
+`python3 -m jig_orbit.tables.budget corner -j 2 --keep FOLDER` builds tt_0p70v_25c of all seven cells with an empty cache in a folder of its own and prints the figures below from the run log of each worker. Both runs were made under GNU `time -v` and `taskset` on two cores each, side by side with other runs on the remaining six cores of the machine (sample builds, comparisons and CI), so the machine was busy throughout. Transient counts do not depend on the load of the machine; seconds do: the same 98 DFFHQNx2 delay trials took 0.659 s each in the first run and 0.396 s in the second.
 
 | figure | commit "Report: the constraint search against a 0.02 ps bisection at 240 points" (stored state, windows ended once decided, Illinois search, one reference per slew, refinement once) | commit "Settling runs shared wider" (also settling runs shared by delay columns and at the coarse step) |
 |---|---|---|
@@ -64,7 +64,7 @@ The committed typical-corner library was rebuilt on the commit "Delay lead four 
 | `.ci/run` whole, before the four-times delay lead | 26 min 19 s wall, 2,632 CPU seconds, 243 MB peak resident memory; tests 215 s, sample build 1,312 s, signoff of the sample SIGNOFF PASS | `env -i PATH=... HOME=<empty folder> taskset -c 2,3 time -v bash .ci/run` in a clean clone of the commit "Committed sample library and scaling report from the sample build of the commit 'Settling runs shared wider'", while the other six cores ran a benchmark and a library build |
 | `make sample` alone | 25 min 37 s wall, 44.6 CPU minutes, 121 MB peak resident memory | `taskset -c 2,3 time -v make sample JOBS=2` in a clean clone of the same commit with an empty cache, while the other six cores were busy |
 | signoff's own share on one corner | 1 min 20 s wall, 144 CPU seconds (0.04 core-hours, about 1.3 % of the 3.02 core-hours of the characterisation), 239 MB peak resident memory | `taskset -c 0,1 time -v signoff run signoff/jig-orbit.toml` on the rebuilt typical-corner library |
-| typical-corner library of all seven cells | 36 min 30 s wall on six cores, later eight, shared with other runs: SDFHx1 1,859 s with six workers; DHLx1 469 s, DLLx3 643 s, INVx1 44 s, DFFHQNx2 1,026 s, ICGx2 1,056 s, DFFLQx4 1,340 s three at a time with two workers each | `python3 -m jig_orbit.run --profile release --corner tt_0p70v_25c --cell SDFHx1_ASAP7_75t_R -j 6` beside `make -j 3 JOBS=2` of the other six tables, then `make lib`, run named "make lib, all cells at tt_0p70v_25c", commit "Delay lead four times the window guess, by load alone" |
+| typical-corner library of all seven cells | 36 min 30 s wall on six cores, later eight, shared with other runs: SDFHx1 1,859 s with six workers; DHLx1 469 s, DLLx3 643 s, INVx1 44 s, DFFHQNx2 1,026 s, ICGx2 1,056 s, DFFLQx4 1,340 s three at a time with two workers each | `python3 -m jig_orbit.tables.run --profile release --corner tt_0p70v_25c --cell SDFHx1_ASAP7_75t_R -j 6` beside `make -j 3 JOBS=2` of the other six tables, then `make lib`, run named "make lib, all cells at tt_0p70v_25c", commit "Delay lead four times the window guess, by load alone" |
 
 The CI sample target of issue 9, 15 minutes on two idle cores, is not met: on two cores with the other six idle, two CI runs of the same method built the sample in 1,444 s and 1,220 s (the first row of the table and the run on the commit "Budget and README: CI on two otherwise idle cores with the four-times delay lead", 25 min 55 s whole, tests 285 s), against 900 s. The two runs differ by 15 % with nothing else running, so a single figure here carries that spread.
 
@@ -82,19 +82,19 @@ The release budget gives 0.2 core-hours to the inversion search and 0.35 to the 
 
 | figure | value | run |
 |---|---|---|
-| reduced model of all seven cells: 877 points (121 added by the length check) and 36 length searches | 513 s wall, about 31 core-minutes; by stage, sections 27 s, points 118 s, added points 174 s, length searches 191 s | `taskset -c 4-7 python3 -m jig_orbit.coupled figures lib/jig_orbit_tt_0p70v_25c.lib build/sample/wire/test_lef.json OUT -j 4` from an empty cache (`JIG_BUILD` set to an empty folder), working tree of the commit "Wire figures: reduced coupled-line model, direct coupled runs and the Miller fault" before it was committed, while other runs shared the machine |
-| direct coupled runs of the fixed sample, 252 points | 3 min 13 s wall on six cores, about 0.25 core-hours | `python3 -m jig_orbit.crosstalk sample lib/jig_orbit_tt_0p70v_25c.lib build/sample/wire/test_lef.json OUT -j 6` from an empty cache, the same working tree |
-| the CI sample's wire points: DFFHQNx2 CLK to QN on M2 at 10 and 500 um, three patterns, reduced and direct | 30.7 s wall | `taskset -c 4,5 python3 -m jig_orbit.crosstalk sample build/sample/lib/jig_orbit_tt_0p70v_25c.lib build/sample/wire/test_lef.json OUT --cell DFFHQNx2_ASAP7_75t_R --arc CLK:QN --layer M2 --length 10 --length 500 -j 2` from an empty cache, the same working tree |
+| reduced model of all seven cells: 877 points (121 added by the length check) and 36 length searches | 513 s wall, about 31 core-minutes; by stage, sections 27 s, points 118 s, added points 174 s, length searches 191 s | `taskset -c 4-7 python3 -m jig_orbit.wires.coupled figures lib/jig_orbit_tt_0p70v_25c.lib build/sample/wire/test_lef.json OUT -j 4` from an empty cache (`JIG_BUILD` set to an empty folder), working tree of the commit "Wire figures: reduced coupled-line model, direct coupled runs and the Miller fault" before it was committed, while other runs shared the machine |
+| direct coupled runs of the fixed sample, 252 points | 3 min 13 s wall on six cores, about 0.25 core-hours | `python3 -m jig_orbit.wires.crosstalk sample lib/jig_orbit_tt_0p70v_25c.lib build/sample/wire/test_lef.json OUT -j 6` from an empty cache, the same working tree |
+| the CI sample's wire points: DFFHQNx2 CLK to QN on M2 at 10 and 500 um, three patterns, reduced and direct | 30.7 s wall | `taskset -c 4,5 python3 -m jig_orbit.wires.crosstalk sample build/sample/lib/jig_orbit_tt_0p70v_25c.lib build/sample/wire/test_lef.json OUT --cell DFFHQNx2_ASAP7_75t_R --arc CLK:QN --layer M2 --length 10 --length 500 -j 2` from an empty cache, the same working tree |
 
 The release budget gives 0.35 core-hours to the Rs checks, the wire direct runs and the timed paths together. The direct coupled sample alone takes about 0.25 core-hours a corner, and the architecture runs it at three corners, about 0.75 core-hours, so the line is not met.
 
 ## The release
 
-The release was built in pieces over two working sessions on the eight-core machine, each cell's nine direct corners in one `python3 -m jig_orbit.corners --profile release --cell CELL --out build/release/tables` run on two or more cores, beside other runs. Runs that were stopped were started again and resumed from the cache, so no wall time of a whole `make release` from an empty cache was measured, and the sums below are the seconds that each run spent on each corner, cache hits included.
+The release was built in pieces over two working sessions on the eight-core machine, each cell's nine direct corners in one `python3 -m jig_orbit.tables.corners --profile release --cell CELL --out build/release/tables` run on two or more cores, beside other runs. Runs that were stopped were started again and resumed from the cache, so no wall time of a whole `make release` from an empty cache was measured, and the sums below are the seconds that each run spent on each corner, cache hits included.
 
 | figure | value | run |
 |---|---|---|
-| INVx1, nine direct corners | 100 s | one `jig_orbit.corners` run, `-j 2`, run named "release corners, INVx1" |
+| INVx1, nine direct corners | 100 s | one `jig_orbit.tables.corners` run, `-j 2`, run named "release corners, INVx1" |
 | DHLx1, nine direct corners | 2,757 s | the same, "release corners, DHLx1", with the cache of the typical-corner build |
 | DFFHQNx2, nine direct corners | 4,742 s | the same, "release corners, DFFHQNx2" |
 | DLLx3, nine direct corners | 4,911 s, with tt_0p56v_m40c from the cache of a first run that stopped there after three rounds of the constraint grid check | the same, "release corners, DLLx3", with five rounds |

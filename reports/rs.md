@@ -34,7 +34,7 @@ The planted fault `tests/faults/rs_edge.patch` fits each edge from the other edg
 
 ## The fitter on an ideal resistor
 
-An ideal 40 ps ramp through 3 kohm into 11.52, 23.04 and 46.08 fF gives 2.913 kohm, -2.89 % against the 5 % bound (`jig_orbit.rs ideal`). The closed form of a ramp into one RC pole gives -2.86 %. A slope read without ln 2 would be 44 % high.
+An ideal 40 ps ramp through 3 kohm into 11.52, 23.04 and 46.08 fF gives 2.913 kohm, -2.89 % against the 5 % bound (`jig_orbit.figures.rs ideal`). The closed form of a ramp into one RC pole gives -2.86 %. A slope read without ln 2 would be 44 % high.
 
 Behind a ramp the slope over ln 2 reads low, because a ramp is not a step. The same fit over the same loads, by ngspice with the closed form agreeing within 0.03 percentage points (a one-off sweep of `rs.ideal_check`, not kept), reads:
 

@@ -1,8 +1,8 @@
 # Voltage-temperature scaling on the CI sample
 
-The CI sample (DFFHQNx2 and INVx1, delay index of the release, constraint index 5 and 80 ps before refinement) was characterised directly at six corners (0.56, 0.70 and 0.77 V at 25 and 125 C) by one `python3 -m jig_orbit.corners` command per cell. The indices were refined at the two extreme fit corners (tt_0p56v_25c and tt_0p77v_125c), joined, and every other fit corner was built once on the joined indices with its own grid checks; a check that missed there would have grown the joined index and extended the corners already built by the new rows and columns only. The scaling model was fitted per table entry on those six corners and wrote tt_0p63v_125c (`jig_orbit.predict`). Direct runs at a fixed sample of grid points of tt_0p63v_125c (first, middle and last index points, and for setup and hold the first and last; the middle point of setup and hold was added with the release) were compared with the predicted tables (`jig_orbit.heldout`). The bounds are 3 % or 2 ps for delays and slews, 2 ps for setup and hold and 3 % for pin capacitance, at the sample points and at every fit corner.
+The CI sample (DFFHQNx2 and INVx1, delay index of the release, constraint index 5 and 80 ps before refinement) was characterised directly at six corners (0.56, 0.70 and 0.77 V at 25 and 125 C) by one `python3 -m jig_orbit.tables.corners` command per cell. The indices were refined at the two extreme fit corners (tt_0p56v_25c and tt_0p77v_125c), joined, and every other fit corner was built once on the joined indices with its own grid checks; a check that missed there would have grown the joined index and extended the corners already built by the new rows and columns only. The scaling model was fitted per table entry on those six corners and wrote tt_0p63v_125c (`jig_orbit.model.predict`). Direct runs at a fixed sample of grid points of tt_0p63v_125c (first, middle and last index points, and for setup and hold the first and last; the middle point of setup and hold was added with the release) were compared with the predicted tables (`jig_orbit.model.heldout`). The bounds are 3 % or 2 ps for delays and slews, 2 ps for setup and hold and 3 % for pin capacitance, at the sample points and at every fit corner.
 
-The tables below were printed by `python3 -m jig_orbit.report --predicted build/sample/tables/tt_0p63v_125c/*.json --heldout build/sample/heldout/tt_0p63v_125c/*.json` after `taskset -c 0-7 make sample JOBS=8 RUN="make sample"` (run named "make sample", with the cache of earlier builds, whose entries are keyed on every input of a run) on the commit "Manual: the short-lead error is 2.1 %", whose method is that of "Delay lead four times the window guess, by load alone". With six corners and five coefficients each entry has one degree of freedom left, so the residuals at the fit corners are small by construction and the held-out runs carry the weight.
+The tables below were printed by `python3 -m jig_orbit.figures.report --predicted build/sample/tables/tt_0p63v_125c/*.json --heldout build/sample/heldout/tt_0p63v_125c/*.json` after `taskset -c 0-7 make sample JOBS=8 RUN="make sample"` (run named "make sample", with the cache of earlier builds, whose entries are keyed on every input of a run) on the commit "Manual: the short-lead error is 2.1 %", whose method is that of "Delay lead four times the window guess, by load alone". With six corners and five coefficients each entry has one degree of freedom left, so the residuals at the fit corners are small by construction and the held-out runs carry the weight.
 
 | cell | predicted corner | fit corner | worst delay or slew residual, relative (absolute) | worst constraint residual | worst capacitance residual |
 |---|---|---|---|---|---|
@@ -28,9 +28,9 @@ The tables below were printed by `python3 -m jig_orbit.report --predicted build/
 
 # Voltage-temperature scaling at the release
 
-The release run named "make release" built INVx1, DHLx1, DFFHQNx2, DFFLQx4, ICGx2 and DLLx3 at the nine direct corners (one `python3 -m jig_orbit.corners --profile release` command per cell, resumed from the cache where a run had been stopped) and judged each cell at the seven predicted corners with `python3 -m jig_orbit.release judge` (`make release-libs RELEASE_CELLS="..." RUN="make release"`, on the working tree of the commit that adds this section). SDFHx1 was left out: its direct corners were still running when the release was assembled, and its run later stopped at tt_0p70v_m40c, where ngspice aborted the settling run of an SE hold trial with a time step too small (`own:model:sdfhx1_release`). The model is the five-term model of every entry, with the curvature terms dT^2, u^2 dT and u dT^2 added only at an entry that the five terms miss at a fit corner (jig-orbit reference manual, Corners and the scaling model). Such entries were 5 of 528 in INVx1, 9 of 514 in DHLx1, 2 of 296 in DFFHQNx2, 7 of 346 in DFFLQx4, 53 of 880 in ICGx2 (counted per side state) and 13 of 660 in DLLx3. The model form was chosen in a study on INVx1, DHLx1 and DFFHQNx2 that used the direct runs at the held-out points of those three cells, so for them those points are not unseen. DFFLQx4, ICGx2 and DLLx3 played no part in it.
+The release run named "make release" built INVx1, DHLx1, DFFHQNx2, DFFLQx4, ICGx2 and DLLx3 at the nine direct corners (one `python3 -m jig_orbit.tables.corners --profile release` command per cell, resumed from the cache where a run had been stopped) and judged each cell at the seven predicted corners with `python3 -m jig_orbit.model.judge` (`make release-libs RELEASE_CELLS="..." RUN="make release"`, on the working tree of the commit that adds this section). SDFHx1 was left out: its direct corners were still running when the release was assembled, and its run later stopped at tt_0p70v_m40c, where ngspice aborted the settling run of an SE hold trial with a time step too small (`own:model:sdfhx1_release`). The model is the five-term model of every entry, with the curvature terms dT^2, u^2 dT and u dT^2 added only at an entry that the five terms miss at a fit corner (jig-orbit reference manual, Corners and the scaling model). Such entries were 5 of 528 in INVx1, 9 of 514 in DHLx1, 2 of 296 in DFFHQNx2, 7 of 346 in DFFLQx4, 53 of 880 in ICGx2 (counted per side state) and 13 of 660 in DLLx3. The model form was chosen in a study on INVx1, DHLx1 and DFFHQNx2 that used the direct runs at the held-out points of those three cells, so for them those points are not unseen. DFFLQx4, ICGx2 and DLLx3 played no part in it.
 
-The tables below were printed by `python3 -m jig_orbit.report --verdicts build/release/verdict/*/*.json`. The first gives the worst residual of each kind at every fit corner, which every predicted corner of a cell shares. The second gives each cell at each predicted corner, written into that corner's library or left out, with the stage that decided it and its worst errors at the held-out sample (for INVx1, DHLx1 and DFFHQNx2 these points informed the choice of model form, as said above). The held-out sample is the first, middle and last point of every table, and in each table with a wider fit the entry where the two models differ most.
+The tables below were printed by `python3 -m jig_orbit.figures.report --verdicts build/release/verdict/*/*.json`. The first gives the worst residual of each kind at every fit corner, which every predicted corner of a cell shares. The second gives each cell at each predicted corner, written into that corner's library or left out, with the stage that decided it and its worst errors at the held-out sample (for INVx1, DHLx1 and DFFHQNx2 these points informed the choice of model form, as said above). The held-out sample is the first, middle and last point of every table, and in each table with a wider fit the entry where the two models differ most.
 
 | cell | fit corner | worst delay or slew residual, relative (absolute) | worst constraint residual | worst capacitance residual |
 |---|---|---|---|---|

@@ -5,7 +5,7 @@ The setup and hold search (regula falsi on the normalised margin, from predicted
 The figures were printed by
 
 ```
-python3 -m jig_orbit.searchcheck --corner CORNER --cell DFFHQNx2_ASAP7_75t_R --cell DFFLQx4_ASAP7_75t_R --cell DHLx1_ASAP7_75t_R \
+python3 -m jig_orbit.tables.searchcheck --corner CORNER --cell DFFHQNx2_ASAP7_75t_R --cell DFFLQx4_ASAP7_75t_R --cell DHLx1_ASAP7_75t_R \
     --cell DLLx3_ASAP7_75t_R --cell ICGx2_ASAP7_75t_R --cell SDFHx1_ASAP7_75t_R -j 3
 ```
 

@@ -11,7 +11,7 @@ The reduced model drives the victim of three coupled lines with a Thevenin model
 
 ## Fixed sample at tt_0p70v_25c
 
-Run "make datasheet, direct coupled runs at tt_0p70v_25c" (`jig_orbit.crosstalk sample` on the typical-corner library): every output arc and edge of DFFHQNx2 and INVx1, and CLK to Q or QN of DFFLQx4, DHLx1, DLLx3, SDFHx1 and CLK to GCLK of ICGx2, at 10, 100 and 500 um, on M2 and M3, in all three patterns, 252 points.
+Run "make datasheet, direct coupled runs at tt_0p70v_25c" (`jig_orbit.wires.crosstalk sample` on the typical-corner library): every output arc and edge of DFFHQNx2 and INVx1, and CLK to Q or QN of DFFLQx4, DHLx1, DLLx3, SDFHx1 and CLK to GCLK of ICGx2, at 10, 100 and 500 um, on M2 and M3, in all three patterns, 252 points.
 
 | pattern | layer | points | missed | worst delay error | worst slew error |
 |---|---|---|---|---|---|

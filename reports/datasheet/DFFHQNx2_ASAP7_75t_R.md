@@ -1,6 +1,6 @@
 # DFFHQNx2_ASAP7_75t_R
 
-This datasheet was written by `python3 -m jig_orbit.datasheet` from the files below.
+This datasheet was written by `python3 -m jig_orbit.figures.datasheet` from the files below.
 
 | input | file | corner | run |
 |---|---|---|---|
