@@ -41,6 +41,38 @@ jig-orbit characterises ASAP7 sequential cells of the R flavour with ngspice on 
 
 Pin roles are kept in ``config/cells.toml``, and the arcs, constraints and side states of each kind of cell in ``jig_orbit/engine/cells.py``. The roles are checked whenever the list is read. Every role that the cell's kind needs must be given and no other, ``active`` must be ``rise`` or ``fall`` (``rise`` for a clock gate), ``inverted`` must be a boolean, ``loads`` must be one of x1 to x4, and no two roles may name the same pin.
 
+Package
+-------
+
+The package ``jig_orbit`` holds one subpackage per stage. A subpackage imports only from those above it in the table, and ``tests/test_layout.py`` fails on any import that points the other way and on any circle of imports between modules.
+
+.. list-table::
+   :header-rows: 1
+
+   * - subpackage
+     - modules
+     - holds
+   * - ``engine``
+     - ``kit``, ``decks``, ``spice``, ``config``, ``cells``, ``jsonfile``, ``pending``, ``tools``
+     - the kit files, deck templates, the libngspice workers and their cache, the configuration, the keys of the pending list, and the runs of external tools
+   * - ``tables``
+     - ``stimulus``, ``measure``, ``search``, ``constraints``, ``run``, ``index``, ``corners``, ``searchcheck``, ``budget``, ``interpolate``
+     - stimulus and sequences, delay and capacitance measurements, the constraint search and its trials, table grids, joined indices and corners
+   * - ``model``
+     - ``fit``, ``predict``, ``heldout``, ``judge``
+     - the scaling model, predicted corners and their held-out runs
+   * - ``views``
+     - ``write``, ``liberty``, ``verilog``, ``ladder``, ``spef``, ``sdf``, ``release``
+     - Liberty writing and reading, specify blocks, SPEF and SDF, and the release libraries
+   * - ``wires``
+     - ``wire``, ``coupled``, ``crosstalk``, ``design``, ``paths``
+     - the LEF reader, coupled lines, the flop-and-wire designs and their timed paths
+   * - ``figures``
+     - ``rs``, ``inversion``, ``accuracy``, ``datasheet``, ``report``
+     - Rs, the inversion supply, accuracy tables and the datasheet
+
+The pi ladder of a line is kept in ``views/ladder.py`` rather than with the wire runs, because the SPEF writer needs it and may not import ``wires``. Every command is ``python3 -m jig_orbit.<subpackage>.<module>``.
+
 Limits
 ------
 
@@ -54,52 +86,52 @@ Every limit of the method is given in the table below and nowhere else in this m
      - constant
    * - settled output, before and after the measured edge, and the move of any node over the last reference slew of a setup or hold trial
      - within 2 % of the supply of its rail, and 2 % of the supply
-     - ``characterize.SETTLE``
+     - ``measure.SETTLE``
    * - doublings of the lead, the window or the watched span when the output has not settled
      - 4, then the run stops
-     - ``characterize.WINDOW_DOUBLINGS``
+     - ``measure.WINDOW_DOUBLINGS``
    * - cut of a trial
      - 10 ps before its first edge after the prefix
-     - ``characterize.CUT``
+     - ``stimulus.CUT``
    * - lead of a delay point, from the write or the supply ramp to its data or measured edge
      - 4 times its first window guess, 60 ps plus 8 ps a fF of load plus 10 ps, times (0.7 V over the supply) cubed
-     - ``characterize.LEAD_FACTOR``
+     - ``measure.LEAD_FACTOR``
    * - largest step of every settling run
      - 2 ps
-     - ``characterize.SETTLING_STEP``
+     - ``measure.SETTLING_STEP``
    * - stop of a setup or hold trial
      - 2 reference slews after its decision time, or after the start of its watched span where that is later
-     - ``characterize.TAIL``
+     - ``constraints.TAIL``
    * - node voltage at time zero of a trial
      - within 1 uV of its ``.ic``
      - ``spice.IC_TOLERANCE``
    * - slew of the edges that only set a state
      - 10 ps
-     - ``characterize.QUICK``
+     - ``stimulus.QUICK``
    * - relaxed data (clock to output, and the constraint reference)
      - 100 ps plus twice the larger slew before the clock's 50 % crossing
-     - ``characterize.relaxed_gap``
+     - ``stimulus.relaxed_gap``
    * - push-out of a passing setup or hold trial
      - at most 1.10 times the reference delay
-     - ``characterize.PUSHOUT``
+     - ``constraints.PUSHOUT``
    * - movement of a kept or new level in a passing trial
      - less than 10 % of the supply
-     - ``characterize.GLITCH``
+     - ``constraints.GLITCH``
    * - first-point bracket of a constraint search
      - plus and minus twice the larger slew of the point
-     - ``characterize.first_bracket``
+     - ``search.first_bracket``
    * - predicted bracket of a constraint search
      - the centre plus and minus 1 ps
-     - ``characterize.PREDICTED_HALF``
+     - ``search.PREDICTED_HALF``
    * - widening of a constraint bracket
      - its span from the end that holds doubled, up to 64 times the larger slew (the first-point bracket after four doublings)
-     - ``characterize.reach``
+     - ``search.reach``
    * - constraint search stop
      - 0.5 ps wide or 16 steps after the bracket holds
-     - ``characterize.RESOLUTION``, ``characterize.BISECTION_STEPS``
+     - ``search.RESOLUTION``, ``search.BISECTION_STEPS``
    * - constraint search against a bisection to 0.02 ps
      - within 0.5 ps
-     - ``searchcheck.FINE``, ``characterize.RESOLUTION``
+     - ``searchcheck.FINE``, ``search.RESOLUTION``
    * - delay and slew interpolation at table cell centres
      - 2 %
      - ``run.GRID_BOUND``
@@ -176,7 +208,7 @@ Delay, slew, setup and hold runs start from a stored state. A settling run simul
 
 The trial's ``tran`` has no ``uic``, so the operating point holds every node at its ``.ic`` value and solves the internal nodes of the BSIM-CMG devices, which ngspice names with a ``#`` and which ``.ic`` cannot set. The state is read at the trial's own cut, because the cell still drifts long after its write. Source points and measure times are moved back by the cut, and delays and slews are measured as in the whole sequence. Every settling run takes the coarse step of the limits table, whatever the step of its trials, so that points whose slews differ can share it; the trial itself runs at its own step from the cut. ``tests/test_spice.py`` holds a 5 ps point of DFFHQNx2 from such a state within 0.05 % of the whole sequence. For setup and hold, the settling runs took the step of their trials up to the commit "Report: the constraint search against a 0.02 ps bisection at 240 points". The change to the coarse step was compared by a bisection to 0.02 ps on that commit and on the commit "Settling runs shared wider" (``python3 -m jig_orbit.tables.searchcheck``, see Setup and hold), at 48 points: the D tables of DFFHQNx2 at tt_0p70v_25c (``--cell DFFHQNx2_ASAP7_75t_R -j 1``) and the SE tables of ICGx2 and SDFHx1, both side states, at tt_0p56v_m40c (``--cell ICGx2_ASAP7_75t_R --cell SDFHx1_ASAP7_75t_R --pin SE -j 2``), each at the three default points and both data edges. The fine values of the two commits differed by at most 0.058 ps (SDFHx1 SE setup rise, second side state, at 5 and 5 ps), and at 37 of the 48 points not at all. Latch tables were not compared.
 
-A worker keeps the settling runs of its current deck in memory, one for each prefix, load and step, up to 200 MB and dropping the oldest first. Every trial of a constraint point shares one, as does every point of a setup table and of a latch or clock gate table. A delay table runs as one task a load column: its points share one lead, which depends on the load alone, so they share one prefix, and its settling run goes on past the cut of the column's largest slew, by twice the slew step. The lead is four times the first window guess because the cell still drifts after its output has come within the settled limit. In the benchmark run of the commit "Settling runs shared wider", whose lead was the guess itself, delays at large loads came out up to 2.1 % below the committed typical library (DHLx1 CLK to Q fall at 20 ps and 46.08 fF: 193.16 ps against 197.28 ps). At one point of each of five arcs (INVx1, SDFHx1, DFFHQNx2, both DHLx1 arcs, both output edges), four times the guess came within 0.07 % of eight times, and the guess itself was up to 2.1 % off (a one-off script that called ``characterize.measure_edge`` with each lead, not kept); ``tests/test_spice.py`` holds the DHLx1 point. The 0.07 % is DHLx1 D to Q rise at 5 ps and 11.52 fF (68.07 against 68.12 ps), which still drifted at eight times the guess, so the transparent D to Q delays of the latches depend on the lead at that level. Against the library committed before, whose leads were shorter, the rebuilt D to Q arcs and INVx1 moved by up to 0.51 % (``reports/budget.md``). A settling run stops 20 steps after the cut that first asks for it and lasts at least 100 steps, because ngspice takes a shorter first step in a shorter run. For a setup or hold point it runs on for the larger input ramp instead, because the cut moves with the gap by up to half a ramp. A later cut runs it again, at least twice as long. With a fixed largest step ngspice takes the same steps up to the earlier stop, so the state at a cut does not depend on the run that gave it, which ``tests/test_spice.py`` checks. Pin capacitance is measured in one run from the supply ramp with ``uic``, because every held state and edge has a prefix of its own.
+A worker keeps the settling runs of its current deck in memory, one for each prefix, load and step, up to 200 MB and dropping the oldest first. Every trial of a constraint point shares one, as does every point of a setup table and of a latch or clock gate table. A delay table runs as one task a load column: its points share one lead, which depends on the load alone, so they share one prefix, and its settling run goes on past the cut of the column's largest slew, by twice the slew step. The lead is four times the first window guess because the cell still drifts after its output has come within the settled limit. In the benchmark run of the commit "Settling runs shared wider", whose lead was the guess itself, delays at large loads came out up to 2.1 % below the committed typical library (DHLx1 CLK to Q fall at 20 ps and 46.08 fF: 193.16 ps against 197.28 ps). At one point of each of five arcs (INVx1, SDFHx1, DFFHQNx2, both DHLx1 arcs, both output edges), four times the guess came within 0.07 % of eight times, and the guess itself was up to 2.1 % off (a one-off script that called ``measure.measure_edge`` with each lead, not kept); ``tests/test_spice.py`` holds the DHLx1 point. The 0.07 % is DHLx1 D to Q rise at 5 ps and 11.52 fF (68.07 against 68.12 ps), which still drifted at eight times the guess, so the transparent D to Q delays of the latches depend on the lead at that level. Against the library committed before, whose leads were shorter, the rebuilt D to Q arcs and INVx1 moved by up to 0.51 % (``reports/budget.md``). A settling run stops 20 steps after the cut that first asks for it and lasts at least 100 steps, because ngspice takes a shorter first step in a shorter run. For a setup or hold point it runs on for the larger input ramp instead, because the cut moves with the gap by up to half a ramp. A later cut runs it again, at least twice as long. With a fixed largest step ngspice takes the same steps up to the earlier stop, so the state at a cut does not depend on the run that gave it, which ``tests/test_spice.py`` checks. Pin capacitance is measured in one run from the supply ramp with ``uic``, because every held state and edge has a prefix of its own.
 
 A trial stops the build with an error naming the deck and the point when its settling run saved no node voltage, a value that is not finite or a time axis that does not rise, when ngspice warns of an ``.ic`` on a node that it does not know, or when a node does not start at its ``.ic`` within the limit.
 
@@ -365,6 +397,8 @@ Outputs
 -------
 
 ``make lib`` writes a fragment per cell under ``build/lib/<corner>/`` and merges them with the header into ``build/lib/jig_orbit_<corner>.lib``. A fragment is written only for a cell of the cell list whose roles in the results agree with the list. Each fragment ends with a comment that names its cell, and the merge refuses a fragment without it or whose cell group does not close exactly at its end. The header carries the kit's units and thresholds, ``nom_voltage``, ``nom_temperature``, ``voltage_map`` and one operating condition for the corner. Every cell has ``pg_pin`` VDD and VSS, and every signal pin ``related_power_pin`` and ``related_ground_pin``.
+
+Every command that reads a library back (Rs, the wire figures, the design mapping and readback, the Verilog check and the SDF) reads it through ``jig_orbit/views/liberty.py``. The reader takes only the units that the writer writes, a ``time_unit`` of 1ps and a ``capacitive_load_unit`` of 1 fF. Every table value, index point, pin capacitance and nominal condition must be a finite number, each index must rise, and a table must have one row per ``index_1`` point and one column per ``index_2`` point. An error names the file and, for a table, the cell, the arc and the table. JSON inputs are read through ``jig_orbit/engine/jsonfile.py``, which refuses ``NaN``, ``Infinity`` and numbers beyond the range of a float, although Python's ``json`` accepts them. A command writes its outputs only after every input has been read and checked, each under a temporary name that is then renamed, so a command that stops leaves the earlier outputs as they were. ``jig_orbit.views.release merge`` makes every fragment and the library in memory before it writes the first of them.
 
 ``build/verilog/<cell>.v`` is a behavioural model with a ``specify`` block. Path delays are the Liberty values at 40 ps input slew and the middle load of the index, and each setup and hold pair is one ``$setuphold`` with signed limits at 40 ps data and clock slew. Where 40 ps is not an index point, the bilinear value is written and its comment says so. Icarus compiles every view with ``-gspecify``, and Yosys ``read_verilog -specify`` parses it back for a value-for-value comparison with the Liberty (``python3 -m jig_orbit.views.verilog check``). Icarus does not evaluate timing checks, so setup and hold are checked only by this comparison.
 

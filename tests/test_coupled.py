@@ -560,6 +560,47 @@ def test_the_entry_point_names_a_garbled_params_file(tmp_path):
     assert len(lines) == 1 and lines[0].startswith(f"jig_orbit.wires.coupled: {path}: not JSON")
 
 
+def test_a_misspelled_pending_list_stops_the_entry_point_before_it_writes(tmp_path, params_file):
+    out = tmp_path / "figures.json"
+    out.write_text('{"run": "an earlier run"}\n')
+    before = out.read_bytes()
+    result = run("figures", LIBRARY, params_file, out, "--cell", INVERTER[0], "--layer", "M2", "--length", "10", "--length", "20",
+                 "--period", "600", "-j", "2", "--pending", "signoff/pendng")
+    assert result.returncode != 0
+    assert result.stderr.splitlines() == ["jig_orbit.wires.coupled: signoff/pendng: No such file or directory"]
+    assert out.read_bytes() == before
+
+
+# pending list
+
+ASIDE = "own:figures:max_length_aside:release/tt_0p70v_25c/INVx1_ASAP7_75t_R/A-Y/rise/M2"
+
+
+def stand_in_figures(passed):
+    """What figures() returns for one bound of INVx1 A to Y on M2 whose rising check passes or not."""
+    def figures(*arguments):
+        return {"corner": {"name": CORNER}, "run": "test", "points": [], "seconds": {"total": 1.0},
+                "interpolation": {"unchecked": [], "added": []},
+                "max_length": [{"cell": INVERTER[0], "related_pin": "A", "pin": "Y", "layer": "M2", "limit_ps": 200.0,
+                                "worst": {"status": "bound", "bound_um": 150.0, "edge": "rise"},
+                                "edges": {"rise": {"check": {"passed": passed}}, "fall": {"check": {"passed": True}}}}]}
+    return figures
+
+
+@pytest.mark.parametrize("passed, listed, status, says", [
+    (False, ASIDE, 0, "listed miss: INVx1_ASAP7_75t_R A to Y rise on M2: the slew 1 um either side of the bound does not change side of 200 ps"),
+    (False, "", 1, f"jig_orbit.wires.coupled: {ASIDE} misses and is not in {{list}}"),
+    (True, ASIDE, 1, f"jig_orbit.wires.coupled: {ASIDE} stands in {{list}}, but no longer misses; remove the row"),
+    (True, ASIDE.replace("tt_0p70v_25c", "tt_0p77v_25c"), 0, "0 points, 0 added, in 1 s"),
+])
+def test_the_figures_pass_only_as_the_pending_list_says(monkeypatch, capsys, tmp_path, passed, listed, status, says):
+    monkeypatch.setattr(coupled, "figures", stand_in_figures(passed))
+    path = tmp_path / "pending"
+    path.write_text(f"# rows\n{listed}  a reason\n" if listed else "# rows\n")
+    assert coupled.main(["figures", LIBRARY, "params.json", str(tmp_path / "figures.json"), "--pending", str(path)]) == status
+    assert capsys.readouterr().err.splitlines()[-1] == says.format(list=path)
+
+
 # whole command
 
 def test_the_figures_of_the_inverter(tmp_path, params_file):

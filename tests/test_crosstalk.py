@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from jig_orbit.engine import config, kit, spice
+from jig_orbit.engine import config, kit, pending, spice
 from jig_orbit.wires import crosstalk, wire
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -587,12 +587,30 @@ def test_pending_rows_give_the_measured_errors():
 def test_reconcile_needs_each_miss_listed_and_no_passing_point(tmp_path, listed_lengths, problems):
     report = _report([_row(10.0, False), _row(500.0, True)])
     missed = {crosstalk.row_key(report, report["rows"][1], "sample")}
-    pending = tmp_path / "pending"
-    pending.write_text("# rows\n" + "".join(f"{crosstalk.row_key(report, _row(length, True), 'sample')}  a reason\n" for length in listed_lengths))
-    assert len(crosstalk.reconcile(report, "sample", missed, pending)) == problems
+    path = tmp_path / "pending"
+    path.write_text("# rows\n" + "".join(f"{crosstalk.row_key(report, _row(length, True), 'sample')}  a reason\n" for length in listed_lengths))
+    listed = pending.keys(path, crosstalk.CrosstalkError)
+    assert len(crosstalk.reconcile(report, "sample", missed, listed, path)) == problems
 
 
-def test_reconcile_refuses_a_missing_list(tmp_path):
-    report = _report([_row(500.0, True)])
-    with pytest.raises(crosstalk.CrosstalkError):
-        crosstalk.reconcile(report, "sample", set(), tmp_path / "none")
+def test_reconcile_names_the_row_as_the_other_wire_checks_do():
+    report = _report([_row(10.0, False)])
+    key = crosstalk.row_key(report, report["rows"][0], "sample")
+    assert crosstalk.reconcile(report, "sample", set(), {key}, "pending") == [f"{key} stands in pending, but no longer misses; remove the row"]
+
+
+@pytest.mark.parametrize("command, words", [
+    ("sample", ("--length", "10", "--pattern", "quiet")),
+    ("bound", ()),
+])
+def test_a_misspelled_pending_list_stops_the_entry_point_before_it_writes(tmp_path, command, words):
+    params = tmp_path / "params.json"
+    params.write_text(json.dumps({"layers": {"M2": M2}}))
+    out = tmp_path / "out.json"
+    out.write_text('{"kind": "sample", "rows": []}\n')
+    before = out.read_bytes()
+    found = run(command, SAMPLE_LIB, params, out, "--cell", FLOP, "--arc", "CLK:QN", "--layer", "M2", *words, "-j", "2", "--scope", "sample",
+                "--pending", "signoff/pendng")
+    assert found.returncode != 0
+    assert found.stderr.splitlines() == ["jig_orbit.wires.crosstalk: signoff/pendng: No such file or directory"]
+    assert out.read_bytes() == before

@@ -226,3 +226,136 @@ def test_check_fails_on_a_crash(tmp_path, view, tool, body, named):
     done = run("views.verilog", "check", view / f"{FLOP}.v", view / "cases.lib", FLOP, PATH=f"{tmp_path / 'bin'}:{os.environ['PATH']}")
     refused(done, f"{FLOP}.v", f"{tool} crashed ({named})")
     assert "agrees" not in done.stdout
+
+
+# bad input at the newest entry points
+
+BAD = CASES / "bad_input"
+SAMPLE_LIB = ROOT / "lib" / "jig_orbit_sample_tt_0p70v_25c.lib"
+INVERTER = "INVx1_ASAP7_75t_R"
+
+
+@pytest.fixture(scope="module")
+def params_file(tmp_path_factory):
+    from jig_orbit.wires import wire
+    path = tmp_path_factory.mktemp("params") / "test_lef.json"
+    path.write_text(json.dumps(wire.read_lef(CASES / "wire_tech.lef")))
+    return path
+
+
+def test_rs_fit_names_a_word_in_a_table(tmp_path):
+    out = tmp_path / "fit.json"
+    refused(run("figures.rs", "fit", BAD / "word_in_table.lib", out), "word_in_table.lib", f"{INVERTER} A to Y cell_rise")
+    assert not out.exists()
+
+
+def plain_file(tmp_path):
+    plain = tmp_path / "plain"
+    plain.write_text("kept\n")
+    return plain
+
+
+def test_rs_fit_names_an_output_folder_that_is_a_file(tmp_path):
+    plain = plain_file(tmp_path)
+    refused(run("figures.rs", "fit", SAMPLE_LIB, plain / "fit.json"), plain)
+    assert plain.read_text() == "kept\n"
+
+
+def test_wire_params_names_an_output_folder_that_is_a_file(tmp_path):
+    plain = plain_file(tmp_path)
+    refused(run("wires.wire", "params", CASES / "wire_tech.lef", plain / "params.json"), plain)
+    assert plain.read_text() == "kept\n"
+
+
+def test_release_merge_names_an_output_folder_that_is_a_file(tmp_path):
+    plain = plain_file(tmp_path)
+    refused(run("views.release", "merge", CORNER, plain / "jig.lib", "--tables", CASES / f"{FLOP}.json"), plain)
+    assert plain.read_text() == "kept\n"
+
+
+def test_sdf_write_names_an_output_folder_that_is_a_file(tmp_path):
+    library = tmp_path / "cases.lib"
+    library.write_text((BAD / "nan_in_table.lib").read_text().replace('"nan, ', '"21.4, ', 1))
+    readback = tmp_path / "readback.json"
+    readback.write_text((BAD / "readback.json").read_text().replace("tests/cases/bad_input/nan_in_table.lib", str(library)))
+    plain = plain_file(tmp_path)
+    refused(run("views.sdf", "write", readback, plain / "flop.sdf"), plain)
+    assert plain.read_text() == "kept\n"
+
+
+def test_coupled_names_an_output_folder_that_is_a_file(tmp_path, monkeypatch, capsys):
+    from jig_orbit.wires import coupled
+    monkeypatch.setattr(coupled, "figures", lambda *arguments: {"corner": {"name": CORNER}, "max_length": [], "points": [],
+                                                                 "interpolation": {"unchecked": [], "added": []},
+                                                                 "seconds": {"total": 0.0}, "run": "test"})
+    plain = plain_file(tmp_path)
+    assert coupled.main(["figures", str(SAMPLE_LIB), "params.json", str(plain / "figures.json")]) == 1
+    [line] = capsys.readouterr().err.splitlines()
+    assert line.startswith("jig_orbit.wires.coupled: ") and str(plain) in line
+    assert plain.read_text() == "kept\n"
+
+
+def test_crosstalk_names_an_output_folder_that_is_a_file(tmp_path, monkeypatch, capsys):
+    from jig_orbit.wires import crosstalk
+    monkeypatch.setattr(crosstalk, "sample", lambda *arguments: {"rows": [], "worst": None})
+    plain = plain_file(tmp_path)
+    assert crosstalk.main(["sample", str(SAMPLE_LIB), "params.json", str(plain / "sample.json")]) == 1
+    [line] = capsys.readouterr().err.splitlines()
+    assert line.startswith("jig_orbit.wires.crosstalk: ") and str(plain) in line
+    assert plain.read_text() == "kept\n"
+
+
+def test_judge_names_an_output_folder_that_is_a_file(tmp_path, monkeypatch, capsys):
+    from jig_orbit.model import judge
+    monkeypatch.setattr(judge.config, "read_results", lambda path: {})
+    monkeypatch.setattr(judge, "judge", lambda *arguments: {"cell": FLOP, "written": False, "stage": "test", "reason": "test"})
+    plain = plain_file(tmp_path)
+    assert judge.main([CORNER, str(plain / "verdict.json"), "--fit", "fit.json", "--table", "t.json", "--heldout", "h.json"]) == 1
+    [line] = capsys.readouterr().err.splitlines()
+    assert line.startswith("jig_orbit.model.judge: ") and str(plain) in line
+    assert plain.read_text() == "kept\n"
+
+
+def test_crosstalk_sample_refuses_a_library_in_picofarads(tmp_path, params_file):
+    out = tmp_path / "sample.json"
+    done = run("wires.crosstalk", "sample", BAD / "picofarad.lib", params_file, out, "--cell", INVERTER, "--layer", "M2",
+               "--length", 10, "--pattern", "quiet", "-j", 1)
+    refused(done, "picofarad.lib", "capacitive_load_unit is 1pf, not 1ff")
+    assert not out.exists()
+
+
+def test_sdf_write_refuses_a_nan_and_keeps_the_sdf_before_it(tmp_path):
+    out = tmp_path / "flop_wire_sample.sdf"
+    out.write_text("(DELAYFILE)\n")
+    refused(run("views.sdf", "write", BAD / "readback.json", out), "nan_in_table.lib", f"{FLOP} CLK to QN cell_rise")
+    assert out.read_text() == "(DELAYFILE)\n"
+
+
+def test_datasheet_refuses_a_nan_residual(tmp_path):
+    out = tmp_path / "datasheet"
+    refused(run("figures.datasheet", "--rs", BAD / "rs_nan_residual.json", "--out", out), "rs_nan_residual.json", "NaN")
+    assert not out.exists()
+
+
+def test_accuracy_names_a_short_reference_row(tmp_path):
+    done = run("figures.accuracy", CASES / "report_small.json", BAD / "reference_short_row.csv", CORNER)
+    refused(done, "reference_short_row.csv", "line 4")
+    assert done.stdout == ""
+
+
+@pytest.mark.parametrize("length", ["-10", "0", "inf", "nan"])
+def test_coupled_names_a_length_that_is_no_length(tmp_path, params_file, length):
+    out = tmp_path / "figures.json"
+    done = run("wires.coupled", "figures", SAMPLE_LIB, params_file, out, "--cell", INVERTER, "--layer", "M2", "--length", 10,
+               "--length", length)
+    line = refused(done, f"--length {length}")
+    assert "fF" not in line
+    assert not out.exists()
+
+
+def test_release_merge_writes_nothing_when_a_later_table_is_garbled(tmp_path):
+    out = tmp_path / "release"
+    out.mkdir()
+    done = run("views.release", "merge", CORNER, out / "jig.lib", "--tables", CASES / f"{FLOP}.json", BAD / "INVx1_short_row.json")
+    refused(done, "INVx1_short_row.json", "cell_fall")
+    assert list(out.iterdir()) == []

@@ -1,9 +1,16 @@
+import json
+import os
 import re
+import subprocess
+import sys
+from pathlib import Path
 
 import pytest
 
 from jig_orbit.engine import config, kit
 from jig_orbit.wires import paths
+
+ROOT = Path(__file__).resolve().parent.parent
 
 HEADER = """*SPEF "IEEE 1481-1998"
 *DESIGN "flop_wire_sample"
@@ -124,28 +131,26 @@ def report(path_errors, wire_errors):
 
 
 @pytest.mark.parametrize("path_errors, wire_errors, listed, status", [
-    ([3.0], [1.0], False, 0),
-    ([10.5], [1.0], False, 1),
-    ([10.5], [1.0], True, 1),
-    ([3.0], [-10.2], True, 0),
-    ([3.0], [-10.2], False, 1),
-    ([3.0], [1.0], True, 1),
+    ([3.0], [1.0], set(), 0),
+    ([10.5], [1.0], set(), 1),
+    ([10.5], [1.0], {paths.WIRE_ROW}, 1),
+    ([3.0], [-10.2], {paths.WIRE_ROW}, 0),
+    ([3.0], [-10.2], set(), 1),
+    ([3.0], [1.0], {paths.WIRE_ROW}, 1),
+    ([3.0], [-10.2], {"own:views:interconnect_old"}, 1),
+    ([3.0], [1.0], {"own:views:interconnect_old"}, 0),
 ])
 def test_verdict_keeps_the_path_gate_and_the_listed_wire_miss(path_errors, wire_errors, listed, status):
-    assert paths.verdict(report(path_errors, wire_errors), listed) == status
+    assert paths.verdict(report(path_errors, wire_errors), listed, "pending") == status
 
 
-def test_listed_reads_the_row_key(tmp_path):
-    pending = tmp_path / "pending"
-    pending.write_text("# rows\nown:views:interconnect_old  another row\n")
-    assert not paths.listed(pending)
-    pending.write_text("# rows\nown:views:interconnect  OpenSTA's wire delay misses\n")
-    assert paths.listed(pending)
-
-
-def test_listed_refuses_a_missing_list(tmp_path):
-    with pytest.raises(SystemExit):
-        paths.listed(tmp_path / "none")
+@pytest.mark.parametrize("wire_errors, listed, says", [
+    ([-10.2], set(), f"jig_orbit.wires.paths: {paths.WIRE_ROW} misses and is not in pending"),
+    ([1.0], {paths.WIRE_ROW}, f"jig_orbit.wires.paths: {paths.WIRE_ROW} stands in pending, but no longer misses; remove the row"),
+])
+def test_verdict_names_the_row_as_the_other_wire_checks_do(capsys, wire_errors, listed, says):
+    paths.verdict(report([3.0], wire_errors), listed, "pending")
+    assert capsys.readouterr().err.splitlines()[-1] == says
 
 
 def test_tasks_refuse_a_line_missing_from_the_spef(tmp_path):
@@ -154,3 +159,40 @@ def test_tasks_refuse_a_line_missing_from_the_spef(tmp_path):
     timing = {"paths": [{"launch": "_3_", "capture": "_2_", "net": "line_m2", "clock_slew_ps": 40, "data_slew_ps": 40}]}
     with pytest.raises(paths.PathError, match="the SPEF has no net line_m2"):
         paths.tasks(netlist, {"other": {}}, timing, config.corner("tt_0p70v_25c"))
+
+
+# entry point
+
+TOP = "flop_wire_sample"
+CORNER = "tt_0p70v_25c"
+
+
+def design(tmp_path):
+    """A launching and a capturing DFFHQNx2 on line_m2, as Yosys and OpenSTA give them."""
+    netlist = tmp_path / "design.json"
+    flop = "DFFHQNx2_ASAP7_75t_R"
+    netlist.write_text(json.dumps({"modules": {TOP: {
+        "netnames": {"clk": {"bits": [2]}, "d": {"bits": [3]}, "line_m2": {"bits": [4]}, "q_n": {"bits": [5]}},
+        "cells": {"launch": {"type": flop, "connections": {"CLK": [2], "D": [3], "QN": [4]}},
+                  "capture": {"type": flop, "connections": {"CLK": [2], "D": [4], "QN": [5]}}}}}}))
+    timing = tmp_path / "timing.json"
+    timing.write_text(json.dumps({"paths": [{"launch": "launch", "capture": "capture", "net": "line_m2", "clock_slew_ps": 40,
+                                             "data_slew_ps": 40, "rise": {"path_ps": 60.0, "wire_ps": 5.0},
+                                             "fall": {"path_ps": 55.0, "wire_ps": 5.0}}]}))
+    return netlist, spef(tmp_path), timing
+
+
+def test_a_misspelled_pending_list_stops_the_entry_point_before_it_writes(tmp_path):
+    netlist, spef_path, timing = design(tmp_path)
+    # the other inputs hold a path, so only the list can stop the run
+    assert len(paths.tasks(paths.read_netlist(netlist, TOP), paths.read_spef(spef_path), json.loads(timing.read_text()),
+                           config.corner(CORNER))) == 1
+    out = tmp_path / "paths.json"
+    out.write_text('{"design": "flop_wire_sample", "rows": []}\n')
+    before = out.read_bytes()
+    result = subprocess.run([sys.executable, "-m", "jig_orbit.wires.paths", netlist, TOP, spef_path, timing, CORNER, out,
+                             "--pending", "signoff/pendng", "-j", "1"],
+                            cwd=ROOT, env=os.environ | {"PYTHONPATH": str(ROOT)}, capture_output=True, text=True, timeout=600)
+    assert result.returncode != 0
+    assert result.stderr.splitlines() == ["jig_orbit.wires.paths: signoff/pendng: No such file or directory"]
+    assert out.read_bytes() == before

@@ -1,11 +1,10 @@
-import json
 import math
 import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import kit
+from . import jsonfile, kit
 
 CONFIG = Path(__file__).resolve().parents[2] / "config"
 CORNER_KEYS = ("name", "supply", "temp")
@@ -205,12 +204,7 @@ def grids(path=None):
 
 def read_results(path):
     """A cell's results at one corner, as jig_orbit.tables.run or jig_orbit.model.predict writes them."""
-    try:
-        data = json.loads(Path(path).read_text())
-    except OSError as error:
-        raise ConfigError(f"{path}: {error.strerror}") from None
-    except json.JSONDecodeError as error:
-        raise ConfigError(f"{path}: not valid JSON ({error})") from None
+    data = jsonfile.read(path, ConfigError, "not valid JSON")
     if not isinstance(data, dict):
         raise ConfigError(f"{path}: not a JSON object")
     if missing := [key for key in RESULT_KEYS if key not in data]:

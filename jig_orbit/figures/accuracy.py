@@ -1,11 +1,11 @@
 import argparse
 import csv
-import json
+import math
 import statistics
 import sys
 from pathlib import Path
 
-from ..engine import cells, config
+from ..engine import cells, config, jsonfile
 
 CLASSES = ("clock to output", "transparent D to Q", "clock to gated clock", "inverter", "setup", "hold")
 QUANTITIES = ("delay", "slew", "setup", "hold")
@@ -60,13 +60,19 @@ def kit_errors(path):
     """{class: [error %]} of the own tables against the kit's, from signoff's reference table."""
     found = {name: [] for name in CLASSES}
     try:
-        rows = list(csv.DictReader(Path(path).open()))
-    except OSError as error:
-        raise AccuracyError(f"{path}: {error.strerror}") from None
-    if not rows or set(("cell", "timing_type", "own_ps", "kit_ps")) - set(rows[0]):
+        with Path(path).open(newline="") as file:
+            reader = csv.DictReader(file)
+            # the reader fills a short row with None and keeps the surplus of a long one under None
+            rows = [(reader.line_num, row) for row in reader]
+    except (OSError, UnicodeDecodeError, csv.Error) as error:
+        raise AccuracyError(f"{path}: {getattr(error, 'strerror', None) or error}") from None
+    if not rows or set(("cell", "timing_type", "own_ps", "kit_ps")) - set(rows[0][1]):
         raise AccuracyError(f"{path}: no rows, or not signoff's reference table")
     names = set()
-    for row in rows:
+    for line, row in rows:
+        if None in row or None in row.values():
+            given = len([value for key, value in row.items() if key is not None and value is not None]) + len(row.get(None, []))
+            raise AccuracyError(f"{path}: line {line} has {given} values, not {len(reader.fieldnames)}")
         names.add(row["cell"])
         name = arc_class(row["cell"], row["timing_type"])
         if name is None:
@@ -75,6 +81,8 @@ def kit_errors(path):
             own, kit = float(row["own_ps"]), float(row["kit_ps"])
         except ValueError:
             raise AccuracyError(f"{path}: unreadable values in {row}") from None
+        if not math.isfinite(own) or not math.isfinite(kit):
+            raise AccuracyError(f"{path}: line {line} gives {row['own_ps']} and {row['kit_ps']} ps, not two finite numbers")
         if name in ("setup", "hold"):
             found[name].append(own - kit)
         else:
@@ -87,8 +95,8 @@ def simulated_errors(path, corner, failed_runs=None):
     """{class: [error %]} of the tables against signoff's own ngspice runs, and {class: [passed, failed]} of constraint items.
     The cells whose runs signoff could not make at the corner (a CELL/CORNER/run item that did not pass) go into `failed_runs`."""
     try:
-        report = json.loads(Path(path).read_text())
-    except (OSError, json.JSONDecodeError) as error:
+        report = jsonfile.loads(Path(path).read_text())
+    except (OSError, UnicodeDecodeError, ValueError) as error:
         raise AccuracyError(f"{path}: {error}") from None
     arcs = report.get("checks", {}).get("arcs")
     if not arcs or "items" not in arcs:

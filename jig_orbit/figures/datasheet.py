@@ -12,6 +12,8 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+from ..engine import jsonfile  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[2]
 EDGES = ("rise", "fall")
 EXTRAPOLATED = "extrapolation of the device models"
@@ -84,14 +86,9 @@ def read_inversion(data):
 
 
 def load(path, reader):
+    data = _raw(path)
     try:
-        return dict(reader(json.loads(Path(path).read_text())), file=path)
-    except FileNotFoundError:
-        raise InputError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise InputError(f"{path}: cannot be read ({error})") from None
-    except json.JSONDecodeError as error:
-        raise InputError(f"{path}: not JSON ({error.msg} at line {error.lineno})") from None
+        return dict(reader(data), file=path)
     except InputError as error:
         raise InputError(f"{path}: {error}") from None
 
@@ -275,11 +272,13 @@ PATTERN_NAMES = {"in_phase": "in-phase", "quiet": "quiet", "out_of_phase": "out-
 
 def _raw(path):
     try:
-        return json.loads(Path(path).read_text())
+        return jsonfile.loads(Path(path).read_text())
     except FileNotFoundError:
         raise InputError(f"{path}: no such file") from None
     except (OSError, UnicodeDecodeError) as error:
         raise InputError(f"{path}: cannot be read ({error})") from None
+    except jsonfile.NotFinite as error:
+        raise InputError(f"{path}: {error}") from None
     except json.JSONDecodeError as error:
         raise InputError(f"{path}: not JSON ({error.msg} at line {error.lineno})") from None
 

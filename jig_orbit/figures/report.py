@@ -1,7 +1,5 @@
 import argparse
-import json
 import sys
-from pathlib import Path
 
 from ..engine import jsonfile
 
@@ -11,14 +9,14 @@ def scaling(predicted_paths, heldout_paths):
     lines = ["| cell | predicted corner | fit corner | worst delay or slew residual, relative (absolute) | worst constraint residual "
              "| worst capacitance residual |", "|---|---|---|---|---|---|"]
     for path in predicted_paths:
-        predicted = json.loads(Path(path).read_text())
+        predicted = _read(path)
         for corner, entry in predicted["fit_residuals"].items():
             lines.append(f"| {predicted['cell']} | {predicted['corner']['name']} | {corner} | {entry['delay_pct']:.2f} % ({entry['delay_ps']:.2f} ps) "
                          f"| {entry['constraint_ps']:.2f} ps | {entry['capacitance_pct']:.2f} % |")
     lines += ["", "| cell | corner | delays and slews run | worst | constraints run | worst | capacitances compared | worst |",
               "|---|---|---|---|---|---|---|---|"]
     for path in heldout_paths:
-        found = json.loads(Path(path).read_text())
+        found = _read(path)
         delay, constraint, capacitance = found["worst_delay"], found["worst_constraint"], found["worst_capacitance"]
         delay_text = f"{delay['error_pct']:+.2f} % ({delay['table']} of {delay['arc']}, {delay['slew']:g} ps, {delay['load']:g} fF)"
         constraint_text = (f"{constraint['error_ps']:+.2f} ps ({constraint['table']} of {constraint['check']}, "

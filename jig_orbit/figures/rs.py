@@ -2,21 +2,18 @@ import argparse
 import math
 import re
 import sys
-from pathlib import Path
 from string import Template
 
 import numpy as np
-from liberty.parser import parse_liberty
 
 from ..engine import cells, config, decks, jsonfile, kit, spice
 from ..tables import measure, stimulus
-from ..views.verilog import _axis, _name
+from ..views import liberty
 
 SLEW = 40.0
 FROM_LOAD = 11.52
 EDGES = ("rise", "fall")
 OUTPUT_ARCS = ("rising_edge", "falling_edge", "combinational")
-UNITS = {"time_unit": "1ps", "capacitive_load_unit": "1ff"}
 
 # the direct slope between two unseen loads against the fitted slope; the largest spread measured on the
 # CI sample corners and at tt_0p70v_25c was 1.72 % (reports/rs.md)
@@ -65,55 +62,36 @@ def edge_fit(index_1, index_2, table, name, where):
 # library
 
 def _library_run(library):
-    comment = _name(library["comment"]) if "comment" in library else ""
-    found = re.search(r"from run '([^']*)'", comment)
+    found = re.search(r"from run '([^']*)'", library.comment)
     return found.group(1) if found else None
 
 
 def library_fit(path):
     """Rs of every output arc and edge of a Liberty file, with its corner."""
     try:
-        library = parse_liberty(Path(path).read_text())
-    except OSError as error:
-        raise RsError(f"{path}: {error.strerror}") from None
-    except Exception as error:
-        raise RsError(f"{path}: liberty-parser cannot read it ({error})") from None
-    for key, unit in UNITS.items():
-        found = re.sub(r"[\s\"',\[\]]", "", str(library[key])).lower() if key in library else ""
-        if found != unit:
-            raise RsError(f"{path}: {key} is {found or 'missing'}, not {unit}")
-    conditions = library.get_groups("operating_conditions")
-    if len(conditions) != 1:
-        raise RsError(f"{path}: holds {len(conditions)} operating conditions, not one")
-    try:
-        corner = config.corner(_name(conditions[0].args[0]))
-    except config.ConfigError as error:
-        raise RsError(f"{path}: {error}") from None
-    templates = {_name(group.args[0]): group for group in library.get_groups("lu_table_template")}
+        library = liberty.read(path)
+        corner = liberty.corner(library)
+    except liberty.LibertyError as error:
+        raise RsError(str(error)) from None
 
     arcs = []
-    for cell in library.get_groups("cell"):
-        cell_name = _name(cell.args[0])
-        for pin in cell.get_groups("pin"):
-            for timing in pin.get_groups("timing"):
-                kind = _name(timing["timing_type"]) if "timing_type" in timing else "combinational"
-                if kind not in OUTPUT_ARCS:
-                    continue
-                where = f"{path}: {cell_name} {_name(timing['related_pin'])} to {_name(pin.args[0])}"
-                tables = {}
-                for table in timing.groups:
-                    if table.group_name.startswith("cell_"):
-                        tables[table.group_name] = (_axis(table, "index_1", templates, where), _axis(table, "index_2", templates, where),
-                                                    [list(map(float, row)) for row in table.get_array("values")])
-                arc = {"cell": cell_name, "related_pin": _name(timing["related_pin"]), "pin": _name(pin.args[0]), "timing_type": kind}
-                for edge in EDGES:
-                    name = f"cell_{edge}"
-                    if name not in tables:
-                        raise RsError(f"{where}: has no {name} table")
-                    arc[edge] = edge_fit(*tables[name], name, where)
-                index_1, index_2, _ = tables["cell_rise"]
-                arc["row"] = {"loads": index_2, **{edge: tables[f"cell_{edge}"][2][index_1.index(SLEW)] for edge in EDGES}}
-                arcs.append(arc)
+    for cell_name, cell in library.cells.items():
+        for timing in cell.timing:
+            kind = timing.timing_type
+            if kind not in OUTPUT_ARCS:
+                continue
+            where = f"{path}: {cell_name} {timing.related_pin} to {timing.pin}"
+            tables = {name: (table.index_1, table.index_2, table.values) for name, table in timing.tables.items()
+                      if name.startswith("cell_")}
+            arc = {"cell": cell_name, "related_pin": timing.related_pin, "pin": timing.pin, "timing_type": kind}
+            for edge in EDGES:
+                name = f"cell_{edge}"
+                if name not in tables:
+                    raise RsError(f"{where}: has no {name} table")
+                arc[edge] = edge_fit(*tables[name], name, where)
+            index_1, index_2, _ = tables["cell_rise"]
+            arc["row"] = {"loads": index_2, **{edge: tables[f"cell_{edge}"][2][index_1.index(SLEW)] for edge in EDGES}}
+            arcs.append(arc)
     if not arcs:
         raise RsError(f"{path}: holds no output arc")
     if (named := _library_run(library)) is None:
@@ -258,7 +236,7 @@ def _read(path):
 
 
 def _write(path, data):
-    jsonfile.write(path, data)
+    jsonfile.write(path, data, RsError)
 
 
 def _arc_text(row):

@@ -6,6 +6,10 @@ from ..tables import stimulus
 from . import fit, heldout, predict
 
 
+class JudgeError(Exception):
+    pass
+
+
 def heldout_reason(report):
     """The verdict's reason from a held-out report: its misses and its worst figures."""
     misses = [row for key in ("delays", "constraints", "capacitances") for row in report[key] if row["miss"]]
@@ -37,7 +41,7 @@ def judge(results, corner, table_path, heldout_path, jobs=None, run="", check=he
         return verdict
     del predicted["fit_misses"]
     predicted["run"] = run or f"jig_orbit.model.judge {corner.name}"
-    jsonfile.write(table_path, predicted)
+    jsonfile.write(table_path, predicted, JudgeError)
     try:
         delay_rows, constraint_rows, capacitance_rows = check(predicted, jobs)
     except spice.SpiceError as error:
@@ -45,7 +49,7 @@ def judge(results, corner, table_path, heldout_path, jobs=None, run="", check=he
                                                                    f"tables cannot be checked: {error}")
         return verdict
     report = heldout.summary(predicted, delay_rows, constraint_rows, capacitance_rows)
-    jsonfile.write(heldout_path, report)
+    jsonfile.write(heldout_path, report, JudgeError)
     missed = any(row["miss"] for row in delay_rows + constraint_rows + capacitance_rows)
     verdict.update(written=not missed, stage="held-out runs", reason=heldout_reason(report), heldout=str(heldout_path),
                    worst_delay=report["worst_delay"], worst_constraint=report["worst_constraint"],
@@ -67,11 +71,11 @@ def main(argv=None):
         corner = config.corner(args.corner)
         results = [config.read_results(path) for path in args.fit]
         verdict = judge(results, corner, args.table, args.heldout, args.jobs, args.run)
-        jsonfile.write(args.verdict, verdict)
+        jsonfile.write(args.verdict, verdict, JudgeError)
         print(f"{verdict['cell']} at {corner.name}: {'written' if verdict['written'] else 'left out'} "
               f"({verdict['stage']}): {verdict['reason']}", file=sys.stderr)
-    except (predict.PredictError, fit.FitError, config.ConfigError, kit.KitError, stimulus.CharacterizeError, spice.SpiceError,
-            heldout.HeldoutError) as error:
+    except (JudgeError, predict.PredictError, fit.FitError, config.ConfigError, kit.KitError, stimulus.CharacterizeError,
+            spice.SpiceError, heldout.HeldoutError) as error:
         print(f"jig_orbit.model.judge: {error}", file=sys.stderr)
         return 1
     except KeyError as error:

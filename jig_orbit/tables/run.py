@@ -5,7 +5,7 @@ import sys
 import time
 from pathlib import Path
 
-from ..engine import cells, config, kit, spice
+from ..engine import cells, config, jsonfile, kit, spice
 from . import constraints, measure, stimulus
 from .interpolate import lookup
 
@@ -429,12 +429,7 @@ def characterize_cell(name, corner, grid, jobs, refine_grid=True, fixed=None):
 
 
 def shared_indices(path, names):
-    try:
-        shared = json.loads(Path(path).read_text())
-    except OSError as error:
-        raise config.ConfigError(f"{path}: {error.strerror}") from None
-    except json.JSONDecodeError as error:
-        raise config.ConfigError(f"{path}: not valid JSON ({error})") from None
+    shared = jsonfile.read(path, config.ConfigError, "not valid JSON")
     if not isinstance(shared, dict):
         raise config.ConfigError(f"{path}: not a map of cells to their indices")
     for name in names:

@@ -45,19 +45,23 @@ def merge(corner, out, tables=(), verdicts=(), header=None):
     names = [entry["cell"] for entry in entries]
     if len(set(names)) != len(names):
         raise ReleaseError(f"{corner.name}: a cell is given twice in {', '.join(names)}")
-    fragments = []
-    for entry in entries:
-        if entry["written"]:
-            fragment = out.parent / corner.name / f"{entry['cell']}.lib"
-            write.write_fragment(entry["table"], fragment)
-            fragments.append(fragment)
-    if fragments:
-        write.merge(corner.name, fragments, out, header)
-    elif out.exists():
-        out.unlink()
+    fragments = [(out.parent / corner.name / f"{entry['cell']}.lib", write.fragment_text(entry["table"]))
+                 for entry in entries if entry["written"]]
+    library = write.library_text(corner.name, fragments, header) if fragments else None
     summary = config.marked({"corner": {"name": corner.name, "vdd": corner.vdd, "temp": corner.temp},
                       "library": str(out) if fragments else None, "cells": entries}, corner)
-    jsonfile.write(out.with_suffix(".json"), summary)
+
+    # nothing is written before every table and verdict has been read and every fragment made
+    for path, text in fragments:
+        write._write(path, text)
+    if library:
+        write._write(out, library)
+    elif out.exists():
+        try:
+            out.unlink()
+        except OSError as error:
+            raise ReleaseError(f"{out}: cannot be removed ({error.strerror})") from None
+    jsonfile.write(out.with_suffix(".json"), summary, ReleaseError)
     return summary
 
 

@@ -1,5 +1,4 @@
 import argparse
-import json
 import math
 import re
 import sys
@@ -7,11 +6,9 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from liberty.parser import parse_liberty
-
-from ..engine import tools
+from ..engine import jsonfile, tools
 from ..tables.interpolate import lookup
-from .verilog import _name
+from . import liberty
 
 ROOT = Path(__file__).resolve().parents[2]
 READ_SDF_TCL = ROOT / "sta" / "read_sdf.tcl"
@@ -53,56 +50,32 @@ class Entry:
 
 # liberty tables
 
-def _templates(library):
-    found = {}
-    for group in library.get_groups("lu_table_template"):
-        variables = tuple(_name(group[key]) for key in ("variable_1", "variable_2") if key in group)
-        found[_name(group.args[0])] = variables
-    return found
-
-
-def _axis(table, key, template_group, where):
-    for source in (table, template_group):
-        if source is not None and key in source:
-            return [float(number) for number in source.get_array(key).flatten()]
-    raise SdfError(f"{where}: {table.group_name} has no {key}")
+def _library(path):
+    try:
+        return liberty.read(path)
+    except liberty.LibertyError as error:
+        raise SdfError(str(error)) from None
 
 
 def liberty_tables(paths):
     """{cell: [timing]} where each timing holds pin, related_pin, timing_type and its tables with their variables."""
     cells = {}
     for path in paths:
-        try:
-            library = parse_liberty(Path(path).read_text())
-        except OSError as error:
-            raise SdfError(f"{path}: {error.strerror}") from None
-        except Exception as error:
-            raise SdfError(f"{path}: liberty-parser cannot read it ({error})") from None
-        templates = _templates(library)
-        template_groups = {_name(group.args[0]): group for group in library.get_groups("lu_table_template")}
-        for cell in library.get_groups("cell"):
-            name = _name(cell.args[0])
+        for name, cell in _library(path).cells.items():
             if name in cells:
                 raise SdfError(f"{path}: cell {name} is given twice")
             found = cells[name] = []
-            for pin in cell.get_groups("pin"):
-                pin_name = _name(pin.args[0])
-                for timing in pin.get_groups("timing"):
-                    kind = _name(timing["timing_type"]) if "timing_type" in timing else "combinational"
-                    tables = {}
-                    for table in timing.groups:
-                        if table.group_name not in (*DELAY_TABLES.values(), *CONSTRAINT_TABLES.values()):
-                            continue
-                        where = f"{path}: {name} {pin_name} {kind} {table.group_name}"
-                        template = _name(table.args[0]) if table.args else ""
-                        if template not in templates or len(templates[template]) != 2:
-                            raise SdfError(f"{where}: template {template!r} does not give two variables")
-                        values = [list(map(float, row)) for row in table.get_array("values")]
-                        tables[table.group_name] = (templates[template],
-                                                    _axis(table, "index_1", template_groups[template], where),
-                                                    _axis(table, "index_2", template_groups[template], where), values)
-                    for related in _name(timing["related_pin"]).split():
-                        found.append({"pin": pin_name, "related_pin": related, "timing_type": kind, "tables": tables})
+            for timing in cell.timing:
+                tables = {}
+                for table in timing.tables.values():
+                    if table.name not in (*DELAY_TABLES.values(), *CONSTRAINT_TABLES.values()):
+                        continue
+                    if len(table.variables) != 2:
+                        where = f"{path}: {name} {timing.pin} {timing.timing_type} {table.name}"
+                        raise SdfError(f"{where}: template {table.template!r} does not give two variables")
+                    tables[table.name] = (table.variables, table.index_1, table.index_2, table.values)
+                for related in timing.related_pin.split():
+                    found.append({"pin": timing.pin, "related_pin": related, "timing_type": timing.timing_type, "tables": tables})
     return cells
 
 
@@ -110,12 +83,10 @@ def library_conditions(paths):
     """(voltage, temperature) that every Liberty file states as nominal."""
     found = set()
     for path in paths:
-        text = Path(path).read_text()
-        voltage = re.search(r"^\s*nom_voltage\s*:\s*([-\d.eE+]+)\s*;", text, re.M)
-        temperature = re.search(r"^\s*nom_temperature\s*:\s*([-\d.eE+]+)\s*;", text, re.M)
-        if not voltage or not temperature:
+        nominal = _library(path).nominal
+        if set(nominal) != {"nom_voltage", "nom_temperature"}:
             raise SdfError(f"{path}: gives no nom_voltage or nom_temperature")
-        found.add((float(voltage[1]), float(temperature[1])))
+        found.add((nominal["nom_voltage"], nominal["nom_temperature"]))
     if len(found) != 1:
         raise SdfError(f"{', '.join(map(str, paths))}: the libraries state {len(found)} operating points, not one")
     return found.pop()
@@ -269,12 +240,9 @@ def sdf_text(readback, found, conditions, test_note):
 
 
 def read_readback(path):
-    try:
-        data = json.loads(Path(path).read_text())
-    except OSError as error:
-        raise SdfError(f"{path}: {error.strerror}") from None
-    except json.JSONDecodeError as error:
-        raise SdfError(f"{path}: not valid JSON ({error})") from None
+    data = jsonfile.read(path, SdfError, "not valid JSON")
+    if not isinstance(data, dict):
+        raise SdfError(f"{path}: not a JSON object, so it is not a readback of jig_orbit.wires.design")
     missing = [key for key in ("design", "liberty", "instances", "cell_arcs", "wires", "spef", "test_values",
                                "opensta_sdf", "verilog", "sdc") if key not in data]
     if missing:
@@ -296,11 +264,7 @@ def write_sdf(readback_path, out_path):
     if readback["test_values"]:
         note = f"INTERCONNECT values come from test wire values ({readback['spef']}), not kit figures"
     text = sdf_text(readback, found, library_conditions(libraries), note)
-    out_path = Path(out_path)
-    out_path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = out_path.with_name(out_path.name + ".tmp")
-    temporary.write_text(text)
-    temporary.replace(out_path)
+    jsonfile.write_text(out_path, text, SdfError)
     return found
 
 
@@ -667,10 +631,10 @@ def main(argv=None):
         print(f"{arguments.sdf}: worst {group} {found['entry']}: {found['ours']:.6f} ps against OpenSTA's "
               f"{found['opensta']:.6f} ps (off by {found['error']:.6f} ps, limit {found['limit']:.4f} ps)")
     if arguments.report:
-        report = Path(arguments.report)
-        temporary = report.with_name(report.name + ".tmp")
-        temporary.write_text(json.dumps({"sdf": arguments.sdf, "misses": misses, "worst": worst}, indent=1) + "\n")
-        temporary.replace(report)
+        try:
+            jsonfile.write(arguments.report, {"sdf": arguments.sdf, "misses": misses, "worst": worst}, SdfError)
+        except SdfError as error:
+            sys.exit(f"jig_orbit.views.sdf: {error}")
     if misses:
         sys.exit(1)
 

@@ -1,12 +1,11 @@
 import argparse
-import json
 import re
 import sys
 import time
 from dataclasses import dataclass
 from importlib import metadata
-from pathlib import Path
 
+from ..engine import jsonfile
 from .ladder import WireError, check_params, ladder
 
 UNITS = ("*T_UNIT 1 PS", "*C_UNIT 1 FF", "*R_UNIT 1 KOHM", "*L_UNIT 1 HENRY")
@@ -214,12 +213,7 @@ def write_spef(netlist, lines, params, netlist_path="netlist", lines_path="lines
 
 
 def _read(path):
-    try:
-        return json.loads(Path(path).read_text())
-    except OSError as error:
-        raise SpefError(f"{path}: {error.strerror}") from None
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise SpefError(f"{path}: not JSON ({error})") from None
+    return jsonfile.read(path, SpefError)
 
 
 def main(argv=None):
@@ -231,14 +225,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         text = write_spef(_read(args.netlist), _read(args.lines), _read(args.params), args.netlist, args.lines, args.params)
+        jsonfile.write_text(args.out, text, SpefError)
     except (SpefError, WireError) as error:
         print(f"jig_orbit.views.spef: {error}", file=sys.stderr)
         return 1
-    out = Path(args.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    temporary = out.with_name(out.name + ".tmp")
-    temporary.write_text(text)
-    temporary.replace(out)
     return 0
 
 

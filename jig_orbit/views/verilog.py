@@ -10,11 +10,9 @@ from collections import defaultdict
 from dataclasses import dataclass
 from pathlib import Path
 
-from liberty.parser import parse_liberty
-
-from ..engine import tools
+from ..engine import jsonfile, tools
 from ..tables.interpolate import lookup
-from . import write
+from . import liberty, write
 
 SLEW = 40.0
 TOLERANCE = 0.001
@@ -80,45 +78,22 @@ def json_timing(data):
     return found
 
 
-def _name(value):
-    return str(getattr(value, "value", value)).strip('"')
-
-
-def _axis(table, key, templates, where):
-    source = table if key in table else templates.get(_name(table.args[0]) if table.args else "")
-    if source is None or key not in source:
-        raise VerilogError(f"{where}: {table.group_name} has no {key}")
-    return [float(number) for number in source.get_array(key).flatten()]
-
-
 def liberty_timing(path, cell):
     """({pin: direction}, arcs and constraints) of one cell of a Liberty file."""
     try:
-        library = parse_liberty(Path(path).read_text())
-    except OSError as error:
-        raise VerilogError(f"{path}: {error.strerror}") from None
-    except Exception as error:
-        raise VerilogError(f"{path}: liberty-parser cannot read it ({error})") from None
-    cells = [group for group in library.get_groups("cell") if group.args and _name(group.args[0]) == cell]
-    if len(cells) != 1:
-        raise VerilogError(f"{path}: holds {len(cells)} cells named {cell}, not one")
-    templates = {_name(group.args[0]): group for group in library.get_groups("lu_table_template")}
+        library = liberty.read(path)
+    except liberty.LibertyError as error:
+        raise VerilogError(str(error)) from None
+    if cell not in library.cells:
+        raise VerilogError(f"{path}: holds 0 cells named {cell}, not one")
 
-    pins, found = {}, []
-    for pin in cells[0].get_groups("pin"):
-        name = _name(pin.args[0])
-        pins[name] = _name(pin["direction"])
-        where = f"{path}: {cell} pin {name}"
-        for timing in pin.get_groups("timing"):
-            tables = {}
-            for table in timing.groups:
-                if table.group_name in (*DELAYS, *write.CONSTRAINT_TABLES):
-                    values = [list(map(float, row)) for row in table.get_array("values")]
-                    tables[table.group_name] = (_axis(table, "index_1", templates, where),
-                                                _axis(table, "index_2", templates, where), values)
-            kind = _name(timing["timing_type"]) if "timing_type" in timing else "combinational"
-            for related in _name(timing["related_pin"]).split():
-                found.append({"pin": name, "related_pin": related, "timing_type": kind, "tables": tables})
+    pins = {name: pin.direction for name, pin in library.cells[cell].pins.items()}
+    found = []
+    for timing in library.cells[cell].timing:
+        tables = {name: (table.index_1, table.index_2, table.values) for name, table in timing.tables.items()
+                  if name in (*DELAYS, *write.CONSTRAINT_TABLES)}
+        for related in timing.related_pin.split():
+            found.append({"pin": timing.pin, "related_pin": related, "timing_type": timing.timing_type, "tables": tables})
     return pins, found
 
 
@@ -255,12 +230,7 @@ def view_text(data, source="the cell"):
 
 
 def write_view(json_path, out_path):
-    try:
-        data = json.loads(Path(json_path).read_text())
-    except OSError as error:
-        raise VerilogError(f"{json_path}: {error.strerror}") from None
-    except json.JSONDecodeError as error:
-        raise VerilogError(f"{json_path}: not valid JSON ({error})") from None
+    data = jsonfile.read(json_path, VerilogError, "not valid JSON")
     write._write(out_path, view_text(data, str(json_path)))
 
 

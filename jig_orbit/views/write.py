@@ -6,7 +6,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ..engine import config, kit
+from ..engine import config, jsonfile, kit
 
 ROLES = ("kind", "clock", "active", "data", "output", "inverted", "input", "enable", "test", "scan_in", "scan_enable")
 PIN_ROLES = ("clock", "data", "output", "input", "enable", "test", "scan_in", "scan_enable")
@@ -284,23 +284,18 @@ def cell_group(data, source="the cell"):
 
 
 def _read_json(path):
-    try:
-        return json.loads(Path(path).read_text())
-    except OSError as error:
-        raise WriteError(f"{path}: {error.strerror}") from None
-    except json.JSONDecodeError as error:
-        raise WriteError(f"{path}: not valid JSON ({error})") from None
+    return jsonfile.read(path, WriteError, "not valid JSON")
 
 
 def _write(path, text):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(path.name + ".tmp")
-    temporary.write_text(text)
-    temporary.replace(path)
+    jsonfile.write_text(path, text, WriteError)
 
 
 def write_fragment(json_path, out_path):
+    _write(out_path, fragment_text(json_path))
+
+
+def fragment_text(json_path):
     """One cell group, headed by a comment that carries its corner and run for merge()."""
     data = _read_json(json_path)
     _listed(data, json_path)
@@ -315,7 +310,7 @@ def write_fragment(json_path, out_path):
         about["extrapolation"] = config.Corner(name, vdd, temp).extrapolation
     # every slash is escaped so that the run's text cannot close the comment
     mark = json.dumps(about).replace("/", "\\/")
-    _write(out_path, f"/* jig-orbit {mark} */\n" + "\n".join(lines) + f"\n/* jig-orbit end of {data['cell']} */\n")
+    return f"/* jig-orbit {mark} */\n" + "\n".join(lines) + f"\n/* jig-orbit end of {data['cell']} */\n"
 
 
 def _listed(data, source):
@@ -398,15 +393,22 @@ def _fragment(path, text):
 
 def merge(corner_name, fragment_paths, out_path, header=None):
     """A corner's library: the header, a template for each table size the fragments use, then the fragments."""
-    header = header or kit.read_header()
-    if not fragment_paths:
-        raise WriteError(f"{corner_name}: no fragments to merge")
-    corner, runs, cells, bodies, templates = None, [], set(), [], {}
+    fragments = []
     for path in fragment_paths:
         try:
-            text = Path(path).read_text()
+            fragments.append((path, Path(path).read_text()))
         except OSError as error:
             raise WriteError(f"{path}: {error.strerror}") from None
+    _write(out_path, library_text(corner_name, fragments, header))
+
+
+def library_text(corner_name, fragments, header=None):
+    """The library text of (path, text) pairs of fragments, each checked whole."""
+    header = header or kit.read_header()
+    if not fragments:
+        raise WriteError(f"{corner_name}: no fragments to merge")
+    corner, runs, cells, bodies, templates = None, [], set(), [], {}
+    for path, text in fragments:
         about, name, body = _fragment(path, text)
         own = config.Corner(**about["corner"])
         if own.name != corner_name:
@@ -435,8 +437,7 @@ def merge(corner_name, fragment_paths, out_path, header=None):
     lines += _templates(templates)
     for body in bodies:
         lines += body
-    text = "\n".join([f"library (jig_orbit_{corner.name}) {{", *_nested(lines), "}"]) + "\n"
-    _write(out_path, text)
+    return "\n".join([f"library (jig_orbit_{corner.name}) {{", *_nested(lines), "}"]) + "\n"
 
 
 def main(argv=None):

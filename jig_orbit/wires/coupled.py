@@ -7,13 +7,11 @@ from functools import lru_cache
 from pathlib import Path
 from string import Template
 
-from liberty.parser import parse_liberty
-
-from ..engine import cells, config, decks, jsonfile, kit, spice
+from ..engine import cells, config, decks, jsonfile, kit, pending, spice
 from ..tables import stimulus
 from ..tables.interpolate import lookup
+from ..views import liberty
 from ..views.ladder import check_layer, unit_capacitance
-from ..views.verilog import VerilogError, _axis, _name
 from . import wire
 
 # the Miller factor of each neighbour pattern; nothing else in the package sets one
@@ -73,39 +71,20 @@ class Library:
 @lru_cache(maxsize=4)
 def _parsed(path, stamp):
     try:
-        parsed = parse_liberty(Path(path).read_text())
-    except OSError as error:
-        raise CoupledError(f"{path}: {error.strerror}") from None
-    except Exception as error:
-        raise CoupledError(f"{path}: liberty-parser cannot read it ({str(error).splitlines()[0] if str(error) else error})") from None
-    conditions = parsed.get_groups("operating_conditions")
-    if len(conditions) != 1:
-        raise CoupledError(f"{path}: holds {len(conditions)} operating conditions, not one")
-    try:
-        corner = config.corner(_name(conditions[0].args[0]))
-    except config.ConfigError as error:
-        raise CoupledError(f"{path}: {error}") from None
-    templates = {_name(group.args[0]): group for group in parsed.get_groups("lu_table_template")}
+        parsed = liberty.read(path)
+        corner = liberty.corner(parsed)
+    except liberty.LibertyError as error:
+        raise CoupledError(str(error)) from None
 
     arcs = {}
-    for cell in parsed.get_groups("cell"):
-        cell_name = _name(cell.args[0])
-        for pin in cell.get_groups("pin"):
-            for timing in pin.get_groups("timing"):
-                kind = _name(timing["timing_type"]) if "timing_type" in timing else "combinational"
-                if kind not in OUTPUT_ARCS:
-                    continue
-                where = f"{path}: {cell_name} {_name(timing['related_pin'])} to {_name(pin.args[0])}"
-                tables = {}
-                try:
-                    for table in timing.groups:
-                        if table.group_name in (*TABLES["rise"], *TABLES["fall"]):
-                            tables[table.group_name] = (_axis(table, "index_1", templates, where), _axis(table, "index_2", templates, where),
-                                                        [list(map(float, row)) for row in table.get_array("values")])
-                except VerilogError as error:
-                    raise CoupledError(str(error)) from None
-                for related in _name(timing["related_pin"]).split():
-                    arcs[cell_name, related, _name(pin.args[0])] = tables
+    for cell_name, cell in parsed.cells.items():
+        for timing in cell.timing:
+            if timing.timing_type not in OUTPUT_ARCS:
+                continue
+            tables = {name: (table.index_1, table.index_2, table.values) for name, table in timing.tables.items()
+                      if name in (*TABLES["rise"], *TABLES["fall"])}
+            for related in timing.related_pin.split():
+                arcs[cell_name, related, timing.pin] = tables
     return Library(path, corner, parsed, arcs)
 
 
@@ -142,7 +121,7 @@ def receiver_load(library):
 
 def library_arcs(library, chosen_cells=None, chosen_arcs=None):
     """(cell, related pin, pin) of every output arc of the library's cells, in library order."""
-    names = [_name(group.args[0]) for group in library.parsed.get_groups("cell")]
+    names = list(library.parsed.cells)
     if chosen_cells:
         if missing := [name for name in chosen_cells if name not in names]:
             raise CoupledError(f"{library.path}: has no cell {', '.join(missing)}")
@@ -833,7 +812,7 @@ def _read(path):
 
 
 def _write(path, data):
-    jsonfile.write(path, data)
+    jsonfile.write(path, data, CoupledError)
 
 
 def _arc(text):
@@ -870,14 +849,18 @@ def main(argv=None):
     found.add_argument("--scope", default="release", help="first part of the row keys")
     found.add_argument("--rows", action="store_true", help="print the pending rows of the failures and exit 0")
     args = parser.parse_args(argv)
+    if wrong := [length for length in args.length or () if not (math.isfinite(length) and length > 0)]:
+        print(f"jig_orbit.wires.coupled: --length {wrong[0]:g} um is not a length above zero", file=sys.stderr)
+        return 1
 
     try:
+        listed = pending.keys(args.pending, CoupledError) if args.pending and not args.rows else None
         result = figures(args.library, args.params, args.cell, set(args.arc) if args.arc else None, tuple(args.layer or LAYERS),
                          tuple(args.length or LENGTHS), args.period, args.jobs, args.run or f"jig_orbit.wires.coupled figures {args.library}")
+        _write(args.out, result)
     except (CoupledError, wire.WireError, config.ConfigError, kit.KitError, stimulus.CharacterizeError, spice.SpiceError) as error:
         print(f"jig_orbit.wires.coupled: {error}", file=sys.stderr)
         return 1
-    _write(args.out, result)
 
     failed = {}
     where = f"{args.scope}/{result['corner']['name']}"
@@ -904,16 +887,10 @@ def main(argv=None):
         return 1 if failed else 0
 
     # a failure may stand only where the pending list names it, and a named one that no longer fails must go
-    try:
-        rows = {line.split()[0] for line in Path(args.pending).read_text().splitlines() if line.strip() and not line.startswith("#")}
-    except OSError as error:
-        print(f"jig_orbit.wires.coupled: {args.pending}: {error.strerror}", file=sys.stderr)
-        return 1
-    mine = {row for row in rows if row.startswith((f"own:figures:max_length_aside:{where}/", f"own:figures:wire_patterns:{where}/"))}
-    problems = [f"{key} fails and is not in {args.pending}: {failed[key]}" for key in sorted(set(failed) - rows)]
-    problems += [f"{key} stands in {args.pending}, but no longer fails; remove the row" for key in sorted(mine - set(failed))]
-    for key in sorted(set(failed) & rows):
-        print(f"listed miss: {failed[key]}", file=sys.stderr)
+    mine = {key for key in listed if key.startswith((f"own:figures:max_length_aside:{where}/", f"own:figures:wire_patterns:{where}/"))}
+    for key in sorted(failed):
+        print(f"{'listed miss' if key in listed else 'jig_orbit.wires.coupled'}: {failed[key]}", file=sys.stderr)
+    problems = pending.problems(failed, mine, listed, args.pending)
     for line in problems:
         print(f"jig_orbit.wires.coupled: {line}", file=sys.stderr)
     return 1 if problems else 0

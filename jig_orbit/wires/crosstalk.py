@@ -6,12 +6,10 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 from string import Template
 
-from liberty.parser import parse_liberty
-
-from ..engine import cells, config, decks, jsonfile, kit, spice
+from ..engine import cells, config, decks, jsonfile, kit, pending, spice
 from ..tables import measure, stimulus
 from ..tables.stimulus import CharacterizeError, PS, SEQUENCES, Stimulus
-from ..views.verilog import _name
+from ..views import liberty
 from . import coupled, wire
 
 BOUND_PCT = 5.0
@@ -381,42 +379,31 @@ def direct_point(runner, task):
 def read_library(path):
     """The parsed library, its corner and the receiver's pin capacitance (fF)."""
     try:
-        library = parse_liberty(Path(path).read_text())
-    except OSError as error:
-        raise CrosstalkError(f"{path}: {error.strerror}") from None
-    except Exception as error:
-        raise CrosstalkError(f"{path}: liberty-parser cannot read it ({str(error).splitlines()[0] if str(error) else error!r})") from None
-    conditions = library.get_groups("operating_conditions")
-    if len(conditions) != 1:
-        raise CrosstalkError(f"{path}: holds {len(conditions)} operating conditions, not one")
+        library = liberty.read(path)
+        corner = liberty.corner(library)
+    except liberty.LibertyError as error:
+        raise CrosstalkError(str(error)) from None
     try:
-        corner = config.corner(_name(conditions[0].args[0]))
         load = wire.pin_capacitance(library, *RECEIVER)
-    except (config.ConfigError, wire.WireError) as error:
+    except wire.WireError as error:
         raise CrosstalkError(f"{path}: {error}") from None
     return library, corner, load
 
 
 def check_tables(library, path, cell, related_pin, pin):
     """Stops where the library lacks a delay or transition table of the arc that the reduced model reads."""
-    groups = [group for group in library.get_groups("cell") if group.args and _name(group.args[0]) == cell]
-    if len(groups) != 1:
-        raise CrosstalkError(f"{path}: holds {len(groups)} cells named {cell}, not one")
-    for found in groups[0].get_groups("pin"):
-        if _name(found.args[0]) != pin:
+    if cell not in library.cells:
+        raise CrosstalkError(f"{path}: holds 0 cells named {cell}, not one")
+    for timing in library.cells[cell].timing:
+        if timing.pin != pin or related_pin not in timing.related_pin.split():
             continue
-        for timing in found.get_groups("timing"):
-            if related_pin not in _name(timing["related_pin"]).split():
-                continue
-            kind = _name(timing["timing_type"]) if "timing_type" in timing else "combinational"
-            if kind not in ("combinational", "rising_edge", "falling_edge"):
-                continue
-            names = {table.group_name for table in timing.groups}
-            for edge in EDGES:
-                for table in (f"cell_{edge}", f"{edge}_transition"):
-                    if table not in names:
-                        raise CrosstalkError(f"{path}: {cell} {related_pin} to {pin} has no {table} table")
-            return
+        if timing.timing_type not in ("combinational", "rising_edge", "falling_edge"):
+            continue
+        for edge in EDGES:
+            for table in (f"cell_{edge}", f"{edge}_transition"):
+                if table not in timing.tables:
+                    raise CrosstalkError(f"{path}: {cell} {related_pin} to {pin} has no {table} table")
+        return
     raise CrosstalkError(f"{path}: {cell} has no timing arc from {related_pin} to {pin}")
 
 
@@ -692,21 +679,10 @@ def pending_rows(report, scope, missed):
     return rows
 
 
-def listed(pending):
-    try:
-        lines = Path(pending).read_text().splitlines()
-    except OSError as error:
-        raise CrosstalkError(f"{pending}: {error.strerror}") from None
-    return {line.split()[0] for line in lines if line.strip() and not line.startswith("#")}
-
-
-def reconcile(report, scope, missed_keys, pending):
+def reconcile(report, scope, missed_keys, listed, pending_list):
     """Lines for every miss that is not listed, and for every listed point of this run that no longer misses."""
-    rows = listed(pending)
     run = {row_key(report, row, scope) for row in report["rows"]}
-    lines = [f"{key} misses and is not in {pending}" for key in sorted(missed_keys - rows)]
-    lines += [f"{key} stands in {pending}, but no longer misses; remove the row" for key in sorted((rows & run) - missed_keys)]
-    return lines
+    return pending.problems(missed_keys, run, listed, pending_list)
 
 
 # planted Miller fault
@@ -761,7 +737,7 @@ def _read(path):
 
 
 def _write(path, data):
-    jsonfile.write(path, data)
+    jsonfile.write(path, data, CrosstalkError)
 
 
 def summary(report):
@@ -809,6 +785,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
+        listed = None
+        if args.command != "fault-check" and args.pending and not args.rows:
+            listed = pending.keys(args.pending, CrosstalkError)
         if args.command == "sample":
             report = sample(args.library, args.params, args.cell, args.arc, tuple(args.layer or LAYERS), tuple(args.length or LENGTHS),
                             tuple(args.pattern or PATTERNS), args.jobs)
@@ -851,11 +830,7 @@ def main(argv=None):
         return 0
     for line in misses:
         print(f"listed miss: {line}", file=sys.stderr)
-    try:
-        problems = reconcile(report, args.scope, missed, args.pending)
-    except CrosstalkError as error:
-        print(f"jig_orbit.wires.crosstalk: {error}", file=sys.stderr)
-        return 1
+    problems = reconcile(report, args.scope, missed, listed, args.pending)
     for line in problems:
         print(f"jig_orbit.wires.crosstalk: {line}", file=sys.stderr)
     return 1 if problems else 0

@@ -9,10 +9,9 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from liberty.parser import parse_liberty
-
-from ..engine import tools
-from ..views.verilog import VerilogError, _name, liberty_timing
+from ..engine import jsonfile, tools
+from ..views import liberty
+from ..views.verilog import VerilogError, liberty_timing
 
 ROOT = Path(__file__).resolve().parents[2]
 INVERTER_MAP = ROOT / "design" / "inverter_map.v"
@@ -78,16 +77,13 @@ def library_cells(paths):
     cells = {}
     for path in paths:
         try:
-            library = parse_liberty(Path(path).read_text())
-        except OSError as error:
-            raise DesignError(f"{path}: {error.strerror}") from None
-        except Exception as error:
-            raise DesignError(f"{path}: liberty-parser cannot read it ({error})") from None
-        for group in library.get_groups("cell"):
-            name = _name(group.args[0])
+            library = liberty.read(path)
+        except liberty.LibertyError as error:
+            raise DesignError(str(error)) from None
+        for name, cell in library.cells.items():
             if name in cells:
                 raise DesignError(f"{path}: cell {name} is given twice")
-            cells[name] = {_name(pin.args[0]): _name(pin["direction"]) for pin in group.get_groups("pin")}
+            cells[name] = {pin.name: pin.direction for pin in cell.pins.values()}
     if not cells:
         raise DesignError(f"{', '.join(map(str, paths))}: holds no cell")
     return cells
@@ -132,13 +128,8 @@ def _port_bits(name, port):
 
 
 def read_netlist(path, top):
-    try:
-        data = json.loads(Path(path).read_text())
-    except OSError as error:
-        raise DesignError(f"{path}: {error.strerror}") from None
-    except json.JSONDecodeError as error:
-        raise DesignError(f"{path}: not valid JSON ({error})") from None
-    module = data.get("modules", {}).get(top)
+    data = jsonfile.read(path, DesignError, "not valid JSON")
+    module = data.get("modules", {}).get(top) if isinstance(data, dict) else None
     if module is None:
         raise DesignError(f"{path}: has no module {top}")
 

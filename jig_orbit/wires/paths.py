@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 from string import Template
 
-from ..engine import config, decks, kit, spice
+from ..engine import config, decks, kit, pending, spice
 from ..tables import measure, stimulus
 
 PATH_BOUND_PCT = 10.0
@@ -298,6 +298,7 @@ def main(argv=None):
     parser.add_argument("--pending", default=str(Path(__file__).resolve().parents[2] / "signoff" / "pending"))
     args = parser.parse_args(argv)
     try:
+        listed = pending.keys(args.pending, PathError)
         corner = config.corner(args.corner)
         timing = json.loads(Path(args.timing).read_text())
         found = tasks(read_netlist(args.netlist, args.top), read_spef(args.spef), timing, corner)
@@ -329,19 +330,10 @@ def main(argv=None):
         print(f"{row['path']}, {row['edge']}: ngspice {row['spice_path_ps']:.2f} ps, OpenSTA {row['sta_path_ps']:.2f} ps "
               f"({row['path_error_pct']:+.2f} %); wire {row['spice_wire_ps']:.2f} against {row['sta_wire_ps']:.2f} ps "
               f"({row['wire_error_pct']:+.2f} %)", file=sys.stderr)
-    return verdict(report, listed(args.pending))
+    return verdict(report, listed, args.pending)
 
 
-def listed(pending):
-    """Whether the pending list holds the row of the INTERCONNECT miss; a list that cannot be read stops the check."""
-    try:
-        rows = Path(pending).read_text().splitlines()
-    except OSError as error:
-        raise SystemExit(f"jig_orbit.wires.paths: {pending}: {error.strerror}")
-    return any(row.split()[:1] == [WIRE_ROW] for row in rows)
-
-
-def verdict(report, wire_listed):
+def verdict(report, listed, pending_list):
     """1 for a path that misses, or for a wire figure whose state disagrees with the pending list; else 0."""
     status = 0
     for row in report["rows"]:
@@ -351,13 +343,10 @@ def verdict(report, wire_listed):
             status = 1
     wire_missed = [row for row in report["rows"] if row["wire_miss"]]
     for row in wire_missed:
-        print(f"{'listed miss' if wire_listed else 'jig_orbit.wires.paths'}: {row['path']}, {row['edge']}: OpenSTA's wire delay misses ngspice "
+        print(f"{'listed miss' if WIRE_ROW in listed else 'jig_orbit.wires.paths'}: {row['path']}, {row['edge']}: OpenSTA's wire delay misses ngspice "
               f"by {row['wire_error_pct']:+.2f} %, more than {WIRE_BOUND_PCT:g} %", file=sys.stderr)
-    if wire_missed and not wire_listed:
-        status = 1
-    if wire_listed and not wire_missed:
-        print(f"jig_orbit.wires.paths: every wire delay is within {WIRE_BOUND_PCT:g} %, so the row {WIRE_ROW} must leave the pending list",
-              file=sys.stderr)
+    for line in pending.problems({WIRE_ROW} if wire_missed else set(), {WIRE_ROW}, listed, pending_list):
+        print(f"jig_orbit.wires.paths: {line}", file=sys.stderr)
         status = 1
     return status
 

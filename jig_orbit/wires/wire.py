@@ -9,9 +9,8 @@ from string import Template
 
 from ..engine import decks, jsonfile, kit, spice
 from ..tables import measure, stimulus
-from ..views import spef
+from ..views import liberty, spef
 from ..views.ladder import WireError, check_layer, check_params, ladder
-from ..views.verilog import _name
 
 LAYERS = ("M2", "M3")
 TEST_MARK = "jig-orbit test values"
@@ -346,28 +345,23 @@ def design_lines(design, config_path=None):
 
 def pin_capacitance(library, cell, pin):
     """The largest capacitance the Liberty gives for an input pin (fF)."""
-    from liberty.parser import parse_liberty
-    for group in library.get_groups("cell"):
-        if _name(group.args[0]) != cell:
-            continue
-        for found in group.get_groups("pin"):
-            if _name(found.args[0]) == pin:
-                values = [float(found[key]) for key in ("capacitance", "rise_capacitance", "fall_capacitance") if key in found]
-                if not values:
-                    raise WireError(f"the library gives {cell} pin {pin} no capacitance")
-                return max(values)
-    raise WireError(f"the library has no pin {pin} of {cell}")
+    found = library.cells.get(cell)
+    if found is None or pin not in found.pins:
+        raise WireError(f"the library has no pin {pin} of {cell}")
+    values = list(found.pins[pin].capacitances.values())
+    if not values:
+        raise WireError(f"the library gives {cell} pin {pin} no capacitance")
+    return max(values)
 
 
 def line_sections(params, netlist_path, library_path, rs_path, design, config_path=None):
     """Each line converged with the largest Rs of its driving cell and the capacitance of its loads."""
-    from liberty.parser import parse_liberty
     netlist = _read(netlist_path)
     rs = _read(rs_path)
     try:
-        library = parse_liberty(Path(library_path).read_text())
-    except OSError as error:
-        raise WireError(f"{library_path}: {error.strerror}") from None
+        library = liberty.read(library_path)
+    except liberty.LibertyError as error:
+        raise WireError(str(error)) from None
     _, module = spef.top_module(netlist, netlist_path)
     found = []
     for line in design_lines(design, config_path):
@@ -395,7 +389,7 @@ def _read(path):
 
 
 def _write(path, data):
-    jsonfile.write(path, data)
+    jsonfile.write(path, data, WireError)
 
 
 def portable(path):

@@ -70,7 +70,7 @@ The files `signoff/*.limits.toml` are locked copies and are never edited here.
 
 | path | holds |
 |---|---|
-| `jig_orbit/` | the Python package, one module per stage |
+| `jig_orbit/` | the Python package, one subpackage per stage: `engine`, `tables`, `model`, `views`, `wires` and `figures`, each importing only those before it (reference manual, Package) |
 | `decks/` | SPICE deck templates |
 | `design/` | the flop-and-wire RTL and the inverter map of the Yosys flow |
 | `sta/` | OpenSTA Tcl and the SDC of the designs |
