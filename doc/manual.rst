@@ -293,7 +293,7 @@ Setup and hold are searched on the gap between the constrained pin's edge and th
    * - clock gate, disable in time or late enable
      - GCLK stays low within the movement limit
 
-In a hold trial the pin is first relaxed at the level that the clock stores, and moves away after the clock edge, so the output switches at the edge and push-out shows. For SE of SDFHx1, both stored levels are searched (D low and SI high, D high and SI low) and the larger limit is kept.
+In a hold trial the pin is first relaxed at the level that the clock stores, and moves away after the clock edge, so the output switches at the edge and push-out shows. In a flip-flop's hold trial the relaxing edge lies in the prefix, so it is placed with the largest data slew of the table, at the relaxed gap of that slew, whatever the point's own data slew. Every hold point of one clock slew then has the same prefix and shares one settling run, which is keyed on the clock slew and the largest data slew of the table. For SE of SDFHx1, both stored levels are searched (D low and SI high, D high and SI low) and the larger limit is kept.
 
 The search works on the margin of a trial, which is the largest of its criteria in normalised form: the delay over the reference less the push-out limit, where the output must move, and the output's largest movement away from its level over the supply, less the movement limit. The margin is at most 0 exactly when the trial passes by the table above. A trial that did not store the value, with no output edge where one is due or a final level outside the movement limit, has an infinite margin. A hold trial that switches on time and is then pulled back by late data therefore fails by its movement alone, even when its push-out is within the limit.
 
@@ -306,8 +306,10 @@ A table is searched row by row, each row being one data slew over the clock slew
 
    * - point
      - centre of the predicted bracket
-   * - a point with a value at a corner already built
-     - that value
+   * - a point with values at three or more corners already built
+     - the model of those corners below
+   * - a point with a value at one or two corners already built
+     - the value of the last of them
    * - third and later rows
      - extrapolated from the two rows before it, in proportion to the data slew step
    * - second row
@@ -317,7 +319,7 @@ A table is searched row by row, each row being one data slew over the clock slew
    * - first row, later points
      - extrapolated from the two points before it, in proportion to the clock slew step
 
-Values of a corner already built are read from its results (``run.corner_centres``), and every side state is centred on that corner's kept table. Outside the first row, the miss of the centre at the point before in the same row is added where that point's centre was of the same kind, so a row that came out below its extrapolation is centred lower at its next point. A point that opens its row and has a value at another corner takes the miss at the first point of the row before. A bracket that does not contain the transition is widened by doubling its span from the end that holds, up to the widening limit, and a bracket that still does not contain it stops the build with the point named. The widening limit is far wider than a good prediction needs, because setup can move by tens of picoseconds between the 40 and 320 ps rows of the release index and a straight extrapolation over that step can miss by as much.
+Values of a corner already built are read from its results (``run.corner_centres``), and every side state is centred on the kept tables. From the third corner built on, each point is centred on a least-squares fit of its values at every corner built before, in u = ln(V / V0) and t = (T - T0) / 100 with V0 and T0 the header's nominal (``run.model_centres``). The terms 1, u, t, u t, u², t², u² t, u t² and u² t² are taken in that order wherever they raise the rank of the corners' design matrix, and never more terms than corners, so three corners give a plane and corners of one supply fit in t alone. Outside the first row, the miss of the centre at the point before in the same row is added where that point's centre was of the same kind, so a row that came out below its extrapolation is centred lower at its next point. A point that opens its row and has a value at another corner takes the miss at the first point of the row before. A bracket that does not contain the transition is widened by doubling its span from the end that holds, up to the widening limit, and a bracket that still does not contain it stops the build with the point named. The widening limit is far wider than a good prediction needs, because setup can move by tens of picoseconds between the 40 and 320 ps rows of the release index and a straight extrapolation over that step can miss by as much.
 
 One reference run per slew serves every point of a table, its grid check and the next round of that table. For flip-flops and the clock gate the reference follows the clock slew, and its data edge has the slew of the edges that only set a state. For latches the reference is the D to Q delay, which follows the data slew, and the closing clock edge has that short slew. The maximum time step of a run follows its smaller slew, so a reference run and the trials that use it may differ in time step. At tt_0p70v_25c the DFFHQNx2 clock-to-QN reference moved by at most 0.061 ps over data slews of 5, 10, 40 and 320 ps, at each clock slew of the release index, when every run took the time step of a 5 ps slew (``python3 -m jig_orbit.tables.searchcheck --spread --corner tt_0p70v_25c --cell DFFHQNx2_ASAP7_75t_R --kind setup --step-slew 5``). With the time step that each run takes from its own slews it moved by at most 0.104 ps (the same command without ``--step-slew``). The same two commands gave at most 0.006 ps and 0.043 ps for the ICGx2 CLK to GCLK reference over data slews (``--cell ICGx2_ASAP7_75t_R --pin ENA``), and at most 0.138 ps and 0.168 ps for the DHLx1 D to Q reference over clock slews (``--cell DHLx1_ASAP7_75t_R``).
 
@@ -391,7 +393,7 @@ Both kinds of table are refined where bilinear interpolation misses direct runs.
 
 Delay and slew tables are run directly at the centre of every table cell. Where interpolation misses by more than the delay grid limit, the two midpoints of the cell are tried on their own and the interval whose midpoint misses is split, or both intervals where neither does. The last round is checked and not grown again, and the worst miss of each round is kept in the cell's results under ``grid``.
 
-Setup and hold tables are tested at the geometric midpoint of every interval along every index line and at the centre of every index cell. At each such point a trial at the interpolated value plus the constraint grid limit must pass in every side state, and a trial at the interpolated value less that limit must fail in at least one of them. Where a point misses, the geometric midpoint of the bent interval is added to the index of that setup or hold group, and a centre miss adds both midpoints only where no edge of its cell missed. A table that still misses after the last round stops the build with the missed points.
+Setup and hold tables are tested at the geometric midpoint of every interval along every index line and at the centre of every index cell. Each such point is decided, not searched: a trial at the interpolated value plus the constraint grid limit must pass in every side state, and a trial at the interpolated value less that limit must fail in at least one of them. The earlier trial is not run in a side state whose later trial has failed, and a trial that ngspice aborts leaves the point undecided, which counts as a miss (``constraints.decide``). Where a point misses, it is searched in full in the next round: the geometric midpoint of the bent interval is added to the index of that setup or hold group, and a centre miss adds both midpoints only where no edge of its cell missed. A table that still misses after the last round stops the build with the missed points.
 
 Outputs
 -------

@@ -5,7 +5,7 @@ import pytest
 
 from jig_orbit.engine import cells, config, decks, kit, spice
 from jig_orbit.tables import constraints, measure, stimulus
-from jig_orbit.tables.constraints import GLITCH, PUSHOUT, TAIL, ConstraintTask, Race, decision_time
+from jig_orbit.tables.constraints import GLITCH, PUSHOUT, TAIL, ConstraintTask, Race, Reference, decision_time
 from jig_orbit.tables.measure import SETTLE, WINDOW_DOUBLINGS
 from jig_orbit.tables.stimulus import CUT, CharacterizeError, PS, SEQUENCES, Stimulus, clocked_race, gate_race, latch_race
 from jig_orbit.engine.spice import Settling, SpiceError, StoredState
@@ -284,6 +284,41 @@ def test_setup_races_of_other_slews_share_one_settling_run(header):
     for data_slew, clock_slew in ((5.0, 320.0), (320.0, 40.0)):
         Race(runner, cell("DFFHQNx2"), task, data_slew, clock_slew, "QN", "test").trial(20.0)
     assert len({(settling.alters, settling.step) for settling in runner.settlings}) == 1
+
+
+def hold_settlings(data_slews, points):
+    corner = config.corner(CORNER)
+    task = ConstraintTask("DFFHQNx2_ASAP7_75t_R", corner, tuple(kit.read_header().items()), "hold", "fall", data_slews, (5.0, 40.0), 0.72)
+    runner = TrialRunner(corner.vdd, [(52.0, 0.7, 0.7, 0.7)] * len(points))
+    for data_slew, clock_slew in points:
+        Race(runner, cell("DFFHQNx2"), task, data_slew, clock_slew, "QN", "test").trial(10.0)
+    # the reference runs settle first, so only the trials' settling runs are kept
+    return [settling.alters for settling, (point, _) in zip(runner.settlings, runner.calls) if "reference" not in point]
+
+
+def test_hold_trials_of_one_clock_slew_share_one_settling_run(header):
+    assert len(set(hold_settlings((5.0, 40.0, 320.0), [(5.0, 40.0), (40.0, 40.0), (320.0, 40.0)]))) == 1
+
+
+def test_hold_trials_of_other_clock_slews_settle_apart(header):
+    assert len(set(hold_settlings((5.0, 40.0, 320.0), [(40.0, 5.0), (40.0, 40.0)]))) == 2
+
+
+def test_hold_tables_with_another_largest_data_slew_settle_apart(header):
+    (wide,) = set(hold_settlings((5.0, 40.0, 320.0), [(40.0, 40.0)]))
+    (narrow,) = set(hold_settlings((5.0, 40.0), [(40.0, 40.0)]))
+    assert wide != narrow
+
+
+def test_only_flop_hold_trials_take_the_largest_data_slew(header):
+    corner = config.corner(CORNER)
+    found = {}
+    for name, kind, pin in (("DFFHQNx2", "hold", "D"), ("DFFHQNx2", "setup", "D"), ("DHLx1", "hold", "D"), ("ICGx2", "hold", "ENA")):
+        task = ConstraintTask(f"{name}_ASAP7_75t_R", corner, tuple(kit.read_header().items()), kind, "rise", (5.0, 320.0), (40.0,), 0.72,
+                              pin=pin)
+        race = Race(None, cell(name), task, 5.0, 40.0, cells.outputs(cell(name))[0], "test", relaxed=Reference(50.0, 20.0, 100.0))
+        found[name, kind] = race.relaxed_slew
+    assert found == {("DFFHQNx2", "hold"): 320.0, ("DFFHQNx2", "setup"): None, ("DHLx1", "hold"): None, ("ICGx2", "hold"): None}
 
 
 def test_delay_point_settles_at_the_coarsest_step(header):

@@ -2,6 +2,7 @@ import math
 from dataclasses import dataclass
 
 from ..engine import cells, config, decks
+from ..engine.spice import SpiceError
 from .measure import SETTLE, SETTLING_STEP, WINDOW_DOUBLINGS, measure_edge, settled, simulate
 from .search import BracketError, search_table
 from .stimulus import CharacterizeError, PS, QUICK, RACES, Stimulus, relaxed_gap
@@ -144,19 +145,25 @@ def at_rest(values, plan, vdd):
 class Race:
     """One constraint point: the relaxed reference, then trials with the pin's edge `gap` ps from the clock edge."""
 
-    def __init__(self, runner, cell, task, data_slew, clock_slew, output, point, relaxed=None):
+    def __init__(self, runner, cell, task, data_slew, clock_slew, output, point, relaxed=None, relaxed_slew=None):
         self.runner, self.cell, self.task, self.output, self.point = runner, cell, task, output, point
         self.data_slew, self.clock_slew = data_slew, clock_slew
         self.header = dict(task.header)
         self.check = task_check(cell, task)
         self.race = RACES[self.check.race]
         self.variant = self.check.variants[task.variant]
+        # a flop's hold trials relax the data at the largest data slew of the table, so that every point of one clock
+        # slew has the same prefix and shares its settling run
+        if relaxed_slew is None and self.check.race == "clocked" and task.kind == "hold":
+            relaxed_slew = max(task.data_slews)
+        self.relaxed_slew = relaxed_slew
         # the cut of a trial moves with the gap by up to half the larger ramp, so a settling run goes a whole ramp past it
         ramps = Stimulus(task.corner.vdd, self.header)
         self.ahead = max(ramps.ramp(data_slew), ramps.ramp(clock_slew))
         self.relaxed = relaxed or self._relaxed()
         self.reference, self.reference_slew = self.relaxed.delay, self.relaxed.slew
-        self.lead = max(self.relaxed.window, 2 * (self.reference + 2 * self.reference_slew)) + max(data_slew, clock_slew)
+        self.lead = (max(self.relaxed.window, 2 * (self.reference + 2 * self.reference_slew))
+                     + max(relaxed_slew or data_slew, clock_slew))
         self.still = PUSHOUT * self.reference + 2 * self.reference_slew
 
     def _relaxed(self):
@@ -174,7 +181,7 @@ class Race:
         """The plan and measured values of one trial, run until the cell has come to rest or the trial has failed."""
         task = self.task
         plan = self.race(self.cell, task.corner, self.header, task.kind, self.check.pin, task.data_edge, self.variant,
-                         self.data_slew, self.clock_slew, gap, self.lead)
+                         self.data_slew, self.clock_slew, gap, self.lead, self.relaxed_slew)
         if plan.output_edge:
             watch = plan.start + plan.stimulus.ramp(self.data_slew if plan.trigger != self.cell.get("clock") else self.clock_slew) / 2 + self.still
         else:
@@ -244,10 +251,22 @@ class ConstraintCheck:
     bound: float
 
 
+def decide(passes, estimate, bound):
+    """Whether the least passing gap lies within `bound` of `estimate`: the trial `bound` later must pass and the trial
+    `bound` earlier must fail. The earlier trial is not run once the later one has failed. A trial that ngspice aborts
+    decides nothing, so the point counts as missed and is searched in full."""
+    try:
+        above = passes(estimate + bound)
+        below = (not passes(estimate - bound)) if above else None
+    except SpiceError as error:
+        return {"passes_above": False, "fails_below": None, "aborted": str(error)}
+    return {"passes_above": above, "fails_below": below}
+
+
 def constraint_check(runner, task):
     """At each point, the cell must store at the interpolated value plus the bound and fail at it minus the bound.
 
-    Returns, per point, whether it passed above and failed below."""
+    Returns, per point, whether it passed above and failed below; `fails_below` is None where it was not run."""
     table = task.table
     cell = config.cell(table.cell)
     check = task_check(cell, table)
@@ -257,6 +276,5 @@ def constraint_check(runner, task):
     found = []
     for data_slew, clock_slew, estimate in task.points:
         race = races(data_slew, clock_slew)
-        found.append({"data_slew": data_slew, "clock_slew": clock_slew, "table": estimate,
-                      "passes_above": race.passes(estimate + task.bound), "fails_below": not race.passes(estimate - task.bound)})
+        found.append({"data_slew": data_slew, "clock_slew": clock_slew, "table": estimate} | decide(race.passes, estimate, task.bound))
     return found

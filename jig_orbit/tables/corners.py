@@ -104,16 +104,19 @@ def build_cell(name, fit, grid, jobs):
     joined = index.union([builds[end].outline() for end in ends])
 
     # every fit corner on the joined indices, which grow where a check misses; the searches are centred on the
-    # corner built before
-    last = None
+    # corner built before, and from the third corner built on the model of all of them
+    nominal = (dict(header)["nom_voltage"], dict(header)["nom_temperature"])
+    built = list(ends)
     for corner in corners:
-        if last is not None:
-            centres = run.corner_centres([build.entry() for build in builds[last].groups])
+        others = [name for name in built if name != corner.name]
+        if others:
+            centres = run.model_centres([(builds[name].corner, [build.entry() for build in builds[name].groups]) for name in others],
+                                        corner, nominal)
             for build in builds[corner.name].groups:
                 build.centres = centres.get((build.check.pin, build.check.kind), {})
         builds[corner.name].settle(joined)
         joined = index.union([build.outline() for build in builds.values()])
-        last = corner.name
+        built = [name for name in built if name != corner.name] + [corner.name]
 
     # corners built before the last growth
     for corner in corners:

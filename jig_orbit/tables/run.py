@@ -5,6 +5,8 @@ import sys
 import time
 from pathlib import Path
 
+import numpy as np
+
 from ..engine import cells, config, jsonfile, kit, spice
 from . import constraints, measure, stimulus
 from .interpolate import lookup
@@ -228,6 +230,44 @@ def corner_centres(constraints):
     return centres
 
 
+# terms of the bracket centre's model, in the order in which corners admit them
+CENTRE_TERMS = (lambda u, t: 1.0, lambda u, t: u, lambda u, t: t, lambda u, t: u * t, lambda u, t: u * u, lambda u, t: t * t,
+                lambda u, t: u * u * t, lambda u, t: u * t * t, lambda u, t: u * u * t * t)
+
+
+def centre_value(known, corner, nominal):
+    """A constraint at `corner` from its values at the corners built before, [(corner, value)], by least squares on
+    CENTRE_TERMS with u = ln(V / V0) and t = (T - T0) / 100. A term is taken, in order, where it raises the rank of the
+    corners' design matrix, so corners of one supply fit in t alone. Fewer than three corners give the last value."""
+    if len(known) < 3:
+        return known[-1][1]
+    supply, temperature = nominal
+    place = lambda at: (math.log(at.vdd / supply), (at.temp - temperature) / 100.0)
+    terms, columns = [], []
+    for term in CENTRE_TERMS:
+        column = [term(*place(at)) for at, _ in known]
+        if len(terms) < len(known) and np.linalg.matrix_rank(np.array(columns + [column]).T) == len(terms) + 1:
+            terms.append(term)
+            columns.append(column)
+    coefficients = np.linalg.lstsq(np.array(columns).T, np.array([value for _, value in known]), rcond=None)[0]
+    return float(sum(coefficient * term(*place(corner)) for coefficient, term in zip(coefficients, terms)))
+
+
+def model_centres(built, corner, nominal):
+    """Bracket centres at `corner` from every corner built before, [(corner, constraint entries)], in build order, by
+    (pin, kind) and edge as `corner_centres` gives them. A point takes only the corners that hold it."""
+    found = {}
+    for at, entries in built:
+        for key, edges in corner_centres(entries).items():
+            for edge, points in edges.items():
+                for point, value in points:
+                    found.setdefault((key, edge), {}).setdefault(point, []).append((at, value))
+    centres = {}
+    for (key, edge), points in found.items():
+        centres.setdefault(key, {})[edge] = tuple((point, centre_value(known, corner, nominal)) for point, known in points.items())
+    return centres
+
+
 def grown_index(data, clock, missed):
     """The indices that a check's missed points add: the geometric midpoint of each bent interval, and both
     midpoints of a missed centre only where no edge of its cell missed."""
@@ -332,7 +372,9 @@ def check_groups(name, builds, jobs):
         for place, outcome in zip(points, result):
             entry = verdicts.setdefault((id(build), edge, place), {"above": True, "below": False, "outcome": outcome})
             entry["above"] = entry["above"] and outcome["passes_above"]
-            entry["below"] = entry["below"] or outcome["fails_below"]
+            entry["below"] = entry["below"] or bool(outcome["fails_below"])
+            if "aborted" in outcome:
+                entry["aborted"] = outcome["aborted"]
 
     grown = []
     for build in builds:
@@ -341,14 +383,19 @@ def check_groups(name, builds, jobs):
         build.history.append({"data_index": list(build.data), "clock_index": list(build.clock),
                               "points_checked": len(check_points(build.data, build.clock)),
                               "missed": [f"{edge} at data {entry['outcome']['data_slew']:g} ps, clock {entry['outcome']['clock_slew']:g} ps: "
-                                         f"table {entry['outcome']['table']:.2f} ps " + ("pessimistic" if entry["above"] else "optimistic")
-                                         + f" by more than {CONSTRAINT_BOUND:g} ps" for _, edge, entry in missed]})
+                                         f"table {entry['outcome']['table']:.2f} ps " + missed_text(entry) for _, edge, entry in missed]})
         if not missed:
             build.checked = build.index
             grown.append(None)
         else:
             grown.append(grown_index(build.data, build.clock, [(axis, at) for (axis, at, _, _), _, _ in missed]))
     return grown
+
+
+def missed_text(entry):
+    if "aborted" in entry:
+        return f"undecided, a trial was aborted: {entry['aborted']}"
+    return ("pessimistic" if entry["above"] else "optimistic") + f" by more than {CONSTRAINT_BOUND:g} ps"
 
 
 def settle_groups(name, builds, jobs, rounds):

@@ -212,7 +212,7 @@ def relaxed_gap(data_slew, clock_slew):
     return 100.0 + 2 * max(data_slew, clock_slew)
 
 
-def clocked_race(cell, corner, header, kind, pin, data_edge, variant, data_slew, clock_slew, gap, lead):
+def clocked_race(cell, corner, header, kind, pin, data_edge, variant, data_slew, clock_slew, gap, lead, relaxed_slew=None):
     """The clocked write of the opposite value, then `pin` moves `gap` ps before (setup) or after (hold) the measured clock edge.
 
     Setup: the pin moves to the level whose state the clock must capture. Hold: the pin is relaxed at the captured
@@ -232,9 +232,12 @@ def clocked_race(cell, corner, header, kind, pin, data_edge, variant, data_slew,
         stimulus.start(other, level)
     stimulus.edge(cell["clock"], 100.0, 1 - idle, QUICK)
     stimulus.edge(cell["clock"], 200.0, idle, QUICK)
-    data_ramp, clock_ramp = stimulus.ramp(data_slew), stimulus.ramp(clock_slew)
-    relaxed = relaxed_gap(data_slew, clock_slew)
-    ready = max(260.0, 100.0 + lead) + data_ramp
+    # the relaxing edge of a hold race takes `relaxed_slew` where it is given, so that it lies in the prefix at one place
+    # for every data slew up to that one, and the points of one clock slew share a settling run
+    clock_ramp = stimulus.ramp(clock_slew)
+    relaxing = relaxed_slew if kind == "hold" and relaxed_slew is not None else data_slew
+    relaxed = relaxed_gap(relaxing, clock_slew)
+    ready = max(260.0, 100.0 + lead) + stimulus.ramp(relaxing)
     if kind == "setup":
         stimulus.settle()
         clock = ready + max(gap, 0.0) + clock_ramp
@@ -242,7 +245,7 @@ def clocked_race(cell, corner, header, kind, pin, data_edge, variant, data_slew,
         start = stimulus.edge(cell["clock"], clock, 1 - idle, clock_slew)
     else:
         # the relaxing edge does not move with the gap, so it joins the prefix
-        stimulus.edge(pin, ready + clock_ramp, start_level, data_slew)
+        stimulus.edge(pin, ready + clock_ramp, start_level, relaxing)
         stimulus.settle()
         clock = ready + relaxed + clock_ramp + max(-gap, 0.0)
         start = stimulus.edge(cell["clock"], clock, 1 - idle, clock_slew)
@@ -251,7 +254,7 @@ def clocked_race(cell, corner, header, kind, pin, data_edge, variant, data_slew,
     return Plan(stimulus, cell["clock"], cell["active"], start, "rise" if shown else "fall", int(shown))
 
 
-def latch_race(cell, corner, header, kind, pin, data_edge, variant, data_slew, clock_slew, gap, lead):
+def latch_race(cell, corner, header, kind, pin, data_edge, variant, data_slew, clock_slew, gap, lead, relaxed_slew=None):
     """Setup: data moves `gap` ps before the closing edge and must pass within the push-out bound and stay.
     Hold: data, relaxed at the old level, moves `gap` ps after the closing edge and the output must not follow."""
     stimulus = Stimulus(corner.vdd, header)
@@ -274,7 +277,7 @@ def latch_race(cell, corner, header, kind, pin, data_edge, variant, data_slew, c
                 quiet_from=min(begin, close + gap - data_ramp) - 1.0)
 
 
-def gate_race(cell, corner, header, kind, pin, data_edge, variant, data_slew, clock_slew, gap, lead):
+def gate_race(cell, corner, header, kind, pin, data_edge, variant, data_slew, clock_slew, gap, lead, relaxed_slew=None):
     """The enable pin moves `gap` ps before (setup) or after (hold) the rising clock edge.
 
     An enable that is in time, or a late disable, gives a whole clock pulse within the push-out bound;
