@@ -27,11 +27,11 @@ library (jig_orbit_tt_0p70v_25c) {
     voltage : 0.7;
   }
   default_operating_conditions : tt_0p70v_25c;
-  lu_table_template (constraint_template_2x3) {
+  lu_table_template (constraint_template_2x2) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
     index_1 ("5, 80");
-    index_2 ("5, 20, 80");
+    index_2 ("5, 80");
   }
   lu_table_template (constraint_template_3x2) {
     variable_1 : constrained_pin_transition;
@@ -88,20 +88,20 @@ library (jig_orbit_tt_0p70v_25c) {
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (constraint_template_2x3) {
+        rise_constraint (constraint_template_2x2) {
           index_1 ("5, 80");
-          index_2 ("5, 20, 80");
+          index_2 ("5, 80");
           values ( \
-            "9.54111, 6.14328, -0.545087", \
-            "22.5542, 18.1695, 9.92044" \
+            "9.7358, -0.415662", \
+            "22.2991, 10.1822" \
           );
         }
-        fall_constraint (constraint_template_2x3) {
+        fall_constraint (constraint_template_2x2) {
           index_1 ("5, 80");
-          index_2 ("5, 20, 80");
+          index_2 ("5, 80");
           values ( \
-            "2.5951, -1.7811, -17.7395", \
-            "17.7562, 12.7454, -2.79791" \
+            "2.929, -17.7897", \
+            "17.6243, -2.72777" \
           );
         }
       }
@@ -112,18 +112,18 @@ library (jig_orbit_tt_0p70v_25c) {
           index_1 ("5, 20, 80");
           index_2 ("5, 80");
           values ( \
-            "-3.64389, 5.14545", \
-            "-6.64389, 1.9883", \
-            "-14.0775, -4.7449" \
+            "-3.82226, 5.29659", \
+            "-6.75673, 1.99256", \
+            "-14.1523, -4.74659" \
           );
         }
         fall_constraint (constraint_template_3x2) {
           index_1 ("5, 20, 80");
           index_2 ("5, 80");
           values ( \
-            "11.7726, 29.7707", \
-            "8.44165, 26.7362", \
-            "2.75836, 21.9631" \
+            "11.6262, 30.1942", \
+            "8.27343, 26.6029", \
+            "2.78631, 21.9799" \
           );
         }
       }

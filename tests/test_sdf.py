@@ -136,11 +136,11 @@ def test_sample_sdf_agrees_with_opensta_and_the_liberty(sample):
         assert found["error"] <= found["limit"]
 
 
-def test_sample_sdf_carries_negative_setup_and_hold_and_opensta_reads_it(sample):
+def test_sample_sdf_carries_negative_hold_and_opensta_reads_it(sample):
+    # the sample library's setup is positive at the design's slews; the edited library below carries a negative one
     readback, written = sample
     _, _, found = sdf.parse_sdf(written)
     checks = [item for item in found if item.kind == "SETUPHOLD"]
-    assert any(item.values[0][0] < 0 and item.values[0][2] < 0 for item in checks), "no negative setup"
     assert any(item.values[1][0] < 0 and item.values[1][2] < 0 for item in checks), "no negative hold"
     assert sdf.opensta_read(json.loads(readback.read_text()), written) == []
 
