@@ -60,5 +60,24 @@ def test_summary_figures_and_shares_in_both_orders(tmp_path):
         assert found[0] == "cores [0, 1], wall 10.0 min, CPU 2.000 core-hours"
         assert found[1].startswith("transients 4, settling runs 1, mean 2.250 s a transient, 1.000 s a settling run")
         assert found[2] == "constraint points 2, transients a point 1.00 (references included)"
-        assert found[3] == f"share by cell: {latch} 90.0 %, {inverter} 10.0 %"
-        assert found[4] == "share by activity: constraint search 70.0 %, grid checks 20.0 %, delay tables 10.0 %"
+        assert found[3] == "runs retried at a quarter of their step 0"
+        assert found[4] == f"share by cell: {latch} 90.0 %, {inverter} 10.0 %"
+        assert found[5] == "share by activity: constraint search 70.0 %, grid checks 20.0 %, delay tables 10.0 %"
+
+
+def test_retries_are_counted_by_cell_and_corner(tmp_path):
+    retried = lambda cell, corner: json.dumps({"kind": "transient", "deck": f"edge/{cell}/{corner}/x", "activity": f"{cell} constraints",
+                                               "seconds": 1.0, "retried": True})
+    log(tmp_path, "w1", [retried("SDFHx1_ASAP7_75t_R", "tt_0p70v_m40c"), record("transient", "INVx1_ASAP7_75t_R", "A-Y delay", 0.5)])
+    log(tmp_path, "w2", [retried("SDFHx1_ASAP7_75t_R", "tt_0p70v_m40c"), retried("DHLx1_ASAP7_75t_R", "tt_0p56v_m55c")])
+    assert budget.retries(tmp_path) == {("DHLx1_ASAP7_75t_R", "tt_0p56v_m55c"): 1, ("SDFHx1_ASAP7_75t_R", "tt_0p70v_m40c"): 2}
+    runs = budget.read_runs(tmp_path)
+    assert sum(1 for run in runs if run[4]) == 3
+
+
+def test_retries_of_a_missing_or_garbled_log_fail(tmp_path):
+    with pytest.raises(budget.BudgetError, match="no run log"):
+        budget.retries(tmp_path)
+    log(tmp_path, "w1", ['{"kind": "transient", "retried": true}'])
+    with pytest.raises(budget.BudgetError, match="line 1"):
+        budget.retries(tmp_path)

@@ -1,3 +1,4 @@
+import json
 import os
 
 import pytest
@@ -314,3 +315,93 @@ def test_delay_point_lead_lets_the_cell_settle(tmp_path):
     assert table == pytest.approx(longer, rel=5e-4)
     # the short lead is the fault this guards against
     assert short < longer * 0.99
+
+
+# runs that ngspice aborts at their time step
+
+class StepEngine:
+    """Aborts every run whose largest step is above `finest` seconds, as ngspice does with a time step too small."""
+
+    def __init__(self, finest):
+        self.finest, self.trans, self.deck, self.version = finest, [], None, "test"
+
+    def load(self, deck, name):
+        self.deck = deck
+
+    def _run(self, point, tran):
+        self.trans.append(tran)
+        if float(tran.split()[4]) > self.finest:
+            raise spice.StepError(f"deck, point {point}: the transient was aborted: Timestep too small")
+
+    def simulate(self, point, alters, tran, measures, optional=(), initial=None, rest=None):
+        self._run(point, tran)
+        return {"delay": 1e-11}
+
+    def settle(self, point, alters, tran, driven):
+        self._run(point, tran)
+        return spice.StoredState(point, [0.0, 1e-9, 2e-9], {"q": [0.0, 0.7, 0.7]})
+
+
+def step_runner(tmp_path, monkeypatch, finest):
+    monkeypatch.setattr(spice, "library_digest", lambda: "test")
+    runner = spice.Runner(tmp_path / "run", tmp_path / "cache")
+    runner.load("* step test\n.end\n", "edge/INVx1_ASAP7_75t_R/tt_0p70v_25c/test")
+    runner.engine = StepEngine(finest)
+    runner.engine.deck = runner.deck
+    return runner
+
+
+TRAN = "tran 1.0000e-13 2.000000e-10 0 4.0000e-13"
+
+
+def test_a_run_aborted_at_its_step_runs_at_a_quarter_of_it(tmp_path, monkeypatch):
+    runner = step_runner(tmp_path, monkeypatch, 1e-13)
+    assert runner.point("p", [], TRAN, {})["delay"] == 1e-11
+    assert runner.engine.trans == [TRAN, "tran 1.0000e-13 2.000000e-10 0 1.0000e-13"]
+    assert (runner.runs, runner.retries) == (1, 1)
+    logged = [json.loads(line) for line in (tmp_path / "run" / "runs.jsonl").read_text().splitlines()]
+    assert logged[-1]["retried"] is True
+
+
+def test_the_retry_is_cached_under_a_key_of_its_own(tmp_path, monkeypatch):
+    runner = step_runner(tmp_path, monkeypatch, 1e-13)
+    runner.point("p", [], TRAN, {})
+    first, retry = (runner.key([], tran, {}, None) for tran in (TRAN, spice.finer(TRAN)))
+    assert first != retry
+    assert [path.stem for path in cached(runner)] == [retry]
+    # the next lookup finds the retry without running the aborting step again
+    runner.point("p", [], TRAN, {})
+    assert (runner.runs, runner.hits, len(runner.engine.trans)) == (1, 1, 2)
+
+
+def test_a_run_that_aborts_again_raises_and_caches_nothing(tmp_path, monkeypatch):
+    runner = step_runner(tmp_path, monkeypatch, 1e-14)
+    with pytest.raises(spice.StepError, match="at a quarter of the step: the transient was aborted"):
+        runner.point("p", [], TRAN, {})
+    assert len(runner.engine.trans) == 2 and cached(runner) == [] and runner.runs == 0
+
+
+def test_a_settling_run_aborted_at_its_step_runs_at_a_quarter_of_it(tmp_path, monkeypatch):
+    runner = step_runner(tmp_path, monkeypatch, 0.5e-12)
+    state = runner.stored_state(spice.Settling(("alter a",), 2e-12, 1e-9), "p")
+    assert state.at(1e-9)["q"] == pytest.approx(0.7)
+    assert [float(tran.split()[4]) for tran in runner.engine.trans] == pytest.approx([2e-12, 0.5e-12])
+    assert (runner.settlings, runner.retries) == (1, 1)
+
+
+def test_a_settling_run_that_aborts_again_raises(tmp_path, monkeypatch):
+    runner = step_runner(tmp_path, monkeypatch, 1e-14)
+    with pytest.raises(spice.StepError):
+        runner.stored_state(spice.Settling(("alter a",), 2e-12, 1e-9), "p")
+
+
+@pytest.mark.parametrize("tran, expected", [("tran 1e-13 1e-10 0 4e-13 uic", "tran 1e-13 1e-10 0 1.0000e-13 uic"),
+                                            ("tran 0.25p 1050p 0 0.5p uic", "tran 0.25p 1050p 0 1.2500e-01p uic")])
+def test_finer_divides_the_largest_step_alone(tran, expected):
+    assert spice.finer(tran) == expected
+
+
+@pytest.mark.parametrize("tran", ["tran 1e-13 1e-10", "op", "tran 1e-13 1e-10 0 fast"])
+def test_finer_refuses_a_tran_without_a_largest_step(tran):
+    with pytest.raises(spice.SpiceError, match="not a tran command"):
+        spice.finer(tran)

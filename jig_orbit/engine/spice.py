@@ -27,6 +27,24 @@ class MeasureError(SpiceError):
     pass
 
 
+class StepError(SpiceError):
+    """ngspice gave up on a run with its time step too small."""
+
+
+# an aborted run is run once more with its largest step divided by this
+STEP_RETRY = 4
+
+
+def finer(tran):
+    """The tran command with its largest step divided by STEP_RETRY; tolerances are left as they are."""
+    words = tran.split()
+    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)", words[4]) if len(words) >= 5 else None
+    if words[:1] != ["tran"] or not found:
+        raise SpiceError(f"{tran!r} is not a tran command with a largest step")
+    words[4] = f"{float(found[1]) / STEP_RETRY:.4e}{found[2]}"
+    return " ".join(words)
+
+
 _PRINT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
 _STATUS = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
 _EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
@@ -271,7 +289,8 @@ class Engine:
         self.command(tran)
         if self.exited is not None or any(re.search(r"aborted|timestep too small|singular matrix|doAnalyses", line, re.I) for line in self.output):
             self.command("destroy all")
-            raise SpiceError(f"{self.name}, point {point}: the transient was aborted: " + " | ".join(self._errors()[-3:]))
+            kind = StepError if self.exited is None and any(re.search(r"timestep too small", line, re.I) for line in self.output) else SpiceError
+            raise kind(f"{self.name}, point {point}: the transient was aborted: " + " | ".join(self._errors()[-3:]))
 
     def settle(self, point, alters, tran, driven):
         """A settling run; every node voltage it saved except those of `driven` nodes."""
@@ -342,7 +361,7 @@ class Runner:
     def __init__(self, folder=None, cache=None):
         self.folder = Path(folder or BUILD / "run" / "main")
         self.cache = Path(cache or BUILD / "cache")
-        self.engine, self.deck, self.runs, self.hits, self.settlings = None, None, 0, 0, 0
+        self.engine, self.deck, self.runs, self.hits, self.settlings, self.retries = None, None, 0, 0, 0, 0
         self.activity = ""
         self.digest, self.states = None, {}
 
@@ -388,11 +407,18 @@ class Runner:
         if found is None or not found.covers(settling.cut, settling.step):
             stop = settling.reach(found.times[-1] if found is not None else None)
             engine = self._engine()
-            started = time.monotonic()
+            started, retried = time.monotonic(), False
+            # a retried settling run follows from its alters and step, which every trial's cache key holds
             with self._in_folder():
-                found = engine.settle(f"{point}, settling run", settling.alters, settling.tran(stop), self.driven)
+                try:
+                    found = engine.settle(f"{point}, settling run", settling.alters, settling.tran(stop), self.driven)
+                except StepError:
+                    retried = True
+                    found = engine.settle(f"{point}, settling run at a quarter of its step", settling.alters, finer(settling.tran(stop)),
+                                          self.driven)
             self.settlings += 1
-            self._log("settling", time.monotonic() - started)
+            self.retries += retried
+            self._log("settling", time.monotonic() - started, retried)
         self.states[key] = found
 
         # the oldest go first, and the newest is always kept
@@ -400,9 +426,10 @@ class Runner:
             self.states.pop(next(iter(self.states)))
         return found
 
-    def _log(self, kind, seconds):
+    def _log(self, kind, seconds, retried=False):
         """One line a run in the worker's run log, which the budget command reads."""
-        line = json.dumps({"kind": kind, "deck": self.name, "activity": self.activity, "seconds": round(seconds, 4)})
+        line = json.dumps({"kind": kind, "deck": self.name, "activity": self.activity, "seconds": round(seconds, 4)}
+                          | ({"retried": True} if retried else {}))
         with (self.folder / "runs.jsonl").open("a") as log:
             log.write(line + "\n")
 
@@ -420,22 +447,29 @@ class Runner:
         record = {name: (text, name in optional) for name, text in measures.items()}
         if rest is not None:
             record["motion"] = f"{rest:.6e}"
-        key = self.key(alters, tran, record, settling)
-        entry = self.cache / key[:2] / f"{key}.json"
-        if entry.exists():
-            self.hits += 1
-            return json.loads(entry.read_text())["values"]
+        # the run at a quarter of the step has a key of its own, and is cached only where the first run was aborted
+        entries = [self.cache / key[:2] / f"{key}.json" for key in (self.key(alters, tran, record, settling),
+                                                                   self.key(alters, finer(tran), record, settling))]
+        for entry in entries:
+            if entry.exists():
+                self.hits += 1
+                return json.loads(entry.read_text())["values"]
         initial = None
         if settling is not None:
             initial = self.stored_state(settling, point).at(settling.cut)
         engine = self._engine(with_initial(self.deck, initial) if initial else None)
         # ngspice works in the worker's own run folder, and the caller's folder is given back after it, so that
         # relative paths of the caller stay valid
-        started = time.monotonic()
+        started, entry = time.monotonic(), entries[0]
         with self._in_folder():
-            found = engine.simulate(point, alters, tran, measures, optional, initial, rest)
+            try:
+                found = engine.simulate(point, alters, tran, measures, optional, initial, rest)
+            except StepError:
+                entry = entries[1]
+                found = engine.simulate(f"{point}, at a quarter of the step", alters, finer(tran), measures, optional, initial, rest)
         self.runs += 1
-        self._log("transient", time.monotonic() - started)
+        self.retries += entry is entries[1]
+        self._log("transient", time.monotonic() - started, entry is entries[1])
         entry.parent.mkdir(parents=True, exist_ok=True)
         temporary = entry.with_suffix(f".{os.getpid()}.tmp")
         temporary.write_text(json.dumps({"values": found, "ngspice": self.engine.version, "deck": self.name, "point": str(point)}))

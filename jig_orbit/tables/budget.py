@@ -58,12 +58,30 @@ def read_runs(folder):
             try:
                 entry = json.loads(line)
                 cell = entry["deck"].split("/")[1]
-                found.append((entry["kind"], cell, activity(entry["activity"]), float(entry["seconds"])))
+                found.append((entry["kind"], cell, activity(entry["activity"]), float(entry["seconds"]), bool(entry.get("retried"))))
             except (json.JSONDecodeError, KeyError, IndexError, TypeError, ValueError) as error:
                 raise BudgetError(f"{path}, line {number}: not a run record ({error})") from None
     if not found:
         raise BudgetError(f"{folder}: no run was logged")
     return found
+
+
+def retries(folder):
+    """Runs that ngspice aborted at their time step and that ran again at a quarter of it, by (cell, corner)."""
+    found = defaultdict(int)
+    paths = sorted(Path(folder).glob("*/runs.jsonl"))
+    if not paths:
+        raise BudgetError(f"{folder}: no run log")
+    for path in paths:
+        for number, line in enumerate(path.read_text().splitlines(), 1):
+            try:
+                entry = json.loads(line)
+                if entry.get("retried"):
+                    parts = entry["deck"].split("/")
+                    found[parts[1], parts[2]] += 1
+            except (json.JSONDecodeError, KeyError, IndexError, TypeError, AttributeError) as error:
+                raise BudgetError(f"{path}, line {number}: not a run record ({error})") from None
+    return dict(sorted(found.items()))
 
 
 def constraint_points(results):
@@ -89,7 +107,8 @@ def summary(runs, results, wall, cpu, cores):
     lines = [f"cores {cores}, wall {wall / 60:.1f} min, CPU {cpu / 3600:.3f} core-hours",
              f"transients {len(transients)}, settling runs {len(settlings)}, mean {sum(run[3] for run in transients) / len(transients):.3f} s "
              f"a transient, {sum(run[3] for run in settlings) / max(len(settlings), 1):.3f} s a settling run",
-             f"constraint points {points}, transients a point {len(searched) / points:.2f} (references included)"]
+             f"constraint points {points}, transients a point {len(searched) / points:.2f} (references included)",
+             f"runs retried at a quarter of their step {sum(1 for run in runs if run[4])}"]
     for title, index in (("cell", 1), ("activity", 2)):
         shares = defaultdict(float)
         for run in runs:
@@ -135,6 +154,8 @@ def main(argv=None):
     whole.add_argument("-j", "--jobs", type=int, default=2)
     whole.add_argument("--cell", action="append", help="a cell to build instead of all seven")
     whole.add_argument("--keep", help="a folder for the cells' results")
+    retried = commands.add_parser("retries", help="count the runs retried at a quarter of their step, by cell and corner")
+    retried.add_argument("folder", help="a run folder, such as build/run")
     args = parser.parse_args(argv)
     try:
         if args.command == "slowest":
@@ -142,6 +163,11 @@ def main(argv=None):
             for edge, seconds, runs, settlings, delay, out_slew, window in found:
                 print(f"{args.cell} at {args.corner}, 320 ps, {load:g} fF, output {edge}: {seconds:.2f} s for {runs} transient(s) "
                       f"and {settlings} settling run(s), delay {delay:.1f} ps, slew {out_slew:.1f} ps, window {window:.0f} ps")
+        elif args.command == "retries":
+            counted = retries(args.folder)
+            for (cell, corner_name), count in counted.items():
+                print(f"{cell} at {corner_name}: {count}")
+            print(f"runs retried {sum(counted.values())}")
         else:
             for line in corner(args.corner, args.jobs, args.cell or CELLS, args.keep):
                 print(line)
