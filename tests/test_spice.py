@@ -1,4 +1,5 @@
 import json
+import math
 import os
 
 import pytest
@@ -405,3 +406,31 @@ def test_finer_divides_the_largest_step_alone(tran, expected):
 def test_finer_refuses_a_tran_without_a_largest_step(tran):
     with pytest.raises(spice.SpiceError, match="not a tran command"):
         spice.finer(tran)
+
+
+# the two runs that stopped a cell in the first release
+
+def test_the_sdfhx1_se_hold_settling_run_at_m40c_runs_after_one_retry(tmp_path):
+    from jig_orbit.tables import constraints, run
+
+    name, corner = "SDFHx1_ASAP7_75t_R", config.corner("tt_0p70v_m40c")
+    header = tuple(kit.read_header().items())
+    cell = config.cell(name)
+    load = run.loads_for(cell, run.profile("release"))[0]
+    task = constraints.ConstraintTask(name, corner, header, "hold", "fall", (5.0, 40.0, 320.0), (5.0, 40.0, 320.0), load, pin="SE", variant=0)
+    runner = spice.Runner(tmp_path / "run", tmp_path / "cache")
+    runner.load(decks.render("edge", name, corner, dict(header), cells.inputs(cell), cells.outputs(cell)), f"edge/{name}/{corner.name}/hold")
+    reference = constraints.Races(runner, cell, task, "QN", "proof")(5.0, 320.0).relaxed
+    # the relaxing edge at the point's own data slew, as the first release placed it
+    race = constraints.Race(runner, cell, task, 5.0, 320.0, "QN", "proof", reference, relaxed_slew=5.0)
+    assert math.isfinite(race.margin(60.97))
+    assert runner.retries == 1
+
+
+def test_the_dhlx1_clock_to_q_run_at_m55c_runs_after_one_retry(tmp_path):
+    name, corner = "DHLx1_ASAP7_75t_R", config.corner("tt_0p56v_m55c")
+    cell = config.cell(name)
+    number = next(at for at, arc in enumerate(cells.arcs(cell)) if arc.related_pin == "CLK")
+    runner = spice.Runner(tmp_path / "run", tmp_path / "cache")
+    found = measure.delay_table(runner, measure.TableTask(name, corner, tuple(kit.read_header().items()), "rise", (10.0,), (46.08,), number))
+    assert 0 < found["delay"][0][0] < 1000 and runner.retries == 1
