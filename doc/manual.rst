@@ -402,6 +402,8 @@ Outputs
 
 Every command that reads a library back (Rs, the wire figures, the design mapping and readback, the Verilog check and the SDF) reads it through ``jig_orbit/views/liberty.py``. The reader takes only the units that the writer writes, a ``time_unit`` of 1ps and a ``capacitive_load_unit`` of 1 fF. Every table value, index point, pin capacitance and nominal condition must be a finite number, each index must rise, and a table must have one row per ``index_1`` point and one column per ``index_2`` point. An error names the file and, for a table, the cell, the arc and the table. JSON inputs are read through ``jig_orbit/engine/jsonfile.py``, which refuses ``NaN``, ``Infinity`` and numbers beyond the range of a float, although Python's ``json`` accepts them. A command writes its outputs only after every input has been read and checked, each under a temporary name that is then renamed, so a command that stops leaves the earlier outputs as they were. ``jig_orbit.views.release merge`` makes every fragment and the library in memory before it writes the first of them.
 
+``python3 -m jig_orbit.views.liberty BEFORE AFTER`` compares two libraries at every index point that both hold and prints the largest change of each kind: delays and slews in percent, setup and hold in ps, pin capacitance in percent, with the entry where it lies (``--by-cell`` adds the same per cell). A cell or arc of the first library that the second lacks stops it. It is used to check a rebuilt library against the committed one.
+
 ``build/verilog/<cell>.v`` is a behavioural model with a ``specify`` block. Path delays are the Liberty values at 40 ps input slew and the middle load of the index, and each setup and hold pair is one ``$setuphold`` with signed limits at 40 ps data and clock slew. Where 40 ps is not an index point, the bilinear value is written and its comment says so. Icarus compiles every view with ``-gspecify``, and Yosys ``read_verilog -specify`` parses it back for a value-for-value comparison with the Liberty (``python3 -m jig_orbit.views.verilog check``). Icarus does not evaluate timing checks, so setup and hold are checked only by this comparison.
 
 Driver impedance and temperature inversion

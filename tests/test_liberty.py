@@ -222,3 +222,48 @@ def test_the_corner_needs_one_known_operating_condition(tmp_path, old, new, name
     library = liberty.read(edited(tmp_path, old, new))
     with pytest.raises(liberty.LibertyError, match=named):
         liberty.corner(library)
+
+
+# comparison of two libraries
+
+def scaled_value(tmp_path, name, cell, table, factor=None, shift=None):
+    text = SAMPLE_LIB.read_text()
+    start, end = first_value(text, cell, table)
+    old = float(text[start:end])
+    new = old * factor if factor is not None else old + shift
+    path = tmp_path / name
+    path.write_text(text[:start] + f"{new:.6g}" + text[end:])
+    return path, old
+
+
+def test_a_changed_delay_and_constraint_are_found_at_their_entry(tmp_path):
+    delay, old = scaled_value(tmp_path, "delay.lib", INVERTER, "cell_rise", factor=1.01)
+    rows = liberty.differences(liberty.read(SAMPLE_LIB), liberty.read(delay))
+    found = liberty.worst(rows)["delay"]
+    assert (found["cell"], found["table"], found["before"]) == (INVERTER, "cell_rise", old)
+    assert found["change"] == pytest.approx(1.0, abs=1e-3)
+    constraint, old = scaled_value(tmp_path, "constraint.lib", FLOP, "rise_constraint", shift=-0.3)
+    found = liberty.worst(liberty.differences(liberty.read(SAMPLE_LIB), liberty.read(constraint)))["constraint"]
+    assert found["change"] == pytest.approx(-0.3, abs=1e-5) and found["table"] == "rise_constraint"
+
+
+def test_the_worst_change_is_the_larger_in_both_orders():
+    small = {"kind": "delay", "change": 0.2}
+    large = {"kind": "delay", "change": -0.5}
+    assert liberty.worst([small, large])["delay"] is large
+    assert liberty.worst([large, small])["delay"] is large
+
+
+def test_a_cell_missing_from_the_second_library_is_named(tmp_path):
+    text = SAMPLE_LIB.read_text()
+    start = text.index(f"cell ({INVERTER})")
+    path = tmp_path / "no_inverter.lib"
+    path.write_text(text[:start] + text[start:].replace(f"cell ({INVERTER})", "cell (OTHERx1_ASAP7_75t_R)", 1))
+    with pytest.raises(liberty.LibertyError, match=f"has no cell {INVERTER}"):
+        liberty.differences(liberty.read(SAMPLE_LIB), liberty.read(path))
+
+
+def test_the_comparison_command_fails_on_a_missing_library(tmp_path, capsys):
+    assert liberty.main([str(SAMPLE_LIB), str(tmp_path / "none.lib")]) == 1
+    assert "none.lib" in capsys.readouterr().err
+    assert liberty.main([str(SAMPLE_LIB), str(SAMPLE_LIB)]) == 0

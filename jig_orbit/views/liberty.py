@@ -196,3 +196,86 @@ def corner(library):
         return config.corner(library.operating_conditions[0])
     except config.ConfigError as error:
         raise LibertyError(f"{library.path}: {error}") from None
+
+
+DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+
+
+def differences(before, after):
+    """Every table entry that both libraries hold at the same index point, with its change: per cell, pin, related pin,
+    timing type and table. Delays and slews change in percent, constraints in ps; capacitances in percent."""
+    rows = []
+    for name, cell in before.cells.items():
+        other = after.cells.get(name)
+        if other is None:
+            raise LibertyError(f"{after.path}: has no cell {name}, which {before.path} holds")
+        groups = {(timing.pin, timing.related_pin, timing.timing_type): timing for timing in other.timing}
+        for timing in cell.timing:
+            key = (timing.pin, timing.related_pin, timing.timing_type)
+            if key not in groups:
+                raise LibertyError(f"{after.path}: {name} has no {timing.timing_type} arc from {timing.related_pin} to {timing.pin}")
+            for table_name, table in timing.tables.items():
+                found = groups[key].tables.get(table_name)
+                if found is None:
+                    raise LibertyError(f"{after.path}: {name} {timing.related_pin} to {timing.pin} has no {table_name}")
+                for i, x in enumerate(table.index_1):
+                    for j, y in enumerate(table.index_2):
+                        if x in found.index_1 and y in found.index_2:
+                            old, new = table.values[i][j], found.values[found.index_1.index(x)][found.index_2.index(y)]
+                            kind = "constraint" if table_name in CONSTRAINT_TABLES else "delay"
+                            change = new - old if kind == "constraint" else 100.0 * (new / old - 1)
+                            rows.append({"cell": name, "pin": timing.pin, "related_pin": timing.related_pin,
+                                         "timing_type": timing.timing_type, "table": table_name, "index_1": x, "index_2": y,
+                                         "before": old, "after": new, "kind": kind, "change": change})
+        for pin_name, pin in cell.pins.items():
+            for key, old in pin.capacitances.items():
+                new = other.pins.get(pin_name, Pin(pin_name, "", {})).capacitances.get(key)
+                if new is not None:
+                    rows.append({"cell": name, "pin": pin_name, "related_pin": "", "timing_type": "", "table": key, "index_1": None,
+                                 "index_2": None, "before": old, "after": new, "kind": "capacitance", "change": 100.0 * (new / old - 1)})
+    return rows
+
+
+def worst(rows):
+    """The row of largest change of each kind, the first of equal ones."""
+    found = {}
+    for row in rows:
+        if row["kind"] not in found or abs(row["change"]) > abs(found[row["kind"]]["change"]):
+            found[row["kind"]] = row
+    return found
+
+
+def main(argv=None):
+    import argparse
+    import sys
+
+    parser = argparse.ArgumentParser(prog="jig_orbit.views.liberty",
+                                     description="compare two libraries at every index point that both hold")
+    parser.add_argument("before")
+    parser.add_argument("after")
+    parser.add_argument("--by-cell", action="store_true", help="the worst change of each kind in each cell too")
+    args = parser.parse_args(argv)
+    try:
+        rows = differences(read(args.before), read(args.after))
+    except LibertyError as error:
+        print(f"jig_orbit.views.liberty: {error}", file=sys.stderr)
+        return 1
+    if not rows:
+        print(f"jig_orbit.views.liberty: {args.before} and {args.after} share no index point", file=sys.stderr)
+        return 1
+    units = {"delay": "%", "constraint": "ps", "capacitance": "%"}
+    groups = [("all cells", rows)]
+    if args.by_cell:
+        groups += [(name, [row for row in rows if row["cell"] == name]) for name in dict.fromkeys(row["cell"] for row in rows)]
+    for title, chosen in groups:
+        counts = {kind: sum(1 for row in chosen if row["kind"] == kind) for kind in units}
+        for kind, row in sorted(worst(chosen).items()):
+            at = "" if row["index_1"] is None else f" at {row['index_1']:g} and {row['index_2']:g}"
+            print(f"{title}: {kind} {row['change']:+.4f} {units[kind]} over {counts[kind]} entries, worst {row['cell']} "
+                  f"{row['related_pin']} {row['pin']} {row['timing_type']} {row['table']}{at} ({row['before']:g} to {row['after']:g})")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
