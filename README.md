@@ -32,7 +32,7 @@ The run times below come from `reports/budget.md`, which names each run.
 
 | command | time |
 |---|---|
-| `make lib` | about 3.0 core-hours: 94.5 min on two cores of a busy machine for the seven cells (`python3 -m jig_orbit.tables.budget corner`, before the four-times delay lead, which lengthens only the settling runs of delay columns) |
+| `make lib` | about 2.4 core-hours: 77.1 min on two cores of a busy machine for the seven cells (`python3 -m jig_orbit.tables.budget corner`, commit "Decided grid checks that skip the earlier trial after a miss, hold points of one clock slew sharing a settling run, and bracket centres from a model of the corners built before") |
 | `make datasheet` | Rs and inversion: 5 min 34 s on two cores from an empty cache, 0.173 core-hours, after `make lib`; wire figures of all seven cells: 513 s on four cores, about 0.5 core-hours, and the direct coupled sample 3 min 13 s on six cores, about 0.25 core-hours (`reports/budget.md`) |
 | `make sample` | 23 min 53 s on two cores, inside `.ci/run`, while the other six cores were busy |
 | `.ci/run` | 31 min 41 s on two cores, while the other six cores were busy |

@@ -53,6 +53,27 @@ The target of issue 9 is 0.75 core-hours a direct corner. Before the faster meth
 
 The committed typical-corner library was rebuilt on the commit "Delay lead four times the window guess" (see CI and the typical corner below), and its delays and slews were compared with the library committed before.
 
+## One direct corner with decided checks and shared hold settling
+
+`taskset -c 0,1 time -v python3 -m jig_orbit.tables.budget corner --corner tt_0p70v_25c -j 2 --keep FOLDER` on a clean clone of the commit "Decided grid checks that skip the earlier trial after a miss, hold points of one clock slew sharing a settling run, and bracket centres from a model of the corners built before", with an empty cache. The other six cores ran the SDFHx1 release corners and a helper's search studies throughout, so the machine was busy. The bracket centres from other corners do not act in a one-corner build.
+
+| figure | commit "Settling runs shared wider" | this commit |
+|---|---|---|
+| cores | 6 and 7 | 0 and 1 |
+| wall | 94.5 min | 77.1 min |
+| CPU | 3.020 core-hours | 2.435 core-hours |
+| peak resident memory | 326 MB | 255 MB |
+| transients | 15,443, 0.539 s each | 14,877, 0.491 s each |
+| settling runs | 2,179, 0.958 s each | 1,303, 0.820 s each |
+| constraint points and transients a point, reference runs included | 920, 6.42 | 900, 6.46 |
+| share by cell | SDFHx1 57.3 %, ICGx2 14.3 %, DFFLQx4 11.2 %, DFFHQNx2 8.2 %, DLLx3 4.6 %, DHLx1 4.0 %, INVx1 0.3 % | SDFHx1 49.9 %, ICGx2 16.3 %, DFFLQx4 12.3 %, DFFHQNx2 9.2 %, DLLx3 6.4 %, DHLx1 5.8 %, INVx1 0.2 % |
+| share by activity | grid checks 47.1 %, constraint search 46.4 %, delay tables 6.0 %, capacitance 0.5 % | constraint search 50.5 %, grid checks 41.8 %, delay tables 7.3 %, capacitance 0.5 % |
+| wall per cell (two workers) | DFFHQNx2 493 s, DFFLQx4 659 s, DHLx1 240 s, DLLx3 274 s, ICGx2 805 s, SDFHx1 3155 s, INVx1 39 s | DFFHQNx2 441 s, DFFLQx4 599 s, DHLx1 273 s, DLLx3 313 s, ICGx2 749 s, SDFHx1 2222 s, INVx1 25 s |
+
+The corner costs 2.435 core-hours, 19 % less than before, against a target of 1.0 and the plan's budget line of 0.6. The settling runs fell from 2,179 to 1,303, because the hold points of one clock slew now share one. The decided check now skips the earlier trial once the later one has failed. In DFFHQNx2, its 368 check points took 575 transients, 1.56 a point. The constraint search is now the larger share. Its 6.46 transients a point at one corner are set by the first point of each table, which starts from the wide first-point bracket, and by the indices that grow from 3 by 3 to 4 by 5 over three rounds (DFFHQNx2 D setup and hold). The kept tables of the run were written into the committed `lib/jig_orbit_tt_0p70v_25c.lib` (see the typical corner below).
+
+The bracket centres from a model of the corners built before act only where a cell is built at three or more corners. In the CI sample (DFFHQNx2 at six corners), the commit "Bad input refused at every new entry point, one Liberty and one JSON reader, one rule for listed misses, and a test of side pin levels" took 868 search transients over 144 constraint points (6.03 a point, `.ci/run` on its clean clone). This commit took 683 over 120 (5.69 a point, `taskset -c 6,7 make sample JOBS=2` in a clean clone). Each figure counts the searches of every round and every corner of the results files (`search_trials`). The index differs between the two, because the indices grew differently. By corner, in build order after the two extremes, the figures went from 6.00 to 5.65 (tt_0p56v_125c), 6.83 to 5.35 (tt_0p70v_25c), 4.67 to 4.25 (tt_0p70v_125c) and 4.79 to 4.35 (tt_0p77v_25c). Below 4.5 a point is reached only at the corners built after four others. At one corner, which the target names, the search stays at 6.46.
+
 ## CI and the typical corner
 
 | figure | value | run |
@@ -69,6 +90,20 @@ The committed typical-corner library was rebuilt on the commit "Delay lead four 
 The CI sample target of issue 9, 15 minutes on two idle cores, is not met: on two cores with the other six idle, two CI runs of the same method built the sample in 1,444 s and 1,220 s (the first row of the table and the run on the commit "Budget and README: CI on two otherwise idle cores with the four-times delay lead", 25 min 55 s whole, tests 285 s), against 900 s. The two runs differ by 15 % with nothing else running, so a single figure here carries that spread.
 
 The table files of the rebuilt typical corner were compared with the library committed before, at every index point that both have, by a one-off script that read the library with the `liberty` parser and is not kept in the repository: the delays and slews of DFFHQNx2 and SDFHx1 differ by at most 0.012 % and 0.016 % (bound 0.05 %), those of DFFLQx4 and the clock-to-output arcs of the latches by at most 0.05 %, ICGx2 by at most 0.31 %, and the D to Q arcs of the latches and INVx1 by up to 0.51 % (DHLx1 D to Q rise at 10 ps and 0.72 fF), because the library before had shorter leads (doc/manual.rst, Simulation). `signoff run signoff/jig-orbit.toml` passed the rebuilt, liberty, reference, logic and arcs checks at tt_0p70v_25c, as before, and stays open only for the corners not built (`reports/accuracy.md`).
+
+The committed `lib/jig_orbit_tt_0p70v_25c.lib` was written again from the kept tables of the benchmark above, by `python3 -m jig_orbit.views.write fragment` and `merge`, so its comment names the run "jig_orbit.tables.budget corner tt_0p70v_25c". `python3 -m jig_orbit.views.liberty OLD NEW --by-cell` compared it with the library committed before, at every index point that both hold:
+
+| cell | delays and slews | setup and hold | pin capacitance |
+|---|---|---|---|
+| DFFHQNx2 | 0.000 % over 196 entries | -0.597 ps over 80 (D hold rise at 113.1 and 5 ps) | 0.000 % |
+| DFFLQx4 | 0.000 % over 256 | -0.557 ps over 80 (D hold fall at 113.1 and 40 ps) | 0.000 % |
+| DHLx1 | 0.000 % over 392 | 0.000 ps over 80 | 0.000 % |
+| DLLx3 | 0.000 % over 448 | 0.000 ps over 72 | 0.000 % |
+| ICGx2 | 0.000 % over 252 | 0.000 ps over 212 | 0.000 % |
+| SDFHx1 | 0.000 % over 196 | -1.155 ps over 260 (D hold fall at 40 and 40 ps, 6.097 to 4.942 ps) | 0.000 % |
+| INVx1 | 0.000 % over 528 | none | 0.000 % |
+
+Delays, slews, capacitances, latch and clock gate constraints are unchanged. Only flip-flop holds moved, every one downward, because their relaxing data edge now stands further before the clock (`reports/search.md`, Hold placement at the largest data slew). Of the 784 constraint entries, 33 moved by more than the 0.5 ps that the issue allows: 30 of SDFHx1 (D, SI and SE hold), 2 of DFFLQx4 and 1 of DFFHQNx2, at most -1.155 ps. This stands in `signoff/pending` as `own:tables:hold_placement`.
 
 ## Datasheet figures of the typical corner
 
