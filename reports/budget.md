@@ -78,6 +78,7 @@ The bracket centres from a model of the corners built before act only where a ce
 
 | figure | value | run |
 |---|---|---|
+| `.ci/run` whole, with decided checks, shared hold settling and model-centred brackets | 21 min 42 s wall, 2,069 CPU seconds, 243 MB peak resident memory; tests 343 s, sample build 910 s, signoff of the sample SIGNOFF PASS with three faults caught | `env -i PATH=... HOME=<empty folder> taskset -c 0,1 time -v bash .ci/run` in a clean clone of the commit "Budget: one direct corner with decided checks and shared hold settling; the typical library written from that run and compared with the one before; pending rows for the targets not met", with the release builds on the other cores stopped for its length; a helper's signoff trials ran on cores 6 and 7 |
 | `.ci/run` whole, with Rs, the inversion supply, the CI design and the wire sample | 31 min 41 s wall, 3,035 CPU seconds, 242 MB peak resident memory; tests 400 s, sample build 1,433 s, signoff of the sample SIGNOFF PASS with three faults caught | `env -i PATH=... HOME=<empty folder> taskset -c 0,1 time -v bash .ci/run` in a clean clone of the commit "Design review rows name what now covers them; the CI run of the timed paths named", while the other six cores built release corners |
 | `.ci/run` whole, the same method at the commit "Wire figures: reduced coupled-line model, direct coupled runs and the Miller fault" | 33 min 18 s wall, 3,156 CPU seconds; tests 406 s, sample build 1,524 s, SIGNOFF PASS | the same command, while the other six cores built release corners |
 | `.ci/run` whole, before the wire figures, at the commit "Rs, its checks, the inversion supply and the datasheet" | 26 min 19 s wall, 2,617 CPU seconds; tests 233 s, sample build 1,279 s, SIGNOFF PASS | the same command, while other runs shared the other cores |
@@ -87,7 +88,7 @@ The bracket centres from a model of the corners built before act only where a ce
 | signoff's own share on one corner | 1 min 20 s wall, 144 CPU seconds (0.04 core-hours, about 1.3 % of the 3.02 core-hours of the characterisation), 239 MB peak resident memory | `taskset -c 0,1 time -v signoff run signoff/jig-orbit.toml` on the rebuilt typical-corner library |
 | typical-corner library of all seven cells | 36 min 30 s wall on six cores, later eight, shared with other runs: SDFHx1 1,859 s with six workers; DHLx1 469 s, DLLx3 643 s, INVx1 44 s, DFFHQNx2 1,026 s, ICGx2 1,056 s, DFFLQx4 1,340 s three at a time with two workers each | `python3 -m jig_orbit.tables.run --profile release --corner tt_0p70v_25c --cell SDFHx1_ASAP7_75t_R -j 6` beside `make -j 3 JOBS=2` of the other six tables, then `make lib`, run named "make lib, all cells at tt_0p70v_25c", commit "Delay lead four times the window guess, by load alone" |
 
-The CI sample target of issue 9, 15 minutes on two idle cores, is not met: on two cores with the other six idle, two CI runs of the same method built the sample in 1,444 s and 1,220 s (the first row of the table and the run on the commit "Budget and README: CI on two otherwise idle cores with the four-times delay lead", 25 min 55 s whole, tests 285 s), against 900 s. The two runs differ by 15 % with nothing else running, so a single figure here carries that spread.
+The CI sample target of issue 18, 12 minutes on two otherwise idle cores, is not met either: the sample built in 910 s (15.2 min) in the first row, down from 1,352 s in the `.ci/run` of the commit before the decided checks on a busier machine. The CI sample target of issue 9, 15 minutes on two idle cores, is not met: on two cores with the other six idle, two CI runs of the same method built the sample in 1,444 s and 1,220 s (the first row of the table and the run on the commit "Budget and README: CI on two otherwise idle cores with the four-times delay lead", 25 min 55 s whole, tests 285 s), against 900 s. The two runs differ by 15 % with nothing else running, so a single figure here carries that spread.
 
 The table files of the rebuilt typical corner were compared with the library committed before, at every index point that both have, by a one-off script that read the library with the `liberty` parser and is not kept in the repository: the delays and slews of DFFHQNx2 and SDFHx1 differ by at most 0.012 % and 0.016 % (bound 0.05 %), those of DFFLQx4 and the clock-to-output arcs of the latches by at most 0.05 %, ICGx2 by at most 0.31 %, and the D to Q arcs of the latches and INVx1 by up to 0.51 % (DHLx1 D to Q rise at 10 ps and 0.72 fF), because the library before had shorter leads (doc/manual.rst, Simulation). `signoff run signoff/jig-orbit.toml` passed the rebuilt, liberty, reference, logic and arcs checks at tt_0p70v_25c, as before, and stays open only for the corners not built (`reports/accuracy.md`).
 
