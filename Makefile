@@ -125,8 +125,9 @@ design: $(foreach corner,$(DESIGN_CORNERS),$(call DESIGN_STEPS,build/design/$(co
 
 # release: the seven cells at the nine direct corners, each cell in one run on indices shared by its corners; the seven
 # predicted corners from the scaling model, each cell judged by its residual at the fit corners and by direct runs at the
-# fixed sample of grid points; a library per corner of the cells that pass, the Verilog views from the typical corner,
-# and signoff. The two corner lists are those of config/corners.toml, which tests/test_release.py compares with these.
+# sample of grid points, or simulated there on the joined indices where the corner's direct list in config/corners.toml
+# names it; a library per corner of the cells that pass, the Verilog views from the typical corner, and signoff. The two
+# corner lists are those of config/corners.toml, which tests/test_release.py compares with these.
 RELEASE_FIT := tt_0p56v_m40c tt_0p56v_25c tt_0p56v_125c tt_0p70v_m40c tt_0p70v_25c tt_0p70v_125c tt_0p77v_m40c tt_0p77v_25c tt_0p77v_125c
 RELEASE_PREDICTED := tt_0p56v_m55c tt_0p63v_m55c tt_0p63v_m40c tt_0p63v_25c tt_0p63v_125c tt_0p70v_m55c tt_0p77v_m55c
 RELEASE_CELLS ?= $(CELLS)
@@ -188,8 +189,8 @@ SAMPLE_FITTED = $(foreach corner,$(SAMPLE_FIT),build/sample/tables/$(corner)/$(1
 $(call SAMPLE_FITTED,%): build/.deps
 	$(PYTHON) -m jig_orbit.tables.corners --profile sample --cell $* --fit $(SAMPLE_FIT) --out build/sample/tables -j $(JOBS) --run "$(RUN)"
 
-build/sample/tables/$(SAMPLE_PREDICTED)/%.json: $$(call SAMPLE_FITTED,%)
-	$(PYTHON) -m jig_orbit.model.predict $(SAMPLE_PREDICTED) $@ $^ --run "$(RUN)"
+build/sample/tables/$(SAMPLE_PREDICTED)/%.json: $$(call SAMPLE_FITTED,%) config/corners.toml
+	$(PYTHON) -m jig_orbit.model.predict $(SAMPLE_PREDICTED) $@ $(filter %.json,$^) --run "$(RUN)"
 
 build/sample/heldout/$(SAMPLE_PREDICTED)/%.json: build/sample/tables/$(SAMPLE_PREDICTED)/%.json
 	$(PYTHON) -m jig_orbit.model.heldout $< $@ -j $(JOBS)

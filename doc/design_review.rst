@@ -271,7 +271,7 @@ On the nine direct corners of the release, the five-term model of the architectu
      - With eight terms on the 3 x 3 grid the residual has one shape, so the fit-corner check tests one number. A departure e at tt_0p56v_m40c leaves 0.075 e at the fit corners and moves tt_0p56v_m55c by 1.31 e, so up to 26.5 ps passes the 2 ps check (5.1 ps with five terms).
      - high
      - Five terms stay the model of every entry. Only an entry that they miss at a fit corner takes the curvature terms, the results list those entries under ``model``, and the held-out runs check them.
-     - ``tests/test_scaling_terms.py::test_only_the_entry_that_five_terms_miss_takes_the_curvature_terms`` (the DHLx1 row takes them, every other entry keeps five terms and is predicted to 1e-9) and ``::test_five_terms_alone_miss_the_curved_entry``.
+     - Superseded by the nine-term model of row W2, under which every entry takes all nine terms, passes through the nine fit corners and is judged by the held-out runs. ``tests/test_scaling_terms.py::test_nine_terms_pass_through_the_curved_entry_that_five_terms_miss`` (the DHLx1 entry that five terms miss by 5.43 ps, and every other entry predicted to 1e-9).
    * - M2
      - Each entry is fitted alone, so an error stays at its entry. A 4 % departure at one entry of a 7 x 7 table leaves 0.30 % at the fit corners with eight terms and gives 5.24 % at tt_0p56v_m55c, and the first, middle and last points never see it.
      - high
@@ -286,12 +286,12 @@ On the nine direct corners of the release, the five-term model of the architectu
      - Other laws through the DHLx1 0.56 V row reach 78.82 to 81.38 ps at -55 C against 77.68 ps for the quadratic in T, so a -55 C setup can be 2.0 to 3.7 ps optimistic with every fit corner met.
      - medium
      - Hold out every constraint entry at tt_0p56v_m55c, at a cost to be measured against the budget.
-     - Not built. It stands in ``signoff/pending`` as ``own:model:cold_constraints``.
+     - ``tests/test_scaling_terms.py::test_every_constraint_entry_is_held_out_at_minus_55``. The cost is held down by deciding each entry with two trials (row W3).
    * - M5
      - A rule that caps terms by order drops u dT^2 when one -40 C corner is missing, and the entry misses by 2.95 ps. Six CI corners plus tt_0p70v_m40c take dT^2 from one supply and predict tt_0p56v_m40c at 53.74 ps against 71.6 ps.
      - medium
      - The curvature terms are listed in ``config/corners.toml`` beside each fit set, need a full grid of at least three supplies by three temperatures, and are judged separable on u / 0.223 and dT / 100 with a degree of freedom left. Any other set of corners takes five terms.
-     - ``tests/test_scaling_terms.py::test_fit_sets_take_their_listed_terms``, ``::test_curvature_terms_need_a_full_grid``, ``::test_curvature_terms_on_two_temperatures_are_not_separable`` and ``::test_eight_known_coefficients_are_recovered_from_nine_corners`` (eight terms on eight corners refused).
+     - The curvature terms are gone with the nine-term model, and each fit set declares its terms in ``config/corners.toml`` (row W2). ``tests/test_scaling_terms.py::test_fit_sets_take_their_declared_terms``, ``::test_a_garbled_term_declaration_fails`` and ``::test_nine_known_coefficients_are_recovered_from_nine_corners`` (nine terms on eight corners refused).
    * - M6
      - When a missed corner joins the fit set, the refit moves the other predicted corners (tt_0p63v_m55c by 0.58 times the miss of tt_0p70v_m55c), which would be written without a new held-out check.
      - high
@@ -301,9 +301,39 @@ On the nine direct corners of the release, the five-term model of the architectu
      - Constraint tables stop their search at 0.5 ps. Errors of 0.5 ps in the worst sign pattern give 1.59 ps at tt_0p63v_m55c with eight terms (1.13 ps with five), 80 % of the 2 ps bound before the held-out reference adds its own stop.
      - medium
      - Fit constraints on the middle of the final bracket, add its half-width to the written value, and bisect held-out references to 0.02 ps.
-     - Not built. It stands in ``signoff/pending`` as ``own:model:search_stop``.
+     - Built without the half-width. The model fits the middle of each fit corner's last bracket and writes the prediction of that middle, and held-out constraints are decided at 2 ps and bisected to 0.02 ps only where the decision fails (row W3). ``tests/test_predict.py::test_the_fit_takes_the_middle_of_the_last_bracket``, ``::test_results_without_failing_ends_are_refused_by_name`` and ``::test_garbled_failing_ends_are_refused``; ``tests/test_constraint_grid.py::test_failing_ends_are_kept_for_every_state_and_round``; ``tests/test_search.py::test_failing_ends_leave_the_trials_as_they_were``.
    * - M8
      - The CI sample takes exactly the five terms, so the curvature terms and their rule never run in CI and the b0 fault is caught in the five-term form only.
      - low
      - Unit tests of the curvature path, and the manual states what b0 means in each form.
-     - ``tests/test_scaling_terms.py`` and the manual (Corners and the scaling model).
+     - Superseded by row W2. The fault now flips c_01 of the six-term sample fit, ``tests/test_fit.py`` and ``tests/test_scaling_terms.py`` test the nine-term path, and the manual (Corners and the scaling model) states what c_01 means.
+
+Review of the third revision
+----------------------------
+
+The rows below are those of the design review of the third revision of the architecture (Design review of the architecture, review of the third revision) that concern the scaling model, its held-out runs and the direct runs at predicted corners, in this project's words, with what covers each here. Their figures are the review's. The move of the c_01 fault measured on the CI sample build is in the reference manual (Corners and the scaling model).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - W1
+     - The c_01 sign fault moves DFFHQNx2 at tt_0p63v_125c by about 10 % and the held-out check misses. A direct run of the missing cell, made automatically, would then write correct tables, signoff's arcs check would pass and the planted fault would never be caught. A real regression of the model would be absorbed the same way.
+     - high
+     - A cell that misses at a predicted corner is left out and listed with its error in the run where it misses. A cell is simulated directly at a predicted corner only when that corner's direct list in ``config/corners.toml`` names it with the run and the error of its miss. No list grows by itself, and CI's predicted corner lists no cell.
+     - ``tests/test_release.py::test_a_cell_that_misses_and_is_not_listed_is_left_out_and_never_run_directly``, ``::test_a_listed_cell_is_simulated_directly_and_written_as_direct``, ``::test_a_direct_run_that_fails_leaves_the_cell_out_and_names_it``, ``::test_a_garbled_direct_list_fails_to_load``, ``::test_ci_predicted_corner_lists_no_cell`` and ``::test_the_sample_prediction_refuses_a_listed_cell``. The ``b0_sign`` ``[[fault]]`` entry of ``signoff/sample.toml``, whose patch flips c_01 in the prediction (``tests/test_predict.py::test_the_c01_fault_flips_the_temperature_coefficient_of_a_copy_only``).
+   * - W2
+     - The CI sample's fit corners have t = 0 and t = 1 only, where t^2 equals t, so the nine-term design matrix has rank 6. A least-norm solve halves c_01, and the flipped fault then moves the prediction by about 4.9 %, inside signoff's 5 %. A solve that keeps the t^2 column gives c_01 = 0.
+     - high
+     - The fitter raises on a design matrix that is not of full rank, and reading ``config/corners.toml`` stops on a fit set whose declared terms are not of full rank on its corners. The CI sample declares the six terms u^i t^j with j at most 1, and the release all nine.
+     - ``tests/test_fit.py::test_two_temperatures_cannot_fix_nine_terms``, ``::test_a_quadratic_table_is_reproduced_at_a_predicted_corner``, ``::test_a_cubic_term_misses_by_its_interpolation_error``, ``::test_the_temperature_coefficient_of_a_delay_that_rises_with_temperature_is_positive`` and ``::test_six_corners_of_the_sample_fit``; ``tests/test_scaling_terms.py::test_the_sample_fit_with_nine_terms_is_refused_when_read``. On the CI sample build the flipped c_01 moves 616 of the 724 delay and slew entries of tt_0p63v_125c by more than 5 %.
+   * - W3
+     - Holding out every constraint entry at -55 C against a 0.02 ps bisection costs about 1.95 core-hours a corner at the search cost of the time (324 entries, at least 9 transients each), 7.8 core-hours for the four corners against 0.4 in the budget. One SDFHx1 direct run at a predicted corner costs 1.72 core-hours.
+     - high
+     - A held-out constraint entry is decided by two trials at the written value plus and minus 2 ps and bisected to 0.02 ps only where the decision fails, so that its miss is listed with its error. Direct runs at predicted corners are made only for the cells on the direct lists.
+     - ``tests/test_predict.py::test_a_held_out_constraint_within_2_ps_is_decided`` (1.9 ps either side), ``::test_a_held_out_constraint_past_2_ps_is_bisected_and_listed_with_its_error`` (2.1 ps either side) and ``::test_an_aborted_held_out_trial_goes_to_the_bisection``; ``tests/test_scaling_terms.py::test_every_constraint_entry_is_held_out_at_minus_55``. The held-out line and the direct-list line of the release budget are not measured yet.

@@ -148,8 +148,17 @@ Every limit of the method is given in the table below and nowhere else in this m
      - 3 % or 2 ps, whichever is larger
      - ``predict.DELAY_BOUND_PCT``, ``predict.DELAY_BOUND_PS``
    * - scaling model and held-out runs, setup and hold
-     - 2 ps
+     - 2 ps, decided by two trials at the written value plus and minus 2 ps
      - ``predict.CONSTRAINT_BOUND_PS``
+   * - held-out constraint entry that the two trials do not decide
+     - bisected to 0.02 ps from its first-point bracket, at most 40 steps
+     - ``searchcheck.FINE``, ``searchcheck.FINE_STEPS``
+   * - held-out sample of a table
+     - the first, middle and last points and the entry where the model and the five terms differ most; every constraint entry at a -55 C corner
+     - ``heldout.sample_points``
+   * - terms of the scaling model
+     - nine for the release, six (j at most 1) for the CI sample, with a design matrix of full rank on the fit corners
+     - ``fit_terms``, ``sample_fit_terms``
    * - scaling model and held-out runs, pin capacitance
      - 3 %, with no absolute floor
      - ``predict.CAPACITANCE_BOUND_PCT``
@@ -462,22 +471,28 @@ A corner runs only the points that it does not hold yet, so each point of its ta
 
 ``python3 -m jig_orbit.tables.index`` joins the indices of results files in the same way, and ``jig_orbit.tables.run --index`` builds one corner on given indices with the checks run once and nothing grown.
 
-The scaling model is fitted per table entry by least squares (``jig_orbit/model/fit.py``):
+The scaling model is fitted per table entry by least squares (``jig_orbit/model/fit.py``) as the full quadratic in two variables:
 
-    ln y = a0 + a1 u + a2 u^2 + (b0 + b1 u) (T - T0),   u = ln(V / V0)
+    ln y = sum of c_ij u^i t^j over i, j = 0, 1, 2,   u = ln(V / V0),   t = (T - T0) / 100
 
-V0 and T0 are ``nom_voltage`` and ``nom_temperature`` of the kit's library header (0.7 V and 25 C). Delays, slews and pin capacitances are fitted as ln y, and setup and hold, which may be negative, as y itself. b0 is the temperature coefficient at V0 and T0.
+V0 and T0 are ``nom_voltage`` and ``nom_temperature`` of the kit's library header (0.7 V and 25 C), and T is in C. Delays, slews and pin capacitances are fitted as ln y, and setup and hold, which may be negative, as y itself. The coefficient c_ij belongs to the term u^i t^j, so c_01 is the temperature coefficient at V0 and T0. Each fit set declares its terms in ``config/corners.toml`` (``fit_terms`` and ``sample_fit_terms``) by the names ``1``, ``u``, ``u^2``, ``t``, ``u t``, ``u^2 t``, ``t^2``, ``u t^2`` and ``u^2 t^2``. The release's fit set takes all nine. Nine terms on the nine direct corners pass through every fit corner, so the model is judged by the held-out runs at the predicted corners and not by a residual.
 
-An entry that these five terms miss at a fit corner, by the scaling-model limits of the limits table, is fitted again with the curvature terms of ``wider_terms`` in ``config/corners.toml`` added (dT^2, u^2 dT and u dT^2, with dT = T - T0), and only that entry takes them. At 0.56 V setup can fall with temperature while it rises at 0.70 V, which five terms cannot follow. In the release run the five terms missed DHLx1 D setup_falling by up to 5.43 ps at tt_0p56v_25c. The curvature terms need a full grid of at least three supplies by three temperatures, so the CI sample (``sample_wider_terms``, empty) fits the five terms alone, and reading the list stops when a fit set with curvature terms is not such a grid. With all eight terms, the nine direct corners leave one degree of freedom, so the residual at the fit corners of such an entry says little, and the held-out runs check it (below). Every fit must separate its terms on u / 0.223 and dT / 100 and leave at least one degree of freedom, else the prediction stops. In an entry that takes the curvature terms b0 is the slope at V0 and T0 and no longer a mean over the temperature range.
+Reading the list stops when a declaration names an unknown term or a term twice, lacks the constant ``1``, or gives a design matrix of less than full rank on the corners of its fit set. The fitter raises on such a matrix as well and never solves it by least norm, because a least-norm solution moves coefficients between terms that the corners cannot tell apart. The CI sample's six fit corners have two temperatures, t = 0 and t = 1, where t^2 equals t, so nine terms give a matrix of rank 6 there. The sample declares the six terms u^i t^j with j at most 1 (``1``, ``u``, ``u^2``, ``t``, ``u t`` and ``u^2 t``), which pass through its six corners.
 
-Where a table keeps the larger of several side states (the CLK to QN arc of SDFHx1 and its SE setup and hold, the CLK to GCLK arc of ICGx2), each state's own table is kept in the results under ``state_tables``, each state is fitted on its own, and the larger is taken after prediction. Fitting the larger of two states as one table puts a kink into a smooth model where the states cross. The capacitance of every held state is fitted on its own in the same way, so a range never runs downward. ``python3 -m jig_orbit.model.predict`` writes the predicted corner's results in the same form as a simulated corner, with the worst residual of each kind at every fit corner (``fit_residuals``), and under ``model`` each table's entries that took the curvature terms and the entry where the five-term and the wider prediction differ most.
+Setup and hold are fitted on the middle of the last bracket of each point's search. The search writes the passing end of that bracket into the table and returns the failing end, which the results keep beside the values of every group and of every side state's table (``rise_constraint_failing`` and ``fall_constraint_failing``). A search stops at 0.5 ps, so the passing end can lie up to 0.5 ps late by an amount that changes from corner to corner, and the middle halves that. The written Liberty of a direct corner keeps the passing end. The model refuses results without the failing ends and names the file. Results written before the failing ends were kept are brought up to date by running the same build again on the same cache, because keeping the failing end changes none of the search's trials, so every trial is a cache hit.
 
-``python3 -m jig_orbit.model.heldout`` simulates a fixed sample of a predicted corner directly: the first, middle and last points of every delay and constraint table (every side state, both edges, constraints searched from their first-point bracket), the entry where the two models differ most in each table that has a wider fit, and the capacitance of every input in every held state. Each rise and fall capacitance and both ends of each range are compared with the predicted ones.
+Where a table keeps the larger of several side states (the CLK to QN arc of SDFHx1 and its SE setup and hold, the CLK to GCLK arc of ICGx2), each state's own table is kept in the results under ``state_tables``, each state is fitted on its own, and the larger is taken after prediction. Fitting the larger of two states as one table puts a kink into a smooth model where the states cross. The capacitance of every held state is fitted on its own in the same way, so a range never runs downward. ``python3 -m jig_orbit.model.predict`` writes the predicted corner's results in the same form as a simulated corner, with the worst residual of each kind at every fit corner (``fit_residuals``), the terms of the fit (``terms``), and under ``model`` the entry of each table where the prediction and that of the five terms ``1``, ``u``, ``u^2``, ``t`` and ``u t`` differ most, in ln y for delays, slews and capacitances and in y for constraints.
 
-The scaling-model limits of the limits table hold at every fit corner and at the held-out sample. In the CI sample a miss at either stops the build. In the release (``make release``) a cell that misses at either, or whose held-out run fails in ngspice, is left out of that predicted corner's library and named with its measured error. The worst residual at each fit corner is kept under ``fit_residuals`` in the columns ``delay_pct`` and ``delay_ps`` (delay and slew), ``constraint_ps`` (setup and hold) and ``capacitance_pct`` (pin capacitance).
+``python3 -m jig_orbit.model.heldout`` simulates a sample of a predicted corner directly: the first, middle and last points of every delay and constraint table (every side state, both edges), the entry of each table where the prediction and the five terms differ most, and the capacitance of every input in every held state. At a -55 C corner every constraint entry is held out, because the fit set ends at -40 C and a constraint there can bend in ways that three temperatures do not show. Each rise and fall capacitance and both ends of each range are compared with the predicted ones.
+
+A held-out constraint entry is decided by two trials at the written value plus and minus 2 ps, on the margin of the search and with one reference run per slew shared by the points of a table. The later trial must pass and the earlier one must fail. Where a table keeps the larger of several side states, every state must pass the later trial and one state must fail the earlier one. Only an entry that is not decided, including one with a trial that ngspice aborts, is bisected to 0.02 ps from its first-point bracket in every side state, so that its miss is listed with its error. The report's row of a decided entry says so and holds no error, and the row of a missed entry holds the bisected value and its error. Every held-out trial runs on the whole index of its table, as the fit corners were searched, because a flip-flop's hold trials place their relaxed data edge by the largest data slew of the index.
+
+The scaling-model limits of the limits table hold at the held-out sample, and at every fit corner of a fit set that has more corners than terms. In the CI sample a miss stops the build. In the release (``make release``) a cell that misses, or whose held-out run fails in ngspice, is left out of that predicted corner's library and named with its measured error. The worst residual at each fit corner is kept under ``fit_residuals`` in the columns ``delay_pct`` and ``delay_ps`` (delay and slew), ``constraint_ps`` (setup and hold) and ``capacitance_pct`` (pin capacitance).
 
 ``python3 -m jig_orbit.figures.report`` prints the worst residual of each kind at every fit corner and the worst held-out error of each kind.
 
-The CI sample fits the six corners of ``sample_fit`` (0.56, 0.70 and 0.77 V at 25 and 125 C) and predicts tt_0p63v_125c (``make sample``). Make runs one ``jig_orbit.tables.corners`` command per cell for all six fit corners, so the cells can run in parallel under ``make -j``. ``make sample-predicted`` writes the predicted library alone, which the planted fault ``tests/faults/b0_sign.patch`` uses.
+The CI sample fits the six corners of ``sample_fit`` (0.56, 0.70 and 0.77 V at 25 and 125 C) and predicts tt_0p63v_125c (``make sample``). Make runs one ``jig_orbit.tables.corners`` command per cell for all six fit corners, so the cells can run in parallel under ``make -j``. ``make sample-predicted`` writes the predicted library alone, which the planted fault ``tests/faults/b0_sign.patch`` uses. The fault flips the sign of c_01 in the prediction and leaves the fit as it is. With the sample's six terms c_01 is the change of ln y from 25 to 125 C at 0.70 V, and the flip moves ln y at tt_0p63v_125c by twice that change. On the CI sample build of DFFHQNx2 and INVx1 (run "make sample"), computed with ``fit.fit`` on its six results files (a one-off computation, not kept), the flip moves DFFHQNx2 CLK to QN by a median of -4.88 % in ``cell_rise`` (-13.54 to +7.76 % over the table), -7.50 % in ``cell_fall``, -21.89 % in ``rise_transition`` and -23.02 % in ``fall_transition``. Of the 724 delay and slew entries of the two cells, 616 move by more than 5 %. Signoff's arcs check at tt_0p63v_125c must fail on it.
 
-The release (``make release``) builds each cell at the nine direct corners of ``fit`` with one ``jig_orbit.tables.corners --profile release`` command per cell, and judges each cell at each of the seven predicted corners with ``python3 -m jig_orbit.model.judge``. The judge fits the model, writes the predicted table only where the model meets its fit corners, runs the held-out sample, and writes a verdict under ``build/release/verdict/<corner>/<cell>.json``. ``jig_orbit.views.release merge`` writes ``build/release/lib/jig_orbit_<corner>.lib`` from every table of a direct corner and from the cells of a predicted corner whose verdict passed, and beside it a summary that names every cell left out with its stage and measured error. A predicted corner where no cell passed gets no library. ``jig_orbit.views.release rows`` prints the ``signoff/pending`` rows of every cell and corner not written, into ``build/release/pending-rows.txt``. The Verilog views come from the typical corner's tables (``build/release/verilog/``), and ``signoff run signoff/jig-orbit.toml`` judges the libraries. ``RELEASE_CELLS`` narrows the cells that are built, and the rest are then listed as not characterised. A verdict depends on ``config/corners.toml``, so a change of the fit set judges every predicted corner again. Every file that the release writes for a -55 C corner (predicted table, verdict, held-out report, fragment, library and summary) says that its tables are an extrapolation of the device models.
+The release (``make release``) builds each cell at the nine direct corners of ``fit`` with one ``jig_orbit.tables.corners --profile release`` command per cell, and judges each cell at each of the seven predicted corners with ``python3 -m jig_orbit.model.judge``. The judge fits the model, writes the predicted table only where the model meets its fit corners, runs the held-out sample, and writes a verdict under ``build/release/verdict/<corner>/<cell>.json``. ``jig_orbit.views.release merge`` writes ``build/release/lib/jig_orbit_<corner>.lib`` from every table of a direct corner and from the cells of a predicted corner whose verdict passed, and beside it a summary that names every cell left out with its stage and measured error. A predicted corner where no cell passed gets no library. ``jig_orbit.views.release rows`` prints the ``signoff/pending`` rows of every cell and corner not written, into ``build/release/pending-rows.txt``. The Verilog views come from the typical corner's tables (``build/release/verilog/``), and ``signoff run signoff/jig-orbit.toml`` judges the libraries. ``RELEASE_CELLS`` narrows the cells that are built, and the rest are then listed as not characterised. A verdict depends on ``config/corners.toml``, so a change of the fit set, its terms or its direct lists judges every predicted corner again. Every file that the release writes for a -55 C corner (predicted table, verdict, held-out report, fragment, library and summary) says that its tables are an extrapolation of the device models.
+
+A cell is simulated directly at a predicted corner only when that corner's direct list in ``config/corners.toml`` names it (``direct`` for the release's fit set, ``sample_direct`` for the CI sample's). Each entry gives the cell, the run of the held-out miss that put it there and that miss's error, and an entry without its run or its error stops the reading of the list. The judge runs a listed cell on the joined indices of its fit corners' results, as ``jig_orbit.tables.run --index`` builds a corner, with its grid checks run once and nothing grown (the grids of ``--profile``, ``release`` unless given), and writes those tables in place of a prediction without held-out runs. Its verdict (stage ``direct run``), its fragment's comment and the library's comment say that its tables are direct. A direct run that fails leaves the cell out and names it with the error. A cell that misses and is not listed is left out and listed with its error, and is never run directly. No list grows by itself, so a fault or a regression of the model is never absorbed by a direct run, and CI's predicted corner lists no cell. ``jig_orbit.model.predict``, which the CI sample uses, only predicts and refuses a listed cell.

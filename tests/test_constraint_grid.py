@@ -10,12 +10,15 @@ def serial(function, arguments, jobs=None, label=""):
     return [function(None, argument) for argument in arguments]
 
 
-def install(monkeypatch, surface):
-    """Stand-ins for the ngspice work: the table and the check read the true constraint of a task off `surface`."""
+def install(monkeypatch, surface, width=lambda task: 0.5):
+    """Stand-ins for the ngspice work: the table and the check read the true constraint of a task off `surface`, and the
+    last bracket of a point is `width(task)` wide."""
 
     def table(runner, task):
         values = [[surface(task, x, y) for y in task.clock_slews] for x in task.data_slews]
-        return {"values": values, "trials": 0, "references": ()}
+        failing = tuple(((x, y), value - width(task)) for x, row in zip(task.data_slews, values)
+                        for y, value in zip(task.clock_slews, row) if (x, y) not in dict(task.known))
+        return {"values": values, "failing": failing, "trials": 0, "references": ()}
 
     def check(runner, task):
         found = []
@@ -120,10 +123,10 @@ def test_centre_miss_with_straight_edges_adds_both_midpoints(monkeypatch):
 
 # side states of the scan select
 
-def select_groups(monkeypatch, states):
+def select_groups(monkeypatch, states, widths=(0.5, 0.5)):
     """Groups of SDFHx1, with the rising setup of SE read off `states[variant]` and every other table flat."""
     install(monkeypatch, lambda task, x, y: states[task.variant](x, y) if (task.pin, task.kind, task.data_edge) == ("SE", "setup", "rise")
-            else 0.0)
+            else 0.0, lambda task: widths[task.variant])
     name = "SDFHx1_ASAP7_75t_R"
     found = run.constraint_groups(name, config.cell(name), config.corner("tt_0p70v_25c"), (), {"constraint_slew": [5, 40, 320]}, 0.72, 1)
     return {(group["pin"], group["timing_type"]): group for group in found}
@@ -172,6 +175,21 @@ def test_check_judges_the_table_against_every_state(monkeypatch, order):
     assert select["rise_constraint"][select["index_1"].index(113.1)] == [pytest.approx(peaked(113.1, y)) for y in (5, 40, 320)]
 
 
+@pytest.mark.parametrize("order", [0, 1])
+def test_failing_ends_are_kept_for_every_state_and_round(monkeypatch, order):
+    # brackets 0.5 ps wide in one state and 0.2 ps in the other, so each failing end shows its state; the peaked state
+    # is the larger only on the row that the second round adds
+    states, widths = [plane, peaked][::1 if order == 0 else -1], (0.5, 0.2)[::1 if order == 0 else -1]
+    select = select_groups(monkeypatch, states, widths)[("SE", "setup_rising")]
+    assert select["index_1"] == [5, 40, 113.1, 320] and len(select["check"]) == 2
+    kept = [[(peaked(x, y) - 0.2 if x == 113.1 else plane(x, y) - 0.5) for y in select["index_2"]] for x in select["index_1"]]
+    assert select["rise_constraint_failing"] == [[pytest.approx(value) for value in row] for row in kept]
+    for state, width, own in zip(select["state_tables"], widths, states):
+        assert state["rise_constraint_failing"] == [[pytest.approx(own(x, y) - width) for y in select["index_2"]] for x in select["index_1"]]
+        assert state["fall_constraint_failing"] == [[-width] * 3] * 4
+    assert select["fall_constraint_failing"] == [[-0.2] * 3] * 4
+
+
 # reference runs shared by a table, its check and its next round
 
 def test_references_go_to_the_check_and_the_next_round(monkeypatch):
@@ -182,7 +200,8 @@ def test_references_go_to_the_check_and_the_next_round(monkeypatch):
         tables.append(task)
         ran = tuple((y, 50.0 + y, 10.0, 400.0) for y in task.clock_slews if y not in {entry[0] for entry in task.references})
         values = [[miss_at_middle(2.1)(task.kind, task.data_edge, x, y) for y in task.clock_slews] for x in task.data_slews]
-        return {"values": values, "trials": len(ran), "references": tuple(sorted(task.references + ran))}
+        failing = tuple(((x, y), value - 0.5) for x, row in zip(task.data_slews, values) for y, value in zip(task.clock_slews, row))
+        return {"values": values, "failing": failing, "trials": len(ran), "references": tuple(sorted(task.references + ran))}
 
     check = constraints.constraint_check
 

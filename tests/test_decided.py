@@ -57,7 +57,8 @@ def test_an_aborted_trial_misses_and_is_named(aborted):
 
 def test_an_aborted_point_grows_the_table_and_says_why(monkeypatch):
     def table(runner, task):
-        return {"values": [[0.0 for _ in task.clock_slews] for _ in task.data_slews], "trials": 0, "references": ()}
+        return {"values": [[0.0 for _ in task.clock_slews] for _ in task.data_slews],
+                "failing": tuple(((x, y), -0.5) for x in task.data_slews for y in task.clock_slews), "trials": 0, "references": ()}
 
     def check(runner, task):
         found = []

@@ -308,7 +308,7 @@ def test_crosstalk_names_an_output_folder_that_is_a_file(tmp_path, monkeypatch, 
 def test_judge_names_an_output_folder_that_is_a_file(tmp_path, monkeypatch, capsys):
     from jig_orbit.model import judge
     monkeypatch.setattr(judge.config, "read_results", lambda path: {})
-    monkeypatch.setattr(judge, "judge", lambda *arguments: {"cell": FLOP, "written": False, "stage": "test", "reason": "test"})
+    monkeypatch.setattr(judge, "judge", lambda *arguments, **keywords: {"cell": FLOP, "written": False, "stage": "test", "reason": "test"})
     plain = plain_file(tmp_path)
     assert judge.main([CORNER, str(plain / "verdict.json"), "--fit", "fit.json", "--table", "t.json", "--heldout", "h.json"]) == 1
     [line] = capsys.readouterr().err.splitlines()

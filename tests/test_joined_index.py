@@ -108,16 +108,17 @@ class Bench:
 
     def constraint_table(self, runner, task):
         known = dict(task.known)
-        values = []
+        values, failing = [], []
         for x in task.data_slews:
             row = []
             for y in task.clock_slews:
                 if (x, y) not in known:
                     known[x, y] = self.constraint(task.corner, task.kind, task.data_edge, x, y) + self.stamp()
+                    failing.append(((x, y), known[x, y] - 0.5))
                     self.log.append((self.label, task.corner.name, task.kind, (task.variant, task.data_edge), x, y, known[x, y]))
                 row.append(known[x, y])
             values.append(row)
-        return {"values": values, "trials": 0, "references": ()}
+        return {"values": values, "failing": tuple(failing), "trials": 0, "references": ()}
 
     def constraint_check(self, runner, task):
         found = []

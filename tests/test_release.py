@@ -31,16 +31,18 @@ def rows_of(delay_error_pct=1.0, constraint_error_ps=0.5, capacitance_error_pct=
     stated = direct * (1 + delay_error_pct / 100)
     delays = [{"arc": "CLK to QN", "table": "cell_rise", "slew": 5, "load": 0.72, "predicted": stated, "direct": direct,
                "error_pct": delay_error_pct, "miss": judge.heldout.delay_miss(stated, direct)}]
+    # a constraint within the bound is decided by its two trials and has no error figure; one past it is bisected
+    missed = abs(constraint_error_ps) > judge.predict.CONSTRAINT_BOUND_PS
     constraints = [{"check": "D setup_rising", "table": "rise_constraint", "data_slew": 5, "clock_slew": 5,
-                    "predicted": 10 + constraint_error_ps, "direct": 10.0, "error_ps": constraint_error_ps,
-                    "miss": abs(constraint_error_ps) > judge.predict.CONSTRAINT_BOUND_PS}]
+                    "predicted": 10 + constraint_error_ps, "decided": not missed, "miss": missed}
+                   | ({"direct": 10.0, "error_ps": constraint_error_ps} if missed else {})]
     capacitances = [{"pin": "D", "value": "rise_capacitance", "predicted": 0.5 * (1 + capacitance_error_pct / 100),
                      "direct": 0.5, "error_pct": capacitance_error_pct,
                      "miss": judge.heldout.capacitance_miss(0.5 * (1 + capacitance_error_pct / 100), 0.5)}]
     return delays, constraints, capacitances
 
 
-def judged(tmp_path, corner="tt_0p63v_125c", results=None, **errors):
+def judged(tmp_path, corner="tt_0p63v_125c", results=None, terms=None, **errors):
     calls = []
 
     def check(predicted, jobs):
@@ -48,8 +50,12 @@ def judged(tmp_path, corner="tt_0p63v_125c", results=None, **errors):
         return rows_of(**errors)
 
     verdict = judge.judge(results or [scaled(name) for name in FIT], config.corner(corner), tmp_path / "table.json",
-                            tmp_path / "heldout.json", check=check)
+                            tmp_path / "heldout.json", check=check, direct=never, terms=terms)
     return verdict, calls
+
+
+def never(results, corner, jobs):
+    raise AssertionError(f"{results[0]['cell']} is not listed, yet it was run directly at {corner.name}")
 
 
 def test_a_cell_that_holds_is_written(tmp_path):
@@ -72,6 +78,10 @@ def test_delay_just_past_its_bound_leaves_the_cell_out(tmp_path, error_pct, writ
 def test_constraint_just_past_2_ps_leaves_the_cell_out(tmp_path, error_ps, written):
     verdict, _ = judged(tmp_path, constraint_error_ps=error_ps)
     assert verdict["written"] is written
+    if written:
+        assert "1 of 1 constraint entries decided within 2 ps" in verdict["reason"] and verdict["worst_constraint"] is None
+    else:
+        assert f"worst constraint {error_ps:+.2f} ps" in verdict["reason"] and "0 of 1 constraint entries decided" in verdict["reason"]
 
 
 @pytest.mark.parametrize("error_pct, written", [(2.99, True), (3.01, False)])
@@ -81,9 +91,10 @@ def test_capacitance_just_past_3_percent_leaves_the_cell_out(tmp_path, error_pct
 
 
 def test_a_model_that_misses_its_fit_corners_writes_no_table_and_runs_nothing(tmp_path):
+    # six terms pass through the six corners, so the five of the first release leave a residual to miss
     results = [scaled(name) for name in FIT]
     results[2]["arcs"][0]["cell_rise"][1][1] *= 1.5
-    verdict, calls = judged(tmp_path, results=results)
+    verdict, calls = judged(tmp_path, results=results, terms=judge.fit.FIVE)
     assert not verdict["written"] and verdict["stage"] == "scaling model" and not calls
     assert "cell_rise at fit corner" in verdict["reason"] and verdict["fit_misses"]
     assert re.search(r"at fit corner tt_0p\d\dv_\d+c \(\d+\.\d\d %, \d+\.\d\d ps\)", verdict["fit_misses"][0])
@@ -248,3 +259,125 @@ def test_report_fails_on_garbled_input(tmp_path, capsys):
 def test_rows_give_the_stated_reason_for_a_cell_not_built():
     summaries = [{"corner": {"name": "tt_0p70v_25c"}, "library": "x.lib", "cells": []}]
     assert release.rows(summaries, ["B"], "left out of RELEASE_CELLS") == ["jig-orbit:liberty:B/tt_0p70v_25c/present  left out of RELEASE_CELLS"]
+
+
+# direct lists
+
+def listed_config(tmp_path, monkeypatch, entries, key="sample_direct", corner="tt_0p63v_125c"):
+    """The project's configuration with `entries` as the direct list of `corner`, read in place of config/."""
+    import shutil
+    folder = tmp_path / "config"
+    shutil.copytree(config.CONFIG, folder)
+    text = (folder / "corners.toml").read_text()
+    table = f"[{key}]\n"
+    start = text.index(table)
+    line = text.index(f"{corner} = []", start)
+    (folder / "corners.toml").write_text(text[:line] + f"{corner} = [{', '.join(entries)}]" + text[line + len(f"{corner} = []"):])
+    monkeypatch.setattr(config, "CONFIG", folder)
+    return folder / "corners.toml"
+
+
+LISTED = '{ cell = "DFFHQNx2_ASAP7_75t_R", run = "make sample, held-out runs", error = "+4.01 % (cell_rise of CLK to QN)" }'
+
+
+def test_ci_predicted_corner_lists_no_cell():
+    _, _, sample = config.corners()
+    assert config.direct_cells(sample, "tt_0p63v_125c") == []
+
+
+def test_a_cell_that_misses_and_is_not_listed_is_left_out_and_never_run_directly(tmp_path, monkeypatch):
+    verdict, calls = judged(tmp_path / "a", delay_error_pct=4.01)
+    assert not verdict["written"] and verdict["stage"] == "held-out runs" and "direct" not in verdict and len(calls) == 1
+    # another cell on the list does not put this one there
+    listed_config(tmp_path, monkeypatch, [LISTED.replace("DFFHQNx2", "INVx1")])
+    verdict, calls = judged(tmp_path / "b", delay_error_pct=4.01)
+    assert not verdict["written"] and "worst delay or slew +4.01 %" in verdict["reason"] and len(calls) == 1
+    rows = release.rows([release.merge(config.corner("tt_0p63v_125c"), tmp_path / "lib" / "jig.lib",
+                                       verdicts=[write_verdict(tmp_path, verdict)])], [CELL])
+    assert rows == [f"jig-orbit:liberty:tt_0p63v_125c/present  no cell of this predicted corner passed, so no library is written: "
+                    f"{CELL} left out by the held-out runs: {verdict['reason']}"]
+
+
+def write_verdict(tmp_path, verdict):
+    path = tmp_path / "verdict" / f"{verdict['cell']}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(verdict))
+    return path
+
+
+def test_a_listed_cell_is_simulated_directly_and_written_as_direct(tmp_path, monkeypatch):
+    listed_config(tmp_path, monkeypatch, [LISTED])
+    runs, checks = [], []
+
+    def simulated(results, corner, jobs):
+        runs.append((results[0]["cell"], corner.name, [result["corner"]["name"] for result in results]))
+        found = scaled(corner.name)
+        found["arcs"][0]["cell_rise"][0][0] += 7.0
+        return found
+
+    verdict = judge.judge([scaled(name) for name in FIT], config.corner("tt_0p63v_125c"), tmp_path / "table.json",
+                          tmp_path / "heldout.json", check=lambda predicted, jobs: checks.append(predicted), direct=simulated)
+    assert runs == [(CELL, "tt_0p63v_125c", FIT)] and not checks and not (tmp_path / "heldout.json").exists()
+    assert verdict["written"] and verdict["stage"] == "direct run"
+    assert "simulated directly at tt_0p63v_125c" in verdict["direct"] and "'make sample, held-out runs'" in verdict["direct"]
+    table = json.loads((tmp_path / "table.json").read_text())
+    assert table["direct"] == verdict["direct"] and table["arcs"][0]["cell_rise"][0][0] == scaled("tt_0p63v_125c")["arcs"][0]["cell_rise"][0][0] + 7.0
+
+    out = tmp_path / "lib" / "jig.lib"
+    summary = release.merge(config.corner("tt_0p63v_125c"), out, verdicts=[write_verdict(tmp_path, verdict)])
+    assert summary["cells"][0]["stage"] == "direct run" and summary["cells"][0]["direct"] == verdict["direct"]
+    fragment = (tmp_path / "lib" / "tt_0p63v_125c" / f"{CELL}.lib").read_text()
+    assert fragment.startswith("/* jig-orbit ") and '"direct": "simulated directly at tt_0p63v_125c' in fragment.split("\n")[0]
+    assert f"The tables of {CELL} are simulated directly at this predicted corner, not predicted" in out.read_text()
+    assert release.rows([summary], [CELL]) == []
+
+
+def test_a_direct_run_that_fails_leaves_the_cell_out_and_names_it(tmp_path, monkeypatch):
+    listed_config(tmp_path, monkeypatch, [LISTED])
+
+    def aborted(results, corner, jobs):
+        raise judge.spice.SpiceError("edge/DFFHQNx2_ASAP7_75t_R/tt_0p63v_125c, point slew 320 ps: the transient was aborted: timestep too small")
+
+    verdict = judge.judge([scaled(name) for name in FIT], config.corner("tt_0p63v_125c"), tmp_path / "table.json",
+                          tmp_path / "heldout.json", check=lambda predicted, jobs: None, direct=aborted)
+    assert not verdict["written"] and verdict["stage"] == "direct run" and not (tmp_path / "table.json").exists()
+    assert "listed for a direct run at tt_0p63v_125c, which failed" in verdict["reason"] and "timestep too small" in verdict["reason"]
+    summary = release.merge(config.corner("tt_0p63v_125c"), tmp_path / "lib" / "jig.lib", verdicts=[write_verdict(tmp_path, verdict)])
+    [row] = release.rows([summary], [CELL])
+    assert row.startswith(f"jig-orbit:liberty:tt_0p63v_125c/present  no cell of this predicted corner passed") and f"{CELL} left out by the direct run" in row
+
+
+def test_the_sample_prediction_refuses_a_listed_cell(tmp_path, monkeypatch, capsys):
+    listed_config(tmp_path, monkeypatch, [LISTED])
+    paths = []
+    for name in FIT:
+        paths.append(tmp_path / f"{name}.json")
+        paths[-1].write_text(json.dumps(scaled(name)))
+    assert judge.predict.main(["tt_0p63v_125c", str(tmp_path / "out.json"), *map(str, paths)]) == 1
+    assert f"{CELL} is on the direct list of tt_0p63v_125c" in capsys.readouterr().err and not (tmp_path / "out.json").exists()
+
+
+@pytest.mark.parametrize("entry, message", [
+    ('{ cell = "DFFHQNx2_ASAP7_75t_R", error = "+4.01 %" }', "needs exactly a cell, the run of its miss and that miss's error"),
+    ('{ cell = "DFFHQNx2_ASAP7_75t_R", run = "make sample" }', "needs exactly a cell, the run of its miss and that miss's error"),
+    ('{ cell = "DFFHQNx2_ASAP7_75t_R", run = "", error = "+4.01 %" }', "needs exactly a cell, the run of its miss and that miss's error"),
+    ('"DFFHQNx2_ASAP7_75t_R"', "needs exactly a cell, the run of its miss and that miss's error"),
+    ('{ cell = "nokit_cell", run = "make sample", error = "+4.01 %" }', "lists nokit_cell, which is not in the cell list"),
+    (f'{LISTED}, {LISTED}', "lists DFFHQNx2_ASAP7_75t_R twice"),
+])
+def test_a_garbled_direct_list_fails_to_load(tmp_path, monkeypatch, entry, message):
+    path = listed_config(tmp_path, monkeypatch, [entry])
+    with pytest.raises(config.ConfigError, match=message) as error:
+        config.corners(path)
+    assert "sample_direct.tt_0p63v_125c" in str(error.value)
+
+
+def test_a_direct_list_of_a_fit_corner_fails_to_load(tmp_path, monkeypatch):
+    path = listed_config(tmp_path, monkeypatch, [LISTED])
+    text = path.read_text()
+    path.write_text(text.replace("[sample_direct]\n", "[sample_direct]\ntt_0p70v_25c = []\n"))
+    with pytest.raises(config.ConfigError, match="sample_direct names tt_0p70v_25c, a corner of sample_fit"):
+        config.corners(path)
+    path.write_text(text.replace("[direct]\n", "[direct]\ntt_0p63v_85c = []\n"))
+    with pytest.raises(config.ConfigError, match="direct names tt_0p63v_85c, which is not in the corner list"):
+        config.corners(path)

@@ -246,6 +246,26 @@ def test_known_points_are_kept():
     assert rows[0][0] == 7.25 and abs(rows[1][0] - 3.0) <= RESOLUTION and trials > 0
 
 
+def test_failing_ends_leave_the_trials_as_they_were():
+    # results written before the failing ends were kept are brought up to date from the cache only if every gap is the same
+    index = (5, 40, 320)
+    tried = {True: [], False: []}
+
+    def point(kept):
+        def margin(x, y):
+            true = kit_like(x, y)
+            return lambda gap: tried[kept].append((x, y, gap)) or pushout(true, true - 2.0)(gap)
+        return margin
+
+    failing = {}
+    with_ends = search_table(point(True), index, index, centres={(5, 5): 3.0}, failing=failing)
+    assert search_table(point(False), index, index, centres={(5, 5): 3.0}) == with_ends and tried[True] == tried[False]
+    for i, x in enumerate(index):
+        for j, y in enumerate(index):
+            assert failing[x, y] < with_ends[0][i][j] <= failing[x, y] + RESOLUTION
+            assert failing[x, y] < kit_like(x, y) <= with_ends[0][i][j]
+
+
 # margin against the pass rule
 
 def plan(output_edge, level):

@@ -4,14 +4,19 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from . import jsonfile, kit
 
 CONFIG = Path(__file__).resolve().parents[2] / "config"
 CORNER_KEYS = ("name", "supply", "temp")
-CORNER_LIST_KEYS = ("fit", "sample_fit", "corner", "wider_terms", "sample_wider_terms")
-# curvature terms of the scaling model, each a function of u and dT, that an entry takes only where the five terms miss
-WIDER = {"dT^2": lambda u, dt: dt * dt, "u^2 dT": lambda u, dt: u * u * dt, "u dT^2": lambda u, dt: u * dt * dt}
-WIDER_TERMS = tuple(WIDER)
+CORNER_LIST_KEYS = ("fit", "sample_fit", "corner", "fit_terms", "sample_fit_terms", "direct", "sample_direct")
+# fit set, its terms and its direct lists
+FIT_SETS = (("fit", "fit_terms", "direct"), ("sample_fit", "sample_fit_terms", "sample_direct"))
+# terms of the scaling model by their powers (i, j) of u = ln(V / V0) and t = (T - T0) / 100; c_ij is the coefficient
+TERMS = {"1": (0, 0), "u": (1, 0), "u^2": (2, 0), "t": (0, 1), "u t": (1, 1), "u^2 t": (2, 1),
+         "t^2": (0, 2), "u t^2": (1, 2), "u^2 t^2": (2, 2)}
+DIRECT_KEYS = ("cell", "run", "error")
 KIND_ROLES = {
     "flop": ("clock", "active", "data", "output", "inverted", "loads"),
     "scan_flop": ("clock", "active", "data", "scan_in", "scan_enable", "output", "inverted", "loads"),
@@ -119,28 +124,85 @@ def corners(path=None, header=None):
         if missing := [name for name in listed if name not in found]:
             raise ConfigError(f"{path}: {key} names {', '.join(missing)}, which is not in the corner list")
 
-    # curvature terms only on a full grid of at least three supplies by three temperatures
-    for key, fit_key in (("wider_terms", "fit"), ("sample_wider_terms", "sample_fit")):
-        terms = data.get(key, [])
-        if not isinstance(terms, list) or any(term not in WIDER_TERMS for term in terms) or len(set(terms)) != len(terms):
-            raise ConfigError(f"{path}: {key} must list each of {', '.join(WIDER_TERMS)} at most once")
-        if terms:
-            chosen = [found[name] for name in data.get(fit_key, [])]
-            levels = sorted({corner.vdd for corner in chosen}), sorted({corner.temp for corner in chosen})
-            if len(levels[0]) < 3 or len(levels[1]) < 3 or len(chosen) != len(levels[0]) * len(levels[1]):
-                raise ConfigError(f"{path}: {key} needs {fit_key} to be a full grid of at least three supplies by three "
-                                  f"temperatures, not {len(chosen)} corners at {len(levels[0])} supplies and {len(levels[1])} temperatures")
+    for key, terms_key, direct_key in FIT_SETS:
+        chosen = [found[name] for name in data.get(key, [])]
+        _check_terms(path, terms_key, data.get(terms_key), chosen, key, header)
+        _check_direct(path, direct_key, data.get(direct_key, {}), found, data.get(key, []), key)
     return found, data.get("fit", []), data.get("sample_fit", [])
 
 
-def wider_terms(names, path=None, header=None):
-    """The curvature terms of the fit set that `names` is, in any order; any other set of corners takes none."""
-    data = _read(path or CONFIG / "corners.toml")
+def _check_terms(path, key, terms, chosen, fit_key, header):
+    """Known terms, each once, the constant among them, and a design matrix of full rank on the fit set's corners."""
+    if terms is None:
+        if chosen:
+            raise ConfigError(f"{path}: {fit_key} has no {key}, the terms of the scaling model that it fits")
+        return
+    if not isinstance(terms, list) or not all(isinstance(term, str) for term in terms):
+        raise ConfigError(f"{path}: {key} is not a list of terms")
+    if unknown := [term for term in terms if term not in TERMS]:
+        raise ConfigError(f"{path}: {key} names {unknown[0]!r}, which is not a term; the terms are {', '.join(repr(term) for term in TERMS)}")
+    if len(set(terms)) != len(terms):
+        raise ConfigError(f"{path}: {key} names a term twice")
+    if "1" not in terms:
+        raise ConfigError(f"{path}: {key} has no constant term '1'")
+    try:
+        nominal = kit.read_header(header)
+    except kit.KitError as error:
+        raise ConfigError(f"cannot place the fit corners for the scaling model: {error}") from None
+    places = [(math.log(corner.vdd / nominal["nom_voltage"]), (corner.temp - nominal["nom_temperature"]) / 100.0) for corner in chosen]
+    matrix = np.array([[u ** TERMS[term][0] * t ** TERMS[term][1] for term in terms] for u, t in places]).reshape(len(places), len(terms))
+    rank = int(np.linalg.matrix_rank(matrix)) if places else 0
+    if rank < len(terms):
+        raise ConfigError(f"{path}: the {len(terms)} terms of {key} give the {len(chosen)} corners of {fit_key} a design matrix of rank "
+                          f"{rank}, so their coefficients are not fixed")
+
+
+def _check_direct(path, key, lists, found, fit, fit_key):
+    """Per predicted corner of the fit set, the cells simulated there directly, each with the run and the error of its miss."""
+    if not isinstance(lists, dict):
+        raise ConfigError(f"{path}: {key} is not a table of predicted corners")
+    known = None
+    for name, entries in lists.items():
+        if name not in found:
+            raise ConfigError(f"{path}: {key} names {name}, which is not in the corner list")
+        if name in fit:
+            raise ConfigError(f"{path}: {key} names {name}, a corner of {fit_key}, which is simulated in full")
+        if not isinstance(entries, list):
+            raise ConfigError(f"{path}: {key}.{name} is not a list of cells")
+        cells_seen = set()
+        for entry in entries:
+            if not isinstance(entry, dict) or set(entry) != set(DIRECT_KEYS) \
+                    or not all(isinstance(entry[part], str) and entry[part].strip() for part in DIRECT_KEYS):
+                raise ConfigError(f"{path}: {key}.{name} entry {entry!r} needs exactly a cell, the run of its miss and that miss's error")
+            known = known or cells()
+            if entry["cell"] not in known:
+                raise ConfigError(f"{path}: {key}.{name} lists {entry['cell']}, which is not in the cell list")
+            if entry["cell"] in cells_seen:
+                raise ConfigError(f"{path}: {key}.{name} lists {entry['cell']} twice")
+            cells_seen.add(entry["cell"])
+
+
+def _fit_set(names, path, header):
+    """The fit set that `names` is, in any order: (its key, its terms key, its direct key, the file's data)."""
+    path = path or CONFIG / "corners.toml"
     corners(path, header)
-    for key, fit_key in (("wider_terms", "fit"), ("sample_wider_terms", "sample_fit")):
-        if sorted(names) == sorted(data.get(fit_key, [])):
-            return list(data.get(key, []))
-    return []
+    data = _read(path)
+    for key, terms_key, direct_key in FIT_SETS:
+        if data.get(key) and sorted(names) == sorted(data[key]):
+            return terms_key, direct_key, data
+    raise ConfigError(f"{', '.join(names)} is not a fit set of {path}, which declares the terms of each fit set")
+
+
+def fit_terms(names, path=None, header=None):
+    """The declared terms of the fit set that `names` is."""
+    terms_key, _, data = _fit_set(names, path, header)
+    return list(data[terms_key])
+
+
+def direct_cells(names, corner_name, path=None, header=None):
+    """The direct list of `corner_name` for the fit set that `names` is: [{cell, run, error}]."""
+    _, direct_key, data = _fit_set(names, path, header)
+    return [dict(entry) for entry in data.get(direct_key, {}).get(corner_name, [])]
 
 
 def corner(name, path=None, header=None):

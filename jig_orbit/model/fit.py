@@ -4,12 +4,11 @@ import math
 import numpy as np
 
 from ..engine import kit
-from ..engine.config import WIDER
+from ..engine.config import TERMS
 
-TERMS = ("a0", "a1", "a2", "b0", "b1")
-
-# separability is judged on u and dT scaled to about one over the corner grid, so that the rank is not set by units
-U_SCALE, DT_SCALE = 0.223, 100.0
+NINE = tuple(TERMS)
+# the first release's model, kept to find the entry of each table where the two predictions differ most
+FIVE = ("1", "u", "u^2", "t", "u t")
 
 
 class FitError(Exception):
@@ -28,35 +27,39 @@ def reference(header=None):
     return found["nom_voltage"], found["nom_temperature"]
 
 
-def regressors(vdd, temp, nominal=None, wider=(), scaled=False):
-    """One row of the scaling model: 1, u, u^2, (T - T0), u (T - T0), then the `wider` terms, with u = ln(V / V0) and
-    (V0, T0) the header's nominal."""
+def powers(term):
+    """(i, j) of the term u^i t^j."""
+    if term not in TERMS:
+        raise FitError(f"no model term {term!r}; the terms are {', '.join(repr(name) for name in TERMS)}")
+    return TERMS[term]
+
+
+def coefficient(term):
+    """The name of a term's coefficient: c_ij for u^i t^j, so c_01 is the coefficient of t."""
+    return "c_{}{}".format(*powers(term))
+
+
+def regressors(vdd, temp, nominal=None, terms=NINE):
+    """One row of the scaling model: u^i t^j for each of `terms`, with u = ln(V / V0), t = (T - T0) / 100 and (V0, T0)
+    the header's nominal."""
     supply, temperature = nominal or reference()
-    u = math.log(vdd / supply)
-    dt = temp - temperature
-    if scaled:
-        u, dt = u / U_SCALE, dt / DT_SCALE
-    try:
-        return [1.0, u, u * u, dt, u * dt] + [WIDER[term](u, dt) for term in wider]
-    except KeyError as error:
-        raise FitError(f"no model term {error.args[0]!r}; the terms are {', '.join(WIDER)}") from None
+    u, t = math.log(vdd / supply), (temp - temperature) / 100.0
+    return [u ** powers(term)[0] * t ** powers(term)[1] for term in terms]
 
 
-def design(corners, nominal=None, wider=(), scaled=False):
+def design(corners, nominal=None, terms=NINE):
     nominal = nominal or reference()
-    return np.array([regressors(corner.vdd, corner.temp, nominal, wider, scaled) for corner in corners])
+    return np.array([regressors(corner.vdd, corner.temp, nominal, terms) for corner in corners]).reshape(len(corners), len(terms))
 
 
-def fit(corners, tables, logarithmic=True, nominal=None, wider=()):
-    """Coefficients per table entry, shape (5 + len(wider), rows, columns), from tables measured at the fit corners.
+def fit(corners, tables, logarithmic=True, nominal=None, terms=NINE):
+    """Coefficients per table entry, shape (len(terms), rows, columns) in the order of `terms`, from tables measured at
+    the fit corners. Delays and slews (logarithmic) are fitted as ln y; constraints, which may be negative, as y.
 
-    Delays and slews (logarithmic) are fitted as ln y; constraints, which may be negative, as y. Every term must be
-    separable on the fit corners and leave at least one degree of freedom for the residual."""
-    count = len(TERMS) + len(wider)
+    The design matrix must have full rank: a rank-deficient system has no unique solution, and a least-norm one moves
+    coefficients between terms that the corners cannot tell apart."""
     if len(corners) != len(tables):
         raise FitError(f"{len(corners)} corners but {len(tables)} tables")
-    if len(corners) <= count:
-        raise FitError(f"{len(corners)} fit corners cannot fix {count} coefficients and leave a residual")
     names = [corner.name for corner in corners]
     if len(set(names)) != len(names):
         raise FitError("a fit corner is listed twice")
@@ -67,27 +70,30 @@ def fit(corners, tables, logarithmic=True, nominal=None, wider=()):
         if (values <= 0).any():
             raise FitError("a delay or slew of zero or less cannot be fitted on a log scale")
         values = np.log(values)
-    if np.linalg.matrix_rank(design(corners, nominal, wider, scaled=True)) < count:
-        raise FitError("the fit corners do not separate the supply and temperature terms" + (f" with {', '.join(wider)}" if wider else ""))
+    matrix = design(corners, nominal, terms)
+    rank = int(np.linalg.matrix_rank(matrix)) if len(corners) else 0
+    if rank < len(terms):
+        raise FitError(f"the {len(corners)} fit corners give the {len(terms)} terms ({', '.join(terms)}) a design matrix of "
+                       f"rank {rank}, so the coefficients are not fixed")
     shape = values.shape[1:]
-    coefficients, *_ = np.linalg.lstsq(design(corners, nominal, wider), values.reshape(len(corners), -1), rcond=None)
-    return coefficients.reshape(count, *shape)
+    coefficients, *_ = np.linalg.lstsq(matrix, values.reshape(len(corners), -1), rcond=None)
+    return coefficients.reshape(len(terms), *shape)
 
 
-def predict(coefficients, vdd, temp, logarithmic=True, nominal=None, wider=()):
-    row = np.array(regressors(vdd, temp, nominal, wider))
+def predict(coefficients, vdd, temp, logarithmic=True, nominal=None, terms=NINE):
+    row = np.array(regressors(vdd, temp, nominal, terms))
     if len(row) != len(coefficients):
         raise FitError(f"{len(coefficients)} coefficients for {len(row)} terms")
     found = np.tensordot(row, coefficients, axes=1)
     return np.exp(found) if logarithmic else found
 
 
-def residuals(coefficients, corners, tables, logarithmic=True, nominal=None, wider=()):
+def residuals(coefficients, corners, tables, logarithmic=True, nominal=None, terms=NINE):
     """Per fit corner, the worst difference between model and measurement: (relative, absolute in the table's unit)."""
     found = {}
     for corner, table in zip(corners, tables):
         measured = np.array(table, dtype=float)
-        model = predict(coefficients, corner.vdd, corner.temp, logarithmic, nominal, wider)
+        model = predict(coefficients, corner.vdd, corner.temp, logarithmic, nominal, terms)
         difference = model - measured
         found[corner.name] = (float(np.max(np.abs(difference / measured))) if logarithmic else None,
                               float(np.max(np.abs(difference))))

@@ -63,12 +63,39 @@ def _held_states(results, pin):
     return first
 
 
-def model_cell(results, corner):
+def _failing_ends(results, sources):
+    """Every constraint table of the fit corners' results with the failing end of each point's last bracket beside it."""
+    for result, source in zip(results, sources):
+        for group in result["constraints"]:
+            label = f"{group.get('pin')} {group.get('timing_type')}"
+            places = [(group, "")] + [(state, f", side state {number}") for number, state in enumerate(group.get("state_tables") or [])]
+            for table, where in places:
+                for key in CONSTRAINT_TABLES:
+                    passing, failing = table.get(key), table.get(f"{key}_failing")
+                    if failing is None:
+                        raise PredictError(f"{source}: {label}{where} has no {key}_failing, the failing ends of the search's last "
+                                           "brackets, which the model fits on; results written without them must be built again "
+                                           "(on the same cache every trial is a hit)")
+                    try:
+                        inside = np.array(failing, dtype=float) < np.array(passing, dtype=float)
+                    except (TypeError, ValueError):
+                        inside = None
+                    if inside is None or inside.shape != np.shape(passing) or not inside.all():
+                        raise PredictError(f"{source}: {label}{where}: {key}_failing is not a table of the shape of {key} "
+                                           "with every failing end before its passing end")
+
+
+def model_cell(results, corner, terms=None, sources=None):
     """The cell's results at `corner` from the scaling model fitted per table entry on the fit corners' results, with
-    `fit_residuals` per fit corner and `fit_misses`, the tables that the model misses at a fit corner beyond the bounds."""
+    `fit_residuals` per fit corner and `fit_misses`, the tables that the model misses at a fit corner beyond the bounds.
+
+    The terms are those that config/corners.toml declares for the fit set unless `terms` are given. `sources` name the
+    results in messages, the corners' names where they are not given."""
     corners = [config.Corner(result["corner"]["name"], result["corner"]["vdd"], result["corner"]["temp"]) for result in results]
     if corner.name in [fitted.name for fitted in corners]:
         raise PredictError(f"{corner.name} is a fit corner, not a predicted one")
+    terms = list(terms or config.fit_terms([fitted.name for fitted in corners]))
+    _failing_ends(results, sources or [fitted.name for fitted in corners])
     base = results[0]
     predicted = {key: value for key, value in base.items() if key not in ("arcs", "constraints", "pins", "grid", "seconds", "run")}
     predicted["corner"] = {"name": corner.name, "vdd": corner.vdd, "temp": corner.temp}
@@ -76,28 +103,20 @@ def model_cell(results, corner):
     residuals = {fitted.name: {"delay_pct": 0.0, "delay_ps": 0.0, "constraint_ps": 0.0, "capacitance_pct": 0.0} for fitted in corners}
     misses = []
 
-    wider = config.wider_terms([fitted.name for fitted in corners])
-
-    def model(tables, kind, label):
-        """The predicted table and its record: the entries fitted with the curvature terms, and the entry where the
-        five-term and the wider prediction differ most, which the held-out runs add to their sample."""
+    def model(tables, kind, label, failing=None):
+        """The predicted table and its record: the entry where the model and the five terms of the first release differ
+        most, which the held-out runs add to their sample. A constraint is fitted on the middle of its last bracket."""
         logarithmic = kind != "constraint"
         measured = np.array(tables, dtype=float)
-        coefficients = fit.fit(corners, tables, logarithmic)
-        fitted_values = np.array([fit.predict(coefficients, fitted.vdd, fitted.temp, logarithmic) for fitted in corners])
-        value = fit.predict(coefficients, corner.vdd, corner.temp, logarithmic)
-        record = {"wider_entries": [], "differ_most": None}
-        if wider:
-            wide = fit.fit(corners, tables, logarithmic, wider=wider)
-            wide_fitted = np.array([fit.predict(wide, fitted.vdd, fitted.temp, logarithmic, wider=wider) for fitted in corners])
-            wide_value = fit.predict(wide, corner.vdd, corner.temp, logarithmic, wider=wider)
-            differ = np.abs(np.log(wide_value / value)) if logarithmic else np.abs(wide_value - value)
-            record["differ_most"] = [int(place) for place in np.unravel_index(np.argmax(differ), differ.shape)]
-            record["differ"] = round(float(np.max(differ)), 6)
-            chosen = np.array([_entry_misses(fitted_values[number], measured[number], kind) for number in range(len(corners))]).any(axis=0)
-            fitted_values = np.where(chosen, wide_fitted, fitted_values)
-            value = np.where(chosen, wide_value, value)
-            record["wider_entries"] = [[int(i), int(j)] for i, j in zip(*np.nonzero(chosen))]
+        if failing is not None:
+            measured = (measured + np.array(failing, dtype=float)) / 2
+        coefficients = fit.fit(corners, measured, logarithmic, terms=terms)
+        fitted_values = np.array([fit.predict(coefficients, fitted.vdd, fitted.temp, logarithmic, terms=terms) for fitted in corners])
+        value = fit.predict(coefficients, corner.vdd, corner.temp, logarithmic, terms=terms)
+        five = fit.predict(fit.fit(corners, measured, logarithmic, terms=fit.FIVE), corner.vdd, corner.temp, logarithmic, terms=fit.FIVE)
+        differ = np.abs(np.log(value / five)) if logarithmic else np.abs(value - five)
+        record = {"differ_most": [int(place) for place in np.unravel_index(np.argmax(differ), differ.shape)],
+                  "differ": round(float(np.max(differ)), 6)}
         for number, fitted in enumerate(corners):
             difference = np.abs(fitted_values[number] - measured[number])
             absolute = float(np.max(difference))
@@ -119,9 +138,11 @@ def model_cell(results, corner):
     def states_model(path, keys, kind, label, states):
         """Every table of `keys`, each side state fitted on its own and the larger kept after prediction."""
         tables, records = {}, {}
+        failing = lambda found, key: [table[f"{key}_failing"] for table in found] if kind == "constraint" else None
         if states == 1:
             for key in keys:
-                tables[key], records[key] = model([path(result)[key] for result in results], kind, f"{label} {key}")
+                own = [path(result) for result in results]
+                tables[key], records[key] = model([table[key] for table in own], kind, f"{label} {key}", failing(own, key))
             return tables, records, None
         for result in results:
             found = path(result).get("state_tables")
@@ -132,13 +153,12 @@ def model_cell(results, corner):
         for state in range(states):
             per_state.append({})
             for key in keys:
-                table, record = model([path(result)["state_tables"][state][key] for result in results], kind,
-                                      f"{label} {key}, side state {state}")
+                own = [path(result)["state_tables"][state] for result in results]
+                table, record = model([found[key] for found in own], kind, f"{label} {key}, side state {state}", failing(own, key))
                 per_state[-1][key] = table
-                kept = records.setdefault(key, {"wider_entries": [], "differ_most": None})
-                kept["wider_entries"] += [[state] + place for place in record["wider_entries"]]
-                if record["differ_most"] is not None and record["differ"] >= kept.get("differ", -1.0):
-                    kept["differ_most"], kept["differ"] = record["differ_most"], record["differ"]
+                kept = records.setdefault(key, record)
+                if record["differ"] > kept["differ"]:
+                    records[key] = record
         for key in keys:
             tables[key] = np.max(np.array([state[key] for state in per_state]), axis=0).tolist()
         return tables, records, per_state
@@ -184,7 +204,7 @@ def model_cell(results, corner):
 
     predicted["fit_residuals"] = {name: {key: round(value, 4) for key, value in entry.items()} for name, entry in residuals.items()}
     predicted["fit_misses"] = misses
-    predicted["wider_terms"] = wider
+    predicted["terms"] = terms
     if corner.extrapolated:
         predicted["extrapolation"] = corner.extrapolation
     return predicted
@@ -197,9 +217,9 @@ def miss_text(predicted):
             + (f" and {len(misses) - 8} more" if len(misses) > 8 else ""))
 
 
-def predict_cell(results, corner):
+def predict_cell(results, corner, terms=None, sources=None):
     """The cell's results at `corner` from the scaling model; a model that misses its own fit corners stops it."""
-    predicted = model_cell(results, corner)
+    predicted = model_cell(results, corner, terms, sources)
     if predicted["fit_misses"]:
         raise PredictError(miss_text(predicted))
     del predicted["fit_misses"]
@@ -216,7 +236,13 @@ def main(argv=None):
     try:
         corner = config.corner(args.corner)
         results = [config.read_results(path) for path in args.results]
-        predicted = predict_cell(results, corner)
+        # this command only predicts, so a cell that its corner lists for a direct run is refused
+        listed = [entry for entry in config.direct_cells([result["corner"]["name"] for result in results], corner.name)
+                  if entry["cell"] == results[0]["cell"]]
+        if listed:
+            raise PredictError(f"{results[0]['cell']} is on the direct list of {corner.name} in config/corners.toml (the miss of "
+                               f"run '{listed[0]['run']}'), so it is simulated there, not predicted")
+        predicted = predict_cell(results, corner, sources=args.results)
     except (PredictError, fit.FitError, config.ConfigError) as error:
         print(f"jig_orbit.model.predict: {error}", file=sys.stderr)
         return 1

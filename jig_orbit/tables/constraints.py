@@ -229,7 +229,8 @@ class Races:
 
 
 def constraint_table(runner, task):
-    """Setup or hold over the data and clock slew index for one pin, edge and side state; values in ps."""
+    """Setup or hold over the data and clock slew index for one pin, edge and side state; values in ps. Beside the
+    values, `failing` holds ((data slew, clock slew), failing end of the last bracket) of each point searched here."""
     cell = config.cell(task.cell)
     header = dict(task.header)
     check = task_check(cell, task)
@@ -237,11 +238,13 @@ def constraint_table(runner, task):
     runner.load(deck, f"edge/{task.cell}/{task.corner.name}/{task.kind}/{check.pin}/{task.variant}/{task.data_edge}")
     label = f"{task.kind} {check.pin} {task.data_edge}, side state {task.variant}"
     races = Races(runner, cell, task, cells.outputs(cell)[0], label)
+    failing = {}
     try:
-        values, trials = search_table(lambda x, y: races(x, y).margin, task.data_slews, task.clock_slews, task.known, task.centres)
+        values, trials = search_table(lambda x, y: races(x, y).margin, task.data_slews, task.clock_slews, task.known, task.centres,
+                                      failing)
     except BracketError as error:
         raise CharacterizeError(f"{task.cell} at {task.corner.name}, {label}, {error}") from None
-    return {"values": values, "trials": trials + races.runs, "references": races.shared()}
+    return {"values": values, "failing": tuple(failing.items()), "trials": trials + races.runs, "references": races.shared()}
 
 
 @dataclass(frozen=True)

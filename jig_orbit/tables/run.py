@@ -292,7 +292,7 @@ class GroupBuild:
         self.name, self.check, self.corner, self.header, self.load = name, check, corner, header, load
         self.data, self.clock = list(data), list(clock)
         self.known, self.history, self.checked, self.tables, self.trials = {}, [], None, {}, 0
-        self.references, self.centres = {}, {}
+        self.references, self.centres, self.failing = {}, {}, {}
 
     @property
     def index(self):
@@ -324,18 +324,31 @@ class GroupBuild:
         return stimulus.CharacterizeError(f"{self.name} {self.check.kind} of {self.check.pin} at {self.corner.name}: interpolation "
                                               f"still misses after {rounds} rounds: " + "; ".join(self.history[-1]["missed"]))
 
+    def ends(self, variant, edge):
+        """The passing and the failing end of the last bracket at every point of one side state and edge."""
+        passing, failing = self.known[variant, edge], self.failing[variant, edge]
+        return ([[passing[x, y] for y in self.clock] for x in self.data], [[failing[x, y] for y in self.clock] for x in self.data])
+
+    def kept_failing(self, edge):
+        """At every point, the failing end of the side state whose passing end is kept, the larger."""
+        states = [self.ends(variant, edge) for variant in range(len(self.check.variants))]
+        return [[max((passing[i][j], failing[i][j]) for passing, failing in states)[1] for j in range(len(self.clock))]
+                for i in range(len(self.data))]
+
     def entry(self):
         check = self.check
         return {"pin": check.pin, "related_pin": check.related_pin, "timing_type": check.timing_type,
                 "index_1": list(self.data), "index_2": list(self.clock),
                 "rise_constraint": self.tables["rise"], "fall_constraint": self.tables["fall"],
+                "rise_constraint_failing": self.kept_failing("rise"), "fall_constraint_failing": self.kept_failing("fall"),
                 "side_states": len(check.variants), "search_trials": self.trials, "check": self.history} | self.state_tables()
 
     def state_tables(self):
         if len(self.check.variants) == 1:
             return {}
-        return {"state_tables": [{f"{edge}_constraint": [[self.known[variant, edge][x, y] for y in self.clock] for x in self.data]
-                                  for edge in EDGES} for variant in range(len(self.check.variants))]}
+        return {"state_tables": [{f"{edge}_constraint{suffix}": ends
+                                  for edge in EDGES for suffix, ends in zip(("", "_failing"), self.ends(variant, edge))}
+                                 for variant in range(len(self.check.variants))]}
 
 
 def fill_groups(name, builds, jobs):
@@ -350,6 +363,9 @@ def fill_groups(name, builds, jobs):
         for i, x in enumerate(build.data):
             for j, y in enumerate(build.clock):
                 known[x, y] = result["values"][i][j]
+        failing = build.failing.setdefault((variant, edge), {})
+        for (x, y), value in result["failing"]:
+            failing[x, y] = value
     for build in builds:
         build.tables = {edge: measure.worst_of([[[build.known[variant, edge][x, y] for y in build.clock] for x in build.data]
                                                      for variant in range(len(build.check.variants))]) for edge in EDGES}

@@ -169,10 +169,11 @@ def prediction(found, centres, data_slews, clock_slews, i, j):
     return centre
 
 
-def search_table(point_margin, data_slews, clock_slews, known=(), centres=()):
+def search_table(point_margin, data_slews, clock_slews, known=(), centres=(), failing=None):
     """Setup or hold over the index, row by row; `point_margin(data slew, clock slew)` gives the margin of a gap.
 
-    Points in `known` are taken as they are; `centres` are values of another corner. Returns (rows, trials)."""
+    Points in `known` are taken as they are; `centres` are values of another corner. The failing end of each searched
+    point's last bracket goes into `failing` where it is given. Returns (rows, trials)."""
     found, centres, trials, rows = dict(known), dict(centres), 0, []
     for i, x in enumerate(data_slews):
         for j, y in enumerate(clock_slews):
@@ -181,10 +182,12 @@ def search_table(point_margin, data_slews, clock_slews, known=(), centres=()):
             centre = prediction(found, centres, data_slews, clock_slews, i, j)
             low, high = first_bracket(x, y) if centre is None else (centre - PREDICTED_HALF, centre + PREDICTED_HALF)
             try:
-                value, _, count = search(point_margin(x, y), low, high, reach(x, y))
+                value, below, count = search(point_margin(x, y), low, high, reach(x, y))
             except BracketError as error:
                 raise BracketError(f"data slew {x:g} ps, clock slew {y:g} ps: {error}") from None
             found[x, y] = value
+            if failing is not None:
+                failing[x, y] = below
             trials += count
         rows.append([found[x, y] for y in clock_slews])
     return rows, trials

@@ -41,7 +41,10 @@ def merge(corner, out, tables=(), verdicts=(), header=None):
         entries.append({"cell": data["cell"], "written": True, "stage": "direct", "table": str(path), "reason": "simulated directly"})
     for path in verdicts:
         verdict = read_verdict(path, corner.name)
-        entries.append({key: verdict[key] for key in ("cell", "written", "stage", "table", "reason")})
+        entry = {key: verdict[key] for key in ("cell", "written", "stage", "table", "reason")}
+        if "direct" in verdict:
+            entry["direct"] = verdict["direct"]
+        entries.append(entry)
     names = [entry["cell"] for entry in entries]
     if len(set(names)) != len(names):
         raise ReleaseError(f"{corner.name}: a cell is given twice in {', '.join(names)}")

@@ -308,6 +308,10 @@ def fragment_text(json_path):
     about = {"corner": {"name": name, "vdd": vdd, "temp": temp}, "run": _need(data, "run", str(json_path))}
     if config.Corner(name, vdd, temp).extrapolated:
         about["extrapolation"] = config.Corner(name, vdd, temp).extrapolation
+    if "direct" in data:
+        if not isinstance(data["direct"], str) or not data["direct"]:
+            raise WriteError(f"{json_path}: direct is {data['direct']!r}, not the text that says why the cell was simulated directly")
+        about["direct"] = data["direct"]
     # every slash is escaped so that the run's text cannot close the comment
     mark = json.dumps(about).replace("/", "\\/")
     return f"/* jig-orbit {mark} */\n" + "\n".join(lines) + f"\n/* jig-orbit end of {data['cell']} */\n"
@@ -338,9 +342,12 @@ def _units(header):
     return lines + [f"capacitive_load_unit ({number},{unit});"]
 
 
-def _comment(corner, runs):
+def _comment(corner, runs, direct=()):
     named = ", ".join(f"'{_string(run)}'" for run in runs)
     text = f"Written by jig-orbit from {'run' if len(runs) == 1 else 'runs'} {named}."
+    if direct:
+        text += (f" The tables of {', '.join(direct)} are simulated directly at this predicted corner, not predicted, "
+                 "as its direct list asks.")
     if corner.extrapolated:
         text += (f" The tables at {corner.temp:g} C are an extrapolation of the device models, "
                  "whose stated range ends at -40 C.")
@@ -407,7 +414,7 @@ def library_text(corner_name, fragments, header=None):
     header = header or kit.read_header()
     if not fragments:
         raise WriteError(f"{corner_name}: no fragments to merge")
-    corner, runs, cells, bodies, templates = None, [], set(), [], {}
+    corner, runs, cells, bodies, templates, direct = None, [], set(), [], {}, []
     for path, text in fragments:
         about, name, body = _fragment(path, text)
         own = config.Corner(**about["corner"])
@@ -422,12 +429,14 @@ def library_text(corner_name, fragments, header=None):
         if name in cells:
             raise WriteError(f"{path}: {name} is merged twice")
         cells.add(name)
+        if about.get("direct"):
+            direct.append(name)
         # a template keeps the index of the first table of its size, since every table states its own
         for template, kind, index_1, index_2 in TABLE.findall(body):
             templates.setdefault(template, (kind, index_1, index_2))
         bodies.append(body.split("\n"))
 
-    lines = [f'comment : "{_comment(corner, runs)}";', "delay_model : table_lookup;"]
+    lines = [f'comment : "{_comment(corner, runs, direct)}";', "delay_model : table_lookup;"]
     lines += _units(header)
     lines += [f"{key} : {_value(header[key])};" for key in THRESHOLDS]
     lines += ["nom_process : 1;", f"nom_temperature : {_value(corner.temp)};", f"nom_voltage : {_value(corner.vdd)};",
