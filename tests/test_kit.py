@@ -96,3 +96,16 @@ def test_deck_refuses_edge_dependent_thresholds():
         for value in (49.0, 51.0):
             with pytest.raises(kit.KitError, match="differ for rise and fall"):
                 decks.render("edge", "INVx1_ASAP7_75t_R", corner, header | {key: value}, ["A"], ["Y"])
+
+
+def test_netlists_prepared_by_two_workers_at_once_do_not_collide(tmp_path, monkeypatch):
+    import multiprocessing
+
+    from jig_orbit.engine import decks
+
+    monkeypatch.setattr(decks, "BUILD_NETLIST", tmp_path / "netlist")
+    context = multiprocessing.get_context("fork")
+    with context.Pool(4) as pool:
+        found = pool.map(decks.netlist_path, ["DFFHQNx2_ASAP7_75t_R"] * 8)
+    assert len(set(found)) == 1 and ".subckt DFFHQNx2_ASAP7_75t_R" in found[0].read_text()
+    assert not list((tmp_path / "netlist").glob("*.tmp"))

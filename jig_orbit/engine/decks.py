@@ -13,7 +13,8 @@ def netlist_path(cell):
     if not path.exists():
         path.parent.mkdir(parents=True, exist_ok=True)
         text = kit.prepare_netlist(cell)
-        temporary = path.with_suffix(".tmp")
+        # workers that prepare the same cell at once each write a name of their own, and the last rename wins
+        temporary = path.with_suffix(f".{os.getpid()}.tmp")
         temporary.write_text(text)
         temporary.replace(path)
     return path
