@@ -166,7 +166,7 @@ The check answers S2. Each setup and hold table is tested at the geometric midpo
 Review of the landed code
 -------------------------
 
-A review of the first landings (the code, a run of ``.ci/run`` on a clean clone, bad input at every entry point and the typical-corner library read by OpenSTA beside the kit's) found the faults below. The ICGx2 row was a suspected fault that the second simulation did not confirm.
+A review of the first landings (the code, a run of ``.ci/run`` on a clean clone, bad input at every entry point and the typical-corner library read by OpenSTA beside the kit's) found the faults L1 to L8 below, and L9 was found later in the landed typical-corner library. The ICGx2 row was a suspected fault that the second simulation did not confirm.
 
 .. list-table::
    :header-rows: 1
@@ -217,6 +217,11 @@ A review of the first landings (the code, a run of ``.ci/run`` on a clean clone,
      - medium
      - ngspice works in the run folder only for the length of each call, and the caller's folder is given back after it.
      - ``tests/test_spice.py::test_runner_leaves_the_working_folder``.
+   * - L9
+     - SDFHx1 D and SI checks held the other data pin at one level, so SI hold fall at 320 ps slews was written 5.25 ps short at tt_0p70v_25c.
+     - high
+     - Both levels are searched and the larger kept.
+     - ``tests/test_scan_side_states.py``.
 
 Review of the second revision
 -----------------------------

@@ -302,7 +302,7 @@ Setup and hold are searched on the gap between the constrained pin's edge and th
    * - clock gate, disable in time or late enable
      - GCLK stays low within the movement limit
 
-In a hold trial the pin is first relaxed at the level that the clock stores, and moves away after the clock edge, so the output switches at the edge and push-out shows. In a flip-flop's hold trial the relaxing edge lies in the prefix, so it is placed with the largest data slew of the table, at the relaxed gap of that slew, whatever the point's own data slew. Every hold point of one clock slew then has the same prefix and shares one settling run, which is keyed on the clock slew and the largest data slew of the table. For SE of SDFHx1, both stored levels are searched (D low and SI high, D high and SI low) and the larger limit is kept.
+In a hold trial the pin is first relaxed at the level that the clock stores, and moves away after the clock edge, so the output switches at the edge and push-out shows. In a flip-flop's hold trial the relaxing edge lies in the prefix, so it is placed with the largest data slew of the table, at the relaxed gap of that slew, whatever the point's own data slew. Every hold point of one clock slew then has the same prefix and shares one settling run, which is keyed on the clock slew and the largest data slew of the table. Every check of SDFHx1 is searched in two side states and the larger limit is kept, because its tables carry no ``when`` and a timing tool applies them in every state. D is searched with SI low and with SI high, SI with D low and with D high, and SE in both stored levels (D low and SI high, D high and SI low).
 
 The search works on the margin of a trial, which is the largest of its criteria in normalised form: the delay over the reference less the push-out limit, where the output must move, and the output's largest movement away from its level over the supply, less the movement limit. The margin is at most 0 exactly when the trial passes by the table above. A trial that did not store the value, with no output edge where one is due or a final level outside the movement limit, has an infinite margin. A hold trial that switches on time and is then pulled back by late data therefore fails by its movement alone, even when its push-out is within the limit.
 
@@ -481,7 +481,7 @@ Reading the list stops when a declaration names an unknown term or a term twice,
 
 Setup and hold are fitted on the middle of the last bracket of each point's search. The search writes the passing end of that bracket into the table and returns the failing end, which the results keep beside the values of every group and of every side state's table (``rise_constraint_failing`` and ``fall_constraint_failing``). A search stops at 0.5 ps, so the passing end can lie up to 0.5 ps late by an amount that changes from corner to corner, and the middle halves that. The written Liberty of a direct corner keeps the passing end. The model refuses results without the failing ends and names the file. Results written before the failing ends were kept are brought up to date by running the same build again on the same cache, because keeping the failing end changes none of the search's trials, so every trial is a cache hit.
 
-Where a table keeps the larger of several side states (the CLK to QN arc of SDFHx1 and its SE setup and hold, the CLK to GCLK arc of ICGx2), each state's own table is kept in the results under ``state_tables``, each state is fitted on its own, and the larger is taken after prediction. Fitting the larger of two states as one table puts a kink into a smooth model where the states cross. The capacitance of every held state is fitted on its own in the same way, so a range never runs downward. ``python3 -m jig_orbit.model.predict`` writes the predicted corner's results in the same form as a simulated corner, with the worst residual of each kind at every fit corner (``fit_residuals``), the terms of the fit (``terms``), and under ``model`` the entry of each table where the prediction and that of the five terms ``1``, ``u``, ``u^2``, ``t`` and ``u t`` differ most, in ln y for delays, slews and capacitances and in y for constraints.
+Where a table keeps the larger of several side states (the CLK to QN arc of SDFHx1 and its setup and hold, the CLK to GCLK arc of ICGx2), each state's own table is kept in the results under ``state_tables``, each state is fitted on its own, and the larger is taken after prediction. Fitting the larger of two states as one table puts a kink into a smooth model where the states cross. The capacitance of every held state is fitted on its own in the same way, so a range never runs downward. ``python3 -m jig_orbit.model.predict`` writes the predicted corner's results in the same form as a simulated corner, with the worst residual of each kind at every fit corner (``fit_residuals``), the terms of the fit (``terms``), and under ``model`` the entry of each table where the prediction and that of the five terms ``1``, ``u``, ``u^2``, ``t`` and ``u t`` differ most, in ln y for delays, slews and capacitances and in y for constraints.
 
 ``python3 -m jig_orbit.model.heldout`` simulates a sample of a predicted corner directly: the first, middle and last points of every delay and constraint table (every side state, both edges), the entry of each table where the prediction and the five terms differ most, and the capacitance of every input in every held state. At a -55 C corner every constraint entry is held out, because the fit set ends at -40 C and a constraint there can bend in ways that three temperatures do not show. Each rise and fall capacitance and both ends of each range are compared with the predicted ones.
 

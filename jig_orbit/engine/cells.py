@@ -86,10 +86,11 @@ def checks(cell):
         edge = _edge_name(cell["active"])
         data, scan, select = cell["data"], cell["scan_in"], cell["scan_enable"]
         found = []
+        # each pin is run with both levels of the pins it does not route and the larger kept, because the table
+        # carries no when and holds in every state
         for check in ("setup", "hold"):
-            found.append(Check(data, cell["clock"], check, f"{check}_{edge}", "clocked", (((select, 0), (scan, "from")),)))
-            found.append(Check(scan, cell["clock"], check, f"{check}_{edge}", "clocked", (((select, 1), (data, "from")),)))
-            # the select pin stores either level, so both are run and the larger kept
+            found.append(Check(data, cell["clock"], check, f"{check}_{edge}", "clocked", (((select, 0), (scan, 0)), ((select, 0), (scan, 1)))))
+            found.append(Check(scan, cell["clock"], check, f"{check}_{edge}", "clocked", (((select, 1), (data, 0)), ((select, 1), (data, 1)))))
             found.append(Check(select, cell["clock"], check, f"{check}_{edge}", "clocked", (((data, 0), (scan, 1)), ((data, 1), (scan, 0)))))
         return found
     if kind == "latch":

@@ -92,7 +92,7 @@ Transients a point, counted as trials. Settling runs are not counted, nor are th
 | tt_0p70v_25c | 1.81 | 11.38 | 4.73 | 7.24 |
 | tt_0p56v_m40c | 1.78 | 11.22 | 4.54 | 7.62 |
 
-The other cells were not run, among them SDFHx1, whose SE tables have two side states, and neither were the other corners.
+The other cells were not run, among them SDFHx1, whose tables have two side states each, and neither were the other corners.
 
 ## Hold placement at the largest data slew
 
