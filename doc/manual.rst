@@ -351,7 +351,7 @@ Each input is driven by a 40 ps ramp while the other pins hold a state in which 
    * - clock of a flip-flop
      - every level of the data pins
    * - D of a latch
-     - the closed level of the clock
+     - the closed level of the clock, with the latch storing the level that D starts from
    * - CLK of a latch
      - D low and D high
    * - ENA and SE of ICGx2
