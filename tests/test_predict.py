@@ -389,13 +389,9 @@ def test_heldout_keeps_the_slower_side_state(monkeypatch, slower):
     delay_rows, constraint_rows, _ = heldout.check_cell(predicted)
     assert {row["direct"] for row in delay_rows if row["table"].startswith("cell_")} == {30.0}
     assert {row["direct"] for row in delay_rows if row["table"].endswith("_transition")} == {12.0}
-    select = [row for row in constraint_rows if row["check"].startswith("SE ")]
-    single = [row for row in constraint_rows if not row["check"].startswith("SE ")]
-    assert all(not row["decided"] and row["direct"] == pytest.approx(5.0, abs=0.02) for row in select)
-    if slower == 0:
-        assert all(not row["decided"] and row["direct"] == pytest.approx(5.0, abs=0.02) for row in single)
-    else:
-        assert all(row["decided"] and "direct" not in row for row in single)
+    # every check of the scan flop has two side states, so the slower one sets every entry
+    assert {row["check"].split()[0] for row in constraint_rows} == {"D", "SI", "SE"}
+    assert all(not row["decided"] and row["direct"] == pytest.approx(5.0, abs=0.02) for row in constraint_rows)
 
 
 def stand_in_races(true, aborts=()):

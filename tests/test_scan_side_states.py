@@ -38,21 +38,22 @@ def written(table_name, pin, timing_type):
 
 # the written table against the worse level of the other data pin
 
-def test_si_hold_fall_covers_both_levels_of_d(monkeypatch, tmp_path):
+@pytest.mark.parametrize("kind, data_edge", [("hold", "fall"), ("setup", "rise")])
+def test_si_check_covers_both_levels_of_d(kind, data_edge, monkeypatch, tmp_path):
     header = tuple(kit.read_header().items())
     corner = config.corner(CORNER)
     cell = config.cell(CELL)
     found = {}
     for level in (0, 1):
         held(monkeypatch, cell["scan_in"], cell["data"], level)
-        task = ConstraintTask(CELL, corner, header, "hold", "fall", (SLEW,), (SLEW,), LOAD, pin=cell["scan_in"])
+        task = ConstraintTask(CELL, corner, header, kind, data_edge, (SLEW,), (SLEW,), LOAD, pin=cell["scan_in"])
         runner = spice.Runner(tmp_path / f"run{level}", tmp_path / f"cache{level}")
         found[level] = constraint_table(runner, task)["values"][0][0]
 
-    value = written("fall_constraint", cell["scan_in"], "hold_rising")
+    value = written(f"{data_edge}_constraint", cell["scan_in"], f"{kind}_rising")
     larger = max(found.values())
-    assert value >= larger - BOUND, (f"SI hold fall at {SLEW:g} ps data and clock slew: written {value:.3f} ps, searched "
-                                     f"{found[0]:.3f} ps with D low and {found[1]:.3f} ps with D high")
+    assert value >= larger - BOUND, (f"SI {kind} {data_edge} at {SLEW:g} ps data and clock slew: written {value:.3f} ps, "
+                                     f"searched {found[0]:.3f} ps with D low and {found[1]:.3f} ps with D high")
 
 
 def test_scan_flop_checks_run_both_levels_of_the_other_data_pin():

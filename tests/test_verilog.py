@@ -65,6 +65,11 @@ def test_view_agrees(built, cell):
     assert done.returncode == 0, done.stdout + done.stderr
 
 
+def test_committed_scan_flop_view_agrees_with_the_committed_library():
+    cell = "SDFHx1_ASAP7_75t_R"
+    assert verilog.compare(ROOT / "lib" / f"{cell}.v", ROOT / "lib" / f"jig_orbit_{CORNER}.lib", cell) == []
+
+
 @pytest.mark.parametrize("cell, limit, line", [
     (FLOP, 1, "$setuphold(posedge CLK, negedge D, 18.765, -2.327);"),
     ("DFFLQx4_ASAP7_75t_R", 0, "$setuphold(negedge CLK, posedge D, -2.300, 4.700);"),
