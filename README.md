@@ -32,7 +32,7 @@ The run times below come from `reports/budget.md`, which names each run.
 
 | command | time |
 |---|---|
-| `make lib` | about 2.4 core-hours: 77.1 min on two cores of a busy machine for the seven cells (`python3 -m jig_orbit.tables.budget corner`, commit "Decided grid checks that skip the earlier trial after a miss, hold points of one clock slew sharing a settling run, and bracket centres from a model of the corners built before") |
+| `make lib` | about 1.6 core-hours: 50.0 min on two cores of an otherwise idle machine for the seven cells (`python3 -m jig_orbit.tables.budget corner`, commit "Scan flop checks: D and SI searched with the other data pin low and high, the larger kept") |
 | `make datasheet` | Rs and inversion: 5 min 34 s on two cores from an empty cache, 0.173 core-hours, after `make lib`; wire figures of all seven cells: 513 s on four cores, about 0.5 core-hours, and the direct coupled sample 3 min 13 s on six cores, about 0.25 core-hours (`reports/budget.md`) |
 | `make sample` | 23 min 53 s on two cores, inside `.ci/run`, while the other six cores were busy |
 | `.ci/run` | 31 min 41 s on two cores, while the other six cores were busy |
@@ -76,7 +76,7 @@ The files `signoff/*.limits.toml` are locked copies and are never edited here.
 | `sta/` | OpenSTA Tcl and the SDC of the designs |
 | `config/` | corners, cells, table grids and the lines of the designs |
 | `signoff/` | signoff configurations, locked limits, `pending` |
-| `lib/` | the committed Liberty samples: the CI sample's typical corner and the release's predicted tt_0p63v_25c, compared with the rebuilt ones by signoff, and the typical corner of `make lib`, which the tests read |
+| `lib/` | the committed Liberty samples: the CI sample's typical corner and the release's predicted tt_0p63v_25c, compared with the rebuilt ones by signoff, the typical corner of `make lib`, which the tests read, and the SDFHx1 Verilog view written from the same run |
 | `reports/` | short committed reports, each naming its run |
 | `doc/` | reference manual (`manual.rst`) and the design review table (`design_review.rst`) |
 | `tests/` | pytest; `cases/` holds inputs written here and `faults/` the planted bugs |

@@ -149,19 +149,19 @@ Where signoff's runs fail, the project's own checks stand in. Every table point 
 | tt_0p77v_125c | ICGx2_ASAP7_75t_R | 1.52 % | 366, 0 |
 | tt_0p77v_125c | INVx1_ASAP7_75t_R | 1.68 % | none |
 
-## The typical corner of `make lib`
+## The committed typical-corner library
 
-The release library of all seven cells at tt_0p70v_25c (`make lib`, release index, run named "make lib, all cells at tt_0p70v_25c", on the commit "Delay lead four times the window guess, by load alone") was judged by `signoff run signoff/jig-orbit.toml` (signoff 1.6c), which passed the liberty, logic, arcs, reference and rebuilt checks at this corner. The table below was printed by `python3 -m jig_orbit.figures.accuracy build/signoff/jig-orbit/report.json build/signoff/jig-orbit/models/reference.tt_0p70v_25c.csv tt_0p70v_25c` from that run.
+The committed `lib/jig_orbit_tt_0p70v_25c.lib` of all seven cells (release index, run named "jig_orbit.tables.budget corner tt_0p70v_25c", on the commit "Scan flop checks: D and SI searched with the other data pin low and high, the larger kept") was judged by signoff 1.6c on a copy of `signoff/jig-orbit.toml` cut to this corner, with the same limits, cells, start entries and Verilog views written from the same run. It passed the liberty (32 items), reference and arcs (124 items) checks. The logic check passed 13 of 14 items and failed the ICGx2 view's GCLK, which stands in `signoff/pending`. The table below was printed by `python3 -m jig_orbit.figures.accuracy REPORT REFERENCE tt_0p70v_25c` from that run's `report.json` and `models/reference.tt_0p70v_25c.csv`.
 
 Errors against the kit are those of every table entry that the kit also has (delays and slews in %, setup and hold in ps, own value less the kit's). Errors against ngspice are those of signoff's own runs at one grid point, one point between grid points and any sharp bend of each table, taking the farther of signoff's runs. Setup and hold are not a number in signoff's report: at one point of each table the cell must store at the limit plus 2 ps and be disturbed 30 % short of it.
 
 | arc class | kit median | kit worst | worst against signoff's ngspice | signoff items |
 |---|---|---|---|---|
-| clock to output | +3.94 % | +13.02 % | +3.06 % | 40 compared |
-| transparent D to Q | +2.91 % | +14.11 % | +3.43 % | 16 compared |
-| clock to gated clock | +2.70 % | +16.72 % | +3.27 % | 8 compared |
+| clock to output | +3.94 % | +13.02 % | +3.15 % | 40 compared |
+| transparent D to Q | +2.91 % | +14.11 % | +3.79 % | 16 compared |
+| clock to gated clock | +2.70 % | +16.72 % | +3.10 % | 8 compared |
 | inverter | +0.46 % | +23.35 % | -1.09 % | 8 compared |
-| setup | -1.18 ps | +14.18 ps | not a number: signoff judges store or lose | 18 passed, 0 failed |
-| hold | -2.44 ps | -47.46 ps | not a number: signoff judges store or lose | 18 passed, 0 failed |
+| setup | -0.99 ps | +14.18 ps | not a number: signoff judges store or lose | 18 passed, 0 failed |
+| hold | -2.50 ps | -47.46 ps | not a number: signoff judges store or lose | 18 passed, 0 failed |
 
-The signoff median against the kit was 3.55 % for delays and slews (limit 25 %, over 2084 entries, SDFHx1 furthest at 4.12 %) and 14.7 % for setup and hold, which signoff reports without a limit. The kit's constraints come from another definition of setup and hold, so the worst constraint differences (+14.18 ps on ICGx2 ENA setup, -47.46 ps on ICGx2 SE hold) compare two criteria rather than two simulations. The project's own criterion is checked against a second simulation in `tests/test_constraints.py` and between index points by the constraint grid check.
+The signoff median against the kit was 3.55 % for delays and slews (limit 25 %, over 2084 entries, SDFHx1 furthest at 4.12 %) and 14.8 % for setup and hold, which signoff reports without a limit. The kit's constraints come from another definition of setup and hold, so the worst constraint differences (+14.18 ps on ICGx2 ENA setup, -47.46 ps on ICGx2 SE hold) compare two criteria rather than two simulations. The project's own criterion is checked against a second simulation in `tests/test_constraints.py` and between index points by the constraint grid check.

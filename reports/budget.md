@@ -49,7 +49,7 @@ The second run's delay leads were too short and some large-load delays came out 
 
 ### Against the target
 
-The target of issue 9 is 0.75 core-hours a direct corner. Before the faster method the corner took about 5.3 core-hours (the typical-corner build of all seven cells in the first table). The measured figure is now 3.02 core-hours on a busy machine, four times the target, so nine direct corners would take about 27 core-hours against the 6.75 that the release budget gives them, and `make release` is not built (`own:model:release_grid` in `signoff/pending`). The largest remaining cost is setup and hold: the constraint grid check and the constraint search took 47.1 % and 46.4 % of the simulated time. By cell, SDFHx1 took 57.3 %: six constrained groups, of which SE has two side states, whose indices grew over three check rounds; its grid-check trials and their settling runs alone took 1,637 s of its 4,223 s simulated. Each grid check point costs two trials and, for hold, a settling run of its own, because the relaxing data edge of a hold race lies in its prefix and moves with both slews.
+The target of issue 9 is 0.75 core-hours a direct corner. Before the faster method the corner took about 5.3 core-hours (the typical-corner build of all seven cells in the first table). The measured figure is now 3.02 core-hours on a busy machine, four times the target, so nine direct corners would take about 27 core-hours against the 6.75 that the release budget gives them, and `make release` is not built (`own:model:release_grid` in `signoff/pending`). The largest remaining cost is setup and hold: the constraint grid check and the constraint search took 47.1 % and 46.4 % of the simulated time. By cell, SDFHx1 took 57.3 %: six constrained groups, of which only SE had two side states in that run, whose indices grew over three check rounds; its grid-check trials and their settling runs alone took 1,637 s of its 4,223 s simulated. Each grid check point costs two trials and, for hold, a settling run of its own, because the relaxing data edge of a hold race lies in its prefix and moves with both slews.
 
 The committed typical-corner library was rebuilt on the commit "Delay lead four times the window guess" (see CI and the typical corner below), and its delays and slews were compared with the library committed before.
 
@@ -70,9 +70,38 @@ The committed typical-corner library was rebuilt on the commit "Delay lead four 
 | share by activity | grid checks 47.1 %, constraint search 46.4 %, delay tables 6.0 %, capacitance 0.5 % | constraint search 50.5 %, grid checks 41.8 %, delay tables 7.3 %, capacitance 0.5 % |
 | wall per cell (two workers) | DFFHQNx2 493 s, DFFLQx4 659 s, DHLx1 240 s, DLLx3 274 s, ICGx2 805 s, SDFHx1 3155 s, INVx1 39 s | DFFHQNx2 441 s, DFFLQx4 599 s, DHLx1 273 s, DLLx3 313 s, ICGx2 749 s, SDFHx1 2222 s, INVx1 25 s |
 
-The corner costs 2.435 core-hours, 19 % less than before, against a target of 1.0 and the plan's budget line of 0.6. The settling runs fell from 2,179 to 1,303, because the hold points of one clock slew now share one. The decided check now skips the earlier trial once the later one has failed. In DFFHQNx2, its 368 check points took 575 transients, 1.56 a point. The constraint search is now the larger share. Its 6.46 transients a point at one corner are set by the first point of each table, which starts from the wide first-point bracket, and by the indices that grow from 3 by 3 to 4 by 5 over three rounds (DFFHQNx2 D setup and hold). The kept tables of the run were written into the committed `lib/jig_orbit_tt_0p70v_25c.lib` (see the typical corner below).
+The corner costs 2.435 core-hours, 19 % less than before, against a target of 1.0 and the plan's budget line of 0.6. The settling runs fell from 2,179 to 1,303, because the hold points of one clock slew now share one. The decided check now skips the earlier trial once the later one has failed. In DFFHQNx2, its 368 check points took 575 transients, 1.56 a point. The constraint search is now the larger share. Its 6.46 transients a point at one corner are set by the first point of each table, which starts from the wide first-point bracket, and by the indices that grow from 3 by 3 to 4 by 5 over three rounds (DFFHQNx2 D setup and hold). The kept tables of the run were written into the typical library of that commit (see the typical corner below), which the run in the next section has since replaced.
 
 The bracket centres from a model of the corners built before act only where a cell is built at three or more corners. In the CI sample (DFFHQNx2 at six corners), the commit "Bad input refused at every new entry point, one Liberty and one JSON reader, one rule for listed misses, and a test of side pin levels" took 868 search transients over 144 constraint points (6.03 a point, `.ci/run` on its clean clone). This commit took 683 over 120 (5.69 a point, `taskset -c 6,7 make sample JOBS=2` in a clean clone). Each figure counts the searches of every round and every corner of the results files (`search_trials`). The index differs between the two, because the indices grew differently. By corner, in build order after the two extremes, the figures went from 6.00 to 5.65 (tt_0p56v_125c), 6.83 to 5.35 (tt_0p70v_25c), 4.67 to 4.25 (tt_0p70v_125c) and 4.79 to 4.35 (tt_0p77v_25c). Below 4.5 a point is reached only at the corners built after four others. At one corner, which the target names, the search stays at 6.46.
+
+## One direct corner with both levels of the scan flop's other data pin
+
+`taskset -c 0,1 time -v python3 -m jig_orbit.tables.budget corner --corner tt_0p70v_25c -j 2 --keep FOLDER` on a clean clone of the commit "Scan flop checks: D and SI searched with the other data pin low and high, the larger kept", with an empty cache. Each D and SI table of SDFHx1 is now searched and checked in two side states, as SE was before. The other six cores were idle except for about six minutes of tests on two of them, so the seconds of this run are not comparable with those of the busy machine above, while its transient counts are.
+
+| figure | value |
+|---|---|
+| wall | 50.0 min |
+| CPU | 1.606 core-hours |
+| peak resident memory | 322 MB |
+| transients | 16,577 (14,877 in the run of decided checks), 0.290 s each |
+| settling runs | 1,469 (1,303), 0.469 s each |
+| constraint points and transients a point, reference runs included | 1,044 (900), 6.39 (6.46) |
+| runs retried at a quarter of their step | 0 |
+| share by cell | SDFHx1 52.9 %, ICGx2 17.8 %, DFFLQx4 12.1 %, DFFHQNx2 7.8 %, DLLx3 5.2 %, DHLx1 4.0 %, INVx1 0.2 % |
+| share by activity | constraint search 52.1 %, grid checks 40.3 %, delay tables 7.1 %, capacitance 0.5 % |
+| wall per cell (two workers) | DFFHQNx2 244 s, DFFLQx4 377 s, DHLx1 125 s, DLLx3 162 s, ICGx2 529 s, SDFHx1 1,548 s, INVx1 16 s |
+
+The two extra side states of SDFHx1 add 1,700 transients (11.4 %) and 144 constraint points to the corner. The corner cost of 1.606 core-hours stays above the target of 1.0 and the plan's budget line of 0.6, so nine direct corners take about 14.5 core-hours on an idle machine (`own:model:release_grid`).
+
+The committed `lib/jig_orbit_tt_0p70v_25c.lib` and `lib/SDFHx1_ASAP7_75t_R.v` were written from the kept tables of this run, by `python3 -m jig_orbit.views.write fragment` and `merge` and by `python3 -m jig_orbit.views.verilog write`. `python3 -m jig_orbit.views.liberty OLD NEW --by-cell` against the library before found every index unchanged, every delay, slew and pin capacitance of the seven cells unchanged, and every constraint of the six other cells unchanged. The SDFHx1 constraints that moved all rose:
+
+| table | entries | entries up by more than 0.5 ps | largest rise |
+|---|---|---|---|
+| SI hold fall | 16 | 16 | 5.458 ps (320 and 320 ps, 23.549 to 29.007 ps) |
+| SI setup rise | 20 | 20 | 3.154 ps |
+| D hold fall | 16 | 7 | 1.390 ps |
+| D setup rise | 20 | 1 | 0.587 ps |
+| D hold rise | 16 | 0 | 0.124 ps |
 
 ## CI and the typical corner
 
@@ -92,7 +121,7 @@ The CI sample target of issue 18, 12 minutes on two otherwise idle cores, is not
 
 The table files of the rebuilt typical corner were compared with the library committed before, at every index point that both have, by a one-off script that read the library with the `liberty` parser and is not kept in the repository: the delays and slews of DFFHQNx2 and SDFHx1 differ by at most 0.012 % and 0.016 % (bound 0.05 %), those of DFFLQx4 and the clock-to-output arcs of the latches by at most 0.05 %, ICGx2 by at most 0.31 %, and the D to Q arcs of the latches and INVx1 by up to 0.51 % (DHLx1 D to Q rise at 10 ps and 0.72 fF), because the library before had shorter leads (doc/manual.rst, Simulation). `signoff run signoff/jig-orbit.toml` passed the rebuilt, liberty, reference, logic and arcs checks at tt_0p70v_25c, as before, and stays open only for the corners not built (`reports/accuracy.md`).
 
-The committed `lib/jig_orbit_tt_0p70v_25c.lib` was written again from the kept tables of the benchmark above, by `python3 -m jig_orbit.views.write fragment` and `merge`, so its comment names the run "jig_orbit.tables.budget corner tt_0p70v_25c". `python3 -m jig_orbit.views.liberty OLD NEW --by-cell` compared it with the library committed before, at every index point that both hold:
+The typical library of the commit "Budget: one direct corner with decided checks and shared hold settling; the typical library written from that run and compared with the one before; pending rows for the targets not met" was written from the kept tables of the benchmark of decided checks, by `python3 -m jig_orbit.views.write fragment` and `merge`, so its comment names the run "jig_orbit.tables.budget corner tt_0p70v_25c". `python3 -m jig_orbit.views.liberty OLD NEW --by-cell` compared it with the library committed before, at every index point that both hold:
 
 | cell | delays and slews | setup and hold | pin capacitance |
 |---|---|---|---|
