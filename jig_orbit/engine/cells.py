@@ -86,8 +86,8 @@ def checks(cell):
         edge = _edge_name(cell["active"])
         data, scan, select = cell["data"], cell["scan_in"], cell["scan_enable"]
         found = []
-        # each pin is run with both levels of the pins it does not route and the larger kept, because the table
-        # carries no when and holds in every state
+        # each check runs in two side states and keeps the larger, because its table has no when and holds in every
+        # state: D and SI with the other data pin low and high, SE storing either level
         for check in ("setup", "hold"):
             found.append(Check(data, cell["clock"], check, f"{check}_{edge}", "clocked", (((select, 0), (scan, 0)), ((select, 0), (scan, 1)))))
             found.append(Check(scan, cell["clock"], check, f"{check}_{edge}", "clocked", (((select, 1), (data, 0)), ((select, 1), (data, 1)))))
